@@ -1,0 +1,46 @@
+# reengageclamp: build, benches and tests.
+#   make cycle   the main job: the whole macro through a 1 A pulse on a 29 mA-limited rail at the typical corner
+#   make test    the tests: pytest on the project's Python, then the whole sign-off, then the pending list
+PYTHON ?= build/venv/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/reengageclamp.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: venv cycle test pytest signoff pending tables bench clean
+
+venv: build/venv/.done
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The main job: prints recover_us, peak_v, vh_max_v and the clamp's largest current at tt, pd = 0 and 1
+cycle:
+	$(SIGNOFF) sim $(CONFIG) cycle --corner tt --out build/signoff/cycle
+
+# One bench at one corner while designing: make bench BENCH=holding CORNER=ss_cold
+BENCH ?= cycle
+CORNER ?= tt
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/bench-$(BENCH)
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "signoff/pending (what is not met or not built yet):"
+	@cat signoff/pending
+
+# Regenerate the sizing tables (generated files, committed with their generators)
+tables:
+	$(PYTHON) sizing/gmid.py build
+	$(PYTHON) sizing/delay.py build
+	$(PYTHON) sizing/mismatch.py build
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+* comparator_lag: the holding comparator's lag on the real holding ramp, with its bias, Q high (boosted).
+*
+* Two copies of bias + hold_comparator on one VH. Copy 1 sees V_SNS fall at 0.05 mV/us: the level at which its RST
+* rises is the static threshold vth_mv (its own lag there is ~0.1 mV). Copy 2 sees V_SNS fall at 1.6 mV/us, the
+* rate of the holding bench (a 200 mA limit ramping to zero in 10 us, read on the 1:1100 finger and ~100 ohm):
+* lag_us is from V_SNS crossing vth_mv to RST crossing VH/2. V_SNS is made by a PWL source behind 400 ohm (the
+* sense finger's Ron) into R1; KS returns to ground through the array's 0.15 ohm source bus. PD is high, so only
+* Q keeps the bias awake, as in a discharge on a sleeping macro.
+.param vdd=5
+.include ../../cells/bias.spice
+.include ../../cells/hold_comparator.spice
+
+vsup vs 0 {vdd}
+vmi vs vsr 0
+rsup vsr VH 100
+cvh VH 0 20p
+vpd pdi 0 {vdd}
+vq qi 0 pwl(0 0 0.5u 0 0.51u {vdd})
+rq qi Q 1k
+rpd pdi PD 1k
+
+* V_SNS at R1 ~103 ohm behind 400 ohm: V_SNS ~ 0.205 x the source
+* copy 1: slow ramp, from ~12 mV (t = 10 us) down by 0.05 mV/us to ~2 mV at 210 us
+vs1 s1 0 pwl(0 58.5m 10u 58.5m 210u 9.7m)
+rs1 s1 SNS1 400
+rk1 KS1 0 0.15
+xb1 PD Q VH 0 IBN1 IREF1 READY1 bias
+xc1 SNS1 KS1 Q RST1 VH 0 IBN1 IREF1 READY1 hold_comparator
+crst1 RST1 0 10f
+* copy 2: 1.6 mV/us from ~12 mV at t = 10 us to ~-4 mV at t = 20 us
+vs2 s2 0 pwl(0 58.5m 10u 58.5m 20u -19.5m)
+rs2 s2 SNS2 400
+rk2 KS2 0 0.15
+xb2 PD Q VH 0 IBN2 IREF2 READY2 bias
+xc2 SNS2 KS2 Q RST2 VH 0 IBN2 IREF2 READY2 hold_comparator
+crst2 RST2 0 10f
+
+.control
+set num_threads=1
+save v(VH) v(SNS1) v(KS1) v(RST1) v(IREF1) v(SNS2) v(KS2) v(RST2) v(IREF2) v(READY2) i(vmi)
+tran 10n 210u
+let vin1 = v(SNS1) - v(KS1)
+let vin2 = v(SNS2) - v(KS2)
+let vh2 = v(VH)/2
+meas tran t_trip1 when v(RST1)=vh2 rise=1 from=10u
+meas tran vth find vin1 when v(RST1)=vh2 rise=1 from=10u
+meas tran vref1 find v(IREF1) at=9u
+meas tran t_trip2 when v(RST2)=vh2 rise=1 from=10u
+meas tran iq_q find i(vmi) at=9.9u
+if (t_trip1 > 0) & (t_trip2 > 0)
+  let vth_mv = vth*1e3
+  meas tran t_cross when vin2=$&vth fall=1 from=10u
+  let lag_us = (t_trip2 - t_cross)*1e6
+  print vth_mv lag_us
+end
+let vref_mv = vref1*1e3
+let iq_q_ua = -iq_q*1e6
+print vref_mv iq_q_ua
+.endc
+.end

@@ -1,0 +1,20 @@
+* release: the rail sits at 5.5 V from a supply limited at 20 mA, with 1 nF; the 1 A pulse with a 1 ns rise
+* triggers the clamp. From 10 us to 40 us after the pulse ends: largest clamp current (iclamp_late_ma) and lowest
+* rail (vrail_late_min_v). Also prints the powered peak (peak_v) and the held node's highest value (vh_max_v).
+* The rail's level and limit are the specification's, so no corner's supply enters this bench.
+.param pd=0 vrail=5.5 trise=1n tpulse=40u
+.include fixtures/powered_rail.spice
+vlim lim 0 20m
+.tran 1n 80.2u 0 5n
+.meas tran peak_v max v(rail) from=39.9u to=40.5u
+.meas tran vh_max_v max v(xdut.vh) from=39.9u to=80.2u
+.meas tran iclamp_late max i(vsense) from=50.102u to=80.102u
+.meas tran vrail_late_min_v min v(rail) from=50.102u to=80.102u
+.control
+set num_threads=1
+save v(rail) i(vsense) v(xdut.vh)
+run
+let iclamp_late_ma = iclamp_late * 1000
+print iclamp_late_ma
+.endc
+.end

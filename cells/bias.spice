@@ -1,0 +1,112 @@
+* bias: the reference current of the holding comparator, on the held node VH.
+*
+* A weak-inversion beta multiplier (MN1 : MN2 = 1 : 8, Rp in MN2's source) makes Ip = n*Ut*ln(8)/Rp, PTAT.
+* A CTAT share is added to it: a stack of two NMOS diodes fed with Ip puts NS at 2*Vgs, and the follower MN5
+* (at a density far above the stack's) puts X = 2*Vgs(stack) - Vgs(MN5) ~0.26 V across Rc: Ic = X/Rc falls
+* steeply with temperature (about -0.6 %/K). The output IREF = Ip + Ic/5 is nearly flat over temperature, so
+* that V_REF = IREF*R2 (R2 in hold_comparator) tracks R1 and the sense finger's Ron: the holding current stays
+* within its corner budget where a PTAT IREF alone would move +/-27 %. Every resistor is res_high_po, so IREF*R2
+* is a ratio of resistors and does not move with the res corner.
+* The PMOS mirrors (L = 8 um, only gm/gds ~360) are cascoded: the loop's reference side is a stack of two PMOS
+* diodes (PB, PCAS), so IREF and Ip move little with VH from 2.8 to 6.5 V.
+*
+* EN = !PD | Q: PD (VDD-level) high puts the block to sleep unless the latch's Q (VH-level) is high. Asleep, the
+* gate lines are clamped to their off rails (PB, PCAS, PC to VH; NB, NS to VSS): no static current, leakage only.
+* Start-up: SU is precharged to VH while asleep (MPPRE) and coupled to VH by Csu (a supply ramp with EN high);
+* when EN rises MS (in series with MEN) pulls the PMOS diode line PB onto the NMOS diode line NB, which starts the
+* loop from its zero state; the loop's own current, copied by MNSD, then discharges SU and MS turns off. Once
+* started the start-up draws no current (SU at VSS, MNSD at Vds = 0).
+* READY: a replica of MN2 and Rp (MN2R, RR) against a PMOS copy of 1.25*Ip (MPR): with K = 8 the copy wins once
+* Ip is above ln(8/1.25)/(1.25*ln 8) = 71 % of its settled value; Y is clamped low asleep.
+*
+* Ports: PD (VDD-level CMOS, high = sleep), Q (the latch's output, VH-level), VH (supply, 2.8..6.5 V), VSS,
+*        IBN (a sink of ~Ip for the comparator's own PMOS diode: the loop's gate lines stay inside), IREF (current out of the block into R2
+*        of hold_comparator, ~0.16 uA at tt), READY (VH-level, high when Ip > ~70 % of its settled value).
+* Sized to: Ip ~0.12 uA at tt (0.10 .. 0.15 uA over -40..125 C); IREF within a few % over temperature; the whole
+*        block ~0.75 uA at tt; wake (READY) within 1 us of EN rising; zero current asleep.
+.subckt bias PD Q VH VSS IBN IREF READY
+
+* ---- enable logic: EN = NAND(PD, !Q), ENB = !EN (minimum 5 V inverters, L = 0.5 um; only gates to drive)
+xqn_p QN Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn_n QN Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xen_pa EN PD VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_pb EN QN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_na EN PD ENM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_nb ENM QN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenb_p ENB EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenb_n ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- PTAT core (beta multiplier)
+* MP2/MPC2: the reference side of the cascoded PMOS mirror, both diodes: PB = VH - Vsg, PCAS = VH - 2*Vsg.
+* W = 4 um, L = 8 um (gmid_pfet L = 8, tt: Vsg 1.1 V at 24 nA/um, gm/ID 14, gm/gds 360): moderate inversion
+* for matching; MN2's drain sits at PCAS, ~0.4 V above Rp at VH = 2.8 V and ss_cold: still saturated
+xmp2 PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc2 PCAS PCAS PB VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MP1/MPC1: the copy into MN1, same size; the cascode holds its Vsd near MP2's so the 1:1 ratio does not move with VH
+xmp1 A1 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc1 NB PCAS A1 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MN1: diode, W/L = 4/4 um: ~30 nA/um at 0.12 uA, weak inversion (gmid_nfet L = 4, tt: Vgs ~0.79 V, gm/ID ~18)
+xmn1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MN2: 8 x MN1 (8 fingers of 4 um): dVgs = n*Ut*ln 8 ~85 mV at tt
+xmn2 PCAS NB S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=5.8 as=5.8 pd=41 ps=41
+* Rp: 700 um of res_high_po w = 0.35 um, ~0.70 Mohm: Ip = 85 mV / 0.70 Mohm ~0.12 uA at tt
+xrp S2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
+
+* ---- start-up (no static current once started)
+* Csu: 64 um2 of MIM, ~0.13 pF, ~6x SU's other capacitance: SU follows a VH ramp while EN is already high
+xcsu VH SU sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* MPPRE: precharges SU to VH while asleep (EN low); small, L = 1 um
+xmppre SU EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MS, MEN: pull PB onto NB while SU is high and EN is high; W/L 1/2: a few uA of kick at VH = 5 V, limited by the
+* two diodes it bridges
+xms PB SU SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MS2: pulls the cascode line PCAS (MN2's drain) down with PB, so that both diodes of the reference side conduct
+xms2 PCAS SU SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmen SX EN NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MNSD: discharges SU with ~4x the loop current once it runs (W/L 16/2 against MN1's 4/4)
+xmnsd SU NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3
+
+* ---- sleep clamps (EN low): off rails on every gate line
+xslp_pb PB EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp_pcas PCAS EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp_pc PC EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp_nb NB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp_ns NS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp_y Y ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- CTAT share
+* MP3: feeds the stack with ~Ip (uncascoded: the stack's voltage moves with the log of its current only)
+xmp3 NS PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MN3, MN4: the stack, W/L 32/1 each: ~4 nA/sq, deep weak inversion (Vgs ~0.66 V at tt)
+xmn3 NS NS M34 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41 ps=41
+xmn4 M34 M34 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41 ps=41
+* MN5: the follower, W/L 1/16: ~3 uA/sq at Ic, 2.3 Vgs-decades above the stack: X = 2Vgs - Vgs5 ~0.26 V at tt
+xmn5 PC NS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Rc: 1500 um of res_high_po w = 0.35 um, ~1.5 Mohm: Ic ~0.18 uA at tt, 0.27 uA at -40 C, 0.07 uA at 125 C
+xrc X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1500
+* MP5: the CTAT mirror's diode, 5 units of 4/8 (one shared draw is fine: it sets a ratio with MP6 only)
+xmp5 PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- output: IREF = Ip (MP7) + Ic/5 (MP6), both cascoded
+xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc7 IREF PCAS O7 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp6 O6 PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc6 IREF PCAS O6 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- IBN: ~Ip sunk from the comparator's PMOS diode (a copy of MN1); off when asleep (NB at VSS)
+xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- READY: replica of MN2 + Rp against 1.25 x Ip
+* MPR/MPCR: W = 5 um against MP2's 4 um: 1.25 x Ip
+xmpr OR PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmpcr Y PCAS OR VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* MN2R, RR: copies of MN2 and Rp (their own draws)
+xmn2r Y NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=5.8 as=5.8 pd=41 ps=41
+xrr SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
+* RY1: Y's inverter with a low threshold (~1 V: weak PMOS 0.42/4, NMOS 2/1): Y is lifted by only 0.25*Ip, so
+* READY does not wait for Y's full swing
+xry1_p YB Y VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xry1_n YB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xry2_p READY YB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xry2_n READY YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends bias

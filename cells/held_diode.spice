@@ -1,0 +1,43 @@
+* held_diode: charges the held node VH from the rail, bypasses the diode at rest, and bounds VH from above.
+*
+* Ports: VDD  the rail (anode side)
+*        VH   the held node (cathode side): supply of latch, driver, comparator and bias
+*        QA   Q OR ARM from sr_latch, a VH-level signal: high holds the bypass PMOS off while the clamp is latched
+*             and through the re-arm window, so VH is not dumped into the collapsed rail at release
+*        VSS  ground, the substrate
+*
+* The diode is an n+ diffusion in an isolated p-well (diode_pw2nd_05v5 in deep n-well; p-well and deep n-well on
+* VDD, cathode VH). Its parasitic NPN (emitter n+ = VH, base p-well = VDD, collector deep n-well = VDD) has its
+* base and collector joined, so all of its current goes from VDD into VH: unlike a p+/n-well diode, whose vertical
+* PNP would send most of the current into the substrate and give VH only the base current.
+* The bypass PMOS's p+ drain on VDD sits in an n-well on VH: that junction is the kit's vertical PNP (pnp_05v5),
+* drawn here as a device so that its substrate current is simulated.
+* The VH limiter is a diode-connected PMOS stack that turns on a shunt NMOS; see the note beside it.
+.subckt held_diode VDD VH QA VSS
+* Held diode: 50 mA at 1 V or less at every corner (20 pF of reservoir plus ~13 pF of gate charged at ~1 V/ns).
+* The kit's model gives ~8 A/um2 at 1.0 V at tt; 25 um2 (5 x 5 um) still gives ~0.2 A at 1.0 V at ff_cold
+* (-40 C), four times the need, and no more reverse leakage than ~0.1 pA at 27 C.
+xd1 VDD VH sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
+* Bypass PMOS, gate QA: on at rest, so VH equals VDD and the standby currents come from the rail without the diode's
+* drop; 20 um x 0.5 um gives ~1 kohm at |Vgs| 5 V, ample for microamps; small, so its drain junction (the PNP's
+* emitter) stays small. Its n-well is on VH: on VDD it would drain VH into the collapsed rail through the p+ source.
+xmbyp VDD QA VH VH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* The bypass's p+ drain (emitter, VDD) in the n-well (base, VH) over the substrate (collector, VSS): ~6 um2 of
+* junction, as the kit's smallest vertical PNP (0.68 x 0.68 um emitter) times 12. It conducts only while VDD is more
+* than ~0.6 V above VH, early in a discharge, and then sends most of its current to VSS.
+xq1 VSS VH VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m=12
+* VH limiter: six diode-connected PMOS (W 0.5, L 2) from VH to G and 500 kohm of res_high_po from G to VSS; above
+* about six PMOS thresholds the stack current lifts G and the shunt NMOS (W 100, L 0.5) turns on. Sized for the
+* standby leakage: ~10 nA at VH 5.5 V, 27 C. A passive stack cannot also clamp at 6.5 V at every temperature (its
+* six thresholds move ~-10 mV/K): it bounds VH at ~8 V at tt; see docs/design-notes.md.
+xpl1 VH n1 n1 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl2 n1 n2 n2 n1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl3 n2 n3 n3 n2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl4 n3 n4 n4 n3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl5 n4 n5 n5 n4 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl6 n5 G G n5 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* 500 kohm pull-down of G: 0.35 um x 580 um of res_high_po (~300 ohm/sq body plus two heads), folded in layout
+xrl G VSS VSS sky130_fd_pr__res_high_po w=0.35 l=580
+* Shunt: 100 um, L 0.5: sinks tens of mA once G passes its threshold; off-current ~0.3 nA at 27 C
+xmsh VH G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=1 ad=29 as=29 pd=100.6 ps=100.6
+.ends held_diode

@@ -1,0 +1,87 @@
+* sr_latch: the clamp's set-dominant set-reset latch on the held node VH, with its minimum on-time, its power-up
+* state and the re-arm one-shot.
+*
+* Core: two cross-coupled inverters (Q = INV_A(QB), QB = INV_B(Q)). Set: MS (gate TRIG) pulls QB low, INV_A lifts Q.
+* Reset: MR1 (gate RST) in series with MR2 (gate EXP) pulls Q low. EXP = NOR(TM, TRIG): reset is possible only when
+* the on-time timer TM has run down and TRIG is low, so set overrides reset and RST is ignored during the minimum
+* on-time. TRIG is a VDD-level signal above or below VH: it drives NMOS gates only (and one PMOS of the EXP NOR,
+* which is off whenever TRIG is at or above VH - |Vtp|, and only makes EXP weaker when it is not).
+* Minimum on-time: TM is held at VH while Q is low (MPT); when Q rises it runs down through RT into CT (~2 us) and
+* EXP rises once TM falls below an NMOS threshold (the NOR's pull-up is 20 times weaker than its TM input). Reading
+* TM against a threshold and not against VH/2 keeps the time right when VH rises after the set (unpowered rail).
+* Re-arm one-shot: AD is charged to VH while Q is high (MPD) and runs down through RA into CA after Q falls;
+* ARM = NOR(ADB, Q) is high from Q's fall until AD passes an NMOS threshold; QA = NAND(QB, ADB) = Q OR (AD high)
+* = Q OR ARM holds the bypass PMOS off while the clamp is on and through the re-arm window.
+* Power-up: reset, by skew: INV_B's PMOS is 5x its NMOS in W/L and INV_A's NMOS equals its PMOS (2.5x stronger), so
+* each inverter favours Q low; 20 fF of MIM from QB to VH and from Q to VSS hold that state on a fast ramp.
+* Zero static current: every leg is complementary or a capacitor; TM and AD leave their resistors at VSS or VH.
+*
+* Ports: TRIG (from schmitt, VDD level), RST (from hold_comparator, VH level, high = reset request), Q (to driver,
+*        VH level), QB, QA (to held_diode's bypass gate), ARM (to rc_detector's shunt), VH, VSS
+* Sized to: minimum on-time 1.5..5 us over corners; ARM 0.5..2 us; TRIG to Q about 0.4 ns at ss corners with the
+* driver's input (~15 fF) on Q; power-up reset on a 20 us and a 100 ns ramp of VH with TRIG low, in mismatch.
+.subckt sr_latch TRIG RST Q QB QA ARM VH VSS
+* --- latch core
+* MS: set, W = 4 um: pulls QB down against INV_B's 1 um PMOS (10x in current) in ~0.1 ns
+xms QB TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* INV_A (QB -> Q): PMOS 4 um lifts Q (~30 fF with the driver's input) in ~0.2 ns; NMOS 4 um, as strong as 10 um of
+* PMOS, favours Q low at power-up
+xmpa Q QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmna Q QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* INV_B (Q -> QB): PMOS 1 um / NMOS 0.42 um x 2 um: favours QB high at power-up and lets MS win the set
+xmpb QB Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb QB Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power-up skew capacitors, 20 fF each (3.1 x 3.1 um of MIM)
+xcqb QB VH sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+xcq Q VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* reset stack, 6 um each: two in series (~7 um of PMOS equivalent) pull Q below INV_B's threshold (~0.65 VH) against
+* MPA's 4 um; INV_B then turns MPA off
+xmr1 Q RST r1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmr2 r1 EXP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* --- minimum on-time
+* MPT: holds TM at VH while Q is low; MNT: lets TM run down through RT while Q is high (1 um: ~5 k, << RT)
+xmpt TM Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnt tm1 Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RT x CT ~2 us: CT 2 pF (31 x 31 um of MIM), RT ~1 Mohm of res_high_po w = 0.35 um in four 250 um legs.
+* On-time ~ RT CT ln(TM0 / Vtn): TM0 = VH at the set, 2.8..5.5 V; Vtn 0.7..1.0 V
+xct TM VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xrt1 TM rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrt4 rt3 tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* EXPN = NOR(TM, TRIG): pull-up two 0.42 x 4 um PMOS in series, pull-downs 1 um: TM trips it near Vtn. EXPN rises
+* slowly (TM runs down at ~0.5 V/us): two inverters square it up, so MR2's gate is at VH once the time is up (a
+* slow, half-high EXP let the reset stack fight MPA to a standstill with Q at 4.1 V and TM held at 1.1 V by MPT).
+xmpe1 e1 TRIG VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpe2 EXPN TM e1 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmne1 EXPN TM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmne2 EXPN TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* first squaring inverter, L = 2 um: its crowbar current while EXPN crosses VH/2 stays near 10 uA for ~0.2 us
+xmpe3 EXPB EXPN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmne3 EXPB EXPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second inverter drives MR2's 6 um gate
+xmpe4 EXP EXPB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmne4 EXP EXPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- re-arm one-shot
+* MPD charges AD to VH while Q is high (QB low); MNDA lets it run down through RA once Q falls
+xmpd AD QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnda ad1 QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RA x CA ~0.65 us: CA 1 pF (22 x 22 um of MIM), RA ~650 kohm of res_high_po w = 0.35 um in two 325 um legs.
+* ARM width ~ RA CA ln(VH / Vtn): 1.1..2.2 x RA CA
+xca AD VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xra1 AD ra1 VSS sky130_fd_pr__res_high_po w=0.35 l=325
+xra2 ra1 ad1 VSS sky130_fd_pr__res_high_po w=0.35 l=325
+* ADB = NOT AD, threshold near Vtn (weak 0.42 x 4 um PMOS against a 1 um NMOS)
+xmpad ADB AD VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnad ADB AD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ARM = NOR(ADB, Q): 2 um series PMOS lift the shunt's gate and ~20 fF of wire in a few ns
+xmpr1 ar1 ADB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpr2 ARM Q ar1 VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnr1 ARM ADB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnr2 ARM Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* QA = NAND(QB, ADB): 2 um devices drive the bypass PMOS's gate (20 um x 0.5 um, ~25 fF) in ~1 ns
+xmpq1 QA QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpq2 QA ADB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnq1 QA QB qa1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnq2 qa1 ADB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends sr_latch
