@@ -30,8 +30,11 @@ xmps Y1 X DET DET sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 * leg then runs from DET alone and V_T+ is the same at VDD = 5 V and at VDD = DET (a VDD gate moved it 0.1..0.25 V).
 * At rest DET = 0 and every node of the leg sits at VSS. ~0.3 uA at Y1 ~1 V: MPS trips near 0.15 uA/um
 xmny Y1 DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* MZ: Z's pull-down, W = 4 um, L = 0.5 um: sinks ~1 mA at Y1 = 2.5 V, far above Z's pull-up
-xmz Z Y1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MZ: Z's pull-down, W = 4 um, L = 0.5 um: sinks ~1 mA at Y1 = 2.5 V, far above Z's pull-up. MZ2 in series, gate on
+* DET: at 125 C and VDD = DET = 0.5..1 V, MPS's off-current lifts Y1 to ~0.4 V before MNY wakes, and MZ alone then
+* pulled Z down and let TRIG follow VDD (0.5 V at ss_hot); the stack cuts that leakage by an order of magnitude
+xmz Z Y1 z1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmz2 z1 DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MPZ: Z's always-on pull-up, W = 1 um, L = 1 um: ~0.1 uA at VDD = 0.6 V, far above MZ's 1.2 nA of leakage at 125 C
 * (W = 0.42, L = 4 um lost to it and let TRIG follow VDD below 0.8 V at the hot corners); ~100 uA at VDD = 5 V, drawn
 * only while DET is above V_T-
