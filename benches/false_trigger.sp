@@ -5,14 +5,13 @@
 .include fixtures/stiff_rail.spice
 vrail src 0 pwl(0 0 20u 5.5 40u 5.5 40.1u 5.0 60u 5.0 60.1u 5.5 80u 5.5 80.1u 6.0)
 bpd pdsrc 0 v = {pd} * v(rail)
-.tran 5n 100u 0 20n
-.meas tran iclamp_max max i(vsense)
-.meas tran det_max_v max v(xdut.det)
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.det)
-run
+tran 0.1n 100u 0 20n
+meas tran iclamp_max max i(vsense)
+meas tran det_max_v max v(xdut.det)
 let iclamp_max_ma = iclamp_max * 1000
-print iclamp_max_ma
+print iclamp_max_ma det_max_v
 .endc
 .end

@@ -5,16 +5,16 @@
 .param pd=0 vrail=5.5 trise=1n tpulse=40u
 .include fixtures/powered_rail.spice
 vlim lim 0 20m
-.tran 1n 80.2u 0 5n
-.meas tran peak_v max v(rail) from=39.9u to=40.5u
-.meas tran vh_max_v max v(xdut.vh) from=39.9u to=80.2u
-.meas tran iclamp_late max i(vsense) from=50.102u to=80.102u
-.meas tran vrail_late_min_v min v(rail) from=50.102u to=80.102u
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.vh)
-run
+tran 0.1n 80.2u 0 10n
+* the pulse ends at 40 us + 100 ns + 1 ns
+meas tran peak_v max v(rail) from=39.9u to=40.5u
+meas tran vh_max_v max v(xdut.vh) from=39.9u to=80.2u
+meas tran iclamp_late max i(vsense) from=50.101u to=80.101u
+meas tran vrail_late_min_v min v(rail) from=50.101u to=80.101u
 let iclamp_late_ma = iclamp_late * 1000
-print iclamp_late_ma
+print peak_v vh_max_v iclamp_late_ma vrail_late_min_v
 .endc
 .end

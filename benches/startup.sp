@@ -10,7 +10,11 @@
 *           diodes of the reference side (MP2, MPC2) and so the whole loop run far above the settled current, and
 *           the loop settles from above once the sink is released. A beta multiplier settles from above onto its
 *           operating point whatever its start-up does: this copy is the reference.
-* The settled current is the mean of IREF (the current through a 0 V source in series with it) over 60..80 us.
+* The settled current is the mean of IREF (the current through a 0 V source in series with it) over 80..100 us. The
+* window is late because READY's replica node Y creeps to its rail for tens of us after a start (MPR/MPCR in
+* triode, a sub-nA excess), and its coupling into PB, PCAS and NB holds IREF a few % low meanwhile: at ss_cold the
+* tail lasts ~130 us and still reads ~1 % low in the window (ff_cold ~0.3 %); at tt and hot it is gone by 60 us. The forced
+* copy's Y has risen during the force, so the tail counts against the natural starts only.
 * ratio_fast, ratio_slow, ratio_pd are copies 1..3 as shares of copy 4; ratio_min is the least of them. A start-up
 * that leaves the loop in its zero state, or in a low-current state, reads far below 1.
 .include ../cells/bias.spice
@@ -70,14 +74,14 @@ ifrc4 xb4.pcas 0 pwl(0 0 0.2u 0 0.3u 1u 5u 1u 5.1u 0)
 .control
 set num_threads=1
 save i(vm1) i(vm2) i(vm3) i(vm4) v(VH2) v(PD3)
-tran 1n 80u 0 50n
-meas tran iref1 avg i(vm1) from=60u to=80u
-meas tran iref2 avg i(vm2) from=60u to=80u
-meas tran iref3 avg i(vm3) from=60u to=80u
-meas tran iref4 avg i(vm4) from=60u to=80u
-let ratio_fast = iref1 / iref4
-let ratio_slow = iref2 / iref4
-let ratio_pd = iref3 / iref4
+tran 1n 100u 0 50n
+meas tran i_fast avg i(vm1) from=80u to=100u
+meas tran i_slow avg i(vm2) from=80u to=100u
+meas tran i_pd avg i(vm3) from=80u to=100u
+meas tran i_forced avg i(vm4) from=80u to=100u
+let ratio_fast = i_fast / i_forced
+let ratio_slow = i_slow / i_forced
+let ratio_pd = i_pd / i_forced
 let ratio_min = ratio_fast
 if ratio_slow lt ratio_min
   let ratio_min = ratio_slow
@@ -85,7 +89,7 @@ end
 if ratio_pd lt ratio_min
   let ratio_min = ratio_pd
 end
-let iref_forced_ua = iref4 * 1e6
+let iref_forced_ua = i_forced * 1e6
 print ratio_fast ratio_slow ratio_pd ratio_min iref_forced_ua
 .endc
 .end

@@ -16,8 +16,10 @@
 .subckt held_diode VDD VH QA VSS
 * Held diode: 50 mA at 1 V or less at every corner (20 pF of reservoir plus ~13 pF of gate charged at ~1 V/ns).
 * The kit's model gives ~8 A/um2 at 1.0 V at tt; 25 um2 (5 x 5 um) still gives ~0.2 A at 1.0 V at ff_cold
-* (-40 C), four times the need, and no more reverse leakage than ~0.1 pA at 27 C.
-xd1 VDD VH sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
+* (-40 C), four times the need, and no more reverse leakage than ~0.1 pA at 27 C. rs_int = 0, as the kit's own ESD
+* variant of this diode sets it: the kit's default gives the 25 um2 diode ~4e-11 ohm of series resistance, whose
+* 2.5e10 S in the matrix left ~10 uA of rounding error in every current at 5 V (a false standby figure)
+xd1 VDD VH sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20 rs_int=0
 * Bypass PMOS, gate QA: on at rest, so VH equals VDD and the standby currents come from the rail without the diode's
 * drop; 20 um x 0.5 um gives ~1 kohm at |Vgs| 5 V, ample for microamps; small, so its drain junction (the PNP's
 * emitter) stays small. Its n-well is on VH: on VDD it would drain VH into the collapsed rail through the p+ source.
@@ -26,16 +28,17 @@ xmbyp VDD QA VH VH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd
 * junction, as the kit's smallest vertical PNP (0.68 x 0.68 um emitter) times 12. It conducts only while VDD is more
 * than ~0.6 V above VH, early in a discharge, and then sends most of its current to VSS.
 xq1 VSS VH VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m=12
-* VH limiter: six diode-connected PMOS (W 0.5, L 2) from VH to G and 500 kohm of res_high_po from G to VSS; above
-* about six PMOS thresholds the stack current lifts G and the shunt NMOS (W 100, L 0.5) turns on. Sized for the
-* standby leakage: ~10 nA at VH 5.5 V, 27 C. A passive stack cannot also clamp at 6.5 V at every temperature (its
-* six thresholds move ~-10 mV/K): it bounds VH at ~8 V at tt; see docs/design-notes.md.
-xpl1 VH n1 n1 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl2 n1 n2 n2 n1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl3 n2 n3 n3 n2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl4 n3 n4 n4 n3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl5 n4 n5 n5 n4 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl6 n5 G G n5 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* VH limiter: six diode-connected PMOS (W 0.5, L 2; source and n-well up, gate and drain down) from VH to G and
+* 500 kohm of res_high_po from G to VSS; above about six PMOS thresholds the stack current lifts G and the shunt NMOS
+* (W 100, L 0.5) turns on. Sized for the standby leakage: G at 2 mV (4 nA) at VH 5 V, 27 C, and 18 nA at 5.5 V
+* (over the 10 nA budget), 35 mV (70 nA) at 5 V, 125 C. A passive stack cannot also clamp at 6.5 V: G reaches only
+* 80 mV at 6.5 V (tt, 27 C) and the shunt wakes above ~9 V; see docs/design-notes.md (VH limiter).
+xpl1 n1 n1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl2 n2 n2 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl3 n3 n3 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl4 n4 n4 n3 n3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl5 n5 n5 n4 n4 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl6 G G n5 n5 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * 500 kohm pull-down of G: 0.35 um x 580 um of res_high_po (~300 ohm/sq body plus two heads), folded in layout
 xrl G VSS VSS sky130_fd_pr__res_high_po w=0.35 l=580
 * Shunt: 100 um, L 0.5: sinks tens of mA once G passes its threshold; off-current ~0.3 nA at 27 C
