@@ -1,38 +1,56 @@
 * holding: {vdd} through a 200 mA limit with 1 nF; the 1 A pulse with a 1 ns rise (at 40 us) sets the latch. The
 * limit stays at 200 mA until 6 us after the pulse, past the latch's minimum on-time, so a comparator that never
 * holds is caught: q_held_6us is Q / VH just before the ramp (1 = still latched). Then the limit ramps to zero over
-* 10 us. ihold_ma is the clamp current at the first fall of Q after the set, read where Q / VH passes 0.9 (the start of
-* the reset: the driver's first stage trips while Q is still above VH / 2, and the array's current is already
-* collapsing by then); retriggers counts the sets after it.
+* 10 us. ihold_ma is the clamp current when the latch first resets after the set, read where the array's gate first
+* falls below 0.8 VH, at the last time point before that crossing (while latched the gate sits at VH; the array, deep
+* in triode, still carries the whole supply current there, and the gate then collapses within ~1 ns; Q itself falls late and slowly against the driver's trip, and a reading on Q caught the current
+* already collapsing); retriggers counts the sets after that reset (rises of Q / VH through 0.5).
 .param pd=0 vrail={vdd} trise=1n tpulse=40u
 .include fixtures/powered_rail.spice
 * Q as a share of VH, from the latch's output inside the core
 bqn qn 0 v = v(xdut.xcore.q) / max(v(xdut.vh), 0.1)
+* the array's gate as a share of VH
+bgn gn 0 v = v(xdut.gate) / max(v(xdut.vh), 0.1)
 vlim lim 0 pwl(0 0.2 46u 0.2 56u 0 70u 0)
 .control
 set num_threads=1
-save v(rail) i(vsense) v(xdut.vh) v(qn)
+save v(rail) i(vsense) v(xdut.vh) v(qn) v(gn)
 tran 0.1n 70u 0 10n
 meas tran q_held_6us find v(qn) at=45.99u
 meas tran tqset when v(qn)=0.5 rise=1 from=39.9u
-meas tran tqfall when v(qn)=0.9 fall=1 from=39.9u
-meas tran ihold find i(vsense) at=tqfall
 meas tran peak_v max v(rail) from=39.9u to=40.5u
 meas tran vh_max_v max v(xdut.vh) from=39.9u to=70u
-meas tran vh_at_release find v(xdut.vh) at=tqfall
-let ihold_ma = ihold * 1000
-* sets after the first release: rising crossings of Q / VH through 0.5 after tqfall
-let qd = v(qn) gt 0.5
+* the first fall of GATE / VH through 0.8 from 41 us (1 us after the set, inside any minimum on-time: a dip while VH
+* leaps with the pulse is no reset), and the sets after it. A latch that never resets carried the clamp down to zero
+* current: ihold_ma is then 0.
+let qv = v(qn)
+let gv = v(gn)
+let ic = i(vsense)
+let vhv = v(xdut.vh)
 let tv = time
 let n = length(tv)
 let k = 1
+let kfall = 0
 let retriggers = 0
 while k < n
-  if (tv[k] gt tqfall) & (qd[k] gt qd[k-1])
+  if (kfall eq 0) & (tv[k] gt 41u) & (gv[k] lt 0.8) & (gv[k-1] ge 0.8)
+    let kfall = k
+  end
+  if (kfall gt 0) & (k gt kfall) & (qv[k] gt 0.5) & (qv[k-1] le 0.5)
     let retriggers = retriggers + 1
   end
   let k = k + 1
 end
-print q_held_6us ihold_ma retriggers peak_v vh_max_v vh_at_release
+let ihold_ma = 0
+let vh_at_release = 0
+let tqfall = 0
+if kfall gt 0
+  let ihold_ma = ic[kfall-1] * 1000
+  let vh_at_release = vhv[kfall-1]
+  let tqfall = tv[kfall]
+else
+  echo "holding: the latch never reset"
+end
+print q_held_6us ihold_ma retriggers peak_v vh_max_v vh_at_release tqfall
 .endc
 .end

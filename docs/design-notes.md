@@ -1,0 +1,65 @@
+# reengageclamp: design notes
+
+Each design failure met while building the macro, with its cause and its fix (or why it stays open). Figures are
+from the schematic (no block is drawn yet); each names its bench and corner.
+
+## Sizing scripts
+
+- **m= on a project subcircuit is lost.** A multiplier on an instance of a project subcircuit that wraps a kit
+  device did not reach the device; on the kit device's own instance it works. Fix: the sizing decks put m on the kit
+  device instance.
+- **Very wide single fingers have no model.** A single finger above about 1000 um of W falls outside the kit's
+  binned models. Fix: the tables use fingers, and the clamp array uses 5 um fingers with m.
+- **A false gm/ID rise at very low Vgs.** Deep in weak inversion the kit's drain current flattens at its leakage
+  floor and gm/ID read off it climbs falsely. Fix: the table stops where the current reaches the leakage floor.
+- **Slew at a fixed level.** Inverter slews were taken at 3 V on a 4.5 V supply to stay clear of the tails; the
+  fan-out and fixed-load delay curves are separate tables and are not mixed.
+
+## Simulation
+
+- **A coarse print step stalled the transient.** With `tran 2n 80u 0 10n` the powered benches crawled at the rail's
+  ~0.7 V point of the power-up ramp (33,000 accepted and 11,000 rejected points in 5 us; a cycle run passed
+  18 minutes). The same deck with a 0.1 ns print step runs the whole 80 us in ~20 s. Cause: ngspice's first step
+  sizes follow the print step, and the larger ones put the circuit on a path of tiny steps. Fix: every bench uses a
+  0.1 ns print step with a maximum step.
+- **The kit's n+/p-well diode gave a false standby current.** The held diode read -6 to -10 uA (current out of
+  the VDD pin) at 5 V with its two ends at the same voltage; standby at tt read -2.5 uA with PD high. Cause: the
+  kit's diode_pw2nd_05v5 carries rs = 981e-12 divided by its area, ~4e-11 ohm for 25 um2; its 2.5e10 S in the
+  matrix leaves rounding errors of microamps in the currents at 5 V. Fix: rs_int = 0 on the instance, as the kit's
+  own ESD variant of the same diode sets it. Standby at tt then reads 1.40 uA (PD low) and 0.023 uA (PD high).
+- **.meas results were not vectors in the control block.** Netlist `.meas` lines ran after the control block's
+  `run`, so the control block's arithmetic found no vector. Fix: every bench measures inside its control block.
+
+## Blocks
+
+- **Schmitt leak at the hot corners.** At 125 C with VDD = DET at 0.5 to 1 V, the sense PMOS's off-current lifted
+  Y1 to ~0.4 V before its pull-down woke, and Z's pull-down alone then let TRIG follow VDD (0.5 V at ss_hot). Fix:
+  a second pull-down in series with its gate on DET, and a stronger always-on pull-up of Z (W/L 1/1 in place of
+  0.42/4, which lost to the leakage).
+- **Latch reset fight.** A slow, half-high end-of-on-time signal (the NOR of the timer and TRIG) let the reset
+  stack fight the latch's PMOS to a standstill with Q at 4.1 V and the timer held at 1.1 V. Fix: two squaring
+  inverters, so the reset stack's second gate is at VH once the time is up.
+- **VH limiter stack wired with each gate on its source.** The limiter's six PMOS had their gates on their own
+  sources: six off devices, no limiter at all. Fix: each is diode-connected (source and n-well up, gate and drain
+  down).
+- **VH limiter cannot clamp at 6.5 V (open).** A passive diode-connected stack moves about 84 mV a decade a device:
+  with six devices the 1 V between 5.5 V (10 nA budget) and 6.5 V is only two decades, so G reaches 80 mV at
+  6.5 V (tt, 27 C) and the shunt wakes above ~9 V. The stack itself is over its budget at 5.5 V (18 nA at 27 C). The
+  release bench reads VH up to 7.3 V at tt and 7.6 V at ss_hot (powered_vh_max, pending). The way to it is a pass
+  device between the rail and VH (and the Schmitt's supply) that cuts off near 6 V, so the limiter sees microamps
+  and not the whole bypass and diode current; not built yet.
+- **Bias start-up kick too short.** With 0.13 pF on the start-up node and a discharge at 4x the loop current,
+  the kick ended within 40 ns of EN rising; at ss_cold the loop then fell back to ~6 nA for microseconds, and in the
+  holding bench at pd = 1 the comparator's reference stood near zero after the set. The clamp then released late or
+  (in one run) not at all. Fix: 0.5 pF and a 1x discharge: the least IREF over 0.5 to 15 us after a start is now
+  141 nA of 141 nA settled at ss_cold (startup bench's fast-ramp copy, a local variant printing the minimum).
+
+## Benches
+
+- **Holding current read on a collapsing clamp.** Read where Q / VH falls through 0.5, the holding current came out
+  35 mA at tt in one run and 69 mA in another of the same deck: the driver's first stage trips while Q is still
+  above VH / 2, so the array's current was already falling. Fix: the bench reads the current where Q / VH first
+  falls through 0.9, from 1 us after the set.
+- **Wake-up timed on READY alone.** READY rises at 70 % of I_REF; V_REF then creeps for ~10 us more (after the
+  READY replica's node settles). Fix: wake-up is timed until READY is high, V_REF stays within 5 % of its settled
+  value and the comparator's output has settled (14.6 us at tt).
