@@ -9,8 +9,9 @@ vlim lim 0 29m
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.vh) v(set)
-* a small print step: a coarse one let ngspice's first steps stall the power-up at ~0.7 V
-tran 0.1n 80u 0 10n
+* a small print step (a coarse one let ngspice's first steps stall the power-up at ~0.7 V) and a 1 ns largest step
+* (with 10 ns one step of the solver flipped the latched latch to its other state with no reset acting)
+tran 0.1n 80u 0 1n
 * the pulse ends at tpulse + width + trise = 40 us + 100 ns + 10 ns
 let t_end = 40.11e-6
 let t_stop = 80e-6

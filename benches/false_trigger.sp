@@ -8,7 +8,7 @@ bpd pdsrc 0 v = {pd} * v(rail)
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.det)
-tran 0.1n 100u 0 20n
+tran 0.1n 100u 0 2n
 meas tran iclamp_max max i(vsense)
 meas tran det_max_v max v(xdut.det)
 let iclamp_max_ma = iclamp_max * 1000

@@ -14,8 +14,9 @@ bgn gn 0 v = v(xdut.gate) / max(v(xdut.vh), 0.1)
 vlim lim 0 pwl(0 0.2 46u 0.2 56u 0 70u 0)
 .control
 set num_threads=1
+* a 1 ns largest step: with 10 ns one step of the solver could flip the latched latch with no reset acting
 save v(rail) i(vsense) v(xdut.vh) v(qn) v(gn)
-tran 0.1n 70u 0 10n
+tran 0.1n 70u 0 1n
 meas tran q_held_6us find v(qn) at=45.99u
 meas tran tqset when v(qn)=0.5 rise=1 from=39.9u
 meas tran peak_v max v(rail) from=39.9u to=40.5u

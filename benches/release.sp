@@ -9,8 +9,9 @@
 vlim lim 0 20m
 .control
 set num_threads=1
+* a 1 ns largest step: with 10 ns one step of the solver could flip the latched latch with no reset acting
 save v(rail) i(vsense) v(xdut.vh) v(xdut.xcore.trig)
-tran 0.1n 80.2u 0 10n
+tran 0.1n 80.2u 0 1n
 * the pulse ends at 40 us + 100 ns + 1 ns
 meas tran peak_v max v(rail) from=39.9u to=40.5u
 meas tran vh_max_v max v(xdut.vh) from=39.9u to=80.2u

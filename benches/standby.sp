@@ -7,7 +7,7 @@ vpd pdsrc 0 pwl(0 0 1u 0 2u 5 100u 5 100.1u 0)
 .control
 set num_threads=1
 save v(rail) i(vsense)
-tran 0.1n 200u 0 100n
+tran 0.1n 200u 0 5n
 meas tran iq_high avg i(vsense) from=80u to=100u
 meas tran iq_low avg i(vsense) from=180u to=200u
 let iq_pd_high_ua = iq_high * 1e6

@@ -11,7 +11,7 @@ brst rstn 0 v = v(xdut.xcore.rst) / max(v(xdut.vh), 0.1)
 .control
 set num_threads=1
 save v(rail) v(xdut.vh) v(xdut.ks) v(xdut.xcore.vref) v(rdy) v(rstn)
-tran 0.1n 160u 0 50n
+tran 0.1n 160u 0 5n
 let vref = v(xdut.xcore.vref) - v(xdut.ks)
 meas tran vref_end find vref at=159.9u
 meas tran t_ready when v(rdy)=0.5 rise=last
