@@ -1,7 +1,7 @@
 * hold_comparator: the holding-current comparator, on the held node VH.
 *
 * R1 (~100 ohm, SNS to KS) carries the sense finger's current: V_SNS = I_sense*R1. R2 (IREF to KS) turns the
-* bias's reference current into V_REF = IREF*R2 (~7 mV). Both are returned to the array's Kelvin source KS.
+* bias's reference current into V_REF = IREF*R2 (~8 mV). Both are returned to the array's Kelvin source KS.
 * Stage 1: a PMOS pair (MPA on SNS, MPB on V_REF; inputs at 0..10 mV above VSS), n-wells on VH so that body effect
 * lifts the tail node T to ~1.6 V and leaves room for an NMOS mirror load in moderate inversion (its offset then
 * counts ~1/3 of the pair's). Stage 2: NMOS common source MN6 against a PMOS current source. Last stage: the
@@ -14,15 +14,16 @@
 * Ports: SNS (sense finger's source), KS (Kelvin source), Q (latch output, VH level), RST (to sr_latch, VH level,
 *        high = reset request), VH, VSS, IBN (bias's sink of ~Ip, feeds the PMOS diode MPD), IREF (bias current in),
 *        READY (from bias).
-* Sized to: V_REF ~7 mV (threshold ~95 mA of array current at tt); input offset sigma ~0.4 mV (pair 40/8 um);
+* Sized to: V_REF ~8 mV (threshold ~95 mA of array current at tt); input offset sigma ~1 mV (pair 40/8 um, over the 0.4 mV budget: see docs/design-notes.md);
 *        tail ~0.45 uA idle, ~1.6 uA with Q high; lag on a 1.6 mV/us ramp 1 us or less.
 .subckt hold_comparator SNS KS Q RST VH VSS IBN IREF READY
 
 * ---- R1, R2
 * R1: four 5.73 x 6 um res_high_po in parallel, ~103 ohm (head-dominated: 2 x 59 ohm a piece); ~0.1 mA at 1 A peak
 xr1 SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6 m=4
-* R2: 48 um of res_high_po w = 0.35 um, ~49 kohm: V_REF = IREF*R2 ~7.1 mV at tt
-xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=48
+* R2: 53 um of res_high_po w = 0.35 um, ~54 kohm: V_REF = IREF*R2 ~8 mV at tt, for a holding threshold near 95 mA
+* static on the 1:1000 sense finger (48 um, tuned for a 1:1100 array, gave the same threshold there)
+xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=53
 
 * ---- local inverters: QN = !Q (boost switches), READYB = !READY (hold clamp)
 xqn_p QN Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,7 +5,7 @@
 *        PD   power-down, 5 V CMOS level, high = sleep; drives gates only
 *
 * The RC detector sees a fast rise of the rail and the Schmitt sets the latch; the latch drives the array through
-* the tapered driver; the clamp stays on until its own current, read on the 1:1100 sense finger, falls below the
+* the tapered driver; the clamp stays on until its own current, read on the 1:1000 sense finger, falls below the
 * holding current. The control runs from the held node VH, a 20 pF reservoir charged from the rail through the held
 * diode, because the latched clamp pulls a current-limited rail to tens of millivolts.
 * The core (core.spice) is the part to be drawn; the detector, reservoir and array stay schematic here.

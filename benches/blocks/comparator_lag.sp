@@ -2,7 +2,7 @@
 *
 * Two copies of bias + hold_comparator on one VH. Copy 1 sees V_SNS fall at 0.05 mV/us: the level at which its RST
 * rises is the static threshold vth_mv (its own lag there is ~0.1 mV). Copy 2 sees V_SNS fall at 1.6 mV/us, the
-* rate of the holding bench (a 200 mA limit ramping to zero in 10 us, read on the 1:1100 finger and ~100 ohm):
+* rate of the holding bench (a 200 mA limit ramping to zero in 10 us, read on the 1:1000 finger and ~100 ohm):
 * lag_us is from V_SNS crossing vth_mv to RST crossing VH/2. V_SNS is made by a PWL source behind 400 ohm (the
 * sense finger's Ron) into R1; KS returns to ground through the array's 0.15 ohm source bus. PD is high, so only
 * Q keeps the bias awake, as in a discharge on a sleeping macro.

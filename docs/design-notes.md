@@ -54,6 +54,25 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   (in one run) not at all. Fix: 0.5 pF and a 1x discharge: the least IREF over 0.5 to 15 us after a start is now
   141 nA of 141 nA settled at ss_cold (startup bench's fast-ramp copy, a local variant printing the minimum).
 
+- **A latched latch flipped in one solver step.** In one mismatch sample at tt the clamp released at 200 mA, 3 us
+  after the set, with the comparator's reset request and the end-of-on-time signal both low. Cause: a 10 ns largest
+  step; in one 4 ns step the solver moved the latch to its other stable state while the on-time NOR's output crossed
+  its squaring inverter's threshold. The same sample with a 1 ns largest step holds, and releases at 67 mA. Fix: the
+  benches with a latched phase (holding, release, cycle) use a 1 ns largest step.
+- **Sense ratio.** The array was first 1100 fingers (1:1100); it is now the plan's 5 mm of 1000 fingers against the
+  one sense finger (1:1000), with R2 lengthened from 48 to 53 um so that the holding threshold stays where it was.
+- **Offset above its budget (open).** The comparator's input pair (40/8 um, 320 um2 a device) gives ~1 mV of offset
+  sigma with the kit's 17.3 mV um for the 5 V PMOS, against the 0.4 mV budget (which needs ~1900 um2 a device). The
+  12-sample holding run at tt still lands inside 40 to 150 mA (41 to 110 mA), but with a sigma of ~20 mA.
+- **Path budget (open).** DET at V_T+ to 1.05 A in the array takes 2.9 ns at tt and 3.9 ns at ss_hot (discharge,
+  10 ns rise) against the 2.5 ns budget. The peaks stay at 3.4 to 4.9 V, far inside 7.5 V: the driver's gate follows
+  VH, which follows the rail through the bypass from the start of the edge, so the array conducts before the Schmitt
+  trips. The budget is kept as written and reported as missed.
+- **VH droop while latched (open).** VH falls ~0.23 V/us while latched (6.6 V at the set to 3.8 V at the release,
+  holding at tt, pd 0), about 7.5 uA on ~33 pF against the 4 uA budget; at pd 1 it reaches 3.1 V at the release.
+  The comparator with its boosted tail and the bias draw ~2.7 uA (comparator_lag bench, two copies 5.4 uA); the
+  rest is not yet accounted for. The holding rows are met, but the margin to the bias's 2.8 V floor is thin.
+
 ## Benches
 
 - **Holding current read on a collapsing clamp.** Read where Q / VH falls through 0.5, the holding current came out

@@ -1,0 +1,98 @@
+# reengageclamp
+
+An active 5 V rail ESD clamp hard macro on SKY130 (g5v0d10v5 devices throughout). An RC detector sees a fast rise
+of the rail and sets a latch; the latch drives a 5 mm NMOS array through a tapered driver, and the clamp stays on
+through the whole discharge until its own current, read on a 1:1000 sense finger, falls below a holding current of
+40 to 150 mA. A current-limited powered rail (under 30 mA) therefore cannot hold it on. The control runs from a held
+node VH, a 20 pF MIM reservoir charged from the rail through an n+/p-well diode, because the latched clamp pulls a
+current-limited rail to tens of millivolts. Ports: VDD, VSS, PD (high = sleep).
+
+This release is the whole macro in transistors, schematic only: every block of the plan, benched at every corner.
+The core's layout, the behavioural model, the planted faults and the datasheet are not built yet (signoff/pending).
+
+## Block diagram
+
+```
+ VDD ──┬──────────┬────────────────────────────────────────────────┬─ Rbus_d 0.15 ohm ─┐
+       │          │ held_diode: n+ in isolated p-well, PMOS bypass │                   │ clamp_array
+  rc_detector     │ (gate QA = Q OR ARM), pnp_05v5 (bypass drain), │             D ┌───┴─────────────┐
+  2 pF MIM to VDD ▼ VH limiter (6 diode PMOS + shunt)              │               │ M0 1000 x 5 um  │
+  39 k to VSS    VH ── reservoir 20 pF MIM                         │   GATE        │ Ms    1 x 5 um  │
+  re-arm NMOS     │    supplies latch, driver, comparator, bias    │ ─────────────►│ (sense)         │
+  (gate ARM)      ▼                                                │               └──┬────────┬─────┘
+       │DET   schmitt ─TRIG─► sr_latch ─Q─► driver (NOR of Q and TRIG, 4 stages) ─GATE  SNS  KS
+       └────► (on VDD)        set-dominant,  │Q, QA, ARM                            │     │ Rbus_s
+                              min on-time    │                                      │    VSS
+                                 ▲ RST       ▼ EN = !PD | Q                         │
+                       hold_comparator ◄── bias (beta multiplier + CTAT share,     │
+                       R1 SNS─KS, R2 IREF─KS    start-up, READY) ◄── PD            │
+                          ▲ V_SNS ◄──────────────────────────────────────────────────┘
+```
+
+## Results
+
+Every figure is from the schematic (no block is drawn), with estimated wire loads, from the last whole sign-off run
+(`signoff run signoff/reengageclamp.toml`); the bench and corner are named beside each. Corners: tt (5.0 V, 27 C),
+ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C), ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), with the kit's
+resistor and capacitor corners high at ss and low at ff. pd = 0 and 1 gave the same figures to the digits shown
+unless both are given.
+
+| row | limit | figure (bench, corner) | state |
+|---|---|---|---|
+| Discharge peak, 1 A, 10 ns rise | at most 7.5 V | 3.39 (tt) to 4.92 V (ff_cold), discharge | met |
+| Discharge plateau current | 1 A or more | 1.12 A (tt), 1.12 to 1.13 A over corners, discharge | met |
+| Fast-edge peak, 1 A, 1 ns rise | at most 9 V | 3.39 (tt) to 4.90 V (ff_cold), fast_edge | met |
+| path_ns, DET at V_T+ to 1.05 A, 10 ns rise | 2.5 ns budget | 2.94 (tt), 3.28 (ss_cold), 3.92 (ss_hot), 3.21 (ff_cold), 1.78 ns (ff_hot), discharge | budget missed (peaks far inside the row) |
+| path_ns, 1 ns rise | | 1.27 (tt), 0.92 (ss_cold), 2.53 (ss_hot), 0.62 (ff_cold), 1.84 ns (ff_hot), fast_edge | printed |
+| Release: clamp current 10 to 40 us after the pulse | at most 1 mA | 0.0015 (tt) to 0.0072 mA (ff_hot), release | met |
+| Release: lowest rail | at least 4.5 V | 5.50 V at every corner, release | met |
+| Powered peak, 1 ns pulse on 5.5 V | at most 10.5 V | 8.27 (tt) to 8.53 V (ss_hot), release | met |
+| VH on the powered pulse (powered_vh_max) | at most 6.5 V | 7.29 (tt) to 7.64 V (ss_hot), release | missed, pending |
+| Largest core gate on the powered pulse (powered_gate_max) | at most 6.5 V | 7.29 (tt) to 7.64 V (ss_hot), release | missed, pending |
+| Holding current | 40 to 150 mA | tt 77.6 / 68.7 (pd 0 / 1); ss_cold 60.3 / 55.0; ss_hot 58.0 / 50.2; ff_cold 97.0 / 93.7; ff_hot 90.5 / 82.5 mA, holding | met |
+| Holding current, 12-sample mismatch at tt | 40 to 150 mA | pd 0: 47.4 to 110.4 mA (mean 73.7, sigma 21.0); pd 1: 41.2 to 101.8 mA (mean 66.2, sigma 20.4), holding | met |
+| Latched 6 us after the set at 200 mA | Q high | at every corner and pd, holding | met |
+| Retriggers after the release | 0 | 0 at every corner and pd, holding | met |
+| No false trigger | at most 1 mA | 0.13 (ff_hot) to 0.43 mA (ss_cold), false_trigger | met |
+| Standby, PD low, 5 V | at most 3 uA | 1.40 uA (tt), standby | met |
+| Standby, PD high, 5 V | at most 0.3 uA | 0.023 uA (tt), standby | met |
+| Stretch: PD high at 125 C | at most 1 uA | 1.87 uA (tt process, 125 C), standby | missed (stretch: the array's leakage) |
+| Wake-up, PD falling to a valid comparator | at most 20 us | 3.10 (tt), 3.06 (ss_cold) to 3.35 us (ff_cold), wake | met |
+| Main function at typical | at most 10 us | 3.87 / 3.89 us (pd 0 / 1, tt), cycle | met |
+| Main function at every corner | at most 10 us | 2.99 (ff_cold) to 4.23 us (ss_cold), cycle | met |
+| Bias start-up | at least 0.9 | 0.999 (ss_cold) to 1.000, startup | met |
+| Comparator lag on the 1.6 mV/us ramp | at most 1 us | 0.71 (tt), 0.56 to 0.69 us over corners, comparator_lag (block bench) | met |
+| Model agreement | at most 5 % | not measured: the model is not built | pending |
+| Stretch: discharge peak at most 6.5 V | at most 6.5 V | 4.92 V worst (discharge); the sign-off command leaves this stretch row unmeasured because the discharge deck has no {vdd} (its rail is unpowered) | printed as not measured |
+
+The design review's findings and the second review's cases, each with its run and state, are in docs/review.md;
+each design failure met, with its cause and fix, in docs/design-notes.md.
+
+## Tools this project needs
+
+- `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed
+  off; `SIGNOFF OPEN` or `SIGNOFF FAIL` is not. This release ends `SIGNOFF FAIL`: the rows in signoff/pending
+  (the powered gate voltages and the model) are not met.
+- ngspice 45, the SKY130 kit under $PDK_ROOT (sky130A), Python 3 with numpy, scipy, matplotlib and pytest (installed
+  into build/venv by `make venv`).
+
+## Commands
+
+    make cycle    # the main job: the whole macro through a 1 A pulse on a 29 mA-limited rail at tt, pd 0 and 1
+    make test     # the tests: pytest on the project's Python, the whole sign-off run, then signoff/pending
+
+`make bench BENCH=holding CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what the project uses and
+runs `make test`; a whole run takes about 15 minutes on 8 cores.
+
+## Files
+
+- cells/: one hand-written subcircuit a block, the reason for each size beside its device: rc_detector, schmitt,
+  sr_latch, driver, hold_comparator, bias, held_diode, reservoir, clamp_array; core.spice (the part to be drawn,
+  with its wire loads) and reengageclamp.spice (the top level) above them.
+- benches/: plain ngspice decks (discharge, fast_edge, release, holding, false_trigger, standby, wake, cycle,
+  startup), their fixtures (the 60 V pulse source and 50 ohm line, the current-limited supply, the powered and stiff
+  rails) and block benches under benches/blocks/ (comparator_lag is judged; the others were used while sizing).
+- sizing/: the gm/ID, inverter-delay and mismatch table scripts and their generated tables (sizing/tables/).
+- signoff/: the configuration, the locked limits copy (never edited) and the pending list.
+- tests/: pytest on the sizing scripts' measurement code.
+- docs/: design notes and the review table.
