@@ -192,16 +192,9 @@ def load(path=TABLE):
     """{(corner, supply): {'cin_per_um': x, 'fanout': {column: array}, 'cap': {column: array}}}, each curve sorted by
     its load per um. A missing file, a garbled row or a curve of fewer than two points raises."""
     path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing: run python3 sizing/delay.py build")
-    lines = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
-    if not lines or lines[0].split(",") != list(COLUMNS):
-        raise ValueError(f"{path}: header is not {','.join(COLUMNS)}")
     groups = {}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split(",")
-        if len(words) != len(COLUMNS):
-            raise ValueError(f"{path}: row {number} has {len(words)} fields")
+    for number, words in kit.table_rows(path, COLUMNS, "sizing/delay.py"):
+        line = ",".join(words)
         try:
             numbers = [float(words[1]), float(words[2])] + [float(w) for w in words[4:]]
         except ValueError as error:

@@ -170,16 +170,9 @@ def load(device, path=None):
     if device not in DEVICES:
         raise ValueError(f"unknown device {device!r}; one of {', '.join(DEVICES)}")
     path = Path(path or TABLES / f"gmid_{device}.csv")
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing: run python3 sizing/gmid.py build")
-    lines = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
-    if not lines or lines[0].split(",") != list(COLUMNS):
-        raise ValueError(f"{path}: header is not {','.join(COLUMNS)}")
     groups = {}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split(",")
-        if len(words) != len(COLUMNS):
-            raise ValueError(f"{path}: row {number} has {len(words)} fields")
+    for number, words in kit.table_rows(path, COLUMNS, "sizing/gmid.py"):
+        line = ",".join(words)
         try:
             values = [float(w) for w in words[2:]]
         except ValueError as error:

@@ -21,6 +21,24 @@ LIMITS = ROOT / "signoff" / "reengageclamp.limits.toml"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 
 
+
+def table_rows(path, columns, generator):
+    """The data rows of a generated CSV table as (row number, fields), each with as many fields as columns.
+    A missing file, a header other than columns or a row of another width raises; comment lines (#) are skipped."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run python3 {generator} build")
+    lines = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split(",") != list(columns):
+        raise ValueError(f"{path}: header is not {','.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split(",")
+        if len(words) != len(columns):
+            raise ValueError(f"{path}: row {number} has {len(words)} fields")
+        rows.append((number, words))
+    return rows
+
 def kit_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:

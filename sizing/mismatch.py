@@ -128,15 +128,10 @@ def build(seeds=SEEDS, path=TABLE):
 def load(path=TABLE):
     """[{column: value}] of the table; a missing or garbled file raises."""
     path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing: run python3 sizing/mismatch.py build")
-    lines = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
-    if not lines or lines[0].split(",") != list(COLUMNS):
-        raise ValueError(f"{path}: header is not {','.join(COLUMNS)}")
     rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split(",")
-        if len(words) != len(COLUMNS) or words[0] not in DEVICES:
+    for number, words in kit.table_rows(path, COLUMNS, "sizing/mismatch.py"):
+        line = ",".join(words)
+        if words[0] not in DEVICES:
             raise ValueError(f"{path}: row {number} is garbled: {line[:80]!r}")
         try:
             rows.append({"device": words[0], **{c: float(v) for c, v in zip(COLUMNS[1:], words[1:])}})
