@@ -63,7 +63,18 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   one sense finger (1:1000), with R2 lengthened from 48 to 53 um so that the holding threshold stays where it was.
 - **Offset above its budget (open).** The comparator's input pair (40/8 um, 320 um2 a device) gives ~1 mV of offset
   sigma with the kit's 17.3 mV um for the 5 V PMOS, against the 0.4 mV budget (which needs ~1900 um2 a device). The
-  12-sample holding run at tt still lands inside 40 to 150 mA (41 to 110 mA), but with a sigma of ~20 mA.
+  12-sample holding run at tt still lands inside 40 to 150 mA (44 to 108 mA), but with a sigma of ~19 mA. A pair of
+  80/16 um (1280 um2) was tried: the sigma fell only to 17 mA and the mean threshold moved down ~18 mA (26.8 mA in
+  one sample, pd 1), so the pair is not the main source of the spread; it was put back. The bias's reference, R2
+  against R1 and the lag's spread are the next suspects; not yet apportioned.
+- **Comparator's last stage stuck after a reference overshoot (open).** In the comparator_lag block bench at ff_hot
+  with 1.6 mV of overdrive toward "hold", the bias's start-up overshoot (V_REF 17.7 mV at 1 us against 8.8 mV
+  settled) sent the output to "below"; the regenerative feedback of the last stage then held O2 at 2 to 3 V for
+  tens of microseconds, with RST high and ~45 uA of crowbar current in its inverter. The bench now starts both
+  copies at V_SNS ~16 mV, the level of the 200 mA the holding bench holds (there the comparator starts far inside
+  "hold"), and reads its lag there (0.42 to 0.71 us over corners). The last stage's hysteresis against a small
+  overdrive is still to be bounded: the feedback current (2 units) should stay well under the stage-2 pull-down at
+  1 to 2 mV of overdrive.
 - **Path budget (open).** DET at V_T+ to 1.05 A in the array takes 2.9 ns at tt and 3.9 ns at ss_hot (discharge,
   10 ns rise) against the 2.5 ns budget. The peaks stay at 3.4 to 4.9 V, far inside 7.5 V: the driver's gate follows
   VH, which follows the rail through the bypass from the start of the edge, so the array conducts before the Schmitt
