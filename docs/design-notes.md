@@ -79,10 +79,15 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   10 ns rise) against the 2.5 ns budget. The peaks stay at 3.4 to 4.9 V, far inside 7.5 V: the driver's gate follows
   VH, which follows the rail through the bypass from the start of the edge, so the array conducts before the Schmitt
   trips. The budget is kept as written and reported as missed.
-- **VH droop while latched (open).** VH falls ~0.23 V/us while latched (6.6 V at the set to 3.8 V at the release,
-  holding at tt, pd 0), about 7.5 uA on ~33 pF against the 4 uA budget; at pd 1 it reaches 3.1 V at the release.
-  The comparator with its boosted tail and the bias draw ~2.7 uA (comparator_lag bench, two copies 5.4 uA); the
-  rest is not yet accounted for. The holding rows are met, but the margin to the bias's 2.8 V floor is thin.
+- **VH droop while latched.** VH falls from 6.6 V at the set to 3.8 V at the release (holding, tt, pd 0) and to
+  3.1 V at pd 1; in the mismatch run it reaches 2.6 V at the release (pd 1), near the bias's 2.8 V floor. The steady
+  load is inside its 4 uA budget: with a 0 V source in each block's VH lead (a debug copy of the holding deck at tt,
+  pd 0, mean over 44 to 50 us), the comparator draws 1.64 uA, the bias 0.73 uA, the latch and the held diode under
+  0.1 uA, and the array's gate gives back 0.73 uA through the driver as VH falls; VH falls 0.076 V/us there. Most of
+  the fall comes in the first 4 us after the set: 6.6 to 5.4 V in 0.3 us as the reservoir charges the array's
+  gate, then 5.4 to 4.7 V by 44 us (0.19 V/us), when the latch draws 2.9 uA (its on-time NOR and first squaring
+  inverter conduct while the timer runs down) and the comparator 2.1 uA, against the budget's 4 uA in all. The
+  timer's crowbar is the part to cut (a longer L or a current-starved NOR).
 
 ## Benches
 
