@@ -39,31 +39,31 @@ unless both are given.
 
 | row | limit | figure (bench, corner) | state |
 |---|---|---|---|
-| Discharge peak, 1 A, 10 ns rise | at most 7.5 V | 3.39 (tt) to 4.92 V (ff_cold), discharge | met |
-| Discharge plateau current | 1 A or more | 1.12 A (tt), 1.12 to 1.13 A over corners, discharge | met |
-| Fast-edge peak, 1 A, 1 ns rise | at most 9 V | 3.39 (tt) to 4.90 V (ff_cold), fast_edge | met |
-| path_ns, DET at V_T+ to 1.05 A, 10 ns rise | 2.5 ns budget | 2.94 (tt), 3.28 (ss_cold), 3.92 (ss_hot), 3.21 (ff_cold), 1.78 ns (ff_hot), discharge | budget missed (peaks far inside the row) |
-| path_ns, 1 ns rise | | 1.27 (tt), 0.92 (ss_cold), 2.53 (ss_hot), 0.62 (ff_cold), 1.84 ns (ff_hot), fast_edge | printed |
-| Release: clamp current 10 to 40 us after the pulse | at most 1 mA | 0.0015 (tt) to 0.0072 mA (ff_hot), release | met |
+| Discharge peak, 1 A, 10 ns rise | at most 7.5 V | 3.51 (tt), 3.49 (ss_cold), 3.84 (ss_hot), 4.60 (ff_cold), 3.57 V (ff_hot), discharge | met |
+| Discharge plateau current | 1 A or more | 1.12 A (tt), 1.11 to 1.19 A over corners, discharge | met |
+| Fast-edge peak, 1 A, 1 ns rise | at most 9 V | 3.51 (tt) to 4.57 V (ff_cold), fast_edge | met |
+| path_ns, DET at V_T+ to 1.05 A, 10 ns rise | 2.5 ns budget | 3.31 (tt), 3.49 (ss_cold), 4.31 (ss_hot), 1.27 (ff_cold), 2.61 ns (ff_hot), discharge | budget missed (peaks far inside the row) |
+| path_ns, 1 ns rise | | 1.92 (tt), 1.49 (ss_cold), 3.15 (ss_hot), 1.06 (ff_cold), 2.44 ns (ff_hot), fast_edge | printed |
+| Release: clamp current 10 to 40 us after the pulse | at most 1 mA | 0.0015 (tt) to 0.0068 mA (ff_hot), release | met |
 | Release: lowest rail | at least 4.5 V | 5.50 V at every corner, release | met |
 | Powered peak, 1 ns pulse on 5.5 V | at most 10.5 V | 8.27 (tt) to 8.53 V (ss_hot), release | met |
 | VH on the powered pulse (powered_vh_max) | at most 6.5 V | 7.29 (tt) to 7.64 V (ss_hot), release | missed, pending |
-| Largest core gate on the powered pulse (powered_gate_max) | at most 6.5 V | 7.29 (tt) to 7.64 V (ss_hot), release | missed, pending |
-| Holding current | 40 to 150 mA | tt 77.6 / 68.7 (pd 0 / 1); ss_cold 60.3 / 55.0; ss_hot 58.0 / 50.2; ff_cold 97.0 / 93.7; ff_hot 90.5 / 82.5 mA, holding | met |
-| Holding current, 12-sample mismatch at tt | 40 to 150 mA | pd 0: 47.4 to 110.4 mA (mean 73.7, sigma 21.0); pd 1: 41.2 to 101.8 mA (mean 66.2, sigma 20.4), holding | met |
+| Largest core gate on the powered pulse (powered_gate_max) | at most 6.5 V | 7.29 (tt) to 7.64 V (ss_hot; TRIG reaches 7.34 V), release | missed, pending |
+| Holding current | 40 to 150 mA | tt 78.7 / 70.0 (pd 0 / 1); ss_cold 62.5 / 56.5; ss_hot 59.2 / 51.8; ff_cold 96.6 / 92.4; ff_hot 90.6 / 79.9 mA, holding | met |
+| Holding current, 12-sample mismatch at tt | 40 to 150 mA | pd 0: 50.6 to 108.0 mA (mean 74.7, sigma 19.2); pd 1: 44.1 to 98.4 mA (mean 66.9, sigma 18.6), holding | met |
 | Latched 6 us after the set at 200 mA | Q high | at every corner and pd, holding | met |
 | Retriggers after the release | 0 | 0 at every corner and pd, holding | met |
 | No false trigger | at most 1 mA | 0.13 (ff_hot) to 0.43 mA (ss_cold), false_trigger | met |
 | Standby, PD low, 5 V | at most 3 uA | 1.40 uA (tt), standby | met |
-| Standby, PD high, 5 V | at most 0.3 uA | 0.023 uA (tt), standby | met |
-| Stretch: PD high at 125 C | at most 1 uA | 1.87 uA (tt process, 125 C), standby | missed (stretch: the array's leakage) |
-| Wake-up, PD falling to a valid comparator | at most 20 us | 3.10 (tt), 3.06 (ss_cold) to 3.35 us (ff_cold), wake | met |
-| Main function at typical | at most 10 us | 3.87 / 3.89 us (pd 0 / 1, tt), cycle | met |
+| Standby, PD high, 5 V | at most 0.3 uA | 0.021 uA (tt), standby | met |
+| Stretch: PD high at 125 C | at most 1 uA | 1.71 uA (tt process, 125 C), standby | missed (stretch: the array's leakage) |
+| Wake-up, PD falling to a valid comparator | at most 20 us | 3.09 (tt), 3.01 (ss_cold) to 3.31 us (ss_hot), wake | met |
+| Main function at typical | at most 10 us | 3.86 / 3.89 us (pd 0 / 1, tt), cycle | met |
 | Main function at every corner | at most 10 us | 2.99 (ff_cold) to 4.23 us (ss_cold), cycle | met |
 | Bias start-up | at least 0.9 | 0.999 (ss_cold) to 1.000, startup | met |
-| Comparator lag on the 1.6 mV/us ramp | at most 1 us | 0.71 (tt), 0.56 to 0.69 us over corners, comparator_lag (block bench) | met |
+| Comparator lag on the 1.6 mV/us ramp | at most 1 us | 0.53 (tt), 0.42 (ff_cold) to 0.71 us (ss_cold), comparator_lag (block bench) | met |
 | Model agreement | at most 5 % | not measured: the model is not built | pending |
-| Stretch: discharge peak at most 6.5 V | at most 6.5 V | 4.92 V worst (discharge); the sign-off command leaves this stretch row unmeasured because the discharge deck has no {vdd} (its rail is unpowered) | printed as not measured |
+| Stretch: discharge peak at most 6.5 V | at most 6.5 V | 4.60 V worst (discharge, ff_cold); the sign-off command leaves this stretch row unmeasured because the discharge deck has no {vdd} (its rail is unpowered) | printed as not measured |
 
 The design review's findings and the second review's cases, each with its run and state, are in docs/review.md;
 each design failure met, with its cause and fix, in docs/design-notes.md.
@@ -71,8 +71,8 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
 ## Tools this project needs
 
 - `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed
-  off; `SIGNOFF OPEN` or `SIGNOFF FAIL` is not. This release ends `SIGNOFF FAIL`: the rows in signoff/pending
-  (the powered gate voltages and the model) are not met.
+  off; `SIGNOFF OPEN` or `SIGNOFF FAIL` is not. This release ends `SIGNOFF OPEN` (not signed off): everything that
+  fails stands in signoff/pending (the powered VH and gate voltages, the model), and CI prints that list.
 - ngspice 45, the SKY130 kit under $PDK_ROOT (sky130A), Python 3 with numpy, scipy, matplotlib and pytest (installed
   into build/venv by `make venv`).
 
@@ -82,7 +82,7 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
     make test     # the tests: pytest on the project's Python, the whole sign-off run, then signoff/pending
 
 `make bench BENCH=holding CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what the project uses and
-runs `make test`; a whole run takes about 15 minutes on 8 cores.
+runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the whole CI run about 13 minutes.
 
 ## Files
 

@@ -10,19 +10,19 @@ has both.
 
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
-| R1 | The held diode must not be a p+/n-well diode (a vertical PNP that gives VH only base current). | standby at tt (both PD); discharge at ss_cold; the netlist cells/held_diode.spice | The held diode is diode_pw2nd_05v5 (n+ in an isolated p-well). The one p+/n-well junction between VDD and VH, the bypass PMOS's drain, is in the schematic as pnp_05v5 (m = 12). Standby 1.40 uA (PD low) and 0.023 uA (PD high) at tt; discharge at ss_cold: peak 4.59 V, VH 3.62 V. | closed on the schematic; LVS of the drawn diode pending with the core's layout |
-| R2 | The comparator must be judged on the real 1.6 mV/us ramp, not a 10 mV step. | comparator_lag (block bench: bias and comparator, Q high, 1.6 mV/us through the threshold), every corner; holding at ss_cold and ff_cold | lag 0.56 to 0.71 us (worst tt), row comparator_lag at most 1 us: met. Holding: 55 to 60 mA at ss_cold, 94 to 97 mA at ff_cold. | closed |
-| R3 | The holding threshold has an absolute R1 and a PTAT reference: it must stay 75 to 125 mA static over corners. | holding, every corner, pd 0 and 1; the 12-sample mismatch run at tt | 50.2 (ss_hot pd 1) to 97.0 mA (ff_cold pd 0) over corners; mismatch 41.2 to 110.4 mA (pd 1: mean 66, sigma 20 mA; pd 0: mean 74, sigma 21 mA). All inside 40 to 150 mA. The spread in mismatch is wider than the plan's (+/-15 % at 3 sigma): the input pair's W*L (320 um2) gives ~1 mV of offset sigma against the 0.4 mV budget. | closed for the rows; offset budget open (design note) |
-| R4 | With PD high the latch must not obey a comparator that is still waking. | holding at pd 1, every corner; wake, every corner | Q still high 6 us after the set at every corner (q_held_6us = 1); READY 0.03 us after PD falls; wake-up (V_REF within 5 % and the output settled) 3.06 to 3.35 us. | closed |
+| R1 | The held diode must not be a p+/n-well diode (a vertical PNP that gives VH only base current). | standby at tt (both PD); discharge at ss_cold; the netlist cells/held_diode.spice | The held diode is diode_pw2nd_05v5 (n+ in an isolated p-well). The one p+/n-well junction between VDD and VH, the bypass PMOS's drain, is in the schematic as pnp_05v5 (m = 12). Standby 1.40 uA (PD low) and 0.021 uA (PD high) at tt; discharge at ss_cold: peak 3.49 V, VH 2.66 V. | closed on the schematic; LVS of the drawn diode pending with the core's layout |
+| R2 | The comparator must be judged on the real 1.6 mV/us ramp, not a 10 mV step. | comparator_lag (block bench: bias and comparator, Q high, 1.6 mV/us through the threshold), every corner; holding at ss_cold and ff_cold | lag 0.42 to 0.71 us (worst ss_cold), row comparator_lag at most 1 us: met. Holding: 56.5 to 62.5 mA at ss_cold, 92.4 to 96.6 mA at ff_cold. | closed |
+| R3 | The holding threshold has an absolute R1 and a PTAT reference: it must stay 75 to 125 mA static over corners. | holding, every corner, pd 0 and 1; the 12-sample mismatch run at tt | 51.8 (ss_hot pd 1) to 96.6 mA (ff_cold pd 0) over corners; mismatch 44.1 to 108.0 mA (pd 1: mean 66.9, sigma 18.6 mA; pd 0: mean 74.7, sigma 19.2 mA). All inside 40 to 150 mA. The spread in mismatch is wider than the plan's (+/-15 % at 3 sigma); a 4x larger input pair narrowed it only to 17 mA, so its source is elsewhere (design notes). | closed for the rows; offset budget open (design note) |
+| R4 | With PD high the latch must not obey a comparator that is still waking. | holding at pd 1, every corner; wake, every corner | Q still high 6 us after the set at every corner (q_held_6us = 1); READY 0.03 us after PD falls; wake-up (V_REF within 5 % and the output settled) 3.01 to 3.31 us. | closed |
 | R5 | A pulse on a powered rail has no bound on the rail, VH or the gates. | release, every corner (peak_v, vh_max_v, gate_max_v); cycle | Powered peak 8.11 to 8.53 V (row powered_peak at most 10.5 V: met). VH 7.10 to 7.64 V and the largest gate 7.64 V against 6.5 V: rows powered_vh_max and powered_gate_max missed. | open, listed in signoff/pending |
-| R6 | The clamp retriggers on its own release, and on a 30 mA domain. | holding (retriggers), cycle at a 29 mA limit, release; every corner | retriggers = 0 at every corner and pd; cycle recovers in 2.99 to 4.23 us (row at most 10 us: met); release: largest clamp current 10 to 40 us after the pulse 0.007 mA, rail 5.5 V. | closed |
-| R7 | The detector-to-clamp path must give 1.05 A within 2.5 ns of DET crossing V_T+ at the slow corners. | discharge and fast_edge, every corner, path_ns (DET at 2.8 V, or at 98 % of its peak where it stays lower, to 1.05 A in the array) | Discharge peak 3.39 to 4.92 V (row at most 7.5 V: met; the 6.5 V stretch too); fast edge 3.39 to 4.90 V (at most 9 V: met). path_ns at 10 ns rise: 2.94 (tt), 3.28 (ss_cold), 3.92 ns (ss_hot), over the 2.5 ns budget; the gate rises with VH from the start of the edge, so the array takes the current while the rail is still low and the peak stays far inside both rows. | rows closed; the path budget is missed as written (design note) |
+| R6 | The clamp retriggers on its own release, and on a 30 mA domain. | holding (retriggers), cycle at a 29 mA limit, release; every corner | retriggers = 0 at every corner and pd; cycle recovers in 2.99 to 4.23 us (row at most 10 us: met); release: largest clamp current 10 to 40 us after the pulse 0.0068 mA, rail 5.5 V. | closed |
+| R7 | The detector-to-clamp path must give 1.05 A within 2.5 ns of DET crossing V_T+ at the slow corners. | discharge and fast_edge, every corner, path_ns (DET at 2.8 V, or at 98 % of its peak where it stays lower, to 1.05 A in the array) | Discharge peak 3.49 to 4.60 V (row at most 7.5 V: met; the 6.5 V stretch too); fast edge 3.49 to 4.57 V (at most 9 V: met). path_ns at 10 ns rise: 3.31 (tt), 3.49 (ss_cold), 4.31 ns (ss_hot), over the 2.5 ns budget; the gate rises with VH from the start of the edge, so the array takes the current while the rail is still low and the peak stays far inside both rows. | rows closed; the path budget is missed as written (design note) |
 
 ## Second review of the plan
 
 | id | case | run that shows it | figure now | state |
 |---|---|---|---|---|
-| S1 | A comparator that always reports "below" passes the holding row: Q falls when the minimum on-time ends, at 108 to 148 mA on the ramp. | holding, every corner, pd 0 and 1: the limit stays at 200 mA until 6 us after the pulse and the project row holding_latched_past_on_time needs Q still high there; the ramp to zero then runs over 10 us and the current is read at the first reset | q_held_6us = 1 at every corner and pd; holding current 50 to 97 mA | held for the plan; fixed in the bench (row holding_latched_past_on_time) |
+| S1 | A comparator that always reports "below" passes the holding row: Q falls when the minimum on-time ends, at 108 to 148 mA on the ramp. | holding, every corner, pd 0 and 1: the limit stays at 200 mA until 6 us after the pulse and the project row holding_latched_past_on_time needs Q still high there; the ramp to zero then runs over 10 us and the current is read at the first reset | q_held_6us = 1 at every corner and pd; holding current 51.8 to 96.6 mA | held for the plan; fixed in the bench (row holding_latched_past_on_time) |
 | S2 | At release the bypass PMOS (gate on Q) dumps VH into the collapsed rail, and the re-arm shunt loses its supply. | holding (retriggers) and cycle at every corner; cells/sr_latch.spice and cells/held_diode.spice | The bypass's gate is QA = Q OR ARM, made on VH: the bypass stays off through the re-arm window. retriggers = 0; cycle recovers in at most 4.23 us at a 29 mA limit. | held for the plan; fixed |
 | S3 | The VH limiter cannot hold 6.5 V when a powered rail is hit, and TRIG, on the rail, puts 8 V on latch gates. | release, every corner (vh_max_v, gate_max_v); project row powered_gate_max added | VH 7.64 V and gates 7.64 V at ss_hot against 6.5 V | held; still open, listed in signoff/pending |
-| S4 | Wake-up timed until READY accepts a reference still 30 % low. | wake, every corner: timed until READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled | 3.06 to 3.35 us, set by V_REF (READY at 0.03 us) | held for the plan; fixed in the bench |
+| S4 | Wake-up timed until READY accepts a reference still 30 % low. | wake, every corner: timed until READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled | 3.01 to 3.31 us, set by V_REF (READY at 0.03 us) | held for the plan; fixed in the bench |
