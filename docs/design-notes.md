@@ -5,15 +5,18 @@ from the schematic (no block is drawn yet); each names its bench and corner.
 
 ## Sizing scripts
 
-- **m= on a project subcircuit is lost.** A multiplier on an instance of a project subcircuit that wraps a kit
-  device did not reach the device; on the kit device's own instance it works. Fix: the sizing decks put m on the kit
-  device instance.
-- **Very wide single fingers have no model.** A single finger above about 1000 um of W falls outside the kit's
-  binned models. Fix: the tables use fingers, and the clamp array uses 5 um fingers with m.
-- **A false gm/ID rise at very low Vgs.** Deep in weak inversion the kit's drain current flattens at its leakage
-  floor and gm/ID read off it climbs falsely. Fix: the table stops where the current reaches the leakage floor.
-- **Slew at a fixed level.** Inverter slews were taken at 3 V on a 4.5 V supply to stay clear of the tails; the
-  fan-out and fixed-load delay curves are separate tables and are not mixed.
+- **m= on an instance of the kit's device subcircuit is dropped.** ngspice ignored m on an instance of these
+  subcircuits, so a load of h inverters read as one. Fix: the delay deck writes the fan-out loads as separate
+  copies (sizing/delay.py).
+- **Very wide single devices leave the kit's bins.** The kit's bins end at W = 1000 um. Fix: the delay deck's
+  loads are copies of a 100 um inverter, and the clamp array is 5 um fingers.
+- **A false gm/ID rise at very low Vgs.** The nfet at L of 2 um and more shows an unphysical rise of gm/ID below
+  about 0.2 V, at sub-pA currents. Fix: sizes are read on the branch below the weak-inversion peak only
+  (sizing/gmid.py `width`), and the build checks the kit's gm against the sweep's own slope where the current is
+  well above leakage.
+- **Two ways to read a stage.** A stage inside an equal-ratio chain and a stage into a plain capacitor have
+  different input edges and Miller loads; the delay table keeps them as separate fan-out and fixed-load rows, and a
+  chain reads its inner stages from the first and its last from the second.
 
 ## Simulation
 
