@@ -22,9 +22,10 @@ from the schematic (no block is drawn yet); each names its bench and corner.
 
 - **A coarse print step stalled the transient.** With `tran 2n 80u 0 10n` the powered benches crawled at the rail's
   ~0.7 V point of the power-up ramp (33,000 accepted and 11,000 rejected points in 5 us; a cycle run passed
-  18 minutes). The same deck with a 0.1 ns print step runs the whole 80 us in ~20 s. Cause: ngspice's first step
-  sizes follow the print step, and the larger ones put the circuit on a path of tiny steps. Fix: every bench uses a
-  0.1 ns print step with a maximum step.
+  18 minutes). The same deck with a 0.1 ns print step runs the whole 80 us in ~20 s, and a deck with no pulse
+  source stalled the same way, so the stall is the macro's power-up under ngspice's step control; its mechanism was
+  not traced further (the print step sets ngspice's first steps). Fix: every bench uses a 0.1 ns print step with a
+  largest step.
 - **The kit's n+/p-well diode gave a false standby current.** The held diode read -6 to -10 uA (current out of
   the VDD pin) at 5 V with its two ends at the same voltage; standby at tt read -2.5 uA with PD high. Cause: the
   kit's diode_pw2nd_05v5 carries rs = 981e-12 divided by its area, ~4e-11 ohm for 25 um2; its 2.5e10 S in the
