@@ -3,8 +3,8 @@
 * holds is caught: q_held_6us is Q / VH just before the ramp (1 = still latched). Then the limit ramps to zero over
 * 10 us. ihold_ma is the clamp current when the latch first resets after the set, read where the array's gate first
 * falls below 0.8 VH, at the last time point before that crossing (while latched the gate sits at VH; the array, deep
-* in triode, still carries the whole supply current there, and the gate then collapses within ~1 ns; Q itself falls late and slowly against the driver's trip, and a reading on Q caught the current
-* already collapsing); retriggers counts the sets after that reset (rises of Q / VH through 0.5).
+* in triode, still carries the whole supply current there, and the gate then collapses within ~1 ns; Q itself falls
+* late and slowly against the driver's trip, and a reading on Q caught the current already collapsing); retriggers counts the sets after that reset (rises of Q / VH through 0.5).
 .param pd=0 vrail={vdd} trise=1n tpulse=40u
 .include fixtures/powered_rail.spice
 * Q as a share of VH, from the latch's output inside the core

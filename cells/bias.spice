@@ -54,8 +54,8 @@ xrp S2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 
 * ---- start-up (no static current once started)
 * Csu: 256 um2 of MIM, ~0.5 pF, ~25x SU's other capacitance: SU follows a VH ramp while EN is already high, and
-* holds the kick on until the loop has settled (64 um2 with a 4x faster MNSD ended the kick within 40 ns at
-* ss_cold, and the loop fell back to ~6 nA for microseconds before it crept up again)
+* holds the kick on until the loop is near its operating point (64 um2 with a 4x faster MNSD ended the kick within
+* 40 ns at ss_cold, and the loop fell back to ~5 nA for microseconds before it crept up again)
 xcsu VH SU sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * MPPRE: precharges SU to VH while asleep (EN low); small, L = 1 um
 xmppre SU EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,8 +65,9 @@ xms PB SU SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.
 * MS2: pulls the cascode line PCAS (MN2's drain) down with PB, so that both diodes of the reference side conduct
 xms2 PCAS SU SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmen SX EN NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNSD: discharges SU with ~1x the loop current once it runs (W/L 4/4, a copy of MN1): with Csu the kick lasts
-* ~10 us at 0.15 uA, long after the loop has reached its operating point, and then ends with no static current
+* MNSD: discharges SU with ~1x the loop current once it runs (W/L 4/4, a copy of MN1): with Csu the kick ends
+* within ~2 us of EN rising (SU 1.8 V at 0.1 us, 0 by 2 us: comparator_lag bench, ff_hot), when IREF is within ~10 %
+* of its settled value, and then draws no static current
 xmnsd SU NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- sleep clamps (EN low): off rails on every gate line

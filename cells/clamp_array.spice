@@ -21,8 +21,8 @@
 rbusd VDD D sky130_fd_pr__res_generic_m4 w=100 l=320
 * Gate bus: 1 ohm estimated spread over 1000 fingers (metal 1 straps); it delays the far fingers by ~13 ps only
 rbusg GATE G sky130_fd_pr__res_generic_m1 w=2 l=16
-* Main array: 1000 fingers of 5 um (1:1000 against the sense finger), L 0.5 um (the kit's least L for the 10.5 V drain); m keeps each finger's W
-* for the model's narrow-width terms
+* Main array: 1000 fingers of 5 um (1:1000 against the sense finger), L 0.5 um (the kit's least L for the 10.5 V
+* drain); m keeps each finger's W for the model's narrow-width terms
 xm0 D G KS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 m=1000 ad=1.65 as=1.65 pd=0.66 ps=0.66
 * Sense finger: one 5 um finger in the middle of the array on the inner drain bus; a separate instance, so its
 * mismatch against the array is drawn on its own (W*L = 2.5 um2)

@@ -15,8 +15,8 @@
 * The VH limiter is a diode-connected PMOS stack that turns on a shunt NMOS; see the note beside it.
 .subckt held_diode VDD VH QA VSS
 * Held diode: 50 mA at 1 V or less at every corner (20 pF of reservoir plus ~13 pF of gate charged at ~1 V/ns).
-* The kit's model gives ~8 A/um2 at 1.0 V at tt; 25 um2 (5 x 5 um) still gives ~0.2 A at 1.0 V at ff_cold
-* (-40 C), four times the need, and no more reverse leakage than ~0.1 pA at 27 C. rs_int = 0, as the kit's own ESD
+* The kit's model gives 25 um2 (5 x 5 um) 0.56 A at 1.0 V (tt, 27 C) and 0.21 A at -40 C (one .op each), four
+* times the need at the cold end, and no more reverse leakage than ~0.1 pA at 27 C. rs_int = 0, as the kit's own ESD
 * variant of this diode sets it: the kit's default gives the 25 um2 diode ~4e-11 ohm of series resistance, whose
 * 2.5e10 S in the matrix left ~10 uA of rounding error in every current at 5 V (a false standby figure)
 xd1 VDD VH sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20 rs_int=0

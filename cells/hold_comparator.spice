@@ -14,8 +14,8 @@
 * Ports: SNS (sense finger's source), KS (Kelvin source), Q (latch output, VH level), RST (to sr_latch, VH level,
 *        high = reset request), VH, VSS, IBN (bias's sink of ~Ip, feeds the PMOS diode MPD), IREF (bias current in),
 *        READY (from bias).
-* Sized to: V_REF ~8 mV (threshold ~95 mA of array current at tt); input offset sigma ~1 mV (pair 40/8 um, over the 0.4 mV budget: see docs/design-notes.md);
-*        tail ~0.45 uA idle, ~1.6 uA with Q high; lag on a 1.6 mV/us ramp 1 us or less.
+* Sized to: V_REF ~8 mV (threshold ~95 mA of array current at tt); input offset sigma ~1 mV (pair 40/8 um, over
+*        the 0.4 mV budget: see docs/design-notes.md); tail ~0.45 uA idle, ~1.6 uA with Q high; lag on a 1.6 mV/us ramp 1 us or less.
 .subckt hold_comparator SNS KS Q RST VH VSS IBN IREF READY
 
 * ---- R1, R2

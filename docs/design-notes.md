@@ -26,11 +26,11 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   source stalled the same way, so the stall is the macro's power-up under ngspice's step control; its mechanism was
   not traced further (the print step sets ngspice's first steps). Fix: every bench uses a 0.1 ns print step with a
   largest step.
-- **The kit's n+/p-well diode gave a false standby current.** The held diode read -6 to -10 uA (current out of
-  the VDD pin) at 5 V with its two ends at the same voltage; standby at tt read -2.5 uA with PD high. Cause: the
+- **The kit's n+/p-well diode gave a false standby current.** In a plain .op the held diode block read -6 to -10 uA (current
+  out of its VDD pin) at 5 V with its two ends at the same voltage; standby at tt read -2.5 uA with PD high. Cause: the
   kit's diode_pw2nd_05v5 carries rs = 981e-12 divided by its area, ~4e-11 ohm for 25 um2; its 2.5e10 S in the
   matrix leaves rounding errors of microamps in the currents at 5 V. Fix: rs_int = 0 on the instance, as the kit's
-  own ESD variant of the same diode sets it. Standby at tt then reads 1.40 uA (PD low) and 0.023 uA (PD high).
+  own ESD variant of the same diode sets it. Standby at tt then reads 1.40 uA (PD low) and 0.021 uA (PD high).
 - **.meas results were not vectors in the control block.** Netlist `.meas` lines ran after the control block's
   `run`, so the control block's arithmetic found no vector. Fix: every bench measures inside its control block.
 
@@ -53,10 +53,11 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   device between the rail and VH (and the Schmitt's supply) that cuts off near 6 V, so the limiter sees microamps
   and not the whole bypass and diode current; not built yet.
 - **Bias start-up kick too short.** With 0.13 pF on the start-up node and a discharge at 4x the loop current,
-  the kick ended within 40 ns of EN rising; at ss_cold the loop then fell back to ~6 nA for microseconds, and in the
+  the kick ended within 40 ns of EN rising; at ss_cold the loop then fell back to ~5 nA for microseconds, and in the
   holding bench at pd = 1 the comparator's reference stood near zero after the set. The clamp then released late or
   (in one run) not at all. Fix: 0.5 pF and a 1x discharge: the least IREF over 0.5 to 15 us after a start is now
-  141 nA of 141 nA settled at ss_cold (startup bench's fast-ramp copy, a local variant printing the minimum).
+  137.5 nA of 137.8 nA settled at ss_cold, against 4.7 nA before (startup bench's fast-ramp copy, a local variant
+  printing the minimum).
 
 - **A latched latch flipped in one solver step.** In one mismatch sample at tt the clamp released at 200 mA, 3 us
   after the set, with the comparator's reset request and the end-of-on-time signal both low. Cause: a 10 ns largest
@@ -96,9 +97,11 @@ from the schematic (no block is drawn yet); each names its bench and corner.
 ## Benches
 
 - **Holding current read on a collapsing clamp.** Read where Q / VH falls through 0.5, the holding current came out
-  35 mA at tt in one run and 69 mA in another of the same deck: the driver's first stage trips while Q is still
-  above VH / 2, so the array's current was already falling. Fix: the bench reads the current where Q / VH first
-  falls through 0.9, from 1 us after the set.
-- **Wake-up timed on READY alone.** READY rises at 70 % of I_REF; V_REF then creeps for ~10 us more (after the
-  READY replica's node settles). Fix: wake-up is timed until READY is high, V_REF stays within 5 % of its settled
-  value and the comparator's output has settled (14.6 us at tt).
+  35 mA at tt (pd 0) while the supply's limit, which the latched clamp carries, was still 66 mA at that moment: the
+  driver's first stage trips while Q is still above VH / 2, so the array's current was already falling. Q / VH at
+  0.9 still read 4.3 mA at ss_cold (pd 1), and the first time point past the gate's fall read 3.8 mA in a
+  mismatch sample at tt, where the step was coarse. Fix: the bench reads the current at the last time point before the array's gate first falls below
+  0.8 VH, from 1 us after the set.
+- **Wake-up timed on READY alone.** READY rises at 70 % of I_REF, 0.03 us after PD falls; V_REF comes within
+  5 % of its settled value only ~3 us later (wake, every corner). Fix: wake-up is timed until
+  READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled (3.09 us at tt).
