@@ -1,0 +1,530 @@
+"""The core's leaf blocks drawn as rectangles on SKY130 (gdstk), each its own top cell in build/gds/{cell}.gds.
+
+    build/venv/bin/python layout/core.py [--out build/gds] [cell ...]
+
+Layers are the kit's GDS numbers (sky130A.tech, cifinput). Devices are drawn by the few helpers below: a 5 V MOS
+(g5v0d10v5: thick-oxide marker HVI, implants, diffusion, poly, contacts), tap rings, a MIM capacitor, straight
+res_high_po legs, the n+/p-well diode in deep n-well and the vertical PNP. Everything is placed by coordinates in um
+on the 5 nm grid; wires are rectangles. Blocks whose schematics are still moving are not drawn here yet.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+
+# (layer, datatype) from the kit's Magic technology file (cifinput section)
+NWELL = (64, 20)
+DNWELL = (64, 18)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVI = (75, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+POLYRES = (66, 13)
+DIODE = (81, 23)
+PNPID = (82, 44)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+# Cuts: size, spacing, and the enclosure by the layer below / above (the smaller one on all sides)
+LICON_S, LICON_SP = 0.17, 0.17
+MCON_S, MCON_SP = 0.17, 0.19
+VIA1_S, VIA1_SP = 0.15, 0.17
+VIA2_S, VIA2_SP = 0.20, 0.20
+VIA3_S, VIA3_SP = 0.20, 0.20
+
+# 5 V MOS (g5v0d10v5) drawing constants
+SD = 0.29        # source/drain column: 0.06 + licon 0.17 + 0.06 (licon to gate 0.055 or more)
+POLY_EXT = 0.15  # poly end cap beyond the diffusion
+GBAR_GAP = 0.30  # diffusion edge to the gate's poly bar
+GBAR_H = 0.35    # poly bar / metal-1 bar height
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 4)
+
+
+class Box:
+    """An axis-aligned rectangle in um."""
+
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.y0, self.x1, self.y1 = snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))
+
+    def grow(self, d, dy=None):
+        dy = d if dy is None else dy
+        return Box(self.x0 - d, self.y0 - dy, self.x1 + d, self.y1 + dy)
+
+    @property
+    def w(self):
+        return self.x1 - self.x0
+
+    @property
+    def h(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def __repr__(self):
+        return f"Box({self.x0}, {self.y0}, {self.x1}, {self.y1})"
+
+
+def bbox(boxes):
+    boxes = list(boxes)
+    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes), max(b.x1 for b in boxes), max(b.y1 for b in boxes))
+
+
+class Layout:
+    """One top cell: rectangles by layer, port labels on metal."""
+
+    def __init__(self, name):
+        self.name = name
+        self.cell = gdstk.Cell(name)
+        self.shapes = {}
+
+    def rect(self, layer, box):
+        if box.w <= 0 or box.h <= 0:
+            raise ValueError(f"{self.name}: empty rectangle on {layer}: {box}")
+        self.cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=layer[0], datatype=layer[1]))
+        self.shapes.setdefault(layer, []).append(box)
+        return box
+
+    def port(self, name, layer, box):
+        """A port: the name as text on the metal's label purpose and a pin rectangle over the wire."""
+        self.rect(PIN[layer], box)
+        t = TEXT[layer]
+        self.cell.add(gdstk.Label(name, (box.cx, box.cy), layer=t[0], texttype=t[1]))
+
+    def extent(self, layers=None):
+        return bbox(b for l, bs in self.shapes.items() if layers is None or l in layers for b in bs)
+
+    def write(self, folder):
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(self.cell)
+        path = Path(folder, f"{self.name}.gds")
+        lib.write_gds(str(path))
+        return path
+
+
+# ---- cuts ------------------------------------------------------------------------------------------------------
+
+def cut_row(n_len, size, space, margin):
+    """How many cuts of size at pitch size + space fit in n_len with margin at each end, and the offset of the
+    first (the row centred)."""
+    pitch = size + space
+    n = int(math.floor((n_len - 2 * margin + space) / pitch + 1e-9))
+    if n < 1:
+        return 0, 0.0
+    used = n * pitch - space
+    return n, math.floor((n_len - used) / 2 / GRID + 1e-6) * GRID
+
+
+def cuts(lay, layer, box, size, space, margin=0.0):
+    """An array of square cuts filling box (less margin on each side), centred. Returns the count."""
+    nx, ox = cut_row(box.w, size, space, margin)
+    ny, oy = cut_row(box.h, size, space, margin)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"{lay.name}: no room for a {layer} cut in {box}")
+    for i in range(nx):
+        for j in range(ny):
+            x = snap(box.x0 + ox + i * (size + space))
+            y = snap(box.y0 + oy + j * (size + space))
+            lay.rect(layer, Box(x, y, x + size, y + size))
+    return nx * ny
+
+
+def via1(lay, box):
+    """Metal 1 to metal 2 over box (both metals drawn over box, which must leave 0.085 around the cuts)."""
+    lay.rect(MET1, box)
+    lay.rect(MET2, box)
+    cuts(lay, VIA1, box, VIA1_S, VIA1_SP, 0.085)
+
+
+def via2(lay, box):
+    lay.rect(MET2, box)
+    lay.rect(MET3, box)
+    cuts(lay, VIA2, box, VIA2_S, VIA2_SP, 0.085)
+
+
+def via3(lay, box):
+    lay.rect(MET3, box)
+    lay.rect(MET4, box)
+    cuts(lay, VIA3, box, VIA3_S, VIA3_SP, 0.09)
+
+
+def licon_li_m1(lay, box, m1=True):
+    """Contacts from diffusion, tap or poly under box up to li (and metal 1): li and metal 1 over box."""
+    cuts(lay, LICON, box, LICON_S, LICON_SP, 0.0)
+    lay.rect(LI, box)
+    if m1:
+        cuts(lay, MCON, box, MCON_S, MCON_SP, 0.0)
+        lay.rect(MET1, box.grow(0.06))
+
+
+# ---- 5 V MOS ---------------------------------------------------------------------------------------------------
+
+class Mos:
+    """A g5v0d10v5 MOS of nf fingers of width wf (um) and length l, fingers side by side along x.
+
+    Columns 0, 2, 4 ... are the source, 1, 3 ... the drain. In the device's own frame the diffusion spans
+    [0, width] x [0, wf]; the gate fingers join in a poly bar above the diffusion, contacted to li and to a
+    metal-1 bar (pin 'G'); each column has licons, an li strip, mcons and a metal-1 strip; the drain strips carry
+    via1s up to a metal-2 bus over the diffusion (pin 'D'); the source strips run down to a metal-1 bus below
+    (pin 'S', s_ext below the diffusion, s_h tall). flip mirrors the device about its diffusion's centre line
+    (gate bar below, source bus above). x0, y0: the diffusion's lower-left corner.
+    """
+
+    def __init__(self, lay, kind, x0, y0, wf, l, nf, flip=False, s_ext=0.6, s_h=0.5, g_h=GBAR_H):
+        assert kind in ("n", "p")
+        self.kind, self.wf, self.l, self.nf = kind, wf, l, nf
+        self.x0, self.y0, self.flip = x0, y0, flip
+        pitch = l + SD
+        width = nf * pitch + SD
+        self.width = snap(width)
+
+        def B(x0_, y0_, x1_, y1_):
+            if flip:
+                y0_, y1_ = wf - y0_, wf - y1_
+            return Box(x0 + x0_, y0 + y0_, x0 + x1_, y0 + y1_)
+
+        self.B = B
+        # diffusion, gates, poly bar
+        self.diff = lay.rect(DIFF, B(0, 0, width, wf))
+        for i in range(nf):
+            gx = SD + i * pitch
+            lay.rect(POLY, B(gx, -POLY_EXT, gx + l, wf + GBAR_GAP))
+        gb = B(SD, wf + GBAR_GAP, SD + (nf - 1) * pitch + l, wf + GBAR_GAP + g_h)
+        lay.rect(POLY, gb)
+        # gate contacts: licons along the bar, li, mcons, metal 1, NPC around the licons
+        gl = gb.grow(-0.06, -0.09)
+        n_lic = cuts(lay, LICON, gl, LICON_S, LICON_SP, 0.0)
+        lay.rect(NPC, gl.grow(0.1))
+        lay.rect(LI, gl.grow(0.08, 0.0))
+        cuts(lay, MCON, gl, MCON_S, MCON_SP, 0.0)
+        self.G = lay.rect(MET1, B(SD, wf + GBAR_GAP, SD + (nf - 1) * pitch + l, wf + GBAR_GAP + g_h))
+        # source / drain columns
+        self.S_strips, self.D_strips = [], []
+        n_c, off = cut_row(wf, LICON_S, LICON_SP, 0.06)
+        if n_c < 1:
+            raise ValueError(f"{lay.name}: finger width {wf} too small for a contact")
+        yl0 = off
+        yl1 = off + n_c * (LICON_S + LICON_SP) - LICON_SP
+        n_m, offm = cut_row(yl1 - yl0 + 0.16, MCON_S, MCON_SP, 0.0)
+        ym0 = yl0 - 0.08 + offm
+        ym1 = ym0 + n_m * (MCON_S + MCON_SP) - MCON_SP
+        for j in range(nf + 1):
+            cx = j * pitch + SD / 2
+            for k in range(n_c):
+                y = snap(yl0 + k * (LICON_S + LICON_SP))
+                lay.rect(LICON, B(cx - 0.085, y, cx + 0.085, y + LICON_S))
+            lay.rect(LI, B(cx - 0.085, yl0 - 0.08, cx + 0.085, yl1 + 0.08))
+            for k in range(n_m):
+                y = snap(ym0 + k * (MCON_S + MCON_SP))
+                lay.rect(MCON, B(cx - 0.085, y, cx + 0.085, y + MCON_S))
+            if j % 2 == 0:
+                strip = lay.rect(MET1, B(cx - 0.13, -s_ext, cx + 0.13, ym1 + 0.06))
+                self.S_strips.append(strip)
+            else:
+                strip = lay.rect(MET1, B(cx - 0.13, ym0 - 0.06, cx + 0.13, ym1 + 0.06))
+                self.D_strips.append(strip)
+        # drain bus on metal 2 over the diffusion, via1s on each drain strip
+        db0, db1 = (0.15, wf - 0.15) if wf >= 0.9 else (wf / 2 - 0.2, wf / 2 + 0.2)
+        self.D = lay.rect(MET2, B(SD / 2 - 0.13, db0, width - SD / 2 + 0.13, db1))
+        for strip in self.D_strips:
+            v = Box(strip.x0, self.D.y0, strip.x1, self.D.y1)
+            nv, ov = cut_row(v.h, VIA1_S, VIA1_SP, 0.085)
+            for k in range(nv):
+                y = snap(v.y0 + ov + k * (VIA1_S + VIA1_SP))
+                xv = snap(v.cx - 0.075)
+                lay.rect(VIA1, Box(xv, y, xv + VIA1_S, y + VIA1_S))
+        # source bus on metal 1
+        self.S = lay.rect(MET1, B(SD / 2 - 0.13, -s_ext - s_h, width - SD / 2 + 0.13, -s_ext))
+        # implant and the extent of everything drawn
+        self.imp = self.diff.grow(0.125)
+        self.body = bbox([self.diff, gb, self.S, self.G, Box(self.diff.x0, B(0, -POLY_EXT, 0, 0).y0,
+                                                             self.diff.x1, B(0, -POLY_EXT, 0, 0).y1)])
+
+    def junctions(self):
+        """Drawn source and drain (area um2, perimeter um) as the kit's models read them: the area of the
+        columns, and the perimeter of the columns' sides that are not a gate edge."""
+        inner = self.nf - 1
+        cols_s = [j for j in range(self.nf + 1) if j % 2 == 0]
+        cols_d = [j for j in range(self.nf + 1) if j % 2 == 1]
+
+        def sums(cols):
+            a = p = 0.0
+            for j in cols:
+                a += SD * self.wf
+                p += 2 * SD + (self.wf if j in (0, self.nf) else 0.0)
+            return round(a, 4), round(p, 4)
+        return sums(cols_s), sums(cols_d), inner
+
+
+# ---- taps and rings --------------------------------------------------------------------------------------------
+
+def tap_bar(lay, box, kind, m1=True):
+    """A tap of kind 'p' (p+ in p-well/substrate) or 'n' (n+ in n-well) over box, contacted to li and metal 1."""
+    lay.rect(TAP, box)
+    lay.rect(PSDM if kind == "p" else NSDM, box.grow(0.125))
+    inner = box.grow(-0.12) if min(box.w, box.h) >= 0.41 else box.grow(-0.12, -0.04)
+    if box.w >= box.h:
+        inner = Box(box.x0 + 0.12, box.y0 + (box.h - 0.17) / 2, box.x1 - 0.12, box.y0 + (box.h + 0.17) / 2)
+    else:
+        inner = Box(box.x0 + (box.w - 0.17) / 2, box.y0 + 0.12, box.x0 + (box.w + 0.17) / 2, box.y1 - 0.12)
+    cuts(lay, LICON, inner, LICON_S, LICON_SP, 0.0)
+    li = Box(inner.x0 - 0.0, inner.y0, inner.x1, inner.y1).grow(0.08 if box.w < box.h else 0.0,
+                                                               0.08 if box.w >= box.h else 0.0)
+    li = Box(max(li.x0, box.x0), max(li.y0, box.y0), min(li.x1, box.x1), min(li.y1, box.y1))
+    li = bbox([li, inner])
+    lay.rect(LI, box)
+    if m1:
+        cuts(lay, MCON, box.grow(-0.03) if min(box.w, box.h) >= 0.29 else box, MCON_S, MCON_SP, 0.0)
+        lay.rect(MET1, box)
+    return box
+
+
+def ring(lay, inner, kind, tw=0.41, m1w=None, sides="nsew"):
+    """A tap ring of width tw around inner (its inner edge on inner), contacted to li and metal 1 along each side.
+    Returns the four side boxes (n, s, e, w) of the tap. Metal 1 over the ring is m1w wide (default tw)."""
+    o = inner.grow(tw)
+    n = Box(o.x0, inner.y1, o.x1, o.y1)
+    s = Box(o.x0, o.y0, o.x1, inner.y0)
+    e = Box(inner.x1, inner.y0, o.x1, inner.y1)
+    w = Box(o.x0, inner.y0, inner.x0, inner.y1)
+    for b in (n, s, e, w):
+        lay.rect(TAP, b)
+        lay.rect(LI, b)
+    imp = PSDM if kind == "p" else NSDM
+    lay.rect(imp, Box(o.x0 - 0.125, inner.y1 - 0.125, o.x1 + 0.125, o.y1 + 0.125))
+    lay.rect(imp, Box(o.x0 - 0.125, o.y0 - 0.125, o.x1 + 0.125, inner.y0 + 0.125))
+    lay.rect(imp, Box(o.x0 - 0.125, inner.y0, inner.x0 + 0.125, inner.y1))
+    lay.rect(imp, Box(inner.x1 - 0.125, inner.y0, o.x1 + 0.125, inner.y1))
+    # licons and mcons along each side (the corners are left to the north and south sides)
+    for b in (n, s):
+        cuts(lay, LICON, b.grow(-0.12, -0.12), LICON_S, LICON_SP, 0.0)
+        cuts(lay, MCON, b.grow(-0.12, -0.12), MCON_S, MCON_SP, 0.0)
+    for b in (e, w):
+        r = Box(b.x0 + 0.12, b.y0 + 0.3, b.x1 - 0.12, b.y1 - 0.3)
+        cuts(lay, LICON, r, LICON_S, LICON_SP, 0.0)
+        cuts(lay, MCON, r, MCON_S, MCON_SP, 0.0)
+    m1w = tw if m1w is None else m1w
+    for b in (n, s, e, w):
+        lay.rect(MET1, b)
+    return {"n": n, "s": s, "e": e, "w": w, "outer": o}
+
+
+# ---- MIM capacitor, poly resistor, diode, PNP -------------------------------------------------------------------
+
+def mim(lay, x0, y0, w, l):
+    """cap_mim_m3_1 of w x l um (capm): metal 3 bottom plate around it (0.14), via3s on the top plate up to a
+    metal-4 plate (pin 'top'); the bottom plate is the metal 3 (pin 'bot'). The schematic names the top plate
+    first."""
+    cap = lay.rect(CAPM, Box(x0, y0, x0 + w, y0 + l))
+    bot = lay.rect(MET3, cap.grow(0.14 + 0.0))
+    cuts(lay, VIA3, cap.grow(-0.1), VIA3_S, VIA3_SP, 0.0)
+    top = lay.rect(MET4, cap.grow(-0.0))
+    return {"cap": cap, "bot": bot, "top": top}
+
+
+def res_high_po(lay, x0, y0, w, l, legs=1, gap=1.0):
+    """res_high_po legs of width w and body length l each, side by side along x (gap between legs), joined end to
+    end by li/metal-1 at the heads: a series resistor of legs x l. Each head is a p+ poly contact 2.0 um long
+    (licons across the width) on li and metal 1. Returns the two end heads' metal-1 boxes and the legs' boxes."""
+    head = 2.16   # poly beyond the body for the contact (xpc): licons, li, mcon
+    heads, bodies = [], []
+    for k in range(legs):
+        x = x0 + k * (w + gap)
+        poly = lay.rect(POLY, Box(x, y0 - head, x + w, y0 + l + head))
+        body = Box(x, y0, x + w, y0 + l)
+        lay.rect(POLYRES, body)
+        bodies.append(body)
+        for hb in (Box(x, y0 - head, x + w, y0), Box(x, y0 + l, x + w, y0 + l + head)):
+            c = Box(hb.x0 + (w - 0.19) / 2, hb.y0 + 0.08 + 0.0, hb.x0 + (w + 0.19) / 2, hb.y1 - 0.08)
+            cuts(lay, LICON, Box(c.cx - 0.095, c.y0, c.cx + 0.095, c.y1), 0.19, 0.35 - 0.0, 0.0) if False else None
+            # one row of 0.19 x 2.0 poly-resistor licons (licon.1b/1c) centred in the head
+            lic = lay.rect(LICON, Box(hb.cx - 0.095, hb.y0 + 0.08, hb.cx + 0.095, hb.y0 + 0.08 + 2.0))
+            li = lay.rect(LI, Box(hb.x0, lic.y0 - 0.0, hb.x1, lic.y1))
+            heads.append((li, hb))
+    imp = Box(x0, y0 - head, x0 + legs * w + (legs - 1) * gap, y0 + l + head).grow(0.2)
+    lay.rect(RPM, imp)
+    lay.rect(PSDM, imp.grow(-0.09))
+    lay.rect(NPC, imp.grow(-0.1))
+    # metal 1 over each head with mcons; join neighbouring legs head to head alternately
+    m1 = []
+    for li, hb in heads:
+        cuts(lay, MCON, li, MCON_S, MCON_SP, 0.0)
+        m1.append(lay.rect(MET1, li.grow(0.0, 0.06)))
+    for k in range(legs - 1):
+        top = (k % 2 == 0)
+        a = m1[2 * k + (1 if top else 0)]
+        b = m1[2 * (k + 1) + (1 if top else 0)]
+        lay.rect(MET1, bbox([a, b]))
+    ends = [m1[0], m1[2 * (legs - 1) + (0 if legs % 2 == 0 else 1)]]
+    return {"ends": ends, "bodies": bodies, "extent": imp}
+
+
+# ---- blocks ----------------------------------------------------------------------------------------------------
+
+def driver():
+    """driver: stage 1 NOR (TRIG, Q), then three inverters to GATE, on VH; PMOS row in one n-well on VH with its
+    n+ ring, NMOS row in a p+ ring on VSS. Each stage is a column (PMOS above NMOS); its gate strap (metal 2) and
+    its drain strap (metal 3) cross the channel between the rows, and metal 2 in the channel links each drain to
+    the next stage's gate."""
+    lay = Layout("driver")
+    L = 0.5
+    gap = 1.2          # between devices in a row
+    # y of the channel: NMOS gate bars end at y = -ch, PMOS gate bars start at y = +ch
+    ch = 3.2
+    # PMOS (flip: gate bar below) diffusion bottom = ch + GBAR_GAP + GBAR_H
+    yp = ch + GBAR_GAP + GBAR_H
+    # NMOS (gate bar above): diffusion top = -ch - GBAR_GAP - GBAR_H
+    ynt = -ch - GBAR_GAP - GBAR_H
+    # stage columns: (pmos list, nmos list); finger widths from the schematic's w / nf
+    x = 0.0
+    dev = {}
+    cols = []
+    spec_p = [("mp1a", 4.0, 2), ("mp1b", 4.0, 2), ("mp2", 6.0, 4), ("mp3", 5.0, 8), ("mp4", 10.0, 60)]
+    spec_n = [("mn1a", 3.0, 1), ("mn1b", 3.0, 1), ("mn2", 6.0, 1), ("mn3", 5.0, 16), ("mn4", 5.0, 24)]
+    pw = {n: nf * (L + SD) + SD for n, _, nf in spec_p}
+    nw = {n: nf * (L + SD) + SD for n, _, nf in spec_n}
+    # ring on each row: the source buses of VH / VSS devices are extended into the ring's metal 1
+    s_ext = 0.9      # diffusion edge to the source bus
+    s_h = 0.6
+    ring_tw = 0.41
+    # place column by column, every device at its column's left edge; column width = the wider of the two
+    for (pn, pwf, pnf), (nn, nwf, nnf) in zip(spec_p, spec_n):
+        wcol = max(pw[pn], nw[nn])
+        dev[pn] = Mos(lay, "p", snap(x), snap(yp), pwf, L, pnf, flip=True, s_ext=s_ext, s_h=s_h)
+        dev[nn] = Mos(lay, "n", snap(x), snap(ynt - nwf), nwf, L, nnf, flip=False, s_ext=s_ext, s_h=s_h)
+        cols.append((x, x + wcol))
+        x += wcol + gap
+    pmos = [d for k, d in dev.items() if k.startswith("mp")]
+    nmos = [d for k, d in dev.items() if k.startswith("mn")]
+    m = 0.6
+    pin = bbox(d.body for d in pmos).grow(m)
+    nin = bbox(d.body for d in nmos).grow(m)
+    # the VH / VSS source buses reach their ring: the ring's far side starts at the farthest bus
+    pin = Box(pin.x0, pin.y0, pin.x1, max(d.S.y1 for d in pmos))
+    nin = Box(nin.x0, min(d.S.y0 for d in nmos), nin.x1, nin.y1)
+    lay.rect(PSDM, bbox(d.imp for d in pmos))
+    lay.rect(NSDM, bbox(d.imp for d in nmos))
+    pr = ring(lay, pin, "n", tw=ring_tw)
+    nr = ring(lay, nin, "p", tw=ring_tw)
+    # n-well over the PMOS row and its ring (a 5 V n-tap is enclosed by 0.33 or more)
+    lay.rect(NWELL, pr["outer"].grow(0.4))
+    # source buses into the rings (every PMOS source is on VH but mp1b's, which is n1a; every NMOS source on VSS)
+    for k, d in dev.items():
+        if k == "mp1b":
+            continue
+        if k.startswith("mp"):
+            lay.rect(MET1, Box(d.S.x0, d.S.y0, d.S.x1, pr["n"].y1))
+        else:
+            lay.rect(MET1, Box(d.S.x0, nr["s"].y0, d.S.x1, d.S.y1))
+    # ---- wiring
+    sw = 0.6    # strap width
+
+    def gate_strap(p, n):
+        """Metal 2 across the channel at the column's left, via1 onto both gate bars."""
+        xs = max(p.G.x0, n.G.x0)
+        top = Box(xs, p.G.y0, xs + sw, p.G.y1)
+        bot = Box(xs, n.G.y0, xs + sw, n.G.y1)
+        via1(lay, top)
+        via1(lay, bot)
+        return lay.rect(MET2, Box(xs, bot.y0, xs + sw, top.y1))
+
+    def drain_strap(p, n, x0_, x1_, reach=2.0):
+        """Metal 3 across the channel over x0_..x1_, via2 onto both drain buses (each extended on metal 2 to
+        cover x0_..x1_) over the reach nearest the channel."""
+        for d, near_top in ((p, False), (n, True)):
+            ext = Box(min(d.D.x0, x0_), d.D.y0, max(d.D.x1, x1_), d.D.y1)
+            lay.rect(MET2, ext)
+        a = Box(x0_, p.D.y0, x1_, min(p.D.y1, p.D.y0 + reach))
+        b = Box(x0_, max(n.D.y0, n.D.y1 - reach), x1_, n.D.y1)
+        via2(lay, a)
+        via2(lay, b)
+        return lay.rect(MET3, Box(x0_, b.y0, x1_, a.y1))
+
+    straps = {"TRIG": gate_strap(dev["mp1a"], dev["mn1a"]), "Q": gate_strap(dev["mp1b"], dev["mn1b"]),
+              "N1": gate_strap(dev["mp2"], dev["mn2"]), "N2": gate_strap(dev["mp3"], dev["mn3"]),
+              "N3": gate_strap(dev["mp4"], dev["mn4"])}
+    # N1: mn1a's and mn1b's drain buses joined on metal 2, and mp1b's drain to them across the channel
+    a, b = dev["mn1a"], dev["mn1b"]
+    lay.rect(MET2, Box(a.D.x0, a.D.y0, b.D.x1, a.D.y1))
+    drains = {}
+    for net, (p, n), col in (("N1", ("mp1b", "mn1b"), 1), ("N2", ("mp2", "mn2"), 2), ("N3", ("mp3", "mn3"), 3)):
+        x1_ = snap(cols[col][1] - 0.015)
+        drains[net] = drain_strap(dev[p], dev[n], x1_ - sw, x1_)
+    # GATE: one wide metal-3 plate across the channel, over the NMOS output device right of its gate strap
+    g0 = snap(straps["N3"].x1 + 0.6)
+    drains["GATE"] = drain_strap(dev["mp4"], dev["mn4"], g0, dev["mn4"].D.x1)
+    # n1a: mp1a's drain bus up on metal 2 to the height of mp1b's source bus (above the diffusion), across to it,
+    # via1 down onto it
+    a, b = dev["mp1a"], dev["mp1b"]
+    sb = b.S
+    lay.rect(MET2, Box(a.D.x0, a.D.y0, a.D.x0 + sw, sb.y1))
+    lay.rect(MET2, Box(a.D.x0, sb.y0, sb.x1, sb.y1))
+    via1(lay, sb)
+    # links in the channel (metal 2): the drain strap of stage k (via2) to the gate strap of stage k + 1
+    ylink = -0.3
+    for net in ("N1", "N2", "N3"):
+        ds, gs = drains[net], straps[net]
+        via2(lay, Box(ds.x0, ylink - 0.3, ds.x1, ylink + 0.3))
+        lay.rect(MET2, Box(ds.x0, ylink - 0.3, gs.x1, ylink + 0.3))
+    # ports
+    lay.port("Q", MET2, Box(straps["Q"].x0, -1.0, straps["Q"].x1, 1.0))
+    lay.port("TRIG", MET2, Box(straps["TRIG"].x0, -1.0, straps["TRIG"].x1, 1.0))
+    lay.port("GATE", MET3, drains["GATE"].grow(-0.5))
+    lay.port("VH", MET1, pr["n"])
+    lay.port("VSS", MET1, nr["s"])
+    # the thick-oxide marker over everything
+    lay.rect(HVI, lay.extent([DIFF, TAP, NWELL, POLY]).grow(0.2))
+    return lay, dev
+
+
+BLOCKS = {"driver": driver}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", default="build/gds")
+    ap.add_argument("cells", nargs="*", default=list(BLOCKS))
+    args = ap.parse_args(argv)
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        if name not in BLOCKS:
+            sys.exit(f"core.py: no block named {name}; drawn: {', '.join(BLOCKS)}")
+        lay, dev = BLOCKS[name]()
+        path = lay.write(args.out)
+        print(f"{path}: {lay.extent().w:.1f} x {lay.extent().h:.1f} um")
+        for k, d in dev.items():
+            if isinstance(d, Mos):
+                (as_, ps), (ad, pd), _ = d.junctions()
+                print(f"  {k}: w={d.wf * d.nf:g} nf={d.nf} as={as_:g} ps={ps:g} ad={ad:g} pd={pd:g}")
+
+
+if __name__ == "__main__":
+    main()
