@@ -6,13 +6,21 @@ SIGNOFF ?= signoff
 CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: venv cycle test pytest signoff pending tables bench clean
+.PHONY: venv cycle test pytest signoff pending tables bench clean gds core
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The core's layout: one GDS a drawn block, build/gds/{cell}.gds (never committed)
+gds: build/venv/.done
+	$(PYTHON) layout/core.py --out build/gds
+
+# The drawn core's sign-off (DRC, LVS, extraction and each drawn block's row at every corner)
+core: gds
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 
 # The main job: prints recover_us, peak_v, vh_max_v and the clamp's largest current at tt, pd = 0 and 1
 cycle:

@@ -13,18 +13,18 @@
 * to 720 um of output devices (driver_delay bench).
 .subckt driver Q TRIG GATE VH VSS
 * stage 1, N1 = NOR(Q, TRIG): NMOS 3 um each for N1's fall (the critical edge), series PMOS 8 um each (release only)
-xmp1a n1a TRIG VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.64 as=2.64 pd=9.32 ps=9.32
-xmp1b N1 Q n1a VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.64 as=2.64 pd=9.32 ps=9.32
+xmp1a n1a TRIG VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmp1b N1 Q n1a VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmn1a N1 TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn1b N1 Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * stage 2: PMOS 24 um for N2's rise into stage 3's 120 um of gate (~0.17 pF)
-xmp2 N2 N1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=7.92 as=7.92 pd=14.64 ps=14.64
+xmp2 N2 N1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xmn2 N2 N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * stage 3: NMOS 80 um for N3's fall into the last stage's 720 um of gate (~1 pF); PMOS 40 um keeps N3 with VH
 * while VH follows a rising rail, so the last stage stays off until the trigger
-xmp3 N3 N2 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=8 ad=13.2 as=13.2 pd=15.28 ps=15.28
-xmn3 N3 N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=16 ad=26.4 as=26.4 pd=20.56 ps=20.56
+xmp3 N3 N2 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmn3 N3 N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * stage 4: PMOS 600 um: ~60 mA at |Vgs| 3.5 V, 13 pF to 3.2 V in ~0.7 ns at ss; NMOS 120 um: ~20 ohm hold-off
-xmp4 GATE N3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=198 as=198 pd=59.6 ps=59.6
-xmn4 GATE N3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=24 ad=39.6 as=39.6 pd=25.84 ps=25.84
+xmp4 GATE N3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
+xmn4 GATE N3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 .ends driver

@@ -269,19 +269,14 @@ class Mos:
                                                              self.diff.x1, B(0, -POLY_EXT, 0, 0).y1)])
 
     def junctions(self):
-        """Drawn source and drain (area um2, perimeter um) as the kit's models read them: the area of the
-        columns, and the perimeter of the columns' sides that are not a gate edge."""
-        inner = self.nf - 1
-        cols_s = [j for j in range(self.nf + 1) if j % 2 == 0]
-        cols_d = [j for j in range(self.nf + 1) if j % 2 == 1]
-
+        """Drawn source and drain (area um2, perimeter um), as Magic extracts them: each column's area and its
+        whole perimeter (gate edges included), summed over the columns of the source and of the drain."""
         def sums(cols):
-            a = p = 0.0
-            for j in cols:
-                a += SD * self.wf
-                p += 2 * SD + (self.wf if j in (0, self.nf) else 0.0)
+            a = sum(SD * self.wf for _ in cols)
+            p = sum(2 * (SD + self.wf) for _ in cols)
             return round(a, 4), round(p, 4)
-        return sums(cols_s), sums(cols_d), inner
+        cols = range(self.nf + 1)
+        return sums([j for j in cols if j % 2 == 0]), sums([j for j in cols if j % 2 == 1])
 
 
 # ---- taps and rings --------------------------------------------------------------------------------------------
@@ -522,7 +517,7 @@ def main(argv=None):
         print(f"{path}: {lay.extent().w:.1f} x {lay.extent().h:.1f} um")
         for k, d in dev.items():
             if isinstance(d, Mos):
-                (as_, ps), (ad, pd), _ = d.junctions()
+                (as_, ps), (ad, pd) = d.junctions()
                 print(f"  {k}: w={d.wf * d.nf:g} nf={d.nf} as={as_:g} ps={ps:g} ad={ad:g} pd={pd:g}")
 
 
