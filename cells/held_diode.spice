@@ -23,7 +23,7 @@ xd1 VDD VH sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20 rs_int=0
 * Bypass PMOS, gate QA: on at rest, so VH equals VDD and the standby currents come from the rail without the diode's
 * drop; 20 um x 0.5 um gives ~1 kohm at |Vgs| 5 V, ample for microamps; small, so its drain junction (the PNP's
 * emitter) stays small. Its n-well is on VH: on VDD it would drain VH into the collapsed rail through the p+ source.
-xmbyp VDD QA VH VH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmbyp VDD QA VH VH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * The bypass's p+ drain (emitter, VDD) in the n-well (base, VH) over the substrate (collector, VSS): ~6 um2 of
 * junction, as the kit's smallest vertical PNP (0.68 x 0.68 um emitter) times 12. It conducts only while VDD is more
 * than ~0.6 V above VH, early in a discharge, and then sends most of its current to VSS.
@@ -33,14 +33,14 @@ xq1 VSS VH VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m=12
 * (W 100, L 0.5) turns on. Sized for the standby leakage: G at 2 mV (4 nA) at VH 5 V, 27 C, and 18 nA at 5.5 V
 * (over the 10 nA budget), 35 mV (70 nA) at 5 V, 125 C. A passive stack cannot also clamp at 6.5 V: G reaches only
 * 80 mV at 6.5 V (tt, 27 C) and the shunt wakes above ~9 V; see docs/design-notes.md (VH limiter).
-xpl1 n1 n1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl2 n2 n2 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl3 n3 n3 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl4 n4 n4 n3 n3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl5 n5 n5 n4 n4 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xpl6 G G n5 n5 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpl1 n1 n1 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpl2 n2 n2 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpl3 n3 n3 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpl4 n4 n4 n3 n3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpl5 n5 n5 n4 n4 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpl6 G G n5 n5 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 500 kohm pull-down of G: 0.35 um x 580 um of res_high_po (~300 ohm/sq body plus two heads), folded in layout
 xrl G VSS VSS sky130_fd_pr__res_high_po w=0.35 l=580
 * Shunt: 100 um, L 0.5: sinks tens of mA once G passes its threshold; off-current ~0.3 nA at 27 C
-xmsh VH G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=1 ad=29 as=29 pd=100.6 ps=100.6
+xmsh VH G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 .ends held_diode

@@ -228,6 +228,7 @@ class Mos:
         self.G = lay.rect(MET1, B(SD, wf + GBAR_GAP, SD + (nf - 1) * pitch + l, wf + GBAR_GAP + g_h))
         # source / drain columns
         self.S_strips, self.D_strips = [], []
+        db0, db1 = (0.15, wf - 0.15) if wf >= 0.9 else (wf / 2 - 0.2, wf / 2 + 0.2)
         n_c, off = cut_row(wf, LICON_S, LICON_SP, 0.06)
         if n_c < 1:
             raise ValueError(f"{lay.name}: finger width {wf} too small for a contact")
@@ -249,10 +250,9 @@ class Mos:
                 strip = lay.rect(MET1, B(cx - 0.13, -s_ext, cx + 0.13, ym1 + 0.06))
                 self.S_strips.append(strip)
             else:
-                strip = lay.rect(MET1, B(cx - 0.13, ym0 - 0.06, cx + 0.13, ym1 + 0.06))
+                strip = lay.rect(MET1, B(cx - 0.13, min(ym0 - 0.06, db0), cx + 0.13, max(ym1 + 0.06, db1)))
                 self.D_strips.append(strip)
         # drain bus on metal 2 over the diffusion, via1s on each drain strip
-        db0, db1 = (0.15, wf - 0.15) if wf >= 0.9 else (wf / 2 - 0.2, wf / 2 + 0.2)
         self.D = lay.rect(MET2, B(SD / 2 - 0.13, db0, width - SD / 2 + 0.13, db1))
         for strip in self.D_strips:
             v = Box(strip.x0, self.D.y0, strip.x1, self.D.y1)
@@ -281,25 +281,15 @@ class Mos:
 
 # ---- taps and rings --------------------------------------------------------------------------------------------
 
-def tap_bar(lay, box, kind, m1=True):
-    """A tap of kind 'p' (p+ in p-well/substrate) or 'n' (n+ in n-well) over box, contacted to li and metal 1."""
+def tap_bar(lay, box, kind):
+    """A tap bar of kind 'p' (p+ in substrate or p-well) or 'n' (n+ in n-well) over box (0.41 um or more across),
+    licons 0.12 um in from its sides, li and metal 1 over it."""
     lay.rect(TAP, box)
     lay.rect(PSDM if kind == "p" else NSDM, box.grow(0.125))
-    inner = box.grow(-0.12) if min(box.w, box.h) >= 0.41 else box.grow(-0.12, -0.04)
-    if box.w >= box.h:
-        inner = Box(box.x0 + 0.12, box.y0 + (box.h - 0.17) / 2, box.x1 - 0.12, box.y0 + (box.h + 0.17) / 2)
-    else:
-        inner = Box(box.x0 + (box.w - 0.17) / 2, box.y0 + 0.12, box.x0 + (box.w + 0.17) / 2, box.y1 - 0.12)
-    cuts(lay, LICON, inner, LICON_S, LICON_SP, 0.0)
-    li = Box(inner.x0 - 0.0, inner.y0, inner.x1, inner.y1).grow(0.08 if box.w < box.h else 0.0,
-                                                               0.08 if box.w >= box.h else 0.0)
-    li = Box(max(li.x0, box.x0), max(li.y0, box.y0), min(li.x1, box.x1), min(li.y1, box.y1))
-    li = bbox([li, inner])
+    cuts(lay, LICON, box.grow(-0.12), LICON_S, LICON_SP, 0.0)
     lay.rect(LI, box)
-    if m1:
-        cuts(lay, MCON, box.grow(-0.03) if min(box.w, box.h) >= 0.29 else box, MCON_S, MCON_SP, 0.0)
-        lay.rect(MET1, box)
-    return box
+    cuts(lay, MCON, box.grow(-0.12), MCON_S, MCON_SP, 0.0)
+    return lay.rect(MET1, box)
 
 
 def ring(lay, inner, kind, tw=0.41, m1w=None, sides="nsew"):
@@ -335,51 +325,85 @@ def ring(lay, inner, kind, tw=0.41, m1w=None, sides="nsew"):
 # ---- MIM capacitor, poly resistor, diode, PNP -------------------------------------------------------------------
 
 def mim(lay, x0, y0, w, l):
-    """cap_mim_m3_1 of w x l um (capm): metal 3 bottom plate around it (0.14), via3s on the top plate up to a
-    metal-4 plate (pin 'top'); the bottom plate is the metal 3 (pin 'bot'). The schematic names the top plate
-    first."""
+    """cap_mim_m3_1 of w x l um: the capm plate over a metal-3 bottom plate (0.14 around it), via3s on the plate up
+    to a metal-4 top plate. Returns the boxes 'top' (metal 4, the schematic's first terminal) and 'bot' (metal 3).
+    Keep other metal 3 1.34 um or more from the plate, and via2s 0.1 um off it."""
     cap = lay.rect(CAPM, Box(x0, y0, x0 + w, y0 + l))
-    bot = lay.rect(MET3, cap.grow(0.14 + 0.0))
-    cuts(lay, VIA3, cap.grow(-0.1), VIA3_S, VIA3_SP, 0.0)
-    top = lay.rect(MET4, cap.grow(-0.0))
+    bot = lay.rect(MET3, cap.grow(0.14))
+    cuts(lay, VIA3, cap.grow(-0.08), VIA3_S, VIA3_SP + 0.1, 0.0)
+    top = lay.rect(MET4, cap.grow(-0.08 + 0.065 - 0.065))
     return {"cap": cap, "bot": bot, "top": top}
 
 
+RES_HEAD = 2.16   # res_high_po head: a 0.19 x 2.0 um licon with 0.08 of poly around it
+
+
 def res_high_po(lay, x0, y0, w, l, legs=1, gap=1.0):
-    """res_high_po legs of width w and body length l each, side by side along x (gap between legs), joined end to
-    end by li/metal-1 at the heads: a series resistor of legs x l. Each head is a p+ poly contact 2.0 um long
-    (licons across the width) on li and metal 1. Returns the two end heads' metal-1 boxes and the legs' boxes."""
-    head = 2.16   # poly beyond the body for the contact (xpc): licons, li, mcon
-    heads, bodies = [], []
+    """Straight res_high_po legs side by side along x (gap between legs), each a body of w x (l - 0.16) um drawn
+    between two contact heads, joined head to head by metal 1 alternately at the top and the bottom: a series
+    resistor that the extractor reads as legs devices of w x l (it adds 0.16 to the drawn body). Each head is
+    p+ poly 2.16 um long with a 0.19 x 2.0 licon, li and metal 1. Returns 'ends' (the two free heads' metal-1
+    boxes), 'bodies' and 'extent' (the RPM implant)."""
+    lb = snap(l - 0.16)
+    heads = []
     for k in range(legs):
-        x = x0 + k * (w + gap)
-        poly = lay.rect(POLY, Box(x, y0 - head, x + w, y0 + l + head))
-        body = Box(x, y0, x + w, y0 + l)
-        lay.rect(POLYRES, body)
-        bodies.append(body)
-        for hb in (Box(x, y0 - head, x + w, y0), Box(x, y0 + l, x + w, y0 + l + head)):
-            c = Box(hb.x0 + (w - 0.19) / 2, hb.y0 + 0.08 + 0.0, hb.x0 + (w + 0.19) / 2, hb.y1 - 0.08)
-            cuts(lay, LICON, Box(c.cx - 0.095, c.y0, c.cx + 0.095, c.y1), 0.19, 0.35 - 0.0, 0.0) if False else None
-            # one row of 0.19 x 2.0 poly-resistor licons (licon.1b/1c) centred in the head
-            lic = lay.rect(LICON, Box(hb.cx - 0.095, hb.y0 + 0.08, hb.cx + 0.095, hb.y0 + 0.08 + 2.0))
-            li = lay.rect(LI, Box(hb.x0, lic.y0 - 0.0, hb.x1, lic.y1))
-            heads.append((li, hb))
-    imp = Box(x0, y0 - head, x0 + legs * w + (legs - 1) * gap, y0 + l + head).grow(0.2)
-    lay.rect(RPM, imp)
-    lay.rect(PSDM, imp.grow(-0.09))
-    lay.rect(NPC, imp.grow(-0.1))
-    # metal 1 over each head with mcons; join neighbouring legs head to head alternately
-    m1 = []
-    for li, hb in heads:
-        cuts(lay, MCON, li, MCON_S, MCON_SP, 0.0)
-        m1.append(lay.rect(MET1, li.grow(0.0, 0.06)))
+        x = snap(x0 + k * (w + gap))
+        lay.rect(POLY, Box(x, y0 - RES_HEAD, x + w, y0 + lb + RES_HEAD))
+        lay.rect(POLYRES, Box(x, y0 - 0.08, x + w, y0 + lb + 0.08))
+        for hb in (Box(x, y0 - RES_HEAD, x + w, y0), Box(x, y0 + lb, x + w, y0 + lb + RES_HEAD)):
+            lic = lay.rect(LICON, Box(hb.cx - 0.095, hb.y0 + 0.08, hb.cx + 0.095, hb.y1 - 0.08))
+            li = lay.rect(LI, Box(hb.x0, lic.y0, hb.x1, lic.y1))
+            cuts(lay, MCON, li, MCON_S, MCON_SP, 0.06)
+            heads.append(lay.rect(MET1, li))
+    span = Box(x0, y0 - RES_HEAD, snap(x0 + legs * w + (legs - 1) * gap), y0 + lb + RES_HEAD)
+    rpm = lay.rect(RPM, span.grow(0.2))
+    lay.rect(PSDM, span.grow(0.11))
+    lay.rect(NPC, span.grow(0.095))
     for k in range(legs - 1):
-        top = (k % 2 == 0)
-        a = m1[2 * k + (1 if top else 0)]
-        b = m1[2 * (k + 1) + (1 if top else 0)]
-        lay.rect(MET1, bbox([a, b]))
-    ends = [m1[0], m1[2 * (legs - 1) + (0 if legs % 2 == 0 else 1)]]
-    return {"ends": ends, "bodies": bodies, "extent": imp}
+        top = 1 if k % 2 == 0 else 0
+        lay.rect(MET1, bbox([heads[2 * k + top], heads[2 * (k + 1) + top]]))
+    last = 2 * (legs - 1) + (1 if legs % 2 == 1 else 0)
+    return {"ends": [heads[0], heads[last]], "extent": rpm}
+
+
+def diode_pw2nd(lay, x0, y0, w, l, gap=0.6):
+    """diode_pw2nd_05v5: an n+ diffusion of w x l um (the cathode) in a p-well isolated by deep n-well: a p+ ring
+    (the anode, the p-well's contact) around it, an n-well ring with its n+ tap over the deep n-well's edge (1.2 um
+    inside, 0.5 um outside), all 5 V-diode (not thick-oxide) layers. Returns 'k' (cathode metal 1), 'a' (anode
+    ring sides), 'nw' (n-well tap ring sides) and 'outer' (the n-well's extent)."""
+    d = lay.rect(DIFF, Box(x0, y0, x0 + w, y0 + l))
+    lay.rect(DIODE, d)
+    lay.rect(NSDM, d.grow(0.125))
+    cuts(lay, LICON, d.grow(-0.06), LICON_S, LICON_SP, 0.0)
+    lay.rect(LI, d)
+    cuts(lay, MCON, d.grow(-0.06), MCON_S, MCON_SP, 0.0)
+    k = lay.rect(MET1, d)
+    a = ring(lay, d.grow(gap), "p")
+    ni = a["outer"].grow(0.6)            # the n-well ring's inner edge
+    dnw = ni.grow(1.2)
+    nwo = dnw.grow(0.5)
+    for b in (Box(nwo.x0, ni.y1, nwo.x1, nwo.y1), Box(nwo.x0, nwo.y0, nwo.x1, ni.y0),
+              Box(nwo.x0, ni.y0, ni.x0, ni.y1), Box(ni.x1, ni.y0, nwo.x1, ni.y1)):
+        lay.rect(NWELL, b)
+    lay.rect(DNWELL, dnw)
+    nt = ring(lay, ni.grow(0.6), "n")
+    return {"k": k, "a": a, "nw": nt, "outer": nwo, "diff": d}
+
+
+def pnp_cell(lay, cx, cy):
+    """pnp_05v5_W0p68L0p68: a 0.68 um p+ emitter centred at (cx, cy) in its own n-well island (2.45 um, marked
+    PNPID), an n+ base ring in it; the collector is the substrate (a p+ ring around the array, drawn by the
+    caller). Returns 'e' (emitter metal 1, 0.8 um) and 'b' (base ring sides)."""
+    e = lay.rect(DIFF, Box(cx - 0.34, cy - 0.34, cx + 0.34, cy + 0.34))
+    lay.rect(PSDM, e.grow(0.13))
+    cuts(lay, LICON, e, LICON_S, LICON_SP, 0.06)
+    lay.rect(LI, e)
+    cuts(lay, MCON, e, MCON_S, MCON_SP, 0.0)
+    em = lay.rect(MET1, e.grow(0.06))
+    b = ring(lay, Box(cx - 0.62, cy - 0.62, cx + 0.62, cy + 0.62), "n", tw=0.425)
+    nw = lay.rect(NWELL, Box(cx - 1.225, cy - 1.225, cx + 1.225, cy + 1.225))
+    lay.rect(PNPID, nw.grow(0.4))
+    return {"e": em, "b": b, "nw": nw}
 
 
 # ---- blocks ----------------------------------------------------------------------------------------------------
@@ -500,7 +524,159 @@ def driver():
     return lay, dev
 
 
-BLOCKS = {"driver": driver}
+def held_diode():
+    """held_diode: the n+/p-well diode in its deep n-well, the bypass PMOS's PNP (12 kit-sized vertical PNPs), the
+    bypass PMOS, the VH limiter's six diode-connected PMOS (each in its own n-well on its source) and its shunt
+    NMOS with the 580 um res_high_po pull-down. Left to right: the diode (5 V diode layers, its own p+ ring on
+    VSS), the PNP array (ringed by its collector, VSS), then under the thick-oxide marker the bypass in its n-well
+    ring (VH), the limiter stack and the shunt with the resistor in one p+ ring (VSS). Metal-4 rails across the
+    top (VSS, VDD, VH, QA, G) take each pin up on a metal-3 riser."""
+    lay = Layout("held_diode")
+    risers = []          # (x0, x1, y_from, rail name): drawn once the rails' height is known
+    dev = {}
+
+    def up_m1(m1, x0, x1, rail):
+        """Via1 onto a metal-1 pin over x0..x1, metal 2 up 1.3 um past it, then via2 and a metal-3 riser."""
+        via1(lay, Box(x0, m1.y0, x1, m1.y1))
+        lay.rect(MET2, Box(x0, m1.y0, x1, m1.y1 + 1.3))
+        risers.append((x0, x1, snap(m1.y1 + 0.5), snap(m1.y1 + 1.3), rail))
+
+    def up_m2(m2, x0, x1, rail, y0=None, y1=None):
+        """Via2 onto a metal-2 pin over x0..x1 (and y0..y1), then a metal-3 riser."""
+        risers.append((x0, x1, m2.y0 if y0 is None else y0, m2.y1 if y1 is None else y1, rail))
+
+    # ---- the diode: 5 x 5 um n+ (area 25, perimeter 20), cathode VH, anode (p-well and deep n-well) VDD
+    dd = diode_pw2nd(lay, 5.22, 5.22, 5.0, 5.0)
+    ro = ring(lay, dd["outer"].grow(1.5), "p")
+    k, a, nt = dd["k"], dd["a"], dd["nw"]
+    lay.rect(MET1, Box(nt["w"].x1, k.cy - 0.5, a["w"].x0, k.cy + 0.5))     # p-well contact to the n-well ring
+    up_m1(k, snap(k.cx - 0.4), snap(k.cx + 0.4), "VH")
+    up_m1(nt["n"], snap(nt["n"].x0 + 0.8), snap(nt["n"].x0 + 1.6), "VDD")
+    up_m1(ro["n"], snap(ro["n"].x1 - 1.6), snap(ro["n"].x1 - 0.8), "VSS")
+    xa = ro["outer"].x1
+
+    # ---- PNP array: 4 x 3 cells at a 4 um pitch, emitters VDD, bases VH, collector ring VSS
+    pitch = 4.0
+    x_bus = snap(xa + 2.0 + 0.41 + 0.3)                 # the emitters' metal-3 riser, inside the collector ring
+    c0x = snap(x_bus + 0.8 + 0.9 + 1.225)
+    c0y = snap(0.41 + 0.6 + 1.225 + 1.0)
+    cells = {}
+    for i in range(4):
+        for j in range(3):
+            cells[i, j] = pnp_cell(lay, snap(c0x + i * pitch), snap(c0y + j * pitch))
+    for (i, j), c in cells.items():
+        if i < 3:       # base rings joined along x and y on metal 1
+            lay.rect(MET1, Box(c["b"]["e"].x1, c["b"]["e"].cy - 0.2, cells[i + 1, j]["b"]["w"].x0, c["b"]["e"].cy + 0.2))
+        if j < 2:
+            lay.rect(MET1, Box(c["b"]["n"].cx - 0.2, c["b"]["n"].y1, c["b"]["n"].cx + 0.2, cells[i, j + 1]["b"]["s"].y0))
+        via1(lay, c["e"])
+    for j in range(3):
+        e_last = cells[3, j]["e"]
+        row = lay.rect(MET2, Box(x_bus, e_last.y0, e_last.x1, e_last.y1))
+        up_m2(row, x_bus, snap(x_bus + 0.8), "VDD")
+    pins = bbox(c["nw"] for c in cells.values())
+    pr_ = ring(lay, Box(x_bus - 0.3, 0.41, pins.x1 + 0.6, pins.y1 + 0.6), "p")
+    top_b = cells[3, 2]["b"]["n"]
+    up_m1(top_b, snap(top_b.cx - 0.4), snap(top_b.cx + 0.4), "VH")
+    up_m1(pr_["n"], snap(pr_["n"].x1 - 0.8), pr_["n"].x1, "VSS")
+    xb = pr_["outer"].x1
+
+    # ---- the thick-oxide part: bypass PMOS (w 20, one finger), gate QA, drain VDD, source and n-well VH
+    x = snap(xb + 4.0)
+    by = Mos(lay, "p", x + 1.01, 2.5, 20.0, 0.5, 1, s_ext=0.9, s_h=0.6)
+    dev["mbyp"] = by
+    lay.rect(PSDM, by.imp)
+    bin_ = by.body.grow(0.6)
+    bin_ = Box(bin_.x0, by.S.y0, bin_.x1 + 2.6, bin_.y1)
+    br = ring(lay, bin_, "n")
+    lay.rect(NWELL, br["outer"].grow(0.4))
+    lay.rect(MET1, Box(by.S.x0, br["s"].y0, by.S.x1, by.S.y1))
+    gq = lay.rect(MET1, Box(by.G.x0, by.G.y0, by.G.x1 + 2.2, by.G.y0 + 0.6))
+    up_m1(gq, snap(gq.x1 - 0.8), gq.x1, "QA")
+    up_m2(by.D, by.D.x0, by.D.x1, "VDD", y0=snap(by.D.y1 - 2.0))
+    up_m1(br["n"], snap(br["n"].x0 + 0.2), snap(br["n"].x0 + 0.2 + 0.8), "VH") if False else None
+    # VH: the n-ring's east side, above the bypass's gate
+    xc = br["outer"].x1 + 0.4
+    hv0 = br["outer"].x0 - 0.4 - 0.2
+
+    # ---- VH limiter: six diode-connected PMOS (W 0.5, L 2), each in its own n-well on its source
+    x = snap(xc + 2.0 + 1.5)
+    lim = []
+    for n in range(6):
+        d = Mos(lay, "p", x, 3.0, 0.5, 2.0, 1, s_ext=0.6, s_h=0.5)
+        lay.rect(PSDM, d.imp)
+        tap = tap_bar(lay, Box(x - 1.0, d.S.y0, x - 0.59, d.G.y1), "n")
+        lay.rect(MET1, Box(tap.x1, d.S.y0, d.S.x0 + 0.1, d.S.y1))          # n-well on the source
+        lay.rect(NWELL, bbox([tap, d.body]).grow(0.5))
+        g = via1(lay, Box(snap(d.G.cx - 0.3), d.G.y0, snap(d.G.cx + 0.3), d.G.y1)) or \
+            Box(snap(d.G.cx - 0.3), d.G.y0, snap(d.G.cx + 0.3), d.G.y1)
+        lay.rect(MET2, Box(g.x0, d.D.y0, g.x1, g.y1))                       # gate on drain
+        lim.append((d, tap))
+        dev[f"mpl{n + 1}"] = d
+        x = snap(x + 7.0)
+    for n in range(5):   # drain of one to the source (tap) of the next, on metal 2
+        d, _ = lim[n]
+        _, tap = lim[n + 1]
+        lay.rect(MET2, Box(d.D.x1, d.D.y0, tap.x1, d.D.y1))
+        via1(lay, Box(tap.x0, d.D.y0, tap.x1, d.D.y1))
+    d1, tap1 = lim[0]
+    lay.rect(MET1, Box(tap1.x0, tap1.y1, tap1.x1, tap1.y1 + 0.8))
+    up_m1(Box(tap1.x0, tap1.y1, tap1.x1, tap1.y1 + 0.8), tap1.x0, tap1.x1, "VH")
+    d6, _ = lim[5]
+    up_m2(d6.D, snap(d6.D.x1 - 0.6), d6.D.x1, "G", y0=d6.D.y0, y1=snap(d6.D.y0 + 0.6))
+    lay.rect(MET2, Box(snap(d6.D.x1 - 0.6), d6.D.y0, d6.D.x1, snap(d6.D.y0 + 0.6)))
+    xd = x
+
+    # ---- shunt NMOS (w 100 as 10 fingers of 10 um): drain VH, gate G, source VSS; the pull-down resistor beside it
+    x = snap(xd + 2.0)
+    sh = Mos(lay, "n", x + 2.6, 2.0, 10.0, 0.5, 10, s_ext=0.9, s_h=0.6)
+    dev["msh"] = sh
+    lay.rect(NSDM, sh.imp)
+    gx = lay.rect(MET1, Box(sh.G.x0 - 2.3, sh.G.y0, sh.G.x1, sh.G.y0 + 0.6))
+    up_m1(gx, gx.x0, snap(gx.x0 + 0.8), "G")
+    up_m2(sh.D, snap(sh.D.x1 - 1.0), sh.D.x1, "VH", y0=snap(sh.D.y1 - 2.0))
+    rx = snap(sh.diff.x1 + 3.0)
+    res = res_high_po(lay, rx, 2.0 + RES_HEAD + 0.6, 0.35, 58.0, legs=10, gap=1.0)
+    e_g, e_s = res["ends"]
+    inner = bbox([sh.body.grow(0.6), res["extent"].grow(1.0), Box(gx.x0 - 0.6, sh.S.y0, gx.x1, gx.y1)])
+    inner = Box(inner.x0, min(sh.S.y0, inner.y0), inner.x1, inner.y1)
+    er = ring(lay, inner, "p")
+    lay.rect(MET1, Box(sh.S.x0, er["s"].y0, sh.S.x1, sh.S.y1))
+    lay.rect(MET1, Box(e_s.x0, er["s"].y0, e_s.x1, e_s.y1))
+    up_m1(e_g, e_g.x0, e_g.x1, "G") if False else None
+    via1(lay, e_g)
+    lay.rect(MET2, Box(e_g.x0, e_g.y0, snap(e_g.x0 + 0.8), e_g.y1))
+    up_m2(Box(e_g.x0, e_g.y0, snap(e_g.x0 + 0.8), e_g.y1), e_g.x0, snap(e_g.x0 + 0.8), "G")
+    up_m1(er["n"], snap(er["n"].x1 - 1.6), snap(er["n"].x1 - 0.8), "VSS")
+    # the bypass's VH: its n-ring, taken up at the ring's east side top
+    up_m1(br["n"], snap(br["n"].x1 - 1.0), snap(br["n"].x1 - 0.2), "VH")
+    # thick-oxide marker over the bypass, the limiter and the shunt (the diode and the PNPs are 5 V-diode layers)
+    hv = bbox([br["outer"].grow(0.4), er["outer"]] + [bbox([t, d.body]).grow(0.5) for d, t in lim])
+    lay.rect(HVI, hv.grow(0.5))
+
+    # ---- rails and risers
+    top = max(b.y1 for l_, bs in lay.shapes.items() for b in bs)
+    rails = {}
+    y = snap(top + 2.0)
+    x_end = lay.extent().x1
+    for name in ("VSS", "VDD", "VH", "QA", "G"):
+        rails[name] = lay.rect(MET4, Box(0, y, x_end, y + 1.5))
+        y = snap(y + 3.0)
+    done = set()
+    for x0, x1, y0, y1, rail in risers:
+        via2(lay, Box(x0, y0, x1, y1))
+        r = rails[rail]
+        lay.rect(MET3, Box(x0, y0, x1, r.y1))
+        if (x0, rail) not in done:
+            via3(lay, Box(x0, r.y0, x1, r.y1))
+            done.add((x0, rail))
+    for name in ("VDD", "VH", "QA", "VSS"):
+        r = rails[name]
+        lay.port(name, MET4, Box(r.x0 + 0.5, r.y0, r.x0 + 3.0, r.y1))
+    return lay, dev
+
+
+BLOCKS = {"driver": driver, "held_diode": held_diode}
 
 
 def main(argv=None):
