@@ -1,6 +1,7 @@
 # reengageclamp: build, benches and tests.
 #   make cycle   the main job: the whole macro through a 1 A pulse on a 29 mA-limited rail at the typical corner
-#   make test    the tests: pytest on the project's Python, then the whole sign-off, then the pending list
+#   make test    the tests: pytest on the project's Python, then the whole sign-off, the drawn core's sign-off and the
+#                pending list
 PYTHON ?= build/venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/reengageclamp.toml
@@ -32,7 +33,7 @@ CORNER ?= tt
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/bench-$(BENCH)
 
-test: pytest signoff pending
+test: pytest signoff core pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,9 @@
 * Ports: Q (from sr_latch, VH level), TRIG (from schmitt, VDD level), GATE (to clamp_array, 12..15 pF), VH, VSS
 * Sized to: GATE to 3.2 V within about 1.6 ns of Q (or TRIG) at ss corners into 13 pF, with VH following the rail;
 * input load ~10 fF on Q and on TRIG, so the latch is not slowed. Stage ratio ~5..6 from 11 um of input devices
-* to 720 um of output devices (driver_delay bench).
+* to 720 um of output devices (driver_delay bench, into the array's own gate).
+* Junction figures (ad, as, pd, ps) are the drawing's (layout/core.py) as Magic extracts them: each source/drain
+* column (0.29 um) with its area and its whole perimeter, gate edges included, summed over the fingers.
 .subckt driver Q TRIG GATE VH VSS
 * stage 1, N1 = NOR(Q, TRIG): NMOS 3 um each for N1's fall (the critical edge), series PMOS 8 um each (release only)
 xmp1a n1a TRIG VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -331,7 +331,7 @@ def mim(lay, x0, y0, w, l):
     cap = lay.rect(CAPM, Box(x0, y0, x0 + w, y0 + l))
     bot = lay.rect(MET3, cap.grow(0.14))
     cuts(lay, VIA3, cap.grow(-0.08), VIA3_S, VIA3_SP + 0.1, 0.0)
-    top = lay.rect(MET4, cap.grow(-0.08 + 0.065 - 0.065))
+    top = lay.rect(MET4, cap)
     return {"cap": cap, "bot": bot, "top": top}
 
 
@@ -594,10 +594,7 @@ def held_diode():
     gq = lay.rect(MET1, Box(by.G.x0, by.G.y0, by.G.x1 + 2.2, by.G.y0 + 0.6))
     up_m1(gq, snap(gq.x1 - 0.8), gq.x1, "QA")
     up_m2(by.D, by.D.x0, by.D.x1, "VDD", y0=snap(by.D.y1 - 2.0))
-    up_m1(br["n"], snap(br["n"].x0 + 0.2), snap(br["n"].x0 + 0.2 + 0.8), "VH") if False else None
-    # VH: the n-ring's east side, above the bypass's gate
     xc = br["outer"].x1 + 0.4
-    hv0 = br["outer"].x0 - 0.4 - 0.2
 
     # ---- VH limiter: six diode-connected PMOS (W 0.5, L 2), each in its own n-well on its source
     x = snap(xc + 2.0 + 1.5)
@@ -608,8 +605,8 @@ def held_diode():
         tap = tap_bar(lay, Box(x - 1.0, d.S.y0, x - 0.59, d.G.y1), "n")
         lay.rect(MET1, Box(tap.x1, d.S.y0, d.S.x0 + 0.1, d.S.y1))          # n-well on the source
         lay.rect(NWELL, bbox([tap, d.body]).grow(0.5))
-        g = via1(lay, Box(snap(d.G.cx - 0.3), d.G.y0, snap(d.G.cx + 0.3), d.G.y1)) or \
-            Box(snap(d.G.cx - 0.3), d.G.y0, snap(d.G.cx + 0.3), d.G.y1)
+        g = Box(snap(d.G.cx - 0.3), d.G.y0, snap(d.G.cx + 0.3), d.G.y1)
+        via1(lay, g)
         lay.rect(MET2, Box(g.x0, d.D.y0, g.x1, g.y1))                       # gate on drain
         lim.append((d, tap))
         dev[f"mpl{n + 1}"] = d
@@ -643,7 +640,6 @@ def held_diode():
     er = ring(lay, inner, "p")
     lay.rect(MET1, Box(sh.S.x0, er["s"].y0, sh.S.x1, sh.S.y1))
     lay.rect(MET1, Box(e_s.x0, er["s"].y0, e_s.x1, e_s.y1))
-    up_m1(e_g, e_g.x0, e_g.x1, "G") if False else None
     via1(lay, e_g)
     lay.rect(MET2, Box(e_g.x0, e_g.y0, snap(e_g.x0 + 0.8), e_g.y1))
     up_m2(Box(e_g.x0, e_g.y0, snap(e_g.x0 + 0.8), e_g.y1), e_g.x0, snap(e_g.x0 + 0.8), "G")

@@ -8,7 +8,9 @@ node VH, a 20 pF MIM reservoir charged from the rail through an n+/p-well diode,
 current-limited rail to tens of millivolts. Ports: VDD, VSS, PD (high = sleep).
 
 This release is the whole macro in transistors, schematic only: every block of the plan, benched at every corner.
-The core's layout, the behavioural model, the planted faults and the datasheet are not built yet (signoff/pending).
+The core's layout is begun (the driver and the held diode are drawn and signed off on their own in
+signoff/core.toml); the other four blocks' layout, the behavioural model, the planted faults and the datasheet are
+not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -79,7 +81,9 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
 ## Commands
 
     make cycle    # the main job: the whole macro through a 1 A pulse on a 29 mA-limited rail at tt, pd 0 and 1
-    make test     # the tests: pytest on the project's Python, the whole sign-off run, then signoff/pending
+    make test     # the tests: pytest, the whole sign-off run, the drawn core's sign-off, then signoff/pending
+    make gds      # the core's drawn blocks into build/gds/{cell}.gds (layout/core.py, gdstk in build/venv)
+    make core     # the drawn core's sign-off: DRC, LVS, extraction and each drawn block's row (signoff/core.toml)
 
 `make bench BENCH=holding CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what the project uses and
 runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the whole CI run about 13 minutes.
@@ -92,8 +96,13 @@ runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the 
 - benches/: plain ngspice decks (discharge, fast_edge, release, holding, false_trigger, standby, wake, cycle,
   startup), their fixtures (the 60 V pulse source and 50 ohm line, the current-limited supply, the powered and stiff
   rails) and block benches under benches/blocks/ (comparator_lag is judged by the sign-off; schmitt_thresholds,
-  comparator_threshold, latch_ontime, driver_delay and path_discharge are sizing benches that CI does not run).
+  comparator_threshold, latch_ontime and path_discharge are sizing benches that CI does not run; driver_delay and
+  held_diode_drop are the drawn blocks' rows in signoff/core.toml).
 - sizing/: the gm/ID, inverter-delay and mismatch table scripts and their generated tables (sizing/tables/).
+- layout/core.py: the core's blocks drawn as rectangles with gdstk, with its device helpers (5 V MOS, tap rings,
+  MIM, res_high_po legs, the n+/p-well diode in deep n-well, the vertical PNP). Drawn so far: driver and
+  held_diode, signed off in signoff/core.toml (block rows driver_delay and held_diode_drop, extracted, every
+  corner).
 - signoff/: the configuration, the locked limits copy (never edited) and the pending list.
 - tests/: pytest on the sizing scripts' measurement code.
 - docs/: design notes and the review table.

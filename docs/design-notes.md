@@ -105,3 +105,30 @@ from the schematic (no block is drawn yet); each names its bench and corner.
 - **Wake-up timed on READY alone.** READY rises at 70 % of I_REF, 0.03 us after PD falls; V_REF comes within
   5 % of its settled value only ~3 us later (wake, every corner). Fix: wake-up is timed until
   READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled (3.09 us at tt).
+
+## Layout
+
+The driver and the held diode are drawn (layout/core.py, `make gds`; signed off by `signoff run signoff/core.toml`).
+Each failure met while drawing them, with its cause and its fix:
+
+- **Cuts off the 5 nm grid.** The first driver failed KLayout's via2.1a_b (a via2 0.205 um long) and via2.2
+  (0.195 um apart). Cause: an array of cuts was centred in its box with an offset of 2.5 nm, and each cut's corners
+  were rounded to the grid apart, so alternate cuts grew or shrank by a grid step. Fix: the offset is rounded down
+  to the grid first and every cut is placed at whole pitches from it.
+- **A drain strip too short to hold its via.** The limiter's 0.5 um fingers failed met1.6 (metal-1 area) and
+  via.5a (metal-1 enclosure of via1): the drain strip was sized for its one mcon only. Fix: a drain strip covers
+  its mcons and the drain bus's via1 row, whichever is larger.
+- **VDD shorted to VSS through a riser.** The held diode's first LVS found VDD and VSS one net (the substrate's):
+  the PNP array's collector ring was taken up to the VSS rail on a metal-3 riser that overlapped the emitters'
+  VDD riser. Fix: the collector's riser sits at the ring's other end.
+- **Junction figures.** Magic gives each source/drain column its area and its whole perimeter, gate edges included,
+  and splits a shared column between its two fingers. The schematics' ad, as, pd, ps are now those sums (driver
+  and held diode; the shunt NMOS became 10 fingers of 10 um), so the schematic and the extracted netlist carry the
+  same junctions. The driver's figures had been estimates (ad = 0.33 um x W, pd without the gate edges).
+- **The bypass's PNP.** The extractor cannot see a MOS drain's vertical PNP, so the schematic's 12 pnp_05v5 are
+  drawn as 12 kit-sized PNPs beside the bypass (held_diode.spice says how); the silicon holds about twice the PNP
+  simulated, whose collector current only discharges the rail.
+- **The extracted held diode lacks rs_int = 0 (open).** Magic writes diode_pw2nd_05v5 with its area and perimeter
+  only, so an extracted held_diode brings back the kit's ~4e-11 ohm series resistance that gave a false standby
+  current at the top level (see Simulation). The block bench (held_diode_drop) does not see it; the standby bench
+  will once the held diode's layout is simulated there.
