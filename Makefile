@@ -1,18 +1,27 @@
 # reengageclamp: build, benches and tests.
 #   make cycle   the main job: the whole macro through a 1 A pulse on a 29 mA-limited rail at the typical corner
-#   make test    the tests: pytest on the project's Python, then the whole sign-off, then the pending list
+#   make test    the tests: pytest on the project's Python, then the whole sign-off, the drawn core's sign-off and the
+#                pending list
 PYTHON ?= build/venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: venv cycle test pytest signoff pending tables bench clean
+.PHONY: venv cycle test pytest signoff pending tables bench clean gds core
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The core's layout: one GDS a drawn block, build/gds/{cell}.gds (never committed)
+gds: build/venv/.done
+	$(PYTHON) layout/core.py --out build/gds
+
+# The drawn core's sign-off (DRC, LVS, extraction and each drawn block's row at every corner)
+core: gds
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 
 # The main job: prints recover_us, peak_v, vh_max_v and the clamp's largest current at tt, pd = 0 and 1
 cycle:
@@ -24,7 +33,7 @@ CORNER ?= tt
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/bench-$(BENCH)
 
-test: pytest signoff pending
+test: pytest signoff core pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
