@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: venv cycle test pytest signoff pending tables bench clean gds core
+.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
@@ -19,8 +19,14 @@ build/venv/.done: requirements.txt
 gds: build/venv/.done
 	$(PYTHON) layout/core.py --out build/gds
 
+# The held diode's extraction as signed off: Magic's, with the schematic's rs_int=0 on the diode (generated, never
+# committed; the sign-off checks it against the schematic and Magic's capacitance)
+extracted: gds
+	$(SIGNOFF) extract signoff/core.toml -D heldnet= held_diode
+	$(PYTHON) layout/held_extraction.py build/extracted/held_diode.spice build/own/held_diode.spice
+
 # The drawn core's sign-off (DRC, LVS, extraction and each drawn block's row at every corner)
-core: gds
+core: extracted
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 
 # The main job: prints recover_us, peak_v, vh_max_v and the clamp's largest current at tt, pd = 0 and 1
@@ -38,7 +44,7 @@ test: pytest signoff core pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:
