@@ -406,6 +406,307 @@ def pnp_cell(lay, cx, cy):
     return {"e": em, "b": b, "nw": nw}
 
 
+# ---- matched groups ---------------------------------------------------------------------------------------------
+# A group is rows of fingers (or resistor legs) in a guard ring. Each row's source/drain columns go up on metal 1 to
+# one metal-2 bus per net above the row; each finger's gate is contacted below the diffusion and goes down on metal 1
+# to one metal-2 bus per gate net below the row. The buses run east past the ring, where every net has its own
+# metal-3 riser joining all its buses (the group's pin for that net); nets in `tie` are also tied by via1 to the
+# ring's metal 1 where their buses cross its west side. Letters name the devices; 'd' is a dummy (its source and
+# drain on the neighbouring column's net, and its gate too unless dummy_gate names a net: a dummy with all three on
+# one net is off and LVS drops it; one with only source and drain shorted stays in the netlist); '|' breaks the
+# diffusion. A finger shares its column with its neighbour where they share a net, and is flipped to do so.
+
+BUS_H, BUS_SP = 0.5, 0.4      # metal-2 bus height and spacing
+BREAK = 0.6                   # diffusion to diffusion at a break in a row
+RISER_W, RISER_SP = 0.6, 0.5  # the metal-3 risers east of the ring
+
+
+def expand(order, nf, dummies=1):
+    """Rows of fingers from an order such as "ABBA" or "ABBA/BAAB" (rows split by '/', bottom row first): each
+    letter's nf fingers shared equally among its places, each place drawn as that many adjacent fingers, and
+    `dummies` dummy fingers at both ends of every row. expand("ABBA", 4) gives ["dAABBBBAAd"]."""
+    rows = order.split("/")
+    count = {}
+    for r in rows:
+        for c in r:
+            if c != "|":
+                count[c] = count.get(c, 0) + 1
+    nfs = nf if isinstance(nf, dict) else {c: nf for c in count}
+    out = []
+    for r in rows:
+        row = ""
+        for c in r:
+            if c == "|":
+                row += c
+                continue
+            if nfs[c] % count[c]:
+                raise ValueError(f"{nfs[c]} fingers of {c} do not share equally among {count[c]} places in {order}")
+            row += c * (nfs[c] // count[c])
+        out.append("d" * dummies + row + "d" * dummies)
+    return out
+
+
+def _columns(row, devs):
+    """Segments of a row of fingers: [(fingers, column nets)], each a continuous diffusion."""
+    segs, cur = [], None
+    toks = list(row)
+    for i, t in enumerate(toks):
+        if t == "|":
+            cur = None
+            continue
+        if cur is None:
+            cur = ([], [None])
+            segs.append(cur)
+        if t == "d":
+            cur[0].append(t)
+            cur[1].append(None)
+            continue
+        d, _, s = devs[t]
+        known = [c for c in cur[1] if c is not None]
+        prev = cur[1][-1]
+        if prev is None and known and known[-1] in (d, s):
+            prev = known[-1]
+        if prev is not None and prev not in (d, s):        # no net in common with the neighbour: a break
+            cur = ([], [None])
+            segs.append(cur)
+            prev = None
+        if prev is None:
+            nxt = next((c for c in toks[i + 1:] if c not in "d|"), None) if "|" not in toks[i + 1:i + 2] else None
+            left = s
+            if nxt is not None:
+                nd, _, ns = devs[nxt]
+                if s in (nd, ns) and d not in (nd, ns):
+                    left = d
+        else:
+            left = prev
+        cur[1][-1] = left
+        cur[0].append(t)
+        cur[1].append(s if left == d else d)
+    for fingers, cols in segs:
+        known = [c for c in cols if c is not None]
+        if not known:
+            raise ValueError(f"row {row}: a diffusion of dummies only")
+        last = known[0]
+        for j, c in enumerate(cols):
+            cols[j] = last = c if c is not None else last
+    return segs
+
+
+def _finish(lay, inner, kind, top_buses, ring_net, tie, hvi=True):
+    """Ring (and n-well) around inner, buses drawn from inner's west (the ring's outer edge for tied nets) east to
+    each net's metal-3 riser past the ring. top_buses: [(net, y0, y1)]. Returns the group's dict."""
+    rg = ring(lay, inner, "p" if kind in ("n", "r") else "n")
+    outer = rg["outer"]
+    if kind == "p":
+        outer = lay.rect(NWELL, outer.grow(0.4))
+    if hvi and kind != "r":
+        lay.rect(HVI, outer.grow(0.2 if kind == "p" else 0.6))
+    nets = []
+    for net, _, _ in top_buses:
+        if net not in nets:
+            nets.append(net)
+    xr = snap(outer.x1 + 0.2 + 0.6)
+    risers, buses = {}, {}
+    for k, net in enumerate(nets):
+        x0 = snap(xr + k * (RISER_W + RISER_SP))
+        ys = [(y0, y1) for n, y0, y1 in top_buses if n == net]
+        for y0, y1 in ys:
+            xw = rg["w"].x0 if net in tie else inner.x0
+            b = lay.rect(MET2, Box(xw, y0, x0 + RISER_W, y1))
+            buses.setdefault(net, []).append(b)
+            via2(lay, Box(x0, y0, x0 + RISER_W, y1))
+            if net in tie:
+                via1(lay, Box(rg["w"].x0, y0, rg["w"].x1, y1))
+        risers[net] = lay.rect(MET3, Box(x0, min(y for y, _ in ys), x0 + RISER_W, max(y for _, y in ys)))
+    if ring_net is not None and ring_net not in risers:
+        risers[ring_net] = rg["s"]
+    return {"pins": risers, "buses": buses, "ring": rg, "outer": outer,
+            "extent": Box(outer.x0, outer.y0, max(outer.x1, max(r.x1 for r in risers.values())), outer.y1)}
+
+
+def mos_group(lay, kind, x0, y0, wf, l, rows, devs, dummy_gate, ring_net, tie=()):
+    """Rows of 5 V MOS fingers (kind 'n' or 'p'), each finger wf x l um, in one guard ring: a p+ ring for NMOS, an
+    n+ ring in the group's n-well for PMOS (the ring's net is the well's). rows: strings of fingers, bottom row first
+    (see expand); devs: {letter: (drain, gate, source)}. Returns 'pins' (a metal-3 riser a net, the ring's south
+    side for the ring's net), 'buses', 'ring', 'outer' (ring or n-well), 'extent', 'fingers' (count a letter) and
+    'centroid' (x, y a letter, to check the common centroid). x0, y0: the lower-left of the lowest gate bus."""
+    pitch = l + SD
+    def gate(f, cols, i):
+        return devs[f][1] if f != "d" else (dummy_gate or cols[i])
+    buses, bodies, counts, cents = [], [], {}, {}
+    yb = y0
+    plan = []
+    for row in rows:
+        segs = _columns(row, devs)
+        gnets = []
+        for fingers, cols in segs:
+            for i, f in enumerate(fingers):
+                if gate(f, cols, i) not in gnets:
+                    gnets.append(gate(f, cols, i))
+        cnets = []
+        for _, cols in segs:
+            for c in cols:
+                if c not in cnets:
+                    cnets.append(c)
+        plan.append((row, segs, gnets, cnets))
+    # every row as tall as the tallest (the same bus count), so the rows' centres are evenly spaced
+    n_g = max(len(p[2]) for p in plan)
+    n_t = max(len(p[3]) for p in plan)
+    for row, segs, gnets, cnets in plan:
+        gnets = [None] * (n_g - len(gnets)) + gnets
+        # gate buses (the first one nearest the row), the gate heads, the diffusion, then the column buses
+        gbus = {n: snap(yb + (len(gnets) - 1 - k) * (BUS_H + BUS_SP)) for k, n in enumerate(gnets) if n is not None}
+        yh = snap(yb + len(gnets) * (BUS_H + BUS_SP) - BUS_SP + 0.6)
+        yd = snap(yh + GBAR_GAP + GBAR_H)
+        ytop = snap(yd + wf + POLY_EXT + 0.5)
+        cbus = {n: snap(ytop + k * (BUS_H + BUS_SP)) for k, n in enumerate(cnets)}
+        # column contacts (as in Mos)
+        n_c, off = cut_row(wf, LICON_S, LICON_SP, 0.06)
+        if n_c < 1:
+            raise ValueError(f"{lay.name}: finger width {wf} too small for a contact")
+        yl0, yl1 = off, off + n_c * (LICON_S + LICON_SP) - LICON_SP
+        n_m, offm = cut_row(yl1 - yl0 + 0.16, MCON_S, MCON_SP, 0.0)
+        ym0 = yl0 - 0.08 + offm
+        x = x0
+        diffs = []
+        for fingers, cols in segs:
+            width = snap(len(fingers) * pitch + SD)
+            diffs.append(lay.rect(DIFF, Box(x, yd, x + width, yd + wf)))
+            for j, net in enumerate(cols):
+                cx = x + j * pitch + SD / 2
+                for k in range(n_c):
+                    y = snap(yd + yl0 + k * (LICON_S + LICON_SP))
+                    lay.rect(LICON, Box(cx - 0.085, y, cx + 0.085, y + LICON_S))
+                lay.rect(LI, Box(cx - 0.085, yd + yl0 - 0.08, cx + 0.085, yd + yl1 + 0.08))
+                for k in range(n_m):
+                    y = snap(yd + ym0 + k * (MCON_S + MCON_SP))
+                    lay.rect(MCON, Box(cx - 0.085, y, cx + 0.085, y + MCON_S))
+                yb_ = cbus[net]
+                lay.rect(MET1, Box(cx - 0.13, yd + ym0 - 0.06, cx + 0.13, yb_ + BUS_H))
+                lay.rect(VIA1, Box(snap(cx - 0.075), snap(yb_ + 0.175), snap(cx + 0.075), snap(yb_ + 0.325)))
+            for i, f in enumerate(fingers):
+                gx = x + SD + i * pitch
+                head = Box(gx, yh, gx + l, yh + GBAR_H)
+                lay.rect(POLY, Box(gx, yh, gx + l, yd + wf + POLY_EXT))
+                gl = head.grow(-0.06, -0.09)
+                cuts(lay, LICON, gl, LICON_S, LICON_SP, 0.0)
+                lay.rect(LI, gl.grow(0.08, 0.0))
+                cuts(lay, MCON, gl, MCON_S, MCON_SP, 0.0)
+                lay.rect(MET1, gl.grow(0.03, 0.06))
+                gy = gbus[gate(f, cols, i)]
+                cx = gx + l / 2
+                lay.rect(MET1, Box(cx - 0.16, gy, cx + 0.16, gl.y1 + 0.06))
+                lay.rect(VIA1, Box(snap(cx - 0.075), snap(gy + 0.175), snap(cx + 0.075), snap(gy + 0.325)))
+                if f != "d":
+                    counts[f] = counts.get(f, 0) + 1
+                    sx, sy = cents.get(f, (0.0, 0.0))
+                    cents[f] = (sx + gx + l / 2, sy + yd + wf / 2)
+            lay.rect(NPC, Box(x + SD - 0.04, gl.y0 - 0.1, x + width - SD + 0.04, gl.y1 + 0.1))
+            x = snap(x + width + BREAK)
+        lay.rect(PSDM if kind == "p" else NSDM, bbox(diffs).grow(0.125))
+        bodies.append(Box(x0, yb, bbox(diffs).x1, ytop + len(cnets) * (BUS_H + BUS_SP) - BUS_SP))
+        buses += [(n, y, snap(y + BUS_H)) for n, y in gbus.items()] + [(n, y, snap(y + BUS_H)) for n, y in cbus.items()]
+        yb = snap(ytop + n_t * (BUS_H + BUS_SP) - BUS_SP + 1.0)
+    g = _finish(lay, bbox(bodies).grow(0.6), kind, buses, ring_net, tie)
+    g["fingers"] = counts
+    g["centroid"] = {f: (round(sx / counts[f], 3), round(sy / counts[f], 3)) for f, (sx, sy) in cents.items()}
+    return g
+
+
+def diff_pair(lay, kind, x0, y0, wf, l, nf, nets, ring_net, order="ABBA", dummies=1, dummy_gate=None, tie=()):
+    """A differential pair, common-centroid: nf fingers a side of wf x l, in the order given ("ABBA" one row,
+    "ABBA/BAAB" two rows), dummies at both ends of each row (wholly on the neighbouring column's net: off).
+    nets: {'A': (drain, gate, source), 'B': (...)}, the sources shared. Returns mos_group's dict."""
+    return mos_group(lay, kind, x0, y0, wf, l, expand(order, nf, dummies), nets, dummy_gate, ring_net,
+                     tie=set(tie) | {ring_net})
+
+
+def mirror(lay, kind, x0, y0, wf, l, nf, nets, ring_net, order="ABBA", dummies=1, dummy_gate=None, tie=()):
+    """A current mirror interdigitated: the diode side 'A' (drain = gate) and copies 'B', 'C' ... of nf fingers
+    each (nf a dict for unequal copies), in the order given ("ABBA", "ABAB", "ABCCBA"), dummies at both ends as in
+    diff_pair. nets as in diff_pair. Returns mos_group's dict."""
+    return mos_group(lay, kind, x0, y0, wf, l, expand(order, nf, dummies), nets, dummy_gate, ring_net,
+                     tie=set(tie) | {ring_net})
+
+
+def ratio_group(lay, kind, x0, y0, wf, l, nets, ring_net, order="B|B|B/B|A|B/B|B|B", dummies=1, dummy_gate=None,
+                tie=()):
+    """A ratioed common-centroid group of unit fingers wf x l: each letter of order is one unit, rows split by '/'
+    (the 1:8 of the beta multiplier, 1 unit in the middle of a 3 x 3 array: "B|B|B/B|A|B/B|B|B", where A and B share
+    no source and so break the diffusion between them, and the same breaks in every row keep the columns in line;
+    or one row "BBBB|A|BBBB"), dummies at both ends of each row.
+    nets as in diff_pair. Returns mos_group's dict."""
+    rows = ["d" * dummies + r + "d" * dummies for r in order.split("/")]
+    return mos_group(lay, kind, x0, y0, wf, l, rows, nets, dummy_gate, ring_net, tie=set(tie) | {ring_net})
+
+
+def res_group(lay, x0, y0, w, l, order, nets, ring_net, gap=1.0, series=None, tie=()):
+    """res_high_po legs side by side, in a p+ ring (ring_net): one leg a letter of order ('d' a dummy, both ends on
+    the ring's net), each leg a straight body w x l um (w a number or {letter: w}; the extractor reads l) between two
+    contact heads. A resistor's legs are in series (bottom, top, bottom ... as they come left to right) or, for the
+    letters in `series` = {letter: False}, in parallel. nets: {letter: (end_a, end_b)}; a series resistor's inner
+    joints are nets named letter + '_1', '_2' ... Heads go on metal 1 to a metal-2 bus a net (above and below the
+    legs), and each bus east to its metal-3 riser, as in mos_group. x0, y0: the lower-left of the lowest bus."""
+    ws = w if isinstance(w, dict) else {}
+    wd = min(ws.values()) if ws else w
+    legs = {c: sum(1 for o in order if o == c) for c in nets}
+    ends, seen = [], {}
+    for c in order:
+        if c == "d":
+            ends.append((ring_net, ring_net, wd))
+            continue
+        k = seen.get(c, 0)
+        seen[c] = k + 1
+        a, b = nets[c]
+        wc = ws.get(c, w) if ws else w
+        if series is not None and series.get(c) is False:
+            ends.append((a, b, wc) if k % 2 == 0 else (b, a, wc))
+            continue
+        node = [a] + [f"{c}_{i}" for i in range(1, legs[c])] + [b]
+        lo, hi = node[k], node[k + 1]
+        ends.append((lo, hi, wc) if k % 2 == 0 else (hi, lo, wc))
+    bot = []
+    top = []
+    for lo, hi, _ in ends:
+        if lo not in bot:
+            bot.append(lo)
+        if hi not in top:
+            top.append(hi)
+    bbus = {n: snap(y0 + (len(bot) - 1 - k) * (BUS_H + BUS_SP)) for k, n in enumerate(bot)}
+    lb = snap(l - 0.16)
+    yr = snap(y0 + len(bot) * (BUS_H + BUS_SP) - BUS_SP + 0.6 + RES_HEAD)      # body's bottom
+    tbus = {n: snap(yr + lb + RES_HEAD + 0.6 + k * (BUS_H + BUS_SP)) for k, n in enumerate(top)}
+    x = x0
+    for lo, hi, wl in ends:
+        lay.rect(POLY, Box(x, yr - RES_HEAD, x + wl, yr + lb + RES_HEAD))
+        lay.rect(POLYRES, Box(x, yr - 0.08, x + wl, yr + lb + 0.08))
+        for hb, net, up in ((Box(x, yr - RES_HEAD, x + wl, yr), lo, False), (Box(x, yr + lb, x + wl, yr + lb + RES_HEAD), hi, True)):
+            # 0.19 x 2.0 um licon slots, one centred on a narrow head, a row at 0.36 um pitch across a wide one
+            lic = Box(hb.cx - 0.095, hb.y0 + 0.08, hb.cx + 0.095, hb.y1 - 0.08)
+            n_s, o_s = cut_row(wl, 0.19, 0.17, 0.2) if wl >= 1.0 else (1, snap(wl / 2 - 0.095))
+            for i in range(n_s):
+                xs = snap(x + o_s + i * 0.36)
+                lay.rect(LICON, Box(xs, lic.y0, xs + 0.19, lic.y1))
+            li = lay.rect(LI, Box(hb.x0, lic.y0, hb.x1, lic.y1))
+            cuts(lay, MCON, li, MCON_S, MCON_SP, 0.06)
+            lay.rect(MET1, li)
+            yb_ = tbus[net] if up else bbus[net]
+            sw = min(wl, 1.0)
+            if up:
+                lay.rect(MET1, Box(hb.cx - sw / 2, li.y0, hb.cx + sw / 2, yb_ + BUS_H))
+            else:
+                lay.rect(MET1, Box(hb.cx - sw / 2, yb_, hb.cx + sw / 2, li.y1))
+            via1(lay, Box(hb.cx - sw / 2, yb_, hb.cx + sw / 2, yb_ + BUS_H))
+        x = snap(x + wl + gap)
+    span = Box(x0, yr - RES_HEAD, snap(x - gap), yr + lb + RES_HEAD)
+    lay.rect(RPM, span.grow(0.2))
+    lay.rect(PSDM, span.grow(0.11))
+    lay.rect(NPC, span.grow(0.095))
+    buses = [(n, y, snap(y + BUS_H)) for n, y in bbus.items()] + [(n, y, snap(y + BUS_H)) for n, y in tbus.items()]
+    body = Box(x0, y0, span.x1, max(y for _, _, y in buses))
+    return _finish(lay, body.grow(0.8), "r", buses, ring_net, set(tie) | {ring_net})
+
+
 # ---- blocks ----------------------------------------------------------------------------------------------------
 
 def driver():
