@@ -640,47 +640,50 @@ def ratio_group(lay, kind, x0, y0, wf, l, nets, ring_net, order="B|B|B/B|A|B/B|B
     return mos_group(lay, kind, x0, y0, wf, l, rows, nets, dummy_gate, ring_net, tie=set(tie) | {ring_net})
 
 
-def res_group(lay, x0, y0, w, l, order, nets, ring_net, gap=1.0, series=None, tie=()):
+def res_group(lay, x0, y0, w, l, order, nets, ring_net, gap=1.0, parallel=(), tie=()):
     """res_high_po legs side by side, in a p+ ring (ring_net): one leg a letter of order ('d' a dummy, both ends on
-    the ring's net), each leg a straight body w x l um (w a number or {letter: w}; the extractor reads l) between two
-    contact heads. A resistor's legs are in series (bottom, top, bottom ... as they come left to right) or, for the
-    letters in `series` = {letter: False}, in parallel. nets: {letter: (end_a, end_b)}; a series resistor's inner
-    joints are nets named letter + '_1', '_2' ... Heads go on metal 1 to a metal-2 bus a net (above and below the
-    legs), and each bus east to its metal-3 riser, as in mos_group. x0, y0: the lower-left of the lowest bus."""
-    ws = w if isinstance(w, dict) else {}
-    wd = min(ws.values()) if ws else w
+    the ring's net, as wide and long as its nearest leg), each leg a straight body w x l um (w and l numbers or
+    {letter: value}; l is what the extractor reads: the body is drawn 0.16 shorter) between two contact heads. A
+    resistor's legs are in series (joined bottom, top, bottom ... as they come left to right), or in parallel for
+    the letters in `parallel` (R1's m=4). nets: {letter: (end_a, end_b)}; a series resistor's inner joints are nets
+    named letter + '_1', '_2' ... Heads go on metal 1 to a metal-2 bus a net (below and above the legs), and each
+    bus east to its metal-3 riser, as in mos_group. x0, y0: the lower-left of the lowest bus."""
+    def per(v, c):
+        return v[c] if isinstance(v, dict) else v
     legs = {c: sum(1 for o in order if o == c) for c in nets}
+    real = [i for i, c in enumerate(order) if c != "d"]
     ends, seen = [], {}
-    for c in order:
+    for i, c in enumerate(order):
         if c == "d":
-            ends.append((ring_net, ring_net, wd))
+            near = order[min(real, key=lambda j: abs(j - i))]
+            ends.append((ring_net, ring_net, per(w, near), per(l, near)))
             continue
         k = seen.get(c, 0)
         seen[c] = k + 1
         a, b = nets[c]
-        wc = ws.get(c, w) if ws else w
-        if series is not None and series.get(c) is False:
-            ends.append((a, b, wc) if k % 2 == 0 else (b, a, wc))
+        if c in parallel:
+            ends.append((a, b, per(w, c), per(l, c)))
             continue
         node = [a] + [f"{c}_{i}" for i in range(1, legs[c])] + [b]
         lo, hi = node[k], node[k + 1]
-        ends.append((lo, hi, wc) if k % 2 == 0 else (hi, lo, wc))
-    bot = []
-    top = []
-    for lo, hi, _ in ends:
+        ends.append((lo, hi) + (per(w, c), per(l, c)) if k % 2 == 0 else (hi, lo, per(w, c), per(l, c)))
+    bot, top = [], []
+    for lo, hi, _, _ in ends:
         if lo not in bot:
             bot.append(lo)
         if hi not in top:
             top.append(hi)
     bbus = {n: snap(y0 + (len(bot) - 1 - k) * (BUS_H + BUS_SP)) for k, n in enumerate(bot)}
-    lb = snap(l - 0.16)
-    yr = snap(y0 + len(bot) * (BUS_H + BUS_SP) - BUS_SP + 0.6 + RES_HEAD)      # body's bottom
-    tbus = {n: snap(yr + lb + RES_HEAD + 0.6 + k * (BUS_H + BUS_SP)) for k, n in enumerate(top)}
+    lmax = snap(max(e[3] for e in ends) - 0.16)
+    yr = snap(y0 + len(bot) * (BUS_H + BUS_SP) - BUS_SP + 0.6 + RES_HEAD)      # the bodies' bottom
+    tbus = {n: snap(yr + lmax + RES_HEAD + 0.6 + k * (BUS_H + BUS_SP)) for k, n in enumerate(top)}
     x = x0
-    for lo, hi, wl in ends:
+    for lo, hi, wl, ll in ends:
+        lb = snap(ll - 0.16)
         lay.rect(POLY, Box(x, yr - RES_HEAD, x + wl, yr + lb + RES_HEAD))
         lay.rect(POLYRES, Box(x, yr - 0.08, x + wl, yr + lb + 0.08))
-        for hb, net, up in ((Box(x, yr - RES_HEAD, x + wl, yr), lo, False), (Box(x, yr + lb, x + wl, yr + lb + RES_HEAD), hi, True)):
+        for hb, net, up in ((Box(x, yr - RES_HEAD, x + wl, yr), lo, False),
+                            (Box(x, yr + lb, x + wl, yr + lb + RES_HEAD), hi, True)):
             # 0.19 x 2.0 um licon slots, one centred on a narrow head, a row at 0.36 um pitch across a wide one
             lic = Box(hb.cx - 0.095, hb.y0 + 0.08, hb.cx + 0.095, hb.y1 - 0.08)
             n_s, o_s = cut_row(wl, 0.19, 0.17, 0.2) if wl >= 1.0 else (1, snap(wl / 2 - 0.095))
@@ -698,7 +701,7 @@ def res_group(lay, x0, y0, w, l, order, nets, ring_net, gap=1.0, series=None, ti
                 lay.rect(MET1, Box(hb.cx - sw / 2, yb_, hb.cx + sw / 2, li.y1))
             via1(lay, Box(hb.cx - sw / 2, yb_, hb.cx + sw / 2, yb_ + BUS_H))
         x = snap(x + wl + gap)
-    span = Box(x0, yr - RES_HEAD, snap(x - gap), yr + lb + RES_HEAD)
+    span = Box(x0, yr - RES_HEAD, snap(x - gap), yr + lmax + RES_HEAD)
     lay.rect(RPM, span.grow(0.2))
     lay.rect(PSDM, span.grow(0.11))
     lay.rect(NPC, span.grow(0.095))
