@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core
+.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
@@ -18,6 +18,10 @@ build/venv/.done: requirements.txt
 # The core's layout: one GDS a drawn block, build/gds/{cell}.gds (never committed)
 gds: build/venv/.done
 	$(PYTHON) layout/core.py --out build/gds
+
+# The drawn core's picture (generated): docs/core_layout.png, every drawn block at one scale
+layout-png: gds
+	$(PYTHON) layout/plot.py --gds build/gds --out docs/core_layout.png
 
 # The held diode's extraction as signed off: Magic's, with the schematic's rs_int=0 on the diode (generated, never
 # committed; the sign-off checks it against the schematic and Magic's capacitance)
