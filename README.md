@@ -84,6 +84,7 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
     make test     # the tests: pytest, the whole sign-off run, the drawn core's sign-off, then signoff/pending
     make gds      # the core's drawn blocks into build/gds/{cell}.gds (layout/core.py, gdstk in build/venv)
     make core     # the drawn core's sign-off: DRC, LVS, extraction and each drawn block's row (signoff/core.toml)
+    make layout-png  # docs/core_layout.png: every drawn block of the core at one scale (layout/plot.py)
 
 `make bench BENCH=holding CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what the project uses and
 runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the whole CI run about 13 minutes.
@@ -100,9 +101,11 @@ runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the 
   held_diode_drop are the drawn blocks' rows in signoff/core.toml).
 - sizing/: the gm/ID, inverter-delay and mismatch table scripts and their generated tables (sizing/tables/).
 - layout/core.py: the core's blocks drawn as rectangles with gdstk, with its device helpers (5 V MOS, tap rings,
-  MIM, res_high_po legs, the n+/p-well diode in deep n-well, the vertical PNP). Drawn so far: driver and
-  held_diode, signed off in signoff/core.toml (block rows driver_delay and held_diode_drop, extracted, every
-  corner).
+  MIM, res_high_po legs, the n+/p-well diode in deep n-well, the vertical PNP) and its matched groups in guard
+  rings (diff_pair common-centroid, mirror interdigitated, ratio_group for the 1:8, res_group for R1 and R2 side by
+  side, all with dummies). Drawn so far: driver and held_diode, signed off in signoff/core.toml (block rows
+  driver_delay and held_diode_drop, extracted, every corner; the planted fault driver_via_dropped, caught by LVS).
+  layout/plot.py draws docs/core_layout.png (generated).
 - signoff/: the configuration, the locked limits copy (never edited) and the pending list.
 - tests/: pytest on the sizing scripts' measurement code.
 - docs/: design notes and the review table.

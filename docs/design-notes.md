@@ -132,3 +132,24 @@ Each failure met while drawing them, with its cause and its fix:
   only, so an extracted held_diode brings back the kit's ~4e-11 ohm series resistance that gave a false standby
   current at the top level (see Simulation). The block bench (held_diode_drop) does not see it; the standby bench
   will once the held diode's layout is simulated there.
+
+The matched groups for the blocks still to draw (layout/core.py: mos_group with diff_pair, mirror and ratio_group
+over it, and res_group) were proven on a scratch cell that is not kept: a 40/8 PMOS pair ABBA (4 fingers of 10 um a
+side, n-well on its own net), a 2/16 NMOS mirror ABBA (fingers of 1 um), a 1:8 of 4/4 units in 3 x 3 and two 0.35 um
+res_high_po of two 20 um legs each, ABBA; then a pair in two rows AB/BA, a mirror with two copies ABCCBA, the 1:8 in
+one row and R1 (four 5.73 x 6 legs in parallel) beside R2 (0.35 x 53). Both are DRC clean (KLayout's deck, Magic's
+full rules) and match in LVS (`signoff run` on a throw-away configuration of kind analog). Failures met on the way:
+
+- **Gate heads on the diffusion.** The first scratch cell failed li.3, licon.4 and m1.2 (64, 9 and 24 places): each
+  finger's contact head was drawn from its bus side right up to the diffusion, so its li and metal 1 came within
+  0.07 um of the columns' strips. Fix: the head is 0.35 um tall and 0.3 um off the diffusion, as in Mos.
+- **Resistor implant against the ring's.** psdm.1 (0.365 um for 0.38): the legs' p+ implant and the ring's were too
+  close with the ring 0.6 um off the legs. Fix: 0.8 um.
+- **Dummies kept by LVS.** With only source and drain on one net (gate on the ring's net), netgen kept every dummy
+  (7 NMOS classes in the layout for 4 in the schematic). Fix: a dummy's gate goes on the same net as its source and
+  drain (the neighbouring column's: off at Vgs = 0), and netgen drops it.
+- **An off-centre 1:8.** The 3 x 3 group's unit sat 0.67 um off the centroid of the eight in x and 0.68 um in y: the
+  middle row broke its diffusion on both sides of the unit (its source is not the eight's) and had more buses than
+  the others. Fix: every row as tall as the tallest, and the same breaks in every row ("B|B|B/B|A|B/B|B|B"). Each
+  group returns its devices' centroids to check this; the mirror with two copies ABCCBA still has its B 0.45 um off
+  (the copies share no drain, so the row breaks once, off the middle).
