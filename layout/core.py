@@ -623,8 +623,9 @@ def diff_pair(lay, kind, x0, y0, wf, l, nf, nets, ring_net, order="ABBA", dummie
 
 def mirror(lay, kind, x0, y0, wf, l, nf, nets, ring_net, order="ABBA", dummies=1, dummy_gate=None, tie=()):
     """A current mirror interdigitated: the diode side 'A' (drain = gate) and copies 'B', 'C' ... of nf fingers
-    each (nf a dict for unequal copies), in the order given ("ABBA", "ABAB", "ABCCBA"), dummies at both ends as in
-    diff_pair. nets as in diff_pair. Returns mos_group's dict."""
+    each (nf a dict for unequal copies), in the order given ("ABBA", "AB|AB", "AB|CC|BA": where neighbours share no
+    net the diffusion breaks anyway, found left to right, so write such breaks where symmetry wants them), dummies
+    at both ends as in diff_pair. nets as in diff_pair. Returns mos_group's dict."""
     return mos_group(lay, kind, x0, y0, wf, l, expand(order, nf, dummies), nets, dummy_gate, ring_net,
                      tie=set(tie) | {ring_net})
 

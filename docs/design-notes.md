@@ -151,5 +151,6 @@ full rules) and match in LVS (`signoff run` on a throw-away configuration of kin
 - **An off-centre 1:8.** The 3 x 3 group's unit sat 0.67 um off the centroid of the eight in x and 0.68 um in y: the
   middle row broke its diffusion on both sides of the unit (its source is not the eight's) and had more buses than
   the others. Fix: every row as tall as the tallest, and the same breaks in every row ("B|B|B/B|A|B/B|B|B"). Each
-  group returns its devices' centroids to check this; the mirror with two copies ABCCBA still has its B 0.45 um off
-  (the copies share no drain, so the row breaks once, off the middle).
+  group returns its devices' centroids to check this. The same holds for a mirror with two copies: written ABCCBA it
+  breaks where neighbours share no net, which the drawing finds left to right (d A B | C C B | A d), and B sits
+  0.45 um off; written "AB|CC|BA" the breaks are symmetric and all three centroids coincide.
