@@ -91,9 +91,11 @@ runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the 
   with its wire loads) and reengageclamp.spice (the top level) above them.
 - benches/: plain ngspice decks (discharge, fast_edge, release, holding, false_trigger, standby, wake, cycle,
   startup), their fixtures (the 60 V pulse source and 50 ohm line, the current-limited supply, the powered and stiff
-  rails) and block benches under benches/blocks/ (comparator_lag is judged by the sign-off; schmitt_thresholds,
-  comparator_threshold, latch_ontime, driver_delay and path_discharge are sizing benches that CI does not run).
-- sizing/: the gm/ID, inverter-delay and mismatch table scripts and their generated tables (sizing/tables/).
+  rails) and block benches under benches/blocks/ (comparator_lag and comparator_dc are judged by the sign-off;
+  schmitt_thresholds, comparator_threshold, latch_ontime, driver_delay and path_discharge are sizing benches that CI
+  does not run).
+- sizing/: the gm/ID, inverter-delay and mismatch table scripts, the holding threshold's mismatch apportioning
+  (apportion.py), and their generated tables (sizing/tables/).
 - signoff/: the configuration, the locked limits copy (never edited) and the pending list.
 - tests/: pytest on the sizing scripts' measurement code.
 - docs/: design notes and the review table.

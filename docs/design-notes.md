@@ -66,20 +66,87 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   benches with a latched phase (holding, release, cycle) use a 1 ns largest step.
 - **Sense ratio.** The array was first 1100 fingers (1:1100); it is now the plan's 5 mm of 1000 fingers against the
   one sense finger (1:1000), with R2 lengthened from 48 to 53 um so that the holding threshold stays where it was.
-- **Offset above its budget (open).** The comparator's input pair (40/8 um, 320 um2 a device) gives ~1 mV of offset
-  sigma with the kit's 17.3 mV um for the 5 V PMOS, against the 0.4 mV budget (which needs ~1900 um2 a device). The
-  12-sample holding run at tt still lands inside 40 to 150 mA (44 to 108 mA), but with a sigma of ~19 mA. A pair of
-  80/16 um (1280 um2) was tried: the sigma fell only to 17 mA and the mean threshold moved down ~18 mA (26.8 mA in
-  one sample, pd 1), so the pair is not the main source of the spread; it was put back. The bias's reference, R2
-  against R1 and the lag's spread are the next suspects; not yet apportioned.
-- **Comparator's last stage stuck after a reference overshoot (open).** In the comparator_lag block bench at ff_hot
-  with 1.6 mV of overdrive toward "hold", the bias's start-up overshoot (V_REF 17.7 mV at 1 us against 8.8 mV
-  settled) sent the output to "below"; the regenerative feedback of the last stage then held O2 at 2 to 3 V for
-  tens of microseconds, with RST high and ~45 uA of crowbar current in its inverter. The bench now starts both
-  copies at V_SNS ~16 mV, the level of the 200 mA the holding bench holds (there the comparator starts far inside
-  "hold"), and reads its lag there (0.42 to 0.71 us over corners). The last stage's hysteresis against a small
-  overdrive is still to be bounded: the feedback current (2 units) should stay well under the stage-2 pull-down at
-  1 to 2 mV of overdrive.
+- **Comparator's last stage rested between the rails (C3).** In the comparator_lag block bench at ff_hot, after the
+  bias's start-up overshoot (V_REF 17.7 mV at 1 us against 8.8 mV settled), O2 rested at 2 to 3 V for tens of
+  microseconds with RST high and ~45 uA of crowbar current. Cause: the last stage's positive feedback (MPF through
+  MPFS, 2 units into O2) regenerated only while O2 crossed INA's threshold; once it was fully on, O2 was a plain
+  gain stage with ~1 mV of input span between the rails, and any input inside that span (in "below", 1 to 2 mV
+  above the release trip) left O2 mid-rail with INA's PMOS (0.42/2) and NMOS both on. The DC staircase bench
+  (comparator_dc, tt, first cut) shows it: trips at -0.5 mV ("below") and +1.5 mV ("hold"), and the comparator's VH
+  current settled at 3.3, 7.1 and 14.2 uA on the three steps below the return trip (1.9 uA elsewhere). Fix: the
+  hysteresis moved to the input and to the return only: while the output says "below", MPH adds a quarter unit
+  into R2 (V_REF up ~1.5 mV); in "hold" it is off, so the release trip is V_REF (V4). That step is larger than the
+  input span over which O2 moves, so the decision regenerates through the whole analog chain and O2B cannot rest
+  mid-rail; INA's pull-up is starved to one unit (MPIS), so wherever O2 rests it draws 0.11 uA at most, and INB has
+  L = 4 um for the slow O2B edge; MPCL holds O2B high while not READY. comparator_dc now (schematic, every corner):
+  mid_us 0 to 0.003 us, ivh_max_ua 1.45 (ss_cold) to 3.07 uA (ff_hot), the plain boosted current; trip_below_mv
+  -0.25 (ff_cold) to -1.5 mV (ss_cold, ss_hot), trip_hold_mv +0.25 (ss_cold) to +1.75 mV (ff_hot): the return sits
+  1.5 to 2.5 mV above the release trip at every corner (0.25 mV steps).
+- **A degenerated mirror load with a large pair: -4.5 mV of built-in offset.** A 32/8 load on 0.4 to 0.6 Mohm of
+  degeneration (to make its share ~1/6 of a device's offset) put DA 0.4 V above O1's balance (MND's Vgs): MPA's Vsd
+  fell to 0.2 to 0.6 V against MPB's 1 V and, with a 4/16 load, MN3B went into triode. The static trip moved to
+  -4.5 mV (comparator_threshold, tt) and the mirror's 0.5 pF on DA slowed the decision. The undegenerated 2/16 load
+  of the first cut was put back.
+- **Long current sources carry far less than their W/L says.** A 4/16 copy of the 1/1 unit (W/L 1/4) carried 6.5 nA,
+  not ~28 nA (an op of copies of the 1/1 diode at 0.11 uA, tt, Vsd 2.5 V: 1/4 18 nA, 4/4 22 nA, 8/8 16 nA, 16/16
+  16 nA, 4/2 68 nA, 4/1 156 nA): the kit's 5 V PMOS threshold rises with L and falls with narrow W. With it, stage 1's
+  gain rose to ~50, O1's time constant to ~1 us and the lag to 2.1 us (comparator_lag, tt). Ratios are set inside
+  one L only.
+- **A matched stage 2 was too slow.** Stage-2 devices sized for matching (MPF0 16/16, MND 3/12, MN6 6/12 or 8/8, MP8
+  64/16 or 100/8, each within a few % of current) cut that stage's share of the offset to ~1/3 of the first cut's,
+  but the decision then crawled: in "hold" MN6 sits in triode carrying MP8's current, and at ~80 to 200 nA O2 took
+  1.5 to 2.3 us to reach INA's threshold (comparator_lag, tt, against the 1 us row). The first cut's stage 2 (MND
+  0.5/2, MN6 8.5/2, MP8 3 units of 1/1, ~0.33 uA) was kept; its devices still carry ~35 % of the holding
+  current's sigma (table below). The way on is a stage 2 whose current sources are matched and short (or
+  cascoded off O2), or more stage-1 gain from the boosted tail within the 3 uA budget.
+- **The larger pair lowered the holding current by ~16 mA at every corner.** With the 96/12 pair (and R2 at 53 um)
+  the holding bench read 62.3 / 54.1 mA at tt, 44.1 / 35.5 at ss_hot and 80.0 / 75.6 at ff_cold (pd 0 / 1), against
+  the first cut's 78.7 / 70.0, 59.2 / 51.8 and 96.6 / 92.4, while the static trip (comparator_dc, tt) stayed at
+  -0.5 mV and the lag bench rose only from 0.53 to 0.60 us. The loss is dynamic and was not traced further (the
+  pair's ~3 pF on R2's 54 kohm, against KS moving ~3 mV/us on the holding ramp, is the first suspect). Fix for the
+  corners: R2 lengthened to 69 um (V_REF ~10.4 mV at tt).
+- **Holding current's mismatch, apportioned (C2, open).** Each device shifted by its kit sigma at a time
+  (sizing/apportion.py on benches/blocks/comparator_threshold.sp: bias, comparator and clamp array, VH = 4.5 V,
+  Q high, tt; the shift of the static threshold in array current; sigma from the kit's card, 8.2 mV um nfet and
+  12 mV um pfet a device, one draw for an instance with m > 1, and the kit's res_high_po head and body spreads).
+  The first cut's input pair (40/8) was not the main source: stage 2 (MP8, MND, MPF0, MN6), the load and the
+  bias's PB mirror (MP2, MP7) were. Now (static threshold 122.8 mA, R2 69 um) the pair is 96/12 and the rest is
+  as before:
+
+  | device | cell | W x L first cut (um) | shift first cut (mA) | share | W x L now (um) | shift now (mA) | share |
+  |---|---|---|---|---|---|---|---|
+  | MPB, MPA (input pair), each | hold_comparator | 40 x 8 | 8.31 | 21.0 % | 96 x 12 | 4.37 | 8.8 % |
+  | MP8 (stage-2 source, m = 3: one draw) | hold_comparator | 1 x 1 | 6.95 | 14.7 % | 1 x 1 | 6.46 | 19.2 % |
+  | MN3B, MN3A (mirror load), each | hold_comparator | 2 x 16 | 6.14, 6.08 | 11.5, 11.3 % | 2 x 16 | 5.56, 5.50 | 14.3, 13.9 % |
+  | MND (O1's diode) | hold_comparator | 0.5 x 2 | 5.65 | 9.7 % | 0.5 x 2 | 5.21 | 12.5 % |
+  | MP2 (PB diode) | bias | 4 x 8 | 3.38 | 3.5 % | 4 x 8 | 4.42 | 9.0 % |
+  | MP7 (Ip copy to IREF) | bias | 4 x 8 | 2.19 | 1.5 % | 4 x 8 | 2.83 | 3.7 % |
+  | MPTB (tail boost, m = 6) | hold_comparator | 1 x 1 | 2.23 | 1.5 % | 1 x 1 | 2.21 | 2.3 % |
+  | MPF0 (O1's quarter unit) | hold_comparator | 1 x 4 | 2.36 | 1.7 % | 1 x 4 | 2.13 | 2.1 % |
+  | MN1 (beta multiplier) | bias | 4 x 4 | 1.23 | 0.5 % | 4 x 4 | 1.64 | 1.2 % |
+  | MP1 (loop mirror) | bias | 4 x 8 | 0.97 | 0.3 % | 4 x 8 | 1.30 | 0.8 % |
+  | MN6 (stage 2) | hold_comparator | 8.5 x 2 | 1.36 | 0.6 % | 8.5 x 2 | 1.27 | 0.7 % |
+  | MP5, MP6 (CTAT share's mirror), each | bias | 4 x 8 | 0.85, 0.82 | 0.2 % | 4 x 8 | 1.10, 1.07 | 0.6, 0.5 % |
+  | MPT, MPD (tail, IBN diode) | hold_comparator | 1 x 1 | 1.08, 0.91 | 0.3, 0.2 % | 1 x 1 | 1.06, 0.95 | 0.5, 0.4 % |
+  | MN2 (beta multiplier) | bias | 32 x 4 | 0.49 | 0.1 % | 32 x 4 | 0.64 | 0.2 % |
+  | R2, R1 (res_high_po, 0.43 to 0.49 % sigma) | hold_comparator | 0.35 x 53, 5.73 x 6 | 0.49, 0.35 | 0.1 % | 0.35 x 69, 5.73 x 6 | 0.55, 0.46 | 0.1 % |
+  | sense finger against the array (5.2 mV) | clamp_array | 5 x 0.5 | 0.04 | 0.0 % | 5 x 0.5 | 0.05 | 0.0 % |
+  | every other device (rss) | | | 0.29 | | | 0.36 | |
+  | root-sum-square | | | 18.1 mA of 94.3 (19.2 %) | | | 14.7 mA of 122.8 (12.0 %) | |
+  | 12-sample holding run, tt | | | pd 0: sigma 19.2 mA on 78.7; pd 1: 18.6 on 70.0 | | | pd 0: sigma 17.3 mA on 83.3 (60.1 to 106.6); pd 1: 17.4 on 74.0 (47.9 to 97.7) | |
+
+  The static threshold's relative sigma fell from 19 to 12 %, but the holding run's only from 24 to 21 %: the
+  holding current also carries each sample's lag (stage 2's current sets it, and MP8 is the largest share) and
+  its VH at the release. Goal not met: with sigma 17.4 mA, mean - 3 sigma is 21.8 mA at tt (pd 1), and about 0 mA
+  at ss_hot (mean 52.9 mA); mean + 3 sigma is about 156 mA at ff_cold (mean 103.9 mA). Next by share: MP8 as a
+  matched source (three separate 1/1 instances alone take it from 6.5 to ~3.7 mA); the 2/16 load as a longer
+  stack; MND; MP2 and MP7 at 8/16 (same W/L, half the spread) once the bias's wake and start-up are checked with
+  their larger gates.
+- **Corners of the holding current (open).** holding, schematic, pd 0 / 1: tt 83.3 / 74.0, ss_cold 71.3 / 64.3,
+  ss_hot 62.9 / 52.9, ff_cold 103.9 / 98.5, ff_hot 88.4 / 78.1 mA: inside 40 to 150 mA, but not re-centred on 75 to
+  125 mA (ss_hot and ss_cold at pd 1 are under 75). The 9 to 10 mA between pd 0 and pd 1 comes with VH at the
+  release (3.7 to 3.9 V at pd 0, 2.9 to 3.3 V at pd 1), which raises the sense finger's Ron; the spread ff_cold /
+  ss_hot (~1.9) is wider than 125 / 75, so a change of V_REF alone cannot re-centre it.
 - **Path budget (open).** DET at V_T+ to 1.05 A in the array takes 2.9 ns at tt and 3.9 ns at ss_hot (discharge,
   10 ns rise) against the 2.5 ns budget. The peaks stay at 3.4 to 4.9 V, far inside 7.5 V: the driver's gate follows
   VH, which follows the rail through the bypass from the start of the edge, so the array conducts before the Schmitt
