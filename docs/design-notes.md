@@ -147,6 +147,17 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   125 mA (ss_hot and ss_cold at pd 1 are under 75). The 9 to 10 mA between pd 0 and pd 1 comes with VH at the
   release (3.7 to 3.9 V at pd 0, 2.9 to 3.3 V at pd 1), which raises the sense finger's Ron; the spread ff_cold /
   ss_hot (~1.9) is wider than 125 / 75, so a change of V_REF alone cannot re-centre it.
+- **The holding reading moves with the largest step (open, holding bench).** holding, release and cycle at tt, pd 0
+  and 1, were run once with a 10 ns largest step in place of 1 ns (local copies of the decks, plain ngspice with the
+  sign-off's options). release and cycle gave the same figures (iclamp_late_ma 0.00148 / 0.0000438 mA, recover_us
+  3.862 / 3.857 us at pd 0), and no latched run flipped: q_held_6us = 1, retriggers = 0 and the release at
+  52.285 us (pd 0) in both. holding did not: ihold_ma 83.26 (1 ns) against 74.40 mA (10 ns) at pd 0, 73.97 against
+  69.50 mA at pd 1. Cause (the waveforms of both pd 0 runs): the array's current is 74.4 mA in both up to the
+  release; the gate then collapses in ~0.4 ns, the rail rises, and the current into the VDD pin bumps to 83.7 mA
+  during the collapse (displacement current into the array's drain). With a 1 ns step the last point before the
+  gate crosses 0.8 VH lies inside the collapse (gate at 0.81 VH: 83.3 mA); with 10 ns it lies 4 ns before (74.4 mA).
+  The holding current is the 74.4 mA; the 1 ns figures above and in the corner list read high by up to ~9 mA. The
+  reading wants the last point before the gate starts to fall (say above 0.99 VH), in the holding bench.
 - **Path budget (open).** DET at V_T+ to 1.05 A in the array takes 2.9 ns at tt and 3.9 ns at ss_hot (discharge,
   10 ns rise) against the 2.5 ns budget. The peaks stay at 3.4 to 4.9 V, far inside 7.5 V: the driver's gate follows
   VH, which follows the rail through the bypass from the start of the edge, so the array conducts before the Schmitt
