@@ -96,10 +96,11 @@ runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the 
   with its wire loads) and reengageclamp.spice (the top level) above them.
 - benches/: plain ngspice decks (discharge, fast_edge, release, holding, false_trigger, standby, wake, cycle,
   startup), their fixtures (the 60 V pulse source and 50 ohm line, the current-limited supply, the powered and stiff
-  rails) and block benches under benches/blocks/ (comparator_lag is judged by the sign-off; schmitt_thresholds,
-  comparator_threshold, latch_ontime and path_discharge are sizing benches that CI does not run; driver_delay and
-  held_diode_drop are the drawn blocks' rows in signoff/core.toml).
-- sizing/: the gm/ID, inverter-delay and mismatch table scripts and their generated tables (sizing/tables/).
+  rails) and block benches under benches/blocks/ (comparator_lag and comparator_dc are judged by the sign-off;
+  driver_delay and held_diode_drop are the drawn blocks' rows in signoff/core.toml; schmitt_thresholds,
+  comparator_threshold, latch_ontime and path_discharge are sizing benches that CI does not run).
+- sizing/: the gm/ID, inverter-delay and mismatch table scripts, the holding threshold's mismatch apportioning
+  (apportion.py), and their generated tables (sizing/tables/).
 - layout/core.py: the core's blocks drawn as rectangles with gdstk, with its device helpers (5 V MOS, tap rings,
   MIM, res_high_po legs, the n+/p-well diode in deep n-well, the vertical PNP) and its matched groups in guard
   rings (diff_pair common-centroid, mirror interdigitated, ratio_group for the 1:8, res_group for R1 and R2 side by
