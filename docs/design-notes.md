@@ -172,6 +172,27 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   inverter conduct while the timer runs down) and the comparator 2.1 uA, against the budget's 4 uA in all. The
   timer's crowbar is the part to cut (a longer L or a current-starved NOR).
 
+## Oxide on the powered pulse (powered_vh_max, powered_gate_max)
+
+The release bench's post script (benches/gate_stress.py) reads the largest gate-to-source, -drain or -body voltage of
+every core device over the powered pulse (5.5 V rail through 20 mA, the 1 ns pulse), the VH domain and the rail
+domain apart. On the first cut (schematic, release, ss_hot): VH domain 8.02 V (pd 0) and 8.57 V (pd 1: the bias's
+enable gate sits on PD, tied to the rail), rail domain 8.53 V (the Schmitt's always-on pull-up MPZ, gate on VSS,
+carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 3.2 V) from 5.5 V, so the peak is
+8.1 to 8.6 V and every device whose terminals span the rail and ground sees it. Attempts, each recorded:
+
+- **Attempt 1: a series resistor in the held path.** The held diode, the bypass PMOS and the bypass's drain PNP feed
+  an inner node VHD, joined to VH by a resistor (the PNP's base and the bypass's n-well on VHD, so no junction
+  bypasses it). Ideal resistor, ss_hot, pd 0 (release / discharge): 50 ohm gave VH 6.62 V / peak 4.38 V; 100 ohm
+  6.22 V / 5.16 V; 150 ohm 6.02 V; 300 ohm 5.79 V / 6.75 V. With 100 ohm of res_high_po (w 10, l 1) VH stays at 6.06
+  to 6.43 V at every corner (release, schematic: powered_vh_max met), but the holding bench at tt reads VH at the
+  release 2.96 V (pd 0) and 2.45 V (pd 1) against 3.85 and 3.1 V without it, and the holding current at pd 1 falls
+  to 49.5 mA: the reservoir starts the hold ~1 V lower, and the fail-safe release's margin over V_UV (at least 0.3 V
+  above a V_UV of about 3 V) is lost. The gate rows stay missed: VH domain 7.19 to 7.52 V (TRIG's gates), rail
+  domain 8.15 to 8.57 V. The node VHD also needed 50 fF to let the discharge converge (the diode has no series
+  resistance). Not adopted: the 20 pF reservoir cannot both stop below 6.5 V on a powered pulse and hold the
+  control above V_UV + 0.3 V through the holding ramp.
+
 ## Benches
 
 - **Holding current read on a collapsing clamp.** Read where Q / VH falls through 0.5, the holding current came out
