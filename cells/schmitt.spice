@@ -7,11 +7,11 @@
 *   PMOS sense MPS: source and well on DET, gate X: on when DET - X > Vsg_p, i.e. at I = Vsg_p/Rx
 * so V_T+ = Vgs_n(Vsg_p/Rx) + Vsg_p. The NMOS diode (L = 2 um at ~25 uA/um) rises with temperature, the PMOS sense
 * (L = 1 um at ~0.3 uA/um) falls with it, and the ss/ff shifts of Rx move the diode's current against its Vgs.
-* MPS lifts Y1 against a weak pull-down; Y1 turns on MZ, which pulls Z low against a weak always-on pull-up, and the
+* MPS lifts Y1 against a resistor pull-down; Y1 turns on MZ, which pulls Z low against a weak always-on pull-up, and the
 * output inverter drives TRIG to VDD. TRIG's hysteresis device MNH shorts X to VSS, so MPS stays on until DET falls
 * to about Vsg_p: V_T- ~1.2 V.
-* Every leg conducts only while DET is above ~1 V: zero static current at rest (DET = 0). While VDD is below its
-* working range the output inverter cannot lift TRIG and Z stays at VDD through its pull-up: TRIG stays low.
+* Every leg conducts only while DET is above ~1 V: zero static current at rest (DET = 0). From rest, TRIG stays low
+* while DET is below V_T+ at any VDD from 0 V up, on a rail rising at up to 30 V/us (V2); the rule is on DET alone.
 *
 * Ports: DET (from rc_detector), TRIG (to sr_latch and driver, VDD level), VDD, VSS
 * Sized to: V_T+ 2.5..3.2 V at every corner, at VDD = 4.5..5.5 V and with VDD = DET; V_T- ~1.2..1.8 V; about 0.5 ns
@@ -26,12 +26,23 @@ xmnd X X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 p
 * MPS: PMOS sense, source and n-well on DET (no body effect from VDD), W = 2 um, L = 1 um: ~0.3 uA/um at the trip
 * (gmid_pfet L = 1: Vsg 1.1..1.3 V); W = 2 um for the speed of Y1 once DET passes the trip
 xmps Y1 X DET DET sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MNY: Y1's weak pull-down, W = 0.42 um, L = 20 um (the kit's longest), gate on DET, not VDD: the whole threshold
-* leg then runs from DET alone and V_T+ is the same at VDD = 5 V and at VDD = DET (a VDD gate moved it 0.1..0.25 V).
-* At rest DET = 0 and every node of the leg sits at VSS. ~0.3 uA at Y1 ~1 V: MPS trips near 0.15 uA/um
-xmny Y1 DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* RY: Y1's pull-down, ~0.33 Mohm of res_high_po (w = 0.35 um, l = 390 um), to VSS. At rest DET = 0 and every node of
+* the leg sits at VSS (zero static current); the leg runs from DET alone, so V_T+ is the same at VDD = 5 V and at
+* VDD = DET. MPS trips once it sources ~Vtn(MZ) / RY, 2 to 3 uA: V_T+ 2.62 (ff_hot) to 3.06 V (ss_cold), V_T- 1.55
+* to 1.66 V (schmitt_thresholds). It replaces an NMOS of W/L 0.42/20 with its gate on DET (V2): once DET passed that
+* NMOS's threshold its gate-channel capacitance (~10 fF) coupled Y1 to DET while its pull-down was still nA, so a
+* rail rising at ~29 V/us through a current limit lifted Y1 with DET at only 0.9 to 1.1 V, and at ss_hot and ff_hot
+* TRIG followed a 1.4 V rail and set the latch (hot_plug). 1 Mohm put V_T+ at 2.46 V at ff_hot, 0.5 Mohm at 2.59 V.
+xry Y1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=390
+* CY: ~40 fF of MIM (4.4 x 4.4 um) from DET to Y1, the early trip on a discharge edge: at 1 V/ns it lifts Y1 through
+* the divider with Y1's ~40 fF (RY x C ~13 ns >> the edge), so TRIG crosses mid-rail with DET at 1.8 to 2.0 V on an
+* unpowered edge and 2.9 to 3.0 V on a powered one, as the NMOS's coupling did (1.8 to 1.9 V and 2.6 V); without it
+* the trip lagged to DET 4.2 to 4.4 V and the powered peak rose from 8.3 to 10.0 V (release, tt). At 30 V/us it gives
+* Y1 only C x dV/dt x RY ~0.4 V, and MZ's stack with MZ2 stays off: TRIG 0.11 V or less on a 30 V/us rail to 4.5 and
+* 5.5 V at every corner (block bench, with the rc_detector)
+xcy DET Y1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 * MZ: Z's pull-down, W = 4 um, L = 0.5 um: sinks ~1 mA at Y1 = 2.5 V, far above Z's pull-up. MZ2 in series, gate on
-* DET: at 125 C and VDD = DET = 0.5..1 V, MPS's off-current lifts Y1 to ~0.4 V before MNY wakes, and MZ alone then
+* DET: at 125 C and VDD = DET = 0.5..1 V, MPS's off-current lifts Y1 to ~0.4 V before its pull-down woke (then an NMOS on DET), and MZ alone then
 * pulled Z down and let TRIG follow VDD (0.5 V at ss_hot); the stack cuts that leakage by an order of magnitude
 xmz Z Y1 z1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmz2 z1 DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
