@@ -12,13 +12,23 @@
 * Re-arm one-shot: AD is charged to VH while Q is high (MPD) and runs down through RA into CA after Q falls;
 * ARM = NOR(ADB, Q) is high from Q's fall until AD passes an NMOS threshold; QA = NAND(QB, ADB) = Q OR (AD high)
 * = Q OR ARM holds the bypass PMOS off while the clamp is on and through the re-arm window.
+* Fail-safe release (C1): the latch holds only while its control can act. UV is high whenever VH is below V_UV, the
+* lowest VH at which the bias and the comparator are valid (with margin), and MR1B (gate UV) in parallel with MR1
+* (gate RST) resets the latch through MR2 (gate EXP): so the release below V_UV needs neither the bias nor READY, and
+* acts only once the minimum on-time has run out and never while TRIG is high (an unpowered discharge at ss_cold keeps
+* VH under V_UV for the whole pulse, V1). The detector compares VH with the sum of two PMOS diode voltages (copies of
+* the bias's reference-side diodes, so that V_UV follows the bias's floor over corners) and an NMOS turn-on; it runs
+* only while Q is high (header MUH, gate QB) and draws nothing at rest. It is fail-safe in polarity: OKB is held high
+* ("VH low") at rest and while the detector wakes, and only a conducting stack pulls it low.
 * Power-up: reset, by skew: INV_B's PMOS is 5x its NMOS in W/L and INV_A's NMOS equals its PMOS (2.5x stronger), so
 * each inverter favours Q low; 20 fF of MIM from QB to VH and from Q to VSS hold that state on a fast ramp.
 * Zero static current: every leg is complementary or a capacitor; TM and AD leave their resistors at VSS or VH.
 *
 * Ports: TRIG (from schmitt, VDD level), RST (from hold_comparator, VH level, high = reset request), Q (to driver,
 *        VH level), QB, QA (to held_diode's bypass gate), ARM (to rc_detector's shunt), VH, VSS
-* Sized to: minimum on-time 1.5..5 us over corners; ARM 0.5..2 us; TRIG to Q about 0.4 ns at ss corners with the
+* Sized to: minimum on-time 1.5..5 us over corners; ARM 0.5..2 us; V_UV above the bias's floor (IREF at 95 %:
+* 2.43 V ff_hot .. 2.99 V ss_cold) at every corner; the detector ~0.4 uA of VH load while latched (VH 4.5 V, tt),
+* the on-time NOR and its squaring stage a few nA once the timer has run down; TRIG to Q about 0.4 ns at ss corners with the
 * driver's input (~15 fF) on Q; power-up reset on a 20 us and a 100 ns ramp of VH with TRIG low, in mismatch.
 .subckt sr_latch TRIG RST Q QB QA ARM VH VSS
 * --- latch core
@@ -37,6 +47,9 @@ xcq Q VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 * reset stack, 6 um each: two in series (~7 um of PMOS equivalent) pull Q below INV_B's threshold (~0.65 VH) against
 * MPA's 4 um; INV_B then turns MPA off
 xmr1 Q RST r1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* MR1B: the fail-safe reset, gate UV, in parallel with MR1 and the same size: either request resets the latch
+* through MR2 once EXP is high
+xmr1b Q UV r1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmr2 r1 EXP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * --- minimum on-time
 * MPT: holds TM at VH while Q is low; MNT: lets TM run down through RT while Q is high (1 um: ~5 k, << RT)
@@ -49,16 +62,19 @@ xrt1 TM rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrt4 rt3 tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-* EXPN = NOR(TM, TRIG): pull-up two 0.42 x 4 um PMOS in series, pull-downs 1 um: TM trips it near Vtn. EXPN rises
+* EXPN = NOR(TM, TRIG): pull-up two 0.42 x 20 um PMOS in series (the kit's longest L), pull-downs 1 um: TM trips it
+* near Vtn. The pull-up conducts while TM runs down from VH - |Vtp| to Vtn (~2 us): at L = 4 um that crowbar drew
+* 3 to 7 uA from VH (VH droop while latched, in docs/design-notes.md); at L = 20 um it is ~5x less. EXPN rises
 * slowly (TM runs down at ~0.5 V/us): two inverters square it up, so MR2's gate is at VH once the time is up (a
 * slow, half-high EXP let the reset stack fight MPA to a standstill with Q at 4.1 V and TM held at 1.1 V by MPT).
-xmpe1 e1 TRIG VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpe2 EXPN TM e1 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpe1 e1 TRIG VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpe2 EXPN TM e1 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmne1 EXPN TM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmne2 EXPN TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* first squaring inverter, L = 2 um: its crowbar current while EXPN crosses VH/2 stays near 10 uA for ~0.2 us
-xmpe3 EXPB EXPN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmne3 EXPB EXPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* first squaring inverter, L = 8 um (current-starved): EXPN crosses its threshold slowly, and at L = 2 um its
+* crowbar stayed near 10 uA for ~0.2 us
+xmpe3 EXPB EXPN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmne3 EXPB EXPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * second inverter drives MR2's 6 um gate
 xmpe4 EXP EXPB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmne4 EXP EXPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -84,4 +100,33 @@ xmpq1 QA QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 xmpq2 QA ADB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnq1 QA QB qa1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnq2 qa1 ADB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- fail-safe V_UV detector (C1), on while Q is high
+* MUH: header, gate QB: the stack conducts only while the latch is set (zero current at rest); 1 um, L 0.5: a
+* switch, its drop is millivolts at ~0.4 uA
+xmuh st QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MU1, MU2: two PMOS diodes, W/L 4/8 each, n-wells on VH: copies of the bias's MP2 and MPC2 (its reference-side
+* stack, whose headroom sets the bias's floor), so V_UV moves with that floor over process and temperature
+xmu1 u1 u1 st VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmu2 b b u1 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RB: ~8 Mohm of res_high_po (w = 0.35 um, 8000 um, folded): the stack's load, b = I x RB = VH - 2 Vsg. It sets the
+* detector's current while latched, (VH - 2 Vsg) / RB: ~0.35 uA at VH = 4.5 V (tt); 5 Mohm gave 0.5 to 0.7 uA
+xrb b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8000
+* MUS: senses b, W/L 1/4: it sinks more than the pull-up once b passes ~0.6 V (its weak-inversion turn-on), so
+* V_UV ~ 2 Vsg + 0.6 V: 3.29 V tt, 3.75 ss_cold, 2.84 ss_hot, 3.54 ff_cold, 2.64 V ff_hot (block bench, VH ramped
+* down at 20 mV/us); a wider MUS (4/1) put V_UV under the bias's floor at the hot corners
+xmus OKB b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MUP: OKB's pull-up, a copy of MU1 at a quarter of its W/L (1/8): ~I/4, so the crossing is set by MUS's turn-on
+* and not by a ratio of currents; MUSW (gate QB) opens it at rest, where OKB at VH would drive MUP backwards into
+* the stack
+xmup pu u1 st VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmusw OKB QB pu VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MUR: holds OKB at VH ("VH low") while Q is low: at rest, and while the detector wakes after a set (during the
+* minimum on-time, where EXP blocks any reset); minimum size
+xmur OKB Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* UV = OKB squared by two inverters: the first starved (L = 4 um), as OKB crosses its threshold slowly while VH
+* droops; the second drives MR1B's 6 um gate
+xmui1p UVB OKB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmui1n UVB OKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmui2p UV UVB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmui2n UV UVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sr_latch
