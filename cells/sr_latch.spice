@@ -55,20 +55,23 @@ xmr2 r1 EXP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 
 * MPT: holds TM at VH while Q is low; MNT: lets TM run down through RT while Q is high (1 um: ~5 k, << RT)
 xmpt TM Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnt tm1 Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* RT x CT ~2 us: CT 2 pF (31 x 31 um of MIM), RT ~1 Mohm of res_high_po w = 0.35 um in four 250 um legs.
-* On-time ~ RT CT ln(TM0 / Vtn): TM0 = VH at the set, 2.8..5.5 V; Vtn 0.7..1.0 V
+* RT x CT ~1.5 us: CT 2 pF (31 x 31 um of MIM), RT ~0.75 Mohm of res_high_po w = 0.35 um in three 250 um legs
+* (four legs with the weak EXPN pull-up below gave 4.8 us at ss_hot, near the 5 us bound).
+* On-time ~ RT CT ln(TM0 / Vtn) plus EXPN's rise: TM0 = VH at the set, 2.8..5.5 V; Vtn 0.7..1.0 V
 xct TM VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrt1 TM rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrt4 rt3 tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-* EXPN = NOR(TM, TRIG): pull-up two 0.42 x 20 um PMOS in series (the kit's longest L), pull-downs 1 um: TM trips it
-* near Vtn. The pull-up conducts while TM runs down from VH - |Vtp| to Vtn (~2 us): at L = 4 um that crowbar drew
-* 3 to 7 uA from VH (VH droop while latched, in docs/design-notes.md); at L = 20 um it is ~5x less. EXPN rises
+xrt3 rt2 tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* EXPN = NOR(TM, TRIG): pull-up four 0.42 x 20 um PMOS in series (two on each input; 20 um is the kit's longest L),
+* pull-downs 1 um: TM trips it near Vtn. The pull-up conducts while TM runs down from VH - |Vtp| to Vtn (~2 us): with
+* two of L = 4 um that crowbar drew 3 to 7 uA from VH (VH droop while latched, in docs/design-notes.md), with two of
+* L = 20 um still 1.5 to 2.5 uA (holding, tt); at L = 80 um in all it is ~10x less than at first. EXPN rises
 * slowly (TM runs down at ~0.5 V/us): two inverters square it up, so MR2's gate is at VH once the time is up (a
 * slow, half-high EXP let the reset stack fight MPA to a standstill with Q at 4.1 V and TM held at 1.1 V by MPT).
 xmpe1 e1 TRIG VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpe2 EXPN TM e1 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpe1b e1b TRIG e1 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpe2 e2 TM e1b VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpe2b EXPN TM e2 VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmne1 EXPN TM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmne2 EXPN TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * first squaring inverter, L = 8 um (current-starved): EXPN crosses its threshold slowly, and at L = 2 um its
