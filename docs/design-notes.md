@@ -94,6 +94,57 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   inverter conduct while the timer runs down) and the comparator 2.1 uA, against the budget's 4 uA in all. The
   timer's crowbar is the part to cut (a longer L or a current-starved NOR).
 
+- **The latch held the array on when its control could not act (C1, open in part).** VH is not replenished while
+  the clamp is latched. After a long hold it drooped under the bias's floor, READY fell, the comparator was forced
+  to "hold", and the latch kept the array on at any current: long_hold (100 us at 100 mA, then 20 mA) ended with
+  20 mA in the clamp and the rail at 14 to 36 mV at every corner at pd 0 (and at ss_cold and ss_hot at pd 1), with
+  VH at 1.4 to 2.2 V at the step (first cut, schematic). Fix: a fail-safe release in cells/sr_latch.spice. MR1B
+  (gate UV) in parallel with the comparator's reset device resets the latch through MR2 (gate EXP), so the release
+  below V_UV needs neither the bias nor READY and still waits for the minimum on-time and for TRIG low (V1). UV comes
+  from a detector run from Q: two PMOS diodes of the bias's reference-side size (4/8) and an ~8 Mohm res_high_po
+  load, b = VH - 2 Vsg, sensed by a 1/4 NMOS against a quarter-size copy of the first diode's current. Its polarity
+  is fail-safe: OKB is held at "VH low" at rest and while the stack wakes, and only a conducting stack pulls it to
+  "VH good". V_UV (block bench, VH ramped down at 20 mV/us): 3.29 V tt, 3.75 ss_cold, 2.84 ss_hot, 3.54 ff_cold,
+  2.64 V ff_hot, against the bias's floor (IREF at 95 % of its value, a VH ramp on bias and comparator alone) of
+  2.74, 2.99, 2.57, 2.84 and 2.43 V, and READY's fall at 2.40, 2.66, 2.20, 2.52 and 2.07 V. The detector draws
+  ~0.35 uA of VH at 4.5 V (tt) while latched and ~50 pA at rest.
+- **A V_UV detector that tracks the floor only in part (open).** The detector's V_UV falls ~5.5 mV/K against the
+  floor's ~2.5 mV/K (three CTAT drops at a CTAT current, where the bias's two diodes run at a PTAT current). Sized
+  to stay 0.2 V or more above the floor at the hot corners, it stands 0.55 to 0.76 V above it at tt and the cold
+  corners, where the holding bench's VH at the release comes within 0.3 V of it at pd 1 (see the holding figures
+  in the release's record). A stack whose current at the trip is PTAT (a degenerated mirror: V_UV about 3.0 to
+  3.16 V, nearly flat, at four corners in a block run, but no trip at ss_cold) is the next candidate, alone or
+  ANDed with this one (V_UV = the lower of a flat and a falling threshold follows the floor's slope).
+  Tried: a three-diode stack of 0.42/20 devices against a fixed pull-up (0.2 uA at 5 V, but V_UV 3.5 V at tt and
+  ~1 V of spread over temperature); a native NMOS at Vgs = 0 as the reference current (1.2 nA at tt, 17 pA at
+  ss_cold, 33 nA at ff_hot: unusable); a 5 Mohm load (0.5 to 0.7 uA).
+- **Timer crowbar while latched.** The on-time NOR's pull-up (two PMOS of 0.42/4) and its first squaring inverter
+  drew 3 to 7 uA from VH while TM ran down (VH fell 0.2 V/us for ~3 us after the set, holding, tt). Fix: the NOR's
+  pull-up is four 0.42/20 PMOS in series and the first squaring inverter 0.42/8; the slower EXPN lengthened the
+  on-time to 4.8 us at ss_hot, so RT is three legs (0.75 Mohm) where it was four: 2.05 (ff_cold) to 3.63 us
+  (ss_hot) on the latch_ontime block bench, inside 1.5 to 5 us.
+- **Hot plug set the latch with DET under V_T+ (V2).** A 29 mA-limited supply stepping to {vdd} lifts the rail at
+  ~29 V/us. Y1's pull-down (an NMOS of 0.42/20 with its gate on DET) coupled Y1 to DET through ~10 fF of
+  gate-channel capacitance once DET passed its threshold, while it sank only nA: at ss_hot and ff_hot Y1 followed
+  DET, TRIG followed the rail to 1.4 to 1.7 V with DET at 0.99 to 1.24 V, the latch set with VH near 1 V and the rail
+  stayed at 0.54 V (ss_hot) and 0.91 V (ff_hot) with 29 mA in the clamp (hot_plug, first cut). Fix: Y1's pull-down
+  is a 0.33 Mohm res_high_po (V_T+ 2.62 to 3.06 V, V_T- 1.55 to 1.66 V; TRIG 0.11 V or less on a 30 V/us rail to
+  4.5 and 5.5 V at every corner, block bench with the rc_detector). The early trip on a discharge edge, which came
+  from the same coupling, is kept by 40 fF of MIM from DET to Y1: TRIG crosses mid-rail at DET 1.8 to 2.0 V on an
+  unpowered 1.1 V/ns edge (1.8 to 1.9 V before) and 2.9 to 3.0 V on a powered 1 V/ns edge (2.6 V before). With the
+  resistor alone that trip lagged to DET 4.2 to 4.4 V and the powered peak rose from 8.3 to 10.0 V (release, tt).
+
+## The fail-safe release: the choice
+
+Two ways were open for C1: release the latch whenever VH is below V_UV, or keep VH alive while latched. A latched
+clamp holds the rail at tens of millivolts, so VH can only be kept alive by holding the rail a diode above VH
+while latched, which makes the latched clamp a shunt regulator near 5 V (a feedback loop, with its stability to
+show, and the latched array dissipating ~0.5 W at 100 mA) or by a charge pump on VH. The release below V_UV needs
+only a detector and one device in the latch's reset stack, draws nothing at rest, and ends every hold of any
+length in a release whatever the bias and READY do; its cost is that a hold ends after ~20 to 40 us (the
+endurance) even with the supply above the holding current, when the clamp re-arms through the re-arm window. The
+release below V_UV was chosen.
+
 ## Benches
 
 - **Holding current read on a collapsing clamp.** Read where Q / VH falls through 0.5, the holding current came out
@@ -102,6 +153,12 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   0.9 still read 4.3 mA at ss_cold (pd 1), and the first time point past the gate's fall read 3.8 mA in a
   mismatch sample at tt, where the step was coarse. Fix: the bench reads the current at the last time point before the array's gate first falls below
   0.8 VH, from 1 us after the set.
+- **V_UV read in the same run.** V_UV depends on the sample (the detector's devices and the bias's), so the holding
+  bench reads it in a second phase of the same run: the limit returns to 200 mA, a second pulse sets the latch,
+  the comparator holds, and the fail-safe releases the clamp when VH reaches V_UV; the run stops there (ngspice's
+  stop) to stay short. Both VH readings are taken as ihold_ma is, at the last point before the gate falls below
+  0.8 VH; VH falls ~0.3 V within ~0.1 us as the driver switches, so both readings sit that much under the detector's
+  trip, and their difference is the margin.
 - **Wake-up timed on READY alone.** READY rises at 70 % of I_REF, 0.03 us after PD falls; V_REF comes within
   5 % of its settled value only ~3 us later (wake, every corner). Fix: wake-up is timed until
   READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled (3.09 us at tt).
