@@ -92,7 +92,13 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   the fall comes in the first 4 us after the set: 6.6 to 5.4 V in 0.3 us as the reservoir charges the array's
   gate, then 5.4 to 4.7 V by 44 us (0.19 V/us), when the latch draws 2.9 uA (its on-time NOR and first squaring
   inverter conduct while the timer runs down) and the comparator 2.1 uA, against the budget's 4 uA in all. The
-  timer's crowbar is the part to cut (a longer L or a current-starved NOR).
+  timer's crowbar is the part to cut (a longer L or a current-starved NOR). With the NOR's pull-up at L = 80 um, the
+  squaring stage at L = 8 um and the V_UV detector added, the same debug copy (final cells, tt, pd 0) reads the
+  latch at 0.7 to 1.2 uA over the first 4 us (peak ~1.1 uA; 2.9 uA mean and 7.3 uA peak before) and ~0.3 uA after
+  (the detector), the comparator 1.8 to 2.8 uA and the bias 0.75 uA; VH is 6.07 V at the set and ~4.6 V 12 us later.
+  At pd 1 the bias and the comparator draw ~150 to 180 uA for ~0.1 us as they wake with the set (comparator 146 uA,
+  bias 29 uA, first cut, tt): VH falls ~0.4 V more than at pd 0 in the first 0.2 us, which is most of the pd 1
+  deficit at the release.
 
 - **The latch held the array on when its control could not act (C1, open in part).** VH is not replenished while
   the clamp is latched. After a long hold it drooped under the bias's floor, READY fell, the comparator was forced
@@ -107,7 +113,10 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   "VH good". V_UV (block bench, VH ramped down at 20 mV/us): 3.29 V tt, 3.75 ss_cold, 2.84 ss_hot, 3.54 ff_cold,
   2.64 V ff_hot, against the bias's floor (IREF at 95 % of its value, a VH ramp on bias and comparator alone) of
   2.74, 2.99, 2.57, 2.84 and 2.43 V, and READY's fall at 2.40, 2.66, 2.20, 2.52 and 2.07 V. The detector draws
-  ~0.35 uA of VH at 4.5 V (tt) while latched and ~50 pA at rest.
+  ~0.35 uA of VH at 4.5 V (tt) while latched and ~50 pA at rest. The release acts at any VH at which the latch's
+  devices conduct: with the first cut's Schmitt (which sets the latch at VH near 1 V on a hot plug at ss_hot and
+  ff_hot), the new latch releases the clamp and the rail is up for good 6.8 us (ss_hot) and 8.7 us (ff_hot) after the
+  step (hot_plug, a local copy with the first cut's schmitt.spice, pd 0).
 - **A V_UV detector that tracks the floor only in part (open).** The detector's V_UV falls ~5.5 mV/K against the
   floor's ~2.5 mV/K (three CTAT drops at a CTAT current, where the bias's two diodes run at a PTAT current). Sized
   to stay 0.2 V or more above the floor at the hot corners, it stands 0.55 to 0.76 V above it at tt and the cold
