@@ -1,10 +1,12 @@
 * holding: {vdd} through a 200 mA limit with 1 nF; the 1 A pulse with a 1 ns rise (at 40 us) sets the latch. The
 * limit stays at 200 mA until 6 us after the pulse, past the latch's minimum on-time, so a comparator that never
 * holds is caught: q_held_6us is Q / VH just before the ramp (1 = still latched). Then the limit ramps to zero over
-* 10 us. ihold_ma is the clamp current when the latch first resets after the set, read where the array's gate first
-* falls below 0.8 VH, at the last time point before that crossing (while latched the gate sits at VH; the array, deep
-* in triode, still carries the whole supply current there, and the gate then collapses within ~1 ns; Q itself falls
-* late and slowly against the driver's trip, and a reading on Q caught the current already collapsing); retriggers counts the sets after that reset (rises of Q / VH through 0.5).
+* 10 us. ihold_ma is the clamp current when the latch first resets after the set: the release is found where the
+* array's gate first falls below 0.8 VH, and the current is read at the last time point before it where the gate is
+* still at 0.99 VH or more (while latched the gate sits at VH and the array, deep in triode, carries the whole supply
+* current; the gate then collapses within ~0.4 ns, and a point inside that collapse read the pin current up to ~9 mA
+* high with a 1 ns step; Q itself falls late and slowly against the driver's trip, and a reading on Q caught the
+* current already collapsing); retriggers counts the sets after that reset (rises of Q / VH through 0.5).
 * Second phase, V_UV of the same sample: the limit returns to 200 mA (57 to 58 us), far above any holding current,
 * and a second 1 A pulse (at 60 us) sets the latch again; the comparator then holds, VH droops, and the fail-safe
 * releases the clamp once VH is below V_UV (and the on-time has run out). vuv_v is VH at that release (read as
@@ -56,12 +58,21 @@ while k < n
   end
   let k = k + 1
 end
+* the last point before each release where the gate is still at 0.99 VH or more (before the gate's collapse)
+let kread = kfall - 1
+while (kread gt 0) & (gv[kread] lt 0.99)
+  let kread = kread - 1
+end
+let kuvread = kuv - 1
+while (kuvread gt 0) & (gv[kuvread] lt 0.99)
+  let kuvread = kuvread - 1
+end
 let ihold_ma = 0
 let vh_at_release = 0
 let tqfall = 0
 if kfall gt 0
-  let ihold_ma = ic[kfall-1] * 1000
-  let vh_at_release = vhv[kfall-1]
+  let ihold_ma = ic[kread] * 1000
+  let vh_at_release = vhv[kread]
   let tqfall = tv[kfall]
 else
   echo "holding: the latch never reset"
@@ -71,8 +82,8 @@ let vuv_v = 0
 let iuv_ma = 0
 let vh_margin_v = -1
 if kuv gt 0
-  let vuv_v = vhv[kuv-1]
-  let iuv_ma = ic[kuv-1] * 1000
+  let vuv_v = vhv[kuvread]
+  let iuv_ma = ic[kuvread] * 1000
   if kfall gt 0
     let vh_margin_v = vh_at_release - vuv_v
   end
