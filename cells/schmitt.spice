@@ -44,8 +44,9 @@ xcy DET Y1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 * MZ: Z's pull-down, W = 4 um, L = 0.5 um: sinks ~1 mA at Y1 = 2.5 V, far above Z's pull-up. MZ2 in series, gate on
 * DET: at 125 C and VDD = DET = 0.5..1 V, MPS's off-current lifts Y1 to ~0.4 V before its pull-down woke (then an NMOS on DET), and MZ alone then
 * pulled Z down and let TRIG follow VDD (0.5 V at ss_hot); the stack cuts that leakage by an order of magnitude
-xmz Z Y1 z1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmz2 z1 DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MZ, MZ2 and MNO are one diffusion (Z | z1 | VSS | TRIG): the shared z1 and VSS columns split between two devices
+xmz Z Y1 z1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmz2 z1 DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * MPZ: Z's always-on pull-up, W = 1 um, L = 1 um: ~0.1 uA at VDD = 0.6 V, far above MZ's 1.2 nA of leakage at 125 C
 * (W = 0.42, L = 4 um lost to it and let TRIG follow VDD below 0.8 V at the hot corners); ~100 uA at VDD = 5 V, drawn
 * only while DET is above V_T-
@@ -53,7 +54,7 @@ xmpz Z VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 * output inverter on VDD, PMOS 12 um / NMOS 4 um (L = 0.5 um): TRIG's load is the latch's set NMOS and the driver's
 * input, ~60 fF; the PMOS is wide for VDD ~3 V at the trip of an unpowered discharge
 xmpo TRIG Z VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmno TRIG Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmno TRIG Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * MNH: hysteresis, shorts X to VSS while TRIG is high, W = 1 um, L = 0.5 um (~1 k against Rx)
 xmnh X TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends schmitt

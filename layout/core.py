@@ -977,7 +977,99 @@ def held_diode():
     return lay, dev
 
 
-BLOCKS = {"driver": driver, "held_diode": held_diode}
+def schmitt():
+    """schmitt: one row of guarded groups left to right, then metal-4 rails above the MOS groups (DET lowest, for the
+    MIM's top plate; X, Y1, Z, TRIG, VDD, VSS), beside the taller resistors, that each group's metal-3 risers reach
+    by via3. The row: Rx (8 legs of
+    25 um) and RY (13 legs of 30 um) of res_high_po in one p+ ring (VSS); the NMOS diode MND in its p+ ring right
+    beside the sense PMOS MPS in its n-well on DET (the two that set V_T+, kept close); MNH; MZ, MZ2 and MNO as one
+    diffusion (Z | z1 | VSS | TRIG); MPZ and MPO, each in its n-well ring on VDD; the 4.4 x 4.4 um MIM (DET on its
+    metal-4 top plate, Y1 on its metal-3 bottom plate) at the east end."""
+    lay = Layout("schmitt")
+    dev = {}
+    risers = []          # (metal-3 riser box, net): each is carried up to its rail
+    GAP = 2.0            # from one group's risers to the next group's ring (or n-well)
+
+    def riser_out(m1, y0, y1, xr, net):
+        """Via1 onto a metal-1 pin over its x and y0..y1, metal 2 east to xr, via2 there and a metal-3 riser."""
+        b = Box(m1.x0, y0, m1.x1, y1)
+        via1(lay, b)
+        lay.rect(MET2, Box(m1.x0, y0, xr + RISER_W, y1))
+        r = Box(xr, y0, xr + RISER_W, y1)
+        via2(lay, r)
+        risers.append((r, net))
+
+    # ---- the resistors: Rx DET..X (8 legs of 0.35 x 25), RY Y1..VSS (13 legs of 0.35 x 30), one ring on VSS
+    yr = 2.0 + RES_HEAD
+    rx = res_high_po(lay, 0.0, yr, 0.35, 25.0, legs=8, gap=1.0)
+    xry = snap(8 * 1.35 + 0.65)
+    ry = res_high_po(lay, xry, yr, 0.35, 30.0, legs=13, gap=1.0)
+    inner = bbox([rx["extent"], ry["extent"]]).grow(1.0)
+    rr = ring(lay, inner, "p")
+    (e_det, e_x), (e_y1, e_vss) = rx["ends"], ry["ends"]
+    lay.rect(MET1, Box(e_vss.x0, e_vss.y0, e_vss.x1, rr["n"].y1))          # RY's VSS end onto the ring
+    xr = snap(rr["outer"].x1 + 0.8)
+    h0 = e_det.y0                                                           # the bottom heads' li, 2.0 um tall
+    for k, (e, net) in enumerate(((e_det, "DET"), (e_x, "X"), (e_y1, "Y1"))):
+        riser_out(e, snap(h0 + 0.75 * k), snap(h0 + 0.75 * k + 0.45), snap(xr + k * (RISER_W + RISER_SP)), net)
+    e = rr["e"]
+    riser_out(e, snap(e.y0 + 0.3), snap(e.y0 + 0.9), snap(xr + 3 * (RISER_W + RISER_SP)), "VSS")
+    x = snap(xr + 4 * (RISER_W + RISER_SP) + GAP)
+
+    # ---- MOS groups, each in its own ring: (name, kind, finger width, length, row, devices, ring net)
+    groups = [
+        ("mnd", "n", 0.5, 3.0, "A", {"A": ("X", "X", "VSS")}, "VSS"),
+        ("mps", "p", 2.0, 1.0, "A", {"A": ("Y1", "X", "DET")}, "DET"),
+        ("mnh", "n", 1.0, 0.5, "A", {"A": ("X", "TRIG", "VSS")}, "VSS"),
+        ("mz", "n", 4.0, 0.5, "ABC", {"A": ("Z", "Y1", "z1"), "B": ("z1", "DET", "VSS"), "C": ("TRIG", "Z", "VSS")},
+         "VSS"),
+        ("mpz", "p", 1.0, 1.0, "A", {"A": ("Z", "VSS", "VDD")}, "VDD"),
+        ("mpo", "p", 6.0, 0.5, "AA", {"A": ("TRIG", "Z", "VDD")}, "VDD"),
+    ]
+    for name, kind, wf, l, row, devs, rnet in groups:
+        x0 = snap(x + 0.6 + 0.41 + (0.4 if kind == "p" else 0.0))
+        g = mos_group(lay, kind, x0, 0.0, wf, l, [row], devs, None, rnet, tie={rnet})
+        dev[name] = g
+        for net, r in g["pins"].items():
+            if r.x0 > g["outer"].x1 and net != "z1":
+                risers.append((r, net))
+        x = snap(g["extent"].x1 + GAP)
+
+    # ---- CY: 4.4 x 4.4 um MIM, top plate (metal 4) DET, bottom plate (metal 3) Y1 taken up on its east side
+    # (drawn here as mim() draws it, but with its via3s 0.14 um inside the capm plate: mim()'s 0.08 fails capm.4)
+    cap = lay.rect(CAPM, Box(snap(x + 0.5), 3.0, snap(x + 4.9), 7.4))
+    c = {"cap": cap, "bot": lay.rect(MET3, cap.grow(0.14)), "top": lay.rect(MET4, cap)}
+    cuts(lay, VIA3, cap, VIA3_S, VIA3_SP + 0.1, 0.14)
+    dev["cy"] = c
+    yb = c["bot"]
+    risers.append((lay.rect(MET3, Box(yb.x1, yb.y0, snap(yb.x1 + RISER_W), yb.y1)), "Y1"))
+
+    # thick-oxide marker over every MOS group (and the resistors between them)
+    lay.rect(HVI, bbox([g["outer"] for n, g in dev.items() if n != "cy"] + [rr["outer"]]).grow(0.6))
+
+    # ---- rails and risers
+    # the rails run beside the resistors (taller than the MOS groups), from their risers east
+    top = max([g["extent"].y1 for n, g in dev.items() if n != "cy"] + [c["bot"].y1] +
+              [r.y1 for r, _ in risers])
+    x_end = lay.extent().x1
+    rails = {}
+    y = snap(top + 2.0)
+    for net in ("DET", "X", "Y1", "Z", "TRIG", "VDD", "VSS"):
+        rails[net] = lay.rect(MET4, Box(snap(xr - 0.4), y, x_end, y + 1.2))
+        y = snap(y + 2.2)
+    for r, net in risers:
+        rail = rails[net]
+        lay.rect(MET3, Box(r.x0, r.y0, r.x1, rail.y1))
+        via3(lay, Box(r.x0, rail.y0, r.x1, rail.y1))
+    top_plate = c["top"]
+    lay.rect(MET4, Box(top_plate.x0, top_plate.y0, top_plate.x1, rails["DET"].y1))
+    for net in ("DET", "TRIG", "VDD", "VSS"):
+        r = rails[net]
+        lay.port(net, MET4, Box(r.x0 + 0.5, r.y0, r.x0 + 3.0, r.y1))
+    return lay, dev
+
+
+BLOCKS = {"driver": driver, "held_diode": held_diode, "schmitt": schmitt}
 
 
 def main(argv=None):
