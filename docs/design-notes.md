@@ -319,3 +319,34 @@ full rules) and match in LVS (`signoff run` on a throw-away configuration of kin
   group returns its devices' centroids to check this. The same holds for a mirror with two copies: written ABCCBA it
   breaks where neighbours share no net, which the drawing finds left to right (d A B | C C B | A d), and B sits
   0.45 um off; written "AB|CC|BA" the breaks are symmetric and all three centroids coincide.
+
+The Schmitt is drawn (layout/core.py, `schmitt()`): 107.3 x 40.4 um (4334 um2), DRC clean (KLayout's deck and
+Magic's full rules), LVS matched, and its rows schmitt_vtp and schmitt_vtp_unpowered (schmitt_thresholds, V_T+ on
+DET 2.5 to 3.2 V) met at every corner extracted. Rx (8 legs of 25 um) and RY (13 legs of 30 um) are straight
+res_high_po legs in one p+ ring; MND sits beside MPS (the two that set V_T+); MZ, MZ2 and MNO are one diffusion
+(Z | z1 | VSS | TRIG), so the schematic's MZ, MZ2 and MNO now carry Magic's split junctions (the shared columns'
+area and perimeter halved). Failures met:
+
+- **MIM via3s too near the plate's edge.** capm.4 (KLayout: via3 enclosed by capm 0.14 um; Magic's capm.4-via3.4)
+  in 36 places: mim() fills the plate less 0.08 um with via3s, which centres them 0.10 um from its edge. Fix: the
+  Schmitt draws its 4.4 x 4.4 um MIM as mim() does with the via3s 0.14 um inside the plate; mim() itself still
+  has 0.08 and fails capm.4 wherever it is used.
+- **Rails above the resistors.** The first drawing put the metal-4 rails above the tallest group (the 30 um
+  resistor legs): 107 x 57 um, most of it empty over the MOS groups. The rails now run beside the resistors, just
+  above the MOS groups, from the resistors' risers east (and the resistor ring's VSS riser leaves at its bottom):
+  107 x 40 um.
+- **A row on a block not drawn.** With the latch (sr_latch) instantiated as TRIG's load, the rows failed for
+  "sr_latch has no layout yet". The bench now loads TRIG with the drawn driver and the latch's four TRIG inputs as
+  sized in sr_latch.spice (MS, MPE1, MPE1B, MNE2), their other terminals on the nodes a reset latch holds.
+- **V_T+ with VDD = DET read at 0.95 V (ff_cold, schematic).** Below VDD ~1 V every device of the Schmitt is off
+  and TRIG sits at VDD/2 (a divider of leakage and capacitance), so "TRIG through VDD/2 from VDD = 0.8 V" found a
+  crossing there; the bench's former 60 fF ideal load had held TRIG just under VDD/2 and hidden it. Fix: V_T+ is
+  read from the first rise through VDD/2 after TRIG is pulled below VDD/4 (at once where it already is at 0.8 V, as
+  at the hot corners, where the first fix found no falling crossing and voided the run); a TRIG that never settles
+  low voids the run. TRIG settles low at VDD = DET of 0.80 (hot) to 1.17 V (ss_cold), extracted; until then it is
+  up to 0.59 V (schmitt_trig_below_range_v, ss_cold), which no gate of the latch reads as high.
+- **Extracted V_T+ 20 to 50 mV under the schematic's.** Each straight leg carries its own heads in the kit's model
+  (a head resistance and l + 0.247 um a device), so 8 and 13 legs read Rx and RY a few per cent above the
+  schematic's single devices, and both lower V_T+ (less diode current, less MPS current to trip). The worst row,
+  2.61 V (schmitt_vtp_unpowered, ff_hot, extracted), keeps 0.11 V over the 2.5 V floor; fewer, longer legs would
+  cut the shift at the cost of height.
