@@ -980,11 +980,10 @@ def held_diode():
 def schmitt():
     """schmitt: one row of guarded groups left to right, then metal-4 rails above the MOS groups (DET lowest, for the
     MIM's top plate; X, Y1, Z, TRIG, VDD, VSS), beside the taller resistors, that each group's metal-3 risers reach
-    by via3. The row: Rx (8 legs of
-    25 um) and RY (13 legs of 30 um) of res_high_po in one p+ ring (VSS); the NMOS diode MND in its p+ ring right
-    beside the sense PMOS MPS in its n-well on DET (the two that set V_T+, kept close); MNH; MZ, MZ2 and MNO as one
-    diffusion (Z | z1 | VSS | TRIG); MPZ and MPO, each in its n-well ring on VDD; the 4.4 x 4.4 um MIM (DET on its
-    metal-4 top plate, Y1 on its metal-3 bottom plate) at the east end."""
+    by via3. The row: Rx (8 legs of 25 um) and RY (13 legs of 30 um) of res_high_po in one p+ ring (VSS); the NMOS
+    diode MND in its p+ ring right beside the sense PMOS MPS in its n-well on DET (the two that set V_T+, kept
+    close); MNH; MZ, MZ2 and MNO as one diffusion (Z | z1 | VSS | TRIG); MPZ and MPO, each in its n-well ring on
+    VDD; the 4.4 x 4.4 um MIM (DET on its metal-4 top plate, Y1 on its metal-3 bottom plate) at the east end."""
     lay = Layout("schmitt")
     dev = {}
     risers = []          # (metal-3 riser box, net): each is carried up to its rail
