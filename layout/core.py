@@ -977,7 +977,247 @@ def held_diode():
     return lay, dev
 
 
-BLOCKS = {"driver": driver, "held_diode": held_diode}
+def sr_latch():
+    """sr_latch: the set-dominant latch on VH with its minimum on-time, its re-arm one-shot and the fail-safe V_UV
+    detector. Bottom tier, left to right: four groups of one finger a device (the re-arm gates, the on-time timer and
+    its NOR, the latch core, the V_UV detector), each a PMOS row in its n-well with an n+ ring on VH beside an NMOS
+    row in a p+ ring on VSS; every device's gate, drain and (where it is not the ring's rail) source go up on metal 2
+    into a channel of metal-3 tracks, a net a track. Top tier, left to right: the re-arm RC (RA's legs beside CA) in
+    one p+ ring, the on-time RC (RT's legs beside CT) in another, the latch core's skew capacitors CQB and CQ side by
+    side, mirror images of each other, over the core, and RB's legs in their own p+ ring; each of their terminals
+    comes down into the channel on metal 4. Every leg count is even, so both ends of a resistor are at the bottom."""
+    lay = Layout("sr_latch")
+    # name: (kind, w, l, drain, gate, source), from cells/sr_latch.spice (every device one finger)
+    spec = {
+        "mpd": ("p", 1, 0.5, "AD", "QB", "VH"), "mpad": ("p", 0.42, 4, "ADB", "AD", "VH"),
+        "mpr1": ("p", 2, 0.5, "ar1", "ADB", "VH"), "mpr2": ("p", 2, 0.5, "ARM", "Q", "ar1"),
+        "mpq1": ("p", 2, 0.5, "QA", "QB", "VH"), "mpq2": ("p", 2, 0.5, "QA", "ADB", "VH"),
+        "mnda": ("n", 1, 0.5, "ad1", "QB", "VSS"), "mnad": ("n", 1, 1, "ADB", "AD", "VSS"),
+        "mnr1": ("n", 1, 0.5, "ARM", "ADB", "VSS"), "mnr2": ("n", 1, 0.5, "ARM", "Q", "VSS"),
+        "mnq1": ("n", 2, 0.5, "QA", "QB", "qa1"), "mnq2": ("n", 2, 0.5, "qa1", "ADB", "VSS"),
+        "mpt": ("p", 1, 0.5, "TM", "Q", "VH"), "mpe1": ("p", 0.42, 20, "e1", "TRIG", "VH"),
+        "mpe1b": ("p", 0.42, 20, "e1b", "TRIG", "e1"), "mpe2": ("p", 0.42, 20, "e2", "TM", "e1b"),
+        "mpe2b": ("p", 0.42, 20, "EXPN", "TM", "e2"), "mpe3": ("p", 0.42, 8, "EXPB", "EXPN", "VH"),
+        "mpe4": ("p", 1, 0.5, "EXP", "EXPB", "VH"),
+        "mnt": ("n", 1, 0.5, "tm1", "Q", "VSS"), "mne1": ("n", 1, 1, "EXPN", "TM", "VSS"),
+        "mne2": ("n", 1, 0.5, "EXPN", "TRIG", "VSS"), "mne3": ("n", 0.42, 8, "EXPB", "EXPN", "VSS"),
+        "mne4": ("n", 0.42, 0.5, "EXP", "EXPB", "VSS"),
+        "mpa": ("p", 4, 0.5, "Q", "QB", "VH"), "mpb": ("p", 1, 0.5, "QB", "Q", "VH"),
+        "mr1": ("n", 6, 0.5, "Q", "RST", "r1"), "mr1b": ("n", 6, 0.5, "Q", "UV", "r1"),
+        "mr2": ("n", 6, 0.5, "r1", "EXP", "VSS"), "ms": ("n", 4, 0.5, "QB", "TRIG", "VSS"),
+        "mna": ("n", 4, 0.5, "Q", "QB", "VSS"), "mnb": ("n", 0.42, 2, "QB", "Q", "VSS"),
+        "muh": ("p", 1, 0.5, "st", "QB", "VH"), "mu1": ("p", 4, 8, "u1", "u1", "st"),
+        "mu2": ("p", 4, 8, "b", "b", "u1"), "mup": ("p", 1, 8, "pu", "u1", "st"),
+        "musw": ("p", 1, 0.5, "OKB", "QB", "pu"), "mur": ("p", 0.42, 0.5, "OKB", "Q", "VH"),
+        "mui1p": ("p", 0.42, 4, "UVB", "OKB", "VH"), "mui2p": ("p", 1, 0.5, "UV", "UVB", "VH"),
+        "mus": ("n", 1, 4, "OKB", "b", "VSS"), "mui1n": ("n", 0.42, 4, "UVB", "OKB", "VSS"),
+        "mui2n": ("n", 0.42, 0.5, "UV", "UVB", "VSS"),
+    }
+    rows = [["mpd", "mpad", "mpr1", "mpr2", "mpq1", "mpq2"], ["mnda", "mnad", "mnr1", "mnr2", "mnq1", "mnq2"],
+            ["mpt", "mpe1", "mpe1b", "mpe2", "mpe2b", "mpe3", "mpe4"], ["mnt", "mne1", "mne2", "mne3", "mne4"],
+            ["mpb", "mpa"], ["mr1", "mr2", "ms", "mna", "mnb", "mr1b"],
+            ["muh", "mu1", "mu2", "mup", "musw", "mur", "mui1p", "mui2p"], ["mus", "mui1n", "mui2n"]]
+    rail = {"n": "VSS", "p": "VH"}
+    gap = 1.4           # diffusion to diffusion in a row: room for a source's riser left of its device
+    up = []             # metal-2 risers from the bottom tier: (net, x0, x1, y from)
+    down = []           # metal-4 drops from the top tier: (net, x0, x1, y from)
+    dev = {}
+    groups = {}
+    x = 0.0
+    for names in rows:
+        kind = spec[names[0]][0]
+        xd = snap(x + 0.41 + 1.6)
+        ds = []
+        for nm in names:
+            k, w, l, dn, gn, sn = spec[nm]
+            d = Mos(lay, k, xd, 0.0, w, l, 1, s_ext=0.6, s_h=0.5)
+            dev[nm] = d
+            ds.append(d)
+            lay.rect(PSDM if k == "p" else NSDM, d.imp)
+            gv = Box(d.x0 - 0.1, d.G.y0, d.x0 + 0.3, d.G.y1)
+            via1(lay, gv)
+            up.append((gn, gv.x0, gv.x1, gv.y0))
+            dv = lay.rect(MET2, Box(snap(d.x0 + d.width - 0.3), d.D.y0, snap(d.x0 + d.width + 0.1), d.D.y1))
+            up.append((dn, dv.x0, dv.x1, dv.y0))
+            if sn != rail[k]:
+                lay.rect(MET1, Box(d.x0 - 0.9, d.S.y0, d.S.x1, d.S.y1))
+                sv = Box(d.x0 - 0.9, d.S.y0, d.x0 - 0.5, d.S.y1)
+                via1(lay, sv)
+                up.append((sn, sv.x0, sv.x1, sv.y0))
+            xd = snap(xd + d.width + gap)
+        inner = Box(snap(ds[0].x0 - 1.6), min(d.S.y0 for d in ds) - 0.5,
+                    snap(ds[-1].x0 + ds[-1].width + 0.8), max(d.body.y1 for d in ds) + 0.6)
+        rg = ring(lay, inner, "n" if kind == "p" else "p")
+        outer = rg["outer"]
+        if kind == "p":
+            outer = lay.rect(NWELL, outer.grow(0.4))
+        for nm, d in zip(names, ds):
+            if spec[nm][5] == rail[kind]:
+                lay.rect(MET1, Box(d.S.x0, rg["s"].y0, d.S.x1, d.S.y1))
+        n = rg["n"]
+        tv = Box(snap(n.x1 - 0.9), n.y0, snap(n.x1 - 0.1), n.y1)
+        via1(lay, tv)
+        up.append((rail[kind], tv.x0, tv.x1, tv.y0))
+        groups[names[0]] = outer
+        x = snap(outer.x1 + 1.6)
+    bottom_top = max(o.y1 for o in groups.values())
+    core_x = (groups["mpb"].x0 + groups["mr1"].x1) / 2
+
+    # ---- top tier: the passives are placed first in x (their drops' x known), the channel between is sized after
+    # from the nets' spans; the tier's y is fixed afterwards by shifting, so everything is drawn at a y found by a
+    # first pass over the nets
+    def nets_spans(items):
+        sp = {}
+        for net, x0, x1, _ in items:
+            a, b = sp.get(net, (x0, x1))
+            sp[net] = (min(a, x0), max(b, x1))
+        return sp
+
+    RLEG = 62.5
+    plan_top = []       # (kind, args) drawn once the tier's y is known
+    # x placement: RA + CA, RT + CT, CQB + CQ over the core, RB
+    xa = 0.0
+    ra_legs, ra_l = 10, 65.0
+    rt_legs, rt_l = 12, 62.5
+    rb_legs, rb_l = 128, 62.5
+    wleg, lgap = 0.35, 1.0
+
+    def legs_w(n):
+        return snap(n * wleg + (n - 1) * lgap)
+
+    # group extents in x (ring inner): legs from x + 1.2, the MIM 3 um right of the legs' implant
+    ra_x = snap(xa + 0.41 + 1.2)
+    ca_x = snap(ra_x + legs_w(ra_legs) + 3.5)
+    ra_in_x1 = snap(ca_x + 22.0 + 1.2)
+    rt_x = snap(ra_in_x1 + 0.41 + 2.0 + 0.41 + 1.2)
+    ct_x = snap(rt_x + legs_w(rt_legs) + 3.5)
+    rt_in_x1 = snap(ct_x + 31.0 + 1.2)
+    cq_x0 = snap(max(rt_in_x1 + 0.41 + 3.0, core_x - 5.0))
+    rb_x = snap(cq_x0 + 10.0 + 3.0 + 0.41 + 1.2)
+    # drops (x only): res ends at their legs' first and last bottom heads; MIM top plates and bottom tabs
+    def leg_cx(x0, k):
+        return snap(x0 + k * (wleg + lgap) + wleg / 2)
+
+    drops_x = [("AD", leg_cx(ra_x, 0)), ("ad1", leg_cx(ra_x, ra_legs - 1)),
+               ("TM", leg_cx(rt_x, 0)), ("tm1", leg_cx(rt_x, rt_legs - 1)),
+               ("b", leg_cx(rb_x, 0)),
+               ("AD", snap(ca_x + 1.0)), ("VSS", snap(ca_x + 22.0 - 1.0)),
+               ("TM", snap(ct_x + 1.0)), ("VSS", snap(ct_x + 31.0 - 1.0)),
+               ("VH", snap(cq_x0 + 0.6)), ("QB", snap(cq_x0 + 3.1 - 0.6)),
+               ("Q", snap(cq_x0 + 6.9 + 0.6)), ("VSS", snap(cq_x0 + 10.0 - 0.6))]
+    # ring ties of the three res groups (VSS), at each ring's south-east corner
+    ra_ring_x1 = snap(ra_in_x1 + 0.41)
+    rt_ring_x1 = snap(rt_in_x1 + 0.41)
+    rb_in_x1 = snap(rb_x + legs_w(rb_legs) + 1.2)
+    rb_ring_x1 = snap(rb_in_x1 + 0.41)
+    for xr in (ra_ring_x1, rt_ring_x1, rb_ring_x1):
+        drops_x.append(("VSS", snap(xr - 0.7)))
+    for net, cx in drops_x:
+        down.append((net, snap(cx - 0.3), snap(cx + 0.3), None))
+
+    # ---- channel: one metal-3 track a net, packed by span (left edge first)
+    TH, TP = 0.6, 1.0
+    spans = nets_spans(up + down)
+    order = sorted(spans, key=lambda n: (spans[n][0], spans[n][1]))
+    ends = []
+    track_of = {}
+    for net in order:
+        a, b = spans[net]
+        for k, e in enumerate(ends):
+            if e + 0.5 < a:
+                ends[k] = b
+                track_of[net] = k
+                break
+        else:
+            ends.append(b)
+            track_of[net] = len(ends) - 1
+    ch_y0 = snap(bottom_top + 1.0)
+    tracks = {}
+    for net, k in track_of.items():
+        a, b = spans[net]
+        y = snap(ch_y0 + k * TP)
+        tracks[net] = lay.rect(MET3, Box(a, y, b, y + TH))
+    ch_y1 = snap(ch_y0 + len(ends) * TP - (TP - TH))
+    for net, x0, x1, y0 in up:
+        t = tracks[net]
+        lay.rect(MET2, Box(x0, y0, x1, t.y1))
+        via2(lay, Box(x0, t.y0, x1, t.y1))
+
+    # ---- top tier, drawn now that its y is known
+    ty0 = snap(ch_y1 + 2.0)                       # the res rings' outer south edge
+    in_y0 = snap(ty0 + 0.41)
+    body_y0 = snap(in_y0 + 0.8 + 0.2 + RES_HEAD)  # the legs' bodies start here
+    drop_from = {}
+
+    def res_end(head, net):
+        """A bottom head up to metal 4: via1, a metal-2 pad, via2, a metal-3 pad, via3."""
+        cx = head.cx
+        via1(lay, Box(head.x0, head.y0, head.x1, snap(head.y0 + 0.6)))
+        pad = Box(snap(cx - 0.3), head.y0, snap(cx + 0.3), snap(head.y0 + 0.6))
+        via2(lay, pad)
+        via3(lay, pad)
+        drop_from[(net, snap(cx - 0.3))] = pad.y1
+
+    def mim_drops(m, top_x, bot_x, top_net, bot_net):
+        cap = m["cap"]
+        drop_from[(top_net, snap(top_x - 0.3))] = snap(cap.y0 + 0.6)
+        tab = lay.rect(MET3, Box(snap(bot_x - 0.4), snap(cap.y0 - 2.4), snap(bot_x + 0.4), cap.y0))
+        via3(lay, Box(tab.x0, tab.y0, tab.x1, snap(tab.y0 + 0.8)))
+        drop_from[(bot_net, snap(bot_x - 0.3))] = snap(tab.y0 + 0.8)
+
+    def res_ring(x_in0, x_in1, y_in1):
+        rg = ring(lay, Box(x_in0, in_y0, x_in1, y_in1), "p")
+        s = rg["s"]
+        st = Box(snap(s.x1 - 1.1), s.y0, snap(s.x1 - 0.3), s.y1)
+        via1(lay, st)
+        via2(lay, st)
+        via3(lay, st)
+        drop_from[("VSS", snap(s.x1 - 1.0))] = st.y1
+        return rg
+
+    # RA and CA
+    ra = res_high_po(lay, ra_x, body_y0, wleg, ra_l, legs=ra_legs, gap=lgap)
+    res_end(ra["ends"][0], "AD")
+    res_end(ra["ends"][1], "ad1")
+    cy = snap(in_y0 + 4.0)
+    ca = mim(lay, ca_x, cy, 22.0, 22.0)
+    mim_drops(ca, ca_x + 1.0, ca_x + 21.0, "AD", "VSS")
+    ra_top = max(ra["extent"].y1 + 0.8, ca["bot"].y1 + 1.0)
+    rga = res_ring(snap(ra_x - 1.2), ra_in_x1, snap(ra_top))
+    # RT and CT
+    rt = res_high_po(lay, rt_x, body_y0, wleg, rt_l, legs=rt_legs, gap=lgap)
+    res_end(rt["ends"][0], "TM")
+    res_end(rt["ends"][1], "tm1")
+    ct = mim(lay, ct_x, cy, 31.0, 31.0)
+    mim_drops(ct, ct_x + 1.0, ct_x + 30.0, "TM", "VSS")
+    rt_top = max(rt["extent"].y1 + 0.8, ct["bot"].y1 + 1.0)
+    rgt = res_ring(snap(rt_x - 1.2), rt_in_x1, snap(rt_top))
+    # CQB (QB over VH) and CQ (Q over VSS): mirror images about the core's axis, bottom tabs outside
+    cqb = mim(lay, cq_x0 + 0.0, cy, 3.1, 3.1)
+    cq = mim(lay, snap(cq_x0 + 6.9), cy, 3.1, 3.1)
+    mim_drops(cqb, cq_x0 + 3.1 - 0.6, cq_x0 + 0.6, "QB", "VH")
+    mim_drops(cq, cq_x0 + 6.9 + 0.6, cq_x0 + 10.0 - 0.6, "Q", "VSS")
+    # RB: its VSS end to the ring
+    rb = res_high_po(lay, rb_x, body_y0, wleg, rb_l, legs=rb_legs, gap=lgap)
+    res_end(rb["ends"][0], "b")
+    rgb = res_ring(snap(rb_x - 1.2), rb_in_x1, snap(rb["extent"].y1 + 0.8))
+    e = rb["ends"][1]
+    lay.rect(MET1, Box(e.x0, rgb["s"].y0, e.x1, e.y1))
+    # the drops: metal 4 from each top-tier terminal down to its track, via3 onto it
+    for net, x0, x1, _ in down:
+        t = tracks[net]
+        y1 = drop_from[(net, x0)]
+        lay.rect(MET4, Box(x0, t.y0, x1, y1))
+        via3(lay, Box(x0, t.y0, x1, t.y1))
+    # ports on the tracks
+    for p in ("TRIG", "RST", "Q", "QB", "QA", "ARM", "VH", "VSS"):
+        t = tracks[p]
+        lay.port(p, MET3, Box(t.x0, t.y0, min(t.x1, snap(t.x0 + 2.0)), t.y1))
+    lay.rect(HVI, lay.extent([DIFF, TAP, NWELL, POLY]).grow(0.2))
+    return lay, dev
+
+
+BLOCKS = {"driver": driver, "held_diode": held_diode, "sr_latch": sr_latch}
 
 
 def main(argv=None):
