@@ -1,7 +1,14 @@
-* latch minimum on-time, TRIG-to-Q delay and ARM width. VH from {vdd} behind 1 ohm with the 20 pF reservoir (ramped
-* up in 1 us; the latch powers up reset); RST held high from t = 0 (the comparator asking for reset all the time), so
-* Q stays high for the minimum on-time only. TRIG: a 20 ns pulse at 4 us, 0.3 ns edges behind 500 ohm, VDD level.
-* Loads: the driver (with 13 pF on GATE) on Q and TRIG, the detector's shunt on ARM, 25 fF of bypass gate on QA.
+* latch minimum on-time: the sr_latch block alone (its row in signoff/core.toml, extracted, every corner), with its
+* TRIG-to-Q delay and the re-arm window printed beside it.
+*
+* VH: {vdd} behind 1 ohm with the 20 pF reservoir, ramped up in 1 us (the latch powers up reset). RST is held high
+* from t = 0 through 1 kohm (the comparator asking for reset all the time), so Q stays high for the minimum on-time
+* only and latch_ontime_us is the time from Q's rise to its fall (Q at 2 V both ways). TRIG: a 20 ns pulse to {vdd}
+* at 4 us, 0.3 ns edges behind 500 ohm (the Schmitt's output stage). Loads as in the core: the driver on Q and TRIG
+* (its GATE into 13 pF, the array's gate), the detector's re-arm shunt (rc_detector on {vdd}) on ARM, 25 fF of the
+* bypass PMOS's gate on QA. The architecture's budget for the minimum on-time is 1.5 to 5 us at every corner: long
+* enough to outlast the discharge and the comparator's wake on the held node, short enough that the main function's
+* release (10 us from the pulse's end) keeps its margin.
 .param vdd=5
 .include ../../cells/sr_latch.spice
 .include ../../cells/driver.spice
@@ -22,7 +29,7 @@ xdet vdd 0 det arm rc_detector
 cqa qa 0 25f
 .control
 set num_threads=1
-save trig q qb qa arm vh gate xl.tm xl.exp xl.ad
+save trig q qb qa arm vh gate
 tran 2n 12u
 meas tran ttr when v(trig)=2.0 rise=1
 meas tran tqr when v(q)=2.0 rise=1
