@@ -1013,9 +1013,11 @@ def sr_latch():
         "mus": ("n", 1, 4, "OKB", "b", "VSS"), "mui1n": ("n", 0.42, 4, "UVB", "OKB", "VSS"),
         "mui2n": ("n", 0.42, 0.5, "UV", "UVB", "VSS"),
     }
-    rows = [["mpd", "mpad", "mpr1", "mpr2", "mpq1", "mpq2"], ["mnda", "mnad", "mnr1", "mnr2", "mnq1", "mnq2"],
+    # the latch core first (mna and mnb side by side at the middle of the NMOS ring, mpa and mpb alone in theirs,
+    # CQB and CQ above them), then the on-time timer, the re-arm gates and the V_UV detector
+    rows = [["mpa", "mpb"], ["mr1", "ms", "mna", "mnb", "mr2", "mr1b"],
             ["mpt", "mpe1", "mpe1b", "mpe2", "mpe2b", "mpe3", "mpe4"], ["mnt", "mne1", "mne2", "mne3", "mne4"],
-            ["mpb", "mpa"], ["mr1", "mr2", "ms", "mna", "mnb", "mr1b"],
+            ["mpd", "mpad", "mpr1", "mpr2", "mpq1", "mpq2"], ["mnda", "mnad", "mnr1", "mnr2", "mnq1", "mnq2"],
             ["muh", "mu1", "mu2", "mup", "musw", "mur", "mui1p", "mui2p"], ["mus", "mui1n", "mui2n"]]
     rail = {"n": "VSS", "p": "VH"}
     gap = 1.4           # diffusion to diffusion in a row: room for a source's riser left of its device
@@ -1061,11 +1063,8 @@ def sr_latch():
         groups[names[0]] = outer
         x = snap(outer.x1 + 1.6)
     bottom_top = max(o.y1 for o in groups.values())
-    core_x = (groups["mpb"].x0 + groups["mr1"].x1) / 2
+    core_x = (groups["mpa"].x0 + groups["mr1"].x1) / 2
 
-    # ---- top tier: the passives are placed first in x (their drops' x known), the channel between is sized after
-    # from the nets' spans; the tier's y is fixed afterwards by shifting, so everything is drawn at a y found by a
-    # first pass over the nets
     def nets_spans(items):
         sp = {}
         for net, x0, x1, _ in items:
@@ -1073,45 +1072,37 @@ def sr_latch():
             sp[net] = (min(a, x0), max(b, x1))
         return sp
 
-    RLEG = 62.5
-    plan_top = []       # (kind, args) drawn once the tier's y is known
-    # x placement: RA + CA, RT + CT, CQB + CQ over the core, RB
-    xa = 0.0
-    ra_legs, ra_l = 10, 65.0
-    rt_legs, rt_l = 12, 62.5
-    rb_legs, rb_l = 128, 62.5
-    wleg, lgap = 0.35, 1.0
+    # ---- top tier, placed in x first (the drops' x), drawn once the channel's height is known.
+    # Left to right: CQB and CQ centred over the core, RT (16 legs) beside CT, RA (16 legs) beside CA, RB (160
+    # legs of 50 um); legs 0.35 um wide, 0.5 um apart
+    wleg, lgap = 0.35, 0.5
+    res = {"RT": (16, 46.875, "TM", "tm1"), "RA": (16, 40.625, "AD", "ad1"), "RB": (160, 50.0, "b", "VSS")}
+    caps = {"RT": (31.0, "TM"), "RA": (22.0, "AD")}
 
     def legs_w(n):
         return snap(n * wleg + (n - 1) * lgap)
 
-    # group extents in x (ring inner): legs from x + 1.2, the MIM 3 um right of the legs' implant
-    ra_x = snap(xa + 0.41 + 1.2)
-    ca_x = snap(ra_x + legs_w(ra_legs) + 3.5)
-    ra_in_x1 = snap(ca_x + 22.0 + 1.2)
-    rt_x = snap(ra_in_x1 + 0.41 + 2.0 + 0.41 + 1.2)
-    ct_x = snap(rt_x + legs_w(rt_legs) + 3.5)
-    rt_in_x1 = snap(ct_x + 31.0 + 1.2)
-    cq_x0 = snap(max(rt_in_x1 + 0.41 + 3.0, core_x - 5.0))
-    rb_x = snap(cq_x0 + 10.0 + 3.0 + 0.41 + 1.2)
-    # drops (x only): res ends at their legs' first and last bottom heads; MIM top plates and bottom tabs
     def leg_cx(x0, k):
         return snap(x0 + k * (wleg + lgap) + wleg / 2)
 
-    drops_x = [("AD", leg_cx(ra_x, 0)), ("ad1", leg_cx(ra_x, ra_legs - 1)),
-               ("TM", leg_cx(rt_x, 0)), ("tm1", leg_cx(rt_x, rt_legs - 1)),
-               ("b", leg_cx(rb_x, 0)),
-               ("AD", snap(ca_x + 1.0)), ("VSS", snap(ca_x + 22.0 - 1.0)),
-               ("TM", snap(ct_x + 1.0)), ("VSS", snap(ct_x + 31.0 - 1.0)),
-               ("VH", snap(cq_x0 + 0.6)), ("QB", snap(cq_x0 + 3.1 - 0.6)),
+    cq_x0 = snap(core_x - 5.0)
+    drops_x = [("VH", snap(cq_x0 + 0.6)), ("QB", snap(cq_x0 + 3.1 - 0.6)),
                ("Q", snap(cq_x0 + 6.9 + 0.6)), ("VSS", snap(cq_x0 + 10.0 - 0.6))]
-    # ring ties of the three res groups (VSS), at each ring's south-east corner
-    ra_ring_x1 = snap(ra_in_x1 + 0.41)
-    rt_ring_x1 = snap(rt_in_x1 + 0.41)
-    rb_in_x1 = snap(rb_x + legs_w(rb_legs) + 1.2)
-    rb_ring_x1 = snap(rb_in_x1 + 0.41)
-    for xr in (ra_ring_x1, rt_ring_x1, rb_ring_x1):
-        drops_x.append(("VSS", snap(xr - 0.7)))
+    place = {}
+    x = snap(cq_x0 + 10.0 + 3.0)
+    for r in ("RT", "RA", "RB"):
+        n, l, ea, eb = res[r]
+        xl = snap(x + 0.41 + 1.2)                   # the first leg (ring inner 1.2 um left of it)
+        xc = snap(xl + legs_w(n) + 3.5) if r in caps else None
+        x_in1 = snap((xc + caps[r][0] if xc is not None else xl + legs_w(n)) + 1.2)
+        place[r] = (xl, xc, x_in1)
+        drops_x += [(ea, leg_cx(xl, 0))]
+        if eb != "VSS":
+            drops_x += [(eb, leg_cx(xl, n - 1))]
+        if xc is not None:
+            drops_x += [(caps[r][1], snap(xc + 1.0)), ("VSS", snap(xc + caps[r][0] - 1.0))]
+        drops_x.append(("VSS", snap(x_in1 + 0.41 - 0.7)))    # the ring tie, at its south-east corner
+        x = snap(x_in1 + 0.41 + 2.0)
     for net, cx in drops_x:
         down.append((net, snap(cx - 0.3), snap(cx + 0.3), None))
 
@@ -1175,34 +1166,30 @@ def sr_latch():
         drop_from[("VSS", snap(s.x1 - 1.0))] = st.y1
         return rg
 
-    # RA and CA
-    ra = res_high_po(lay, ra_x, body_y0, wleg, ra_l, legs=ra_legs, gap=lgap)
-    res_end(ra["ends"][0], "AD")
-    res_end(ra["ends"][1], "ad1")
+    # CQB (QB over VH) and CQ (Q over VSS): mirror images about the core's axis, their bottom tabs outside
     cy = snap(in_y0 + 4.0)
-    ca = mim(lay, ca_x, cy, 22.0, 22.0)
-    mim_drops(ca, ca_x + 1.0, ca_x + 21.0, "AD", "VSS")
-    ra_top = max(ra["extent"].y1 + 0.8, ca["bot"].y1 + 1.0)
-    rga = res_ring(snap(ra_x - 1.2), ra_in_x1, snap(ra_top))
-    # RT and CT
-    rt = res_high_po(lay, rt_x, body_y0, wleg, rt_l, legs=rt_legs, gap=lgap)
-    res_end(rt["ends"][0], "TM")
-    res_end(rt["ends"][1], "tm1")
-    ct = mim(lay, ct_x, cy, 31.0, 31.0)
-    mim_drops(ct, ct_x + 1.0, ct_x + 30.0, "TM", "VSS")
-    rt_top = max(rt["extent"].y1 + 0.8, ct["bot"].y1 + 1.0)
-    rgt = res_ring(snap(rt_x - 1.2), rt_in_x1, snap(rt_top))
-    # CQB (QB over VH) and CQ (Q over VSS): mirror images about the core's axis, bottom tabs outside
-    cqb = mim(lay, cq_x0 + 0.0, cy, 3.1, 3.1)
+    cqb = mim(lay, cq_x0, cy, 3.1, 3.1)
     cq = mim(lay, snap(cq_x0 + 6.9), cy, 3.1, 3.1)
     mim_drops(cqb, cq_x0 + 3.1 - 0.6, cq_x0 + 0.6, "QB", "VH")
     mim_drops(cq, cq_x0 + 6.9 + 0.6, cq_x0 + 10.0 - 0.6, "Q", "VSS")
-    # RB: its VSS end to the ring
-    rb = res_high_po(lay, rb_x, body_y0, wleg, rb_l, legs=rb_legs, gap=lgap)
-    res_end(rb["ends"][0], "b")
-    rgb = res_ring(snap(rb_x - 1.2), rb_in_x1, snap(rb["extent"].y1 + 0.8))
-    e = rb["ends"][1]
-    lay.rect(MET1, Box(e.x0, rgb["s"].y0, e.x1, e.y1))
+    # the three resistors, each in its p+ ring; RT and RA with their MIMs beside them
+    for r in ("RT", "RA", "RB"):
+        n, l, ea, eb = res[r]
+        xl, xc, x_in1 = place[r]
+        rr = res_high_po(lay, xl, body_y0, wleg, l, legs=n, gap=lgap)
+        res_end(rr["ends"][0], ea)
+        top = rr["extent"].y1 + 0.8
+        if xc is not None:
+            w = caps[r][0]
+            m = mim(lay, xc, cy, w, w)
+            mim_drops(m, xc + 1.0, xc + w - 1.0, caps[r][1], "VSS")
+            top = max(top, m["bot"].y1 + 1.0)
+        rg = res_ring(snap(xl - 1.2), x_in1, snap(top))
+        if eb != "VSS":
+            res_end(rr["ends"][1], eb)
+        else:
+            e = rr["ends"][1]
+            lay.rect(MET1, Box(e.x0, rg["s"].y0, e.x1, e.y1))
     # the drops: metal 4 from each top-tier terminal down to its track, via3 onto it
     for net, x0, x1, _ in down:
         t = tracks[net]
