@@ -1108,8 +1108,12 @@ def sr_latch():
 
     # ---- channel: one metal-3 track a net, packed by span (left edge first)
     TH, TP = 0.6, 1.0
+    # Q's and QB's tracks run the whole width: Q's lies next to VSS's at the bottom and QB's next to VH's at the top,
+    # so their wiring capacitance adds to the power-up skew (Q low, QB high) and not against it; packed side by side
+    # they had 25 fF from Q to QB and 26 fF from Q to VH, which lifted Q to 0.65 V on a 100 ns ramp of VH (tt)
     spans = nets_spans(up + down)
-    order = sorted(spans, key=lambda n: (spans[n][0], spans[n][1]))
+    fixed_lo, fixed_hi = ["VSS", "Q"], ["QB", "VH"]
+    order = sorted((n for n in spans if n not in fixed_lo + fixed_hi), key=lambda n: (spans[n][0], spans[n][1]))
     ends = []
     track_of = {}
     for net in order:
@@ -1122,6 +1126,10 @@ def sr_latch():
         else:
             ends.append(b)
             track_of[net] = len(ends) - 1
+    track_of = {n: k + len(fixed_lo) for n, k in track_of.items()}
+    track_of.update({n: k for k, n in enumerate(fixed_lo)})
+    track_of.update({n: len(ends) + len(fixed_lo) + k for k, n in enumerate(fixed_hi)})
+    ends += [0.0] * (len(fixed_lo) + len(fixed_hi))
     ch_y0 = snap(bottom_top + 1.0)
     tracks = {}
     for net, k in track_of.items():
