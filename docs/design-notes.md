@@ -319,3 +319,24 @@ full rules) and match in LVS (`signoff run` on a throw-away configuration of kin
   group returns its devices' centroids to check this. The same holds for a mirror with two copies: written ABCCBA it
   breaks where neighbours share no net, which the drawing finds left to right (d A B | C C B | A d), and B sits
   0.45 um off; written "AB|CC|BA" the breaks are symmetric and all three centroids coincide.
+
+The latch is drawn (sr_latch in layout/core.py, 267 x 84 um; DRC clean in both decks and LVS matched on its first
+run: 53 devices, 8 ports). Each device is one finger (the schematic's nf = 1), so the drawing's junctions are the
+schematic's: Magic's ad, as, pd and ps equal cells/sr_latch.spice's for all 43 MOS, and none changed. Its row,
+latch_ontime (the block bench made a sign-off deck), is met at every corner, extracted. What the drawing met:
+
+- **Wiring against the power-up skew.** The first channel packed its tracks by span alone and laid Q's beside QB's
+  and VH's: 25 fF from Q to QB and 26 fF from Q to VH (extracted), which lift Q with a fast-rising VH. Q rose to
+  0.65 V (tt) and 0.72 V (ss_cold) on a 100 ns ramp of VH with TRIG and RST low (0.26 and 0.28 V in the schematic);
+  it still powered up reset. Fix: Q's track is the lowest, beside VSS's, and QB's the highest, beside VH's, so their
+  wiring adds to the skew the MIMs give (Q to VSS 35 fF, QB to VH 29 fF): Q's peak is 0.22 to 0.31 V over corners
+  (a local deck on the extracted netlist, 100 ns and 20 us ramps, every corner, no mismatch run).
+- **On-time longer extracted.** 2.31 (ff_cold) to 4.08 us (ss_hot) extracted against 2.05 to 3.63 us in the
+  schematic (latch_ontime): TM carries 0.14 pF of wiring and of CT's fringe (7 % on CT), EXPN 27 fF on its weak
+  pull-up, and RT's 16 legs add 16 contact heads where the schematic has 3. Inside 1.5 to 5 us; 0.9 us left at
+  ss_hot.
+- **TRIG to Q doubled.** 0.41 (ff_cold) to 0.78 ns (ss_hot) extracted against 0.21 to 0.40 ns in the schematic: Q
+  and QB run the block's width (78 and 61 fF of wiring). The driver's NOR takes TRIG itself, so the latch is off
+  the discharge path; the path's 0.4 ns latch share holds only in the schematic.
+- **MIMs beside the legs, not over them.** The kit's KLayout deck refuses a capm that straddles poly, li or metal 1
+  (capm.10) and one over 40 um across (capm.6), so CT and CA sit beside their legs inside each RC's ring.
