@@ -30,6 +30,7 @@
 * 2.43 V ff_hot .. 2.99 V ss_cold) at every corner; the detector ~0.4 uA of VH load while latched (VH 4.5 V, tt),
 * the on-time NOR and its squaring stage a few nA once the timer has run down; TRIG to Q about 0.4 ns at ss corners with the
 * driver's input (~15 fF) on Q; power-up reset on a 20 us and a 100 ns ramp of VH with TRIG low, in mismatch.
+* Junction figures (ad, as, pd, ps) are the drawing's (layout/core.py, every device one finger) as Magic extracts them.
 .subckt sr_latch TRIG RST Q QB QA ARM VH VSS
 * --- latch core
 * MS: set, W = 4 um: pulls QB down against INV_B's 1 um PMOS (10x in current) in ~0.1 ns

@@ -979,12 +979,12 @@ def held_diode():
 
 def sr_latch():
     """sr_latch: the set-dominant latch on VH with its minimum on-time, its re-arm one-shot and the fail-safe V_UV
-    detector. Bottom tier, left to right: four groups of one finger a device (the re-arm gates, the on-time timer and
-    its NOR, the latch core, the V_UV detector), each a PMOS row in its n-well with an n+ ring on VH beside an NMOS
+    detector. Bottom tier, left to right: four groups of one finger a device (the latch core, the on-time timer and
+    its NOR, the re-arm gates, the V_UV detector), each a PMOS row in its n-well with an n+ ring on VH beside an NMOS
     row in a p+ ring on VSS; every device's gate, drain and (where it is not the ring's rail) source go up on metal 2
-    into a channel of metal-3 tracks, a net a track. Top tier, left to right: the re-arm RC (RA's legs beside CA) in
-    one p+ ring, the on-time RC (RT's legs beside CT) in another, the latch core's skew capacitors CQB and CQ side by
-    side, mirror images of each other, over the core, and RB's legs in their own p+ ring; each of their terminals
+    into a channel of metal-3 tracks, a net a track. Top tier, left to right: the latch core's skew capacitors CQB
+    and CQ side by side, mirror images of each other, centred over the core, the on-time RC (RT's legs beside CT) in
+    one p+ ring, the re-arm RC (RA's legs beside CA) in another, and RB's legs in their own p+ ring; each of their terminals
     comes down into the channel on metal 4. Every leg count is even, so both ends of a resistor are at the bottom."""
     lay = Layout("sr_latch")
     # name: (kind, w, l, drain, gate, source), from cells/sr_latch.spice (every device one finger)
