@@ -984,8 +984,9 @@ def sr_latch():
     row in a p+ ring on VSS; every device's gate, drain and (where it is not the ring's rail) source go up on metal 2
     into a channel of metal-3 tracks, a net a track. Top tier, left to right: the latch core's skew capacitors CQB
     and CQ side by side, mirror images of each other, centred over the core, the on-time RC (RT's legs beside CT) in
-    one p+ ring, the re-arm RC (RA's legs beside CA) in another, and RB's legs in their own p+ ring; each of their terminals
-    comes down into the channel on metal 4. Every leg count is even, so both ends of a resistor are at the bottom."""
+    one p+ ring, the re-arm RC (RA's legs beside CA) in another, and RB's legs in their own p+ ring; each of their
+    terminals comes down into the channel on metal 4. Every leg count is even, so both ends of a resistor are at the
+    bottom."""
     lay = Layout("sr_latch")
     # name: (kind, w, l, drain, gate, source), from cells/sr_latch.spice (every device one finger)
     spec = {
