@@ -110,7 +110,7 @@ xmuh st QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=
 * MU1, MU2: two PMOS diodes, W/L 4/8 each, n-wells on VH: copies of the bias's MP2 and MPC2 (its reference-side
 * stack, whose headroom sets the bias's floor), so V_UV moves with that floor over process and temperature
 xmu1 u1 u1 st VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmu2 b b u1 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmu2 b b u1 u1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * RB: ~8 Mohm of res_high_po (w = 0.35 um, 8000 um, folded): the stack's load, b = I x RB = VH - 2 Vsg. It sets the
 * detector's current while latched, (VH - 2 Vsg) / RB: ~0.35 uA at VH = 4.5 V (tt); 5 Mohm gave 0.5 to 0.7 uA
 xrb b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8000
