@@ -26,8 +26,9 @@
 *
 * Ports: TRIG (from schmitt, VDD level), RST (from hold_comparator, VH level, high = reset request), Q (to driver,
 *        VH level), QB, QA (to held_diode's bypass gate), ARM (to rc_detector's shunt), VH, VSS
-* Sized to: minimum on-time 1.5..5 us over corners; ARM 0.5..2 us; V_UV above the bias's floor (IREF at 95 %:
-* 2.43 V ff_hot .. 2.99 V ss_cold) at every corner; the detector ~0.4 uA of VH load while latched (VH 4.5 V, tt),
+* Sized to: minimum on-time 1.5..5 us over corners; ARM 0.5..2 us; V_UV within 0.05 V of the bias's floor (IREF
+* at 95 %: 2.43 V ff_hot .. 2.99 V ss_cold) or above it, and 0.3 V or more above READY's fall (2.07 .. 2.66 V), at
+* every corner; the detector ~0.45 uA of VH load while latched (VH 4.5 V, tt),
 * the on-time NOR and its squaring stage a few nA once the timer has run down; TRIG to Q about 0.4 ns at ss corners with the
 * driver's input (~15 fF) on Q; power-up reset on a 20 us and a 100 ns ramp of VH with TRIG low, in mismatch.
 .subckt sr_latch TRIG RST Q QB QA ARM VH VSS
@@ -107,16 +108,20 @@ xmnq2 qa1 ADB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.5
 * MUH: header, gate QB: the stack conducts only while the latch is set (zero current at rest); 1 um, L 0.5: a
 * switch, its drop is millivolts at ~0.4 uA
 xmuh st QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MU1, MU2: two PMOS diodes, W/L 4/8 each, n-wells on VH: copies of the bias's MP2 and MPC2 (its reference-side
-* stack, whose headroom sets the bias's floor), so V_UV moves with that floor over process and temperature
+* MU1, MU2: two PMOS diodes, W/L 4/8 each: the size of the bias's MP2 and MPC2 (its reference-side stack, whose
+* headroom sets the bias's floor), so V_UV moves with that floor over process. MU2's n-well is on its own source
+* (its own well in layout): with it on VH, as MPC2's, the body effect put V_UV 0.25 to 0.34 V higher, and the
+* holding bench's release at ss_cold, pd 1, came from the fail-safe and not from the comparator
 xmu1 u1 u1 st VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmu2 b b u1 u1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * RB: ~8 Mohm of res_high_po (w = 0.35 um, 8000 um, folded): the stack's load, b = I x RB = VH - 2 Vsg. It sets the
-* detector's current while latched, (VH - 2 Vsg) / RB: ~0.35 uA at VH = 4.5 V (tt); 5 Mohm gave 0.5 to 0.7 uA
+* detector's current while latched, (VH - 2 Vsg) / RB, with MUP's: ~0.45 uA at VH = 4.5 V (tt); 5 Mohm gave 0.6
+* to 0.9 uA
 xrb b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8000
 * MUS: senses b, W/L 1/4: it sinks more than the pull-up once b passes ~0.6 V (its weak-inversion turn-on), so
-* V_UV ~ 2 Vsg + 0.6 V: 3.29 V tt, 3.75 ss_cold, 2.84 ss_hot, 3.54 ff_cold, 2.64 V ff_hot (block bench, VH ramped
-* down at 20 mV/us); a wider MUS (4/1) put V_UV under the bias's floor at the hot corners
+* V_UV ~ 2 Vsg + 0.6 V: 2.99 V tt, 3.41 ss_cold, 2.57 ss_hot, 3.22 ff_cold, 2.39 V ff_hot (block bench, VH ramped
+* down at 20 mV/us). V_UV falls ~5 mV/K against the floor's ~2.5 mV/K, so it sits on the floor at the hot corners
+* and 0.23 to 0.42 V above it elsewhere; a wider MUS (4/1) moved the hot corners most, the wrong way
 xmus OKB b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MUP: OKB's pull-up, a copy of MU1 at a quarter of its W/L (1/8): ~I/4, so the crossing is set by MUS's turn-on
 * and not by a ratio of currents; MUSW (gate QB) opens it at rest, where OKB at VH would drive MUP backwards into

@@ -110,18 +110,22 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   from a detector run from Q: two PMOS diodes of the bias's reference-side size (4/8) and an ~8 Mohm res_high_po
   load, b = VH - 2 Vsg, sensed by a 1/4 NMOS against a quarter-size copy of the first diode's current. Its polarity
   is fail-safe: OKB is held at "VH low" at rest and while the stack wakes, and only a conducting stack pulls it to
-  "VH good". V_UV (block bench, VH ramped down at 20 mV/us): 3.29 V tt, 3.75 ss_cold, 2.84 ss_hot, 3.54 ff_cold,
-  2.64 V ff_hot, against the bias's floor (IREF at 95 % of its value, a VH ramp on bias and comparator alone) of
+  "VH good". V_UV (block bench, VH ramped down at 20 mV/us): 2.99 V tt, 3.41 ss_cold, 2.57 ss_hot, 3.22 ff_cold,
+  2.39 V ff_hot, against the bias's floor (IREF at 95 % of its value, a VH ramp on bias and comparator alone) of
   2.74, 2.99, 2.57, 2.84 and 2.43 V, and READY's fall at 2.40, 2.66, 2.20, 2.52 and 2.07 V. The detector draws
-  ~0.35 uA of VH at 4.5 V (tt) while latched and ~50 pA at rest. The release acts at any VH at which the latch's
+  ~0.45 uA of VH at 4.5 V (tt) while latched and ~50 pA at rest. With MU2's n-well on VH (as the bias's MPC2) V_UV
+  stood 0.25 to 0.34 V higher (3.29, 3.75, 2.84, 3.54, 2.64 V): at ss_cold, pd 1, the holding bench's first
+  release then came from the fail-safe at 87 mA (VH 3.54 V, margin 0.0006 V) and not from the comparator, and the
+  margin was 0.29 V at tt and 0.16 V at ff_cold (pd 1, holding); MU2's well on its own source fixed it (ss_cold,
+  pd 1: 63 mA, margin 0.39 V, a local copy of the bench). The release acts at any VH at which the latch's
   devices conduct: with the first cut's Schmitt (which sets the latch at VH near 1 V on a hot plug at ss_hot and
   ff_hot), the new latch releases the clamp and the rail is up for good 6.8 us (ss_hot) and 8.7 us (ff_hot) after the
   step (hot_plug, a local copy with the first cut's schmitt.spice, pd 0).
 - **A V_UV detector that tracks the floor only in part (open).** The detector's V_UV falls ~5.5 mV/K against the
-  floor's ~2.5 mV/K (three CTAT drops at a CTAT current, where the bias's two diodes run at a PTAT current). Sized
-  to stay 0.2 V or more above the floor at the hot corners, it stands 0.55 to 0.76 V above it at tt and the cold
-  corners, where the holding bench's VH at the release comes within 0.3 V of it at pd 1 (see the holding figures
-  in the release's record). A stack whose current at the trip is PTAT (a degenerated mirror: V_UV about 3.0 to
+  floor's ~2.5 mV/K (three CTAT drops at a CTAT current, where the bias's two diodes run at a PTAT current). Placed
+  for the 0.3 V margin at the cold corners, it sits on the floor at ss_hot (2.57 V) and 0.04 V under it at ff_hot
+  (2.39 against 2.43 V: IREF at ~94 % there), still 0.32 to 0.37 V above READY's fall, so no VH is left where the
+  comparator is forced to "hold" and the latch cannot be released. A stack whose current at the trip is PTAT (a degenerated mirror: V_UV about 3.0 to
   3.16 V, nearly flat, at four corners in a block run, but no trip at ss_cold) is the next candidate, alone or
   ANDed with this one (V_UV = the lower of a flat and a falling threshold follows the floor's slope).
   Tried: a three-diode stack of 0.42/20 devices against a fixed pull-up (0.2 uA at 5 V, but V_UV 3.5 V at tt and
