@@ -1111,16 +1111,22 @@ def sr_latch():
     rows = [["mpa", "mpb"], ["mr1", "ms", "mna", "mnb", "mr2", "mr1b"],
             ["mpt", "mpe1", "mpe1b", "mpe2", "mpe2b", "mpe3", "mpe4"], ["mnt", "mne1", "mne2", "mne3", "mne4"],
             ["mpd", "mpad", "mpr1", "mpr2", "mpq1", "mpq2"], ["mnda", "mnad", "mnr1", "mnr2", "mnq1", "mnq2"],
-            ["muh", "mu1", "mu2", "mup", "musw", "mur", "mui1p", "mui2p"], ["mus", "mui1n", "mui2n"]]
+            ["muh", "mu1", "mup", "musw", "mur", "mui1p", "mui2p"], ["mu2"], ["mus", "mui1n", "mui2n"]]
     rail = {"n": "VSS", "p": "VH"}
+    # a row in a well of its own net: MU2's n-well on its source u1 (no body effect against MU1)
+    well = {"mu2": "u1"}
     gap = 1.4           # diffusion to diffusion in a row: room for a source's riser left of its device
     up = []             # metal-2 risers from the bottom tier: (net, x0, x1, y from)
     down = []           # metal-4 drops from the top tier: (net, x0, x1, y from)
     dev = {}
     groups = {}
     x = 0.0
+    prev_kind = None
     for names in rows:
         kind = spec[names[0]][0]
+        if kind == "p" and prev_kind == "p":
+            x = snap(x + 1.0)       # two n-wells side by side: 2.0 um apart (nwell.8), not 1.2
+        prev_kind = kind
         xd = snap(x + 0.41 + 1.6)
         ds = []
         for nm in names:
@@ -1152,7 +1158,7 @@ def sr_latch():
         n = rg["n"]
         tv = Box(snap(n.x1 - 0.9), n.y0, snap(n.x1 - 0.1), n.y1)
         via1(lay, tv)
-        up.append((rail[kind], tv.x0, tv.x1, tv.y0))
+        up.append((well.get(names[0], rail[kind]), tv.x0, tv.x1, tv.y0))
         groups[names[0]] = outer
         x = snap(outer.x1 + 1.6)
     bottom_top = max(o.y1 for o in groups.values())
