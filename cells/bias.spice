@@ -89,7 +89,11 @@ xmn5 PC NS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2
 * Rc: 1500 um of res_high_po w = 0.35 um, ~1.5 Mohm: Ic ~0.18 uA at tt, 0.27 uA at -40 C, 0.07 uA at 125 C
 xrc X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1500
 * MP5: the CTAT mirror's diode, 5 units of 4/8 (one shared draw is fine: it sets a ratio with MP6 only)
-xmp5 PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5a PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5b PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5c PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5d PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5e PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- output: IREF = Ip (MP7) + Ic/5 (MP6), both cascoded
 xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -25,7 +25,10 @@
 
 * ---- R1, R2
 * R1: four 5.73 x 6 um res_high_po in parallel, ~103 ohm (head-dominated: 2 x 59 ohm a piece); ~0.1 mA at 1 A peak
-xr1 SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6 m=4
+xr1a SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
+xr1b SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
+xr1c SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
+xr1d SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
 * R2: 69 um of res_high_po w = 0.35 um, ~70 kohm: V_REF = IREF*R2 ~10.4 mV at tt. 53 um (~8 mV) put the holding
 * current at 44 / 35 mA (pd 0 / 1) at ss_hot with the 96/12 pair (holding bench), under the 40 mA floor
 xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=69
@@ -42,9 +45,16 @@ xrb_n READYB READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.14
 xmpd IBN IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- stage 1
 * MPT: idle tail, 3 units (~0.35 uA)
-xmpt T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpta T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptb T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptc T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPTB + MPTS: tail boost, 6 more units while Q is high (QN low): ~1 uA in all
-xmptb TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptba TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbb TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbc TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbd TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbe TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbf TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpts T QN TB VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MPA, MPB: the input pair, W = 96 um, L = 12 um (1152 um2 each: sigma 0.35 mV a device, 0.5 mV for the pair, ~6 mA
 * of holding current); weak inversion at 0.2..0.5 uA a side. The inputs sit on 100 ohm (SNS) and R2 (V_REF): the
@@ -70,7 +80,9 @@ xmnd O1 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145
 * the stage-1 current left in O1 at zero input (the pair's drains at unequal Vsd) sets the balance near zero input
 xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.5 l=2 nf=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
 * MP8: stage-2 current source, 3 units (~0.33 uA), not boosted (the balance of MN6 against MND holds either way)
-xmp8 O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8a O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8b O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8c O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNCL: holds O2 low ("hold") while not READY
 xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
