@@ -48,7 +48,7 @@ xmpc1 NB PCAS A1 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd
 * MN1: diode, W/L = 4/4 um: ~30 nA/um at 0.12 uA, weak inversion (gmid_nfet L = 4, tt: Vgs ~0.79 V, gm/ID ~18)
 xmn1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN2: 8 x MN1 (8 fingers of 4 um): dVgs = n*Ut*ln 8 ~85 mV at tt
-xmn2 PCAS NB S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=5.8 as=5.8 pd=41 ps=41
+xmn2 PCAS NB S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=7.54 as=7.54 pd=55.77 ps=55.77
 * Rp: 700 um of res_high_po w = 0.35 um, ~0.70 Mohm: Ip = 85 mV / 0.70 Mohm ~0.12 uA at tt
 xrp S2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 
@@ -82,8 +82,8 @@ xslp_y Y ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 * MP3: feeds the stack with ~Ip (uncascoded: the stack's voltage moves with the log of its current only)
 xmp3 NS PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN3, MN4: the stack, W/L 32/1 each: ~4 nA/sq, deep weak inversion (Vgs ~0.66 V at tt)
-xmn3 NS NS M34 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41 ps=41
-xmn4 M34 M34 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41 ps=41
+xmn3 NS NS M34 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmn4 M34 M34 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * MN5: the follower, W/L 1/16: ~3 uA/sq at Ic, 2.3 Vgs-decades above the stack: X = 2Vgs - Vgs5 ~0.26 V at tt
 xmn5 PC NS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Rc: 1500 um of res_high_po w = 0.35 um, ~1.5 Mohm: Ic ~0.18 uA at tt, 0.27 uA at -40 C, 0.07 uA at 125 C
@@ -94,6 +94,11 @@ xmp5b PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8
 xmp5c PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp5d PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp5e PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5f PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5g PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5h PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5i PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5j PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- output: IREF = Ip (MP7) + Ic/5 (MP6), both cascoded
 xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,7 +114,7 @@ xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 p
 xmpr OR PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xmpcr Y PCAS OR VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * MN2R, RR: copies of MN2 and Rp (their own draws)
-xmn2r Y NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=5.8 as=5.8 pd=41 ps=41
+xmn2r Y NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrr SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 * RY1: Y's inverter with a low threshold (~1 V: weak PMOS 0.42/4, NMOS 2/1): Y is lifted by only 0.25*Ip, so
 * READY does not wait for Y's full swing
