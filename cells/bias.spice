@@ -3,11 +3,11 @@
 * A weak-inversion beta multiplier (MN1 : MN2 = 1 : 8, Rp in MN2's source) makes Ip = n*Ut*ln(8)/Rp, PTAT.
 * A CTAT share is added to it: a stack of two NMOS diodes fed with Ip puts NS at 2*Vgs, and the follower MN5
 * (at a density far above the stack's) puts X = 2*Vgs(stack) - Vgs(MN5) ~0.26 V across Rc: Ic = X/Rc falls
-* steeply with temperature (about -0.6 %/K). The output IREF = Ip + Ic/10 rises ~25 % from -40 to 125 C, so that
+* steeply with temperature (about -0.6 %/K). The output IREF = Ip + Ic/7 rises with temperature, so that
 * V_REF = IREF*R2 (R2 in hold_comparator) follows the sense finger's Ron, which rises with temperature: with Ic/5
-* (IREF flat) the holding current fell ~18 % from the cold to the hot corners (holding, schematic), and the corners'
-* spread ff_cold / ss_hot was ~1.9. Every resistor is res_high_po, so IREF*R2 is a ratio of resistors and does not
-* move with the res corner.
+* (IREF nearly flat) the holding current fell ~18 % from the cold to the hot corners, with Ic/10 it rose ~10 to 17 %
+* (holding, schematic); Ic/7 lies between. Every resistor is res_high_po, so IREF*R2 is a ratio of resistors and
+* does not move with the res corner.
 * The PMOS mirrors (L = 8 um, only gm/gds ~360) are cascoded: the loop's reference side is a stack of two PMOS
 * diodes (PB, PCAS), so IREF and Ip move little with VH from 2.8 to 6.5 V.
 *
@@ -91,7 +91,7 @@ xmn4 M34 M34 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 
 xmn5 PC NS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Rc: 1500 um of res_high_po w = 0.35 um, ~1.5 Mohm: Ic ~0.18 uA at tt, 0.27 uA at -40 C, 0.07 uA at 125 C
 xrc X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1500
-* MP5: the CTAT mirror's diode, 10 units of 4/8 against MP6's one (Ic/10), each its own instance and draw (copies
+* MP5: the CTAT mirror's diode, 7 units of 4/8 against MP6's one (Ic/7), each its own instance and draw (copies
 * made with m share one draw in ngspice; drawn, ten units average theirs)
 xmp5a PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp5b PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -100,11 +100,8 @@ xmp5d PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8
 xmp5e PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp5f PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp5g PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5h PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5i PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5j PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- output: IREF = Ip (MP7) + Ic/10 (MP6), both cascoded
+* ---- output: IREF = Ip (MP7) + Ic/7 (MP6), both cascoded
 xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpc7 IREF PCAS O7 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp6 O6 PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -30,10 +30,10 @@ xr1a SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
 xr1b SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
 xr1c SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
 xr1d SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
-* R2: 105 um of res_high_po w = 0.35 um, ~106 kohm: V_REF = IREF*R2 ~14 mV at tt, with the bias's CTAT share at
-* Ic/10 (IREF ~0.14 uA). It centres the corners' holding current between the lowest (ss_hot, pd 1) and the highest
+* R2: 102 um of res_high_po w = 0.35 um, ~103 kohm: V_REF = IREF*R2 ~14 mV at tt, with the bias's CTAT share at
+* Ic/7 (IREF ~0.145 uA). It centres the corners' holding current between the lowest (ss_hot, pd 1) and the highest
 * (ff_cold, pd 0): docs/design-notes.md. 53 um (~8 mV, Ic/5) put ss_hot at 44 / 35 mA (pd 0 / 1), under 40 mA
-xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=105
+xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=102
 * ---- local inverters: QN = !Q (boost switches), READYB = !READY (hold clamp)
 xqn_p QN Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqn_n QN Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
