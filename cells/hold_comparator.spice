@@ -18,9 +18,9 @@
 * Ports: SNS (sense finger's source), KS (Kelvin source), Q (latch output, VH level), RST (to sr_latch, VH level,
 *        high = reset request), VH, VSS, IBN (bias's sink of ~Ip, feeds the PMOS diode MPD), IREF (bias current in),
 *        READY (from bias).
-* Sized to: V_REF ~10 mV; input offset sigma ~0.9 mV, 14.7 mA of holding current at tt (pair 96/12 um;
-*        apportioned in docs/design-notes.md); tail ~0.35 uA idle, ~1 uA with Q high; lag on a 1.6 mV/us ramp 1 us
-*        or less; return trip ~1.5 to 2.5 mV above the release trip (comparator_dc).
+* Sized to: V_REF ~14 mV at tt; static threshold sigma 14.6 mA of 169.5 mA at tt (8.6 %: pair 96/12 um, every
+*        ratio unit its own instance; apportioned in docs/design-notes.md); tail ~0.35 uA idle, ~1 uA with Q high;
+*        lag on a 1.6 mV/us ramp 1 us or less; return trip ~1.5 to 3 mV above the release trip (comparator_dc).
 .subckt hold_comparator SNS KS Q RST VH VSS IBN IREF READY
 
 * ---- R1, R2
