@@ -1311,7 +1311,176 @@ def sr_latch():
     return lay, dev
 
 
-BLOCKS = {"driver": driver, "held_diode": held_diode, "schmitt": schmitt, "sr_latch": sr_latch}
+
+def hold_comparator():
+    """hold_comparator: two tiers of guarded groups about a channel of metal-4 rails, a net a rail. Bottom tier, left
+    to right: R1 (four 5.73 x 6 um legs in parallel) and R2 (four 0.35 x 25.5 um legs in series) side by side in one
+    p+ ring, R2's legs between R1's pairs, R1's own size of dummy at both ends ("dAABBBBAAd"); the input pair MPA /
+    MPB common-centroid in two rows (ABBA over BAAB, two 12 x 12 um fingers a place, a dummy at each row's ends) in
+    its n-well on VH; the current-source units on IBN (MPD, MPT x 3, MPTB x 6, MP8 x 3, MPIS: fourteen 1/1 units, each
+    its own diffusion) interdigitated in one group of two rows. Top tier: the mirror load MN3A / MN3B (ABBA, 1 x 16 um
+    fingers), then the small devices grouped by size, each group in its own ring (PMOS n-wells on VH). Every group's
+    metal-3 risers reach their net's rail (bottom tier up, top tier down) by via3; nets of one group have no rail.
+    Ports are labelled on their rails."""
+    lay = Layout("hold_comparator")
+    dev = {}
+    GAP = 2.0
+    PORTS = ("SNS", "KS", "Q", "RST", "VH", "VSS", "IBN", "IREF", "READY")
+    risers = []          # (group, net, metal-3 box, tier)
+
+    def place(name, g, tier):
+        dev[name] = g
+        for net, r in g["pins"].items():
+            if r.x0 > g["outer"].x1:
+                risers.append((name, net, r, tier))
+        return snap(g["extent"].x1 + GAP)
+
+    def x0_of(x, kind):
+        return snap(x + 0.6 + 0.41 + (0.4 if kind == "p" else 0.0))
+
+    # ---- bottom tier
+    x = 0.0
+    g = res_group(lay, snap(x + 0.8 + 0.41), 0.0, {"A": 5.73, "B": 0.35}, {"A": 6.0, "B": 25.5}, "dAABBBBAAd",
+                  {"A": ("KS", "SNS"), "B": ("KS", "IREF")}, "VSS", parallel=("A",))
+    x = place("r12", g, 0)
+    g = diff_pair(lay, "p", x0_of(x, "p"), 0.0, 12.0, 12.0, 8, {"A": ("DA", "SNS", "T"), "B": ("O1", "IREF", "T")},
+                  "VH", order="ABBA/BAAB")
+    # an n+ tap bar across the n-well between the two rows (in the 1 um between one row's column buses and the next
+    # row's gate buses), on the ring's metal 1 at both ends: no p+ diffusion 15 um or more from an n-tap (LU.3)
+    ys = sorted((b.y0, b.y1) for bs in g["buses"].values() for b in bs)
+    gaps = [(a1, b0) for (_, a1), (b0, _) in zip(ys, ys[1:]) if 0.9 < b0 - a1 < 1.1]
+    if len(gaps) != 1:
+        raise ValueError(f"hold_comparator: the pair's rows not found ({gaps})")
+    yg = snap((gaps[0][0] + gaps[0][1]) / 2)
+    rg = g["ring"]
+    tap_bar(lay, Box(rg["w"].x1, snap(yg - 0.205), rg["e"].x0, snap(yg + 0.205)), "n")
+    x = place("pair", g, 0)
+    # the pair has no VH column, so its ring (the n-well's tie) goes up to VH's rail from its north side
+    n = rg["n"]
+    tie = Box(snap(n.x1 - 1.5), n.y0, snap(n.x1 - 0.9), n.y1)
+    via1(lay, tie)
+    via2(lay, tie)
+    risers.append(("pair", "VH", tie, 0))
+    units = {"D": ("IBN", "IBN", "VH"), "T": ("T", "IBN", "VH"), "B": ("TB", "IBN", "VH"), "E": ("O2", "IBN", "VH"),
+             "S": ("IS", "IBN", "VH")}
+    g = ratio_group(lay, "p", x0_of(x, "p"), 0.0, 1.0, 1.0, units, "VH", order="B|T|E|D|E|T|B/B|E|B|S|B|T|B")
+    x = place("units", g, 0)
+    bottom_top = max(g_["outer"].y1 for g_ in dev.values())
+    bottom_x1 = x
+
+    # ---- the channel's nets and height (rails placed once every riser is known): laid out after the top tier's x
+    # is known, so the top tier is first drawn at a trial height, and its rails computed from both tiers' risers
+    top_groups = [
+        ("mirror", "n", 1.0, 16.0, None, {"A": ("DA", "DA", "VSS"), "B": ("O1", "DA", "VSS")}, "VSS"),
+        ("pl", "p", 1.0, 0.5, "A|B|C|D|E|F|G",
+         {"A": ("QN", "Q", "VH"), "B": ("READYB", "READY", "VH"), "C": ("O2B", "READY", "VH"),
+          "D": ("O2B", "O2", "IS"), "E": ("IREF", "O2B", "HS"), "F": ("RSTB", "O3", "VH"),
+          "G": ("RSTB", "READY", "VH")}, "VH"),
+        ("pw", "p", 2.0, 0.5, "A|B", {"A": ("T", "QN", "TB"), "B": ("RST", "RSTB", "VH")}, "VH"),
+        ("pq", "p", 1.0, 4.0, "F|H", {"F": ("O1", "IBN", "VH"), "H": ("HS", "IBN", "VH")}, "VH"),
+        ("pinb", "p", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VH")}, "VH"),
+        ("ninb", "n", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VSS")}, "VSS"),
+        ("nl", "n", 1.0, 0.5, "A|B|C|D",
+         {"A": ("O2", "READYB", "VSS"), "B": ("RSTB", "O3", "NDM"), "C": ("NDM", "READY", "VSS"),
+          "D": ("RST", "RSTB", "VSS")}, "VSS"),
+        ("nh", "n", 0.5, 0.5, "A|B", {"A": ("QN", "Q", "VSS"), "B": ("READYB", "READY", "VSS")}, "VSS"),
+        ("nina", "n", 2.0, 1.0, "A", {"A": ("O2B", "O2", "VSS")}, "VSS"),
+        ("n6", "n", 8.5, 2.0, "A", {"A": ("O2", "O1", "VSS")}, "VSS"),
+        ("nd", "n", 0.5, 2.0, "A", {"A": ("O1", "O1", "VSS")}, "VSS"),
+    ]
+
+    # the bottom tier's risers climb into the channel: the top tier's come down into it beside them, never over
+    keepout = [(snap(r.x0 - 0.35), snap(r.x1 + 0.35)) for _, _, r, _ in risers]
+
+    def top_group(into, name, x, y0):
+        _, kind, wf, l, row, devs, rnet = next(t for t in top_groups if t[0] == name)
+        if name == "mirror":
+            return mirror(into, kind, x0_of(x, kind), y0, wf, l, 2, devs, rnet, order="ABBA")
+        return mos_group(into, kind, x0_of(x, kind), y0, wf, l, [row], devs, None, rnet, tie={rnet})
+
+    def top_x():
+        """Each top-tier group's x: left to right, each pushed east until its risers clear the bottom tier's."""
+        xs, found = {}, []
+        x = 0.0
+        prev = None
+        for name, kind, *_ in top_groups:
+            if kind == "p" and prev == "p":
+                x = snap(x + 0.6)
+            prev = kind
+            while True:
+                g = top_group(Layout("trial"), name, x, 0.0)
+                rs = [(net, r) for net, r in g["pins"].items() if r.x0 > g["outer"].x1]
+                hit = [b for net, r in rs for a, b in keepout if r.x0 < b and r.x1 > a]
+                if not hit:
+                    break
+                x = snap(x + max(hit) - min(r.x0 for _, r in rs) + 0.05)
+            xs[name] = x
+            found += [(name, net, r, 1) for net, r in rs]
+            x = snap(g["extent"].x1 + GAP)
+        return xs, found
+
+    def pack(items):
+        """The channel: a rail for each net with risers in two groups or more, and for each port. VSS's track is the
+        lowest (beside the bottom tier's rings), VH's the highest, the others packed by span, left edge first.
+        Returns {net: track} and {net: (x0, x1)}."""
+        groups_of = {}
+        for gname, net, r, _ in items:
+            groups_of.setdefault(net, set()).add(gname)
+        need = [n for n, gs in groups_of.items() if len(gs) > 1 or n in PORTS]
+        spans = {}
+        for _, net, r, _ in items:
+            if net in need:
+                a, b = spans.get(net, (r.x0, r.x1))
+                spans[net] = (min(a, r.x0), max(b, r.x1))
+        # a rail 3 um long at least (a port's label)
+        spans = {n: (a, max(b, snap(a + 3.0))) for n, (a, b) in spans.items()}
+        order = sorted((n for n in spans if n not in ("VSS", "VH")), key=lambda n: (spans[n][0], spans[n][1]))
+        ends, track_of = [], {}
+        for net in ["VSS"] + order:
+            a, b = spans[net]
+            for k, e in enumerate(ends):
+                if e + 1.0 < a:
+                    ends[k] = b
+                    track_of[net] = k
+                    break
+            else:
+                ends.append(b)
+                track_of[net] = len(ends) - 1
+        track_of["VH"] = len(ends)
+        return track_of, spans
+
+    TH, TP = 0.8, 1.3
+    ch_y0 = snap(bottom_top + 2.0)
+    xs, trial = top_x()
+    track_of, spans = pack(risers + trial)
+    n_tracks = max(track_of.values()) + 1
+    y_top = snap(ch_y0 + n_tracks * TP - (TP - TH) + 2.0 + 1.41)
+    for name, *_ in top_groups:
+        place(name, top_group(lay, name, xs[name], y_top), 1)
+    track_of, spans = pack(risers)
+    rails = {}
+    for net, k in track_of.items():
+        a, b = spans[net]
+        y = snap(ch_y0 + k * TP)
+        rails[net] = lay.rect(MET4, Box(a, y, b, y + TH))
+    for gname, net, r, tier in risers:
+        if net not in rails:
+            continue
+        t = rails[net]
+        if tier == 0:
+            lay.rect(MET3, Box(r.x0, r.y0, r.x1, t.y1))
+        else:
+            lay.rect(MET3, Box(r.x0, t.y0, r.x1, r.y1))
+        via3(lay, Box(r.x0, t.y0, r.x1, t.y1))
+    for p in PORTS:
+        t = rails[p]
+        lay.port(p, MET4, Box(t.x0, t.y0, snap(t.x0 + 2.0), t.y1))
+    lay.rect(HVI, lay.extent([DIFF, TAP, NWELL, POLY]).grow(0.2))
+    return lay, {}
+
+
+BLOCKS = {"driver": driver, "held_diode": held_diode, "schmitt": schmitt, "sr_latch": sr_latch,
+          "hold_comparator": hold_comparator}
 
 
 def main(argv=None):
