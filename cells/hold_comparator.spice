@@ -44,7 +44,8 @@ xrb_n READYB READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.14
 * units of W/L 1/1 (small gates, so that IBN settles in a fraction of a us after the bias wakes; their mismatch moves
 * the pair's gm only, not the threshold). Every unit is its own instance: copies made with m share one mismatch draw
 * in ngspice, where drawn units average theirs (MP8's three units: 6.5 mA of threshold sigma as one draw, 3.7 mA as
-* three). Each unit is one finger in its own diffusion (a ratio group with breaks), so its junctions are its own.
+* three). Each unit is one finger in its own diffusion (a ratio group with breaks), so its junctions are its own;
+* the four MPTB units at the rows' ends share one column with the row's dummy, and carry Magic's half of it.
 xmpd IBN IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- stage 1
 * MPT: idle tail, 3 units (~0.35 uA)
@@ -52,10 +53,10 @@ xmpta T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2
 xmptb T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmptc T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPTB + MPTS: tail boost, 6 more units while Q is high (QN low): ~1 uA in all
-xmptba TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmptbb TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmptbc TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmptbd TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptba TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmptbb TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmptbc TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmptbd TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xmptbe TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmptbf TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpts T QN TB VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,7 +86,7 @@ xmnd O1 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145
 * ---- stage 2
 * MN6: common source, W/L 8.5/2 = 17 x MND: at O1's balance it would carry ~17 x MPF0's current against MP8's 3 units;
 * the stage-1 current left in O1 at zero input (the pair's drains at unequal Vsd) sets the balance near zero input
-xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.5 l=2 nf=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
+xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.5 l=2 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 * MP8: stage-2 current source, 3 units (~0.33 uA), not boosted (the balance of MN6 against MND holds either way)
 xmp8a O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8b O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,8 +110,8 @@ xmph HS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2
 xmphs IREF O2B HS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * INB: O2B -> O3, L = 4 um: O2B rises at the starved unit's current, and INB's crowbar while it crosses stays at a
 * few uA
-xinb_p O3 O2B VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinb_n O3 O2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinb_p O3 O2B VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinb_n O3 O2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NAND(O3, READY) -> RSTB, then the output inverter (drives the latch's reset gate, ~5 fF plus wire)
 xnd_pa RSTB O3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd_pb RSTB READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1370,23 +1370,27 @@ def hold_comparator():
 
     # ---- the channel's nets and height (rails placed once every riser is known): laid out after the top tier's x
     # is known, so the top tier is first drawn at a trial height, and its rails computed from both tiers' risers
+    # left to right: the mirror (its risers land just east of the pair's, DA and O1 short), the gates of the
+    # decision's slow end, then every device on O2 close together beside the MP8 units' O2 riser (O2's wiring and its
+    # coupling to O2B, INA's output, set the lag), and O1's stage-2 devices
     top_groups = [
         ("mirror", "n", 1.0, 16.0, None, {"A": ("DA", "DA", "VSS"), "B": ("O1", "DA", "VSS")}, "VSS"),
-        ("pl", "p", 1.0, 0.5, "A|B|C|D|E|F|G",
-         {"A": ("QN", "Q", "VH"), "B": ("READYB", "READY", "VH"), "C": ("O2B", "READY", "VH"),
-          "D": ("O2B", "O2", "IS"), "E": ("IREF", "O2B", "HS"), "F": ("RSTB", "O3", "VH"),
+        ("pl", "p", 1.0, 0.5, "A|B|F|G",
+         {"A": ("QN", "Q", "VH"), "B": ("READYB", "READY", "VH"), "F": ("RSTB", "O3", "VH"),
           "G": ("RSTB", "READY", "VH")}, "VH"),
         ("pw", "p", 2.0, 0.5, "A|B", {"A": ("T", "QN", "TB"), "B": ("RST", "RSTB", "VH")}, "VH"),
-        ("pq", "p", 1.0, 4.0, "F|H", {"F": ("O1", "IBN", "VH"), "H": ("HS", "IBN", "VH")}, "VH"),
+        ("nl", "n", 1.0, 0.5, "B|C|D",
+         {"B": ("RSTB", "O3", "NDM"), "C": ("NDM", "READY", "VSS"), "D": ("RST", "RSTB", "VSS")}, "VSS"),
+        ("nh", "n", 0.5, 0.5, "A|B", {"A": ("QN", "Q", "VSS"), "B": ("READYB", "READY", "VSS")}, "VSS"),
         ("pinb", "p", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VH")}, "VH"),
         ("ninb", "n", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VSS")}, "VSS"),
-        ("nl", "n", 1.0, 0.5, "A|B|C|D",
-         {"A": ("O2", "READYB", "VSS"), "B": ("RSTB", "O3", "NDM"), "C": ("NDM", "READY", "VSS"),
-          "D": ("RST", "RSTB", "VSS")}, "VSS"),
-        ("nh", "n", 0.5, 0.5, "A|B", {"A": ("QN", "Q", "VSS"), "B": ("READYB", "READY", "VSS")}, "VSS"),
+        ("po2b", "p", 1.0, 0.5, "D|C|E",
+         {"D": ("O2B", "O2", "IS"), "C": ("O2B", "READY", "VH"), "E": ("IREF", "O2B", "HS")}, "VH"),
         ("nina", "n", 2.0, 1.0, "A", {"A": ("O2B", "O2", "VSS")}, "VSS"),
+        ("ncl", "n", 1.0, 0.5, "A", {"A": ("O2", "READYB", "VSS")}, "VSS"),
         ("n6", "n", 8.5, 2.0, "A", {"A": ("O2", "O1", "VSS")}, "VSS"),
         ("nd", "n", 0.5, 2.0, "A", {"A": ("O1", "O1", "VSS")}, "VSS"),
+        ("pq", "p", 1.0, 4.0, "F|H", {"F": ("O1", "IBN", "VH"), "H": ("HS", "IBN", "VH")}, "VH"),
     ]
 
     # the bottom tier's risers climb into the channel: the top tier's come down into it beside them, never over
@@ -1434,9 +1438,14 @@ def hold_comparator():
                 spans[net] = (min(a, r.x0), max(b, r.x1))
         # a rail 3 um long at least (a port's label)
         spans = {n: (a, max(b, snap(a + 3.0))) for n, (a, b) in spans.items()}
-        order = sorted((n for n in spans if n not in ("VSS", "VH")), key=lambda n: (spans[n][0], spans[n][1]))
+        # O2 beside VSS and O2B beside VH: INA's input and output never on neighbouring tracks
+        lo, hi = ["VSS", "O2"], ["O2B", "VH"]
+        order = sorted((n for n in spans if n not in lo + hi), key=lambda n: (spans[n][0], spans[n][1]))
         ends, track_of = [], {}
-        for net in ["VSS"] + order:
+        for net in lo:
+            ends.append(spans[net][1])
+            track_of[net] = len(ends) - 1
+        for net in order:
             a, b = spans[net]
             for k, e in enumerate(ends):
                 if e + 1.0 < a:
@@ -1446,7 +1455,9 @@ def hold_comparator():
             else:
                 ends.append(b)
                 track_of[net] = len(ends) - 1
-        track_of["VH"] = len(ends)
+        for net in hi:
+            ends.append(spans[net][1])
+            track_of[net] = len(ends) - 1
         return track_of, spans
 
     TH, TP = 0.8, 1.3
@@ -1476,7 +1487,7 @@ def hold_comparator():
         t = rails[p]
         lay.port(p, MET4, Box(t.x0, t.y0, snap(t.x0 + 2.0), t.y1))
     lay.rect(HVI, lay.extent([DIFF, TAP, NWELL, POLY]).grow(0.2))
-    return lay, {}
+    return lay, dev
 
 
 BLOCKS = {"driver": driver, "held_diode": held_diode, "schmitt": schmitt, "sr_latch": sr_latch,

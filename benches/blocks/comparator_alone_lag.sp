@@ -1,0 +1,75 @@
+* comparator_alone_lag: the holding comparator alone, its lag on the holding ramp (1.6 mV/us) with Q high (boosted),
+* its row in signoff/core.toml (extracted, every corner).
+*
+* As comparator_lag, without the bias: IBN and IREF come from bench current sources at the bias's tt figures
+* (IBN sinks Ip = 0.11 uA from the comparator's PMOS diode MPD; IREF = 0.145 uA, Ip + Ic/7, into R2), each behind
+* 10 kohm with 50 fF on the pin (the bias's output drain and the wire between the blocks). READY (the bias's flag)
+* rises at 1 us through 1 kohm, Q (the latch's output) at 0.5 us through 1 kohm. VH: {vdd} through 100 ohm with
+* the 20 pF reservoir. RST carries its real load, the latch's reset device MR1 (nfet 6/0.5) and 10 fF of wire.
+* Two copies on one VH, each from V_SNS ~24 mV (above V_REF at every corner, so each starts in "hold"). Copy 1 sees
+* V_SNS fall at 0.05 mV/us: the level at which its RST rises is the static threshold vth_mv. Copy 2 sees V_SNS fall
+* at 1.6 mV/us, the holding bench's rate (a 200 mA limit ramping to zero in 10 us, read on the 1:1000 finger and
+* ~100 ohm): lag_us is from V_SNS crossing vth_mv to RST crossing VH/2. V_SNS is made by a PWL source behind
+* 400 ohm (the sense finger's Ron) into R1; KS returns to ground through the array's 0.15 ohm source bus.
+* The architecture's budget: a lag of 1 us or less on this ramp at every corner (20 mA of holding current).
+.param vdd=5
+.include ../../cells/hold_comparator.spice
+
+vsup vs 0 {vdd}
+rsup vs VH 100
+cvh VH 0 20p
+vq qi 0 pwl(0 0 0.5u 0 0.51u {vdd})
+rq qi Q 1k
+vrdy ri 0 pwl(0 0 1u 0 1.01u {vdd})
+rrdy ri READY 1k
+
+* copy 1: slow ramp, from ~24 mV (t = 10 us) down by 0.05 mV/us to ~2 mV at 450 us
+vs1 s1 0 pwl(0 117m 10u 117m 450u 9.75m)
+rs1 s1 SNS1 400
+rk1 KS1 0 0.15
+iibn1 ib1 0 0.11u
+ribn1 IBN1 ib1 10k
+cibn1 IBN1 0 50f
+iiref1 0 ir1 0.145u
+riref1 ir1 IREF1 10k
+ciref1 IREF1 0 50f
+xc1 SNS1 KS1 Q RST1 VH 0 IBN1 IREF1 READY hold_comparator
+xmr1 0 RST1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+crst1 RST1 0 10f
+* copy 2: 1.6 mV/us from ~24 mV at t = 10 us to ~-4 mV at t = 27.5 us
+vs2 s2 0 pwl(0 117m 10u 117m 27.5u -19.5m)
+rs2 s2 SNS2 400
+rk2 KS2 0 0.15
+iibn2 ib2 0 0.11u
+ribn2 IBN2 ib2 10k
+cibn2 IBN2 0 50f
+iiref2 0 ir2 0.145u
+riref2 ir2 IREF2 10k
+ciref2 IREF2 0 50f
+xc2 SNS2 KS2 Q RST2 VH 0 IBN2 IREF2 READY hold_comparator
+xmr2 0 RST2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+crst2 RST2 0 10f
+
+.control
+set num_threads=1
+save v(VH) v(SNS1) v(KS1) v(RST1) v(IREF1) v(SNS2) v(KS2) v(RST2)
+tran 10n 450u
+let vin1 = v(SNS1) - v(KS1)
+let vin2 = v(SNS2) - v(KS2)
+let vh2 = v(VH)/2
+meas tran t_trip1 when v(RST1)=vh2 rise=1 from=10u
+meas tran vth find vin1 when v(RST1)=vh2 rise=1 from=10u
+meas tran vref1 find v(IREF1) at=9u
+meas tran vks1 find v(KS1) at=9u
+meas tran t_trip2 when v(RST2)=vh2 rise=1 from=10u
+meas tran rst1_pre max v(RST1) from=5u to=10u
+let vth_mv = vth*1e3
+meas tran t_cross when vin2=$&vth fall=1 from=10u
+let lag_us = (t_trip2 - t_cross)*1e6
+let vref_mv = (vref1 - vks1)*1e3
+echo "comparator_alone_vth_mv = $&vth_mv"
+echo "comparator_alone_lag_us = $&lag_us"
+echo "comparator_alone_vref_mv = $&vref_mv"
+echo "comparator_alone_rst_before_v = $&rst1_pre"
+.endc
+.end
