@@ -1439,8 +1439,9 @@ def hold_comparator():
         # a rail 3 um long at least (a port's label)
         spans = {n: (a, max(b, snap(a + 3.0))) for n, (a, b) in spans.items()}
         # O2 and O1, each with four risers from the top tier and one from the bottom, on the highest tracks (their
-        # risers short); VH between O2 and O2B, INA's input and output, so they are never neighbours
-        lo, hi = ["VSS"], ["O2B", "O1", "VH", "O2"]
+        # risers short); VH between O2 and O2B, INA's input and output, so they are never neighbours; O1 beside O2B,
+        # which moves its way in a decision, not beside a rail
+        lo, hi = ["VSS"], ["O1", "O2B", "VH", "O2"]
         order = sorted((n for n in spans if n not in lo + hi), key=lambda n: (spans[n][0], spans[n][1]))
         ends, track_of = [], {}
         for net in lo:

@@ -1,9 +1,11 @@
 * comparator_alone_lag: the holding comparator alone, its lag on the holding ramp (1.6 mV/us) with Q high (boosted),
 * its row in signoff/core.toml (extracted, every corner).
 *
-* As comparator_lag, without the bias: IBN and IREF come from bench current sources at the bias's tt figures
-* (IBN sinks Ip = 0.11 uA from the comparator's PMOS diode MPD; IREF = 0.145 uA, Ip + Ic/7, into R2), each behind
-* 10 kohm with 50 fF on the pin (the bias's output drain and the wire between the blocks). READY (the bias's flag)
+* As comparator_lag, without the bias: IBN and IREF come from bench current sources that follow the bias's figures
+* over temperature (cells/bias.spice: Ip 0.10 uA at -40 C, 0.12 uA at 27 C, 0.15 uA at 125 C; Ic 0.27, 0.18 and
+* 0.07 uA), each behind 10 kohm with 50 fF on the pin (the bias's output drain and the wire between the blocks):
+* IBN sinks Ip from the comparator's PMOS diode MPD, IREF = Ip + Ic/7 flows into R2. Ip and Ic are taken linear in
+* temperature between those points (behavioural sources: the bench's fixture, standing for the bias). READY (the bias's flag)
 * rises at 1 us through 1 kohm, Q (the latch's output) at 0.5 us through 1 kohm. VH: {vdd} through 100 ohm with
 * the 20 pF reservoir. RST carries its real load, the latch's reset device MR1 (nfet 6/0.5) and 10 fF of wire.
 * Two copies on one VH, each from V_SNS ~24 mV (above V_REF at every corner, so each starts in "hold"). Copy 1 sees
@@ -27,10 +29,10 @@ rrdy ri READY 1k
 vs1 s1 0 pwl(0 117m 10u 117m 450u 9.75m)
 rs1 s1 SNS1 400
 rk1 KS1 0 0.15
-iibn1 ib1 0 0.11u
+bibn1 ib1 0 i = (temper < 27 ? 0.10u + (temper + 40)*0.02u/67 : 0.12u + (temper - 27)*0.03u/98)
 ribn1 IBN1 ib1 10k
 cibn1 IBN1 0 50f
-iiref1 0 ir1 0.145u
+biref1 0 ir1 i = (temper < 27 ? 0.10u + (temper + 40)*0.02u/67 : 0.12u + (temper - 27)*0.03u/98) + (temper < 27 ? 0.27u - (temper + 40)*0.09u/67 : 0.18u - (temper - 27)*0.11u/98)/7
 riref1 ir1 IREF1 10k
 ciref1 IREF1 0 50f
 xc1 SNS1 KS1 Q RST1 VH 0 IBN1 IREF1 READY hold_comparator
@@ -40,10 +42,10 @@ crst1 RST1 0 10f
 vs2 s2 0 pwl(0 117m 10u 117m 27.5u -19.5m)
 rs2 s2 SNS2 400
 rk2 KS2 0 0.15
-iibn2 ib2 0 0.11u
+bibn2 ib2 0 i = (temper < 27 ? 0.10u + (temper + 40)*0.02u/67 : 0.12u + (temper - 27)*0.03u/98)
 ribn2 IBN2 ib2 10k
 cibn2 IBN2 0 50f
-iiref2 0 ir2 0.145u
+biref2 0 ir2 i = (temper < 27 ? 0.10u + (temper + 40)*0.02u/67 : 0.12u + (temper - 27)*0.03u/98) + (temper < 27 ? 0.27u - (temper + 40)*0.09u/67 : 0.18u - (temper - 27)*0.11u/98)/7
 riref2 ir2 IREF2 10k
 ciref2 IREF2 0 50f
 xc2 SNS2 KS2 Q RST2 VH 0 IBN2 IREF2 READY hold_comparator
@@ -52,7 +54,7 @@ crst2 RST2 0 10f
 
 .control
 set num_threads=1
-save v(VH) v(SNS1) v(KS1) v(RST1) v(IREF1) v(SNS2) v(KS2) v(RST2)
+save v(VH) v(SNS1) v(KS1) v(RST1) v(IREF1) v(SNS2) v(KS2) v(RST2) v(IBN1) v(ib1)
 tran 10n 450u
 let vin1 = v(SNS1) - v(KS1)
 let vin2 = v(SNS2) - v(KS2)
@@ -71,5 +73,8 @@ echo "comparator_alone_vth_mv = $&vth_mv"
 echo "comparator_alone_lag_us = $&lag_us"
 echo "comparator_alone_vref_mv = $&vref_mv"
 echo "comparator_alone_rst_before_v = $&rst1_pre"
+let ibn_ua = (v(IBN1) - v(ib1))/10k*1e6
+meas tran ibn_set find ibn_ua at=9u
+echo "comparator_alone_ibn_ua = $&ibn_set"
 .endc
 .end
