@@ -1317,11 +1317,12 @@ def hold_comparator():
     to right: R1 (four 5.73 x 6 um legs in parallel) and R2 (four 0.35 x 25.5 um legs in series) side by side in one
     p+ ring, R2's legs between R1's pairs, R1's own size of dummy at both ends ("dAABBBBAAd"); the input pair MPA /
     MPB common-centroid in two rows (ABBA over BAAB, two 12 x 12 um fingers a place, a dummy at each row's ends) in
-    its n-well on VH; the current-source units on IBN (MPD, MPT x 3, MPTB x 6, MP8 x 3, MPIS: fourteen 1/1 units, each
-    its own diffusion) interdigitated in one group of two rows. Top tier: the mirror load MN3A / MN3B (ABBA, 1 x 16 um
-    fingers), then the small devices grouped by size, each group in its own ring (PMOS n-wells on VH). Every group's
-    metal-3 risers reach their net's rail (bottom tier up, top tier down) by via3; nets of one group have no rail.
-    Ports are labelled on their rails."""
+    its n-well on VH, an n+ tap bar between the rows; the current-source units on IBN (MPD, MPT x 3, MPTB x 6, MP8 x 3,
+    MPIS: fourteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier: the mirror load
+    MN3A / MN3B (ABBA, 1 x 16 um fingers), the gates of the decision's slow end, then every device on O2 (INA, MNCL,
+    MN6) beside MP8's riser and O1's stage-2 devices (MND, MPF0), each group of one size in its own ring (PMOS
+    n-wells on VH). Every group's metal-3 risers reach their net's rail (bottom tier up, top tier down, never over
+    each other) by via3; nets of one group have no rail. Ports are labelled on their rails."""
     lay = Layout("hold_comparator")
     dev = {}
     GAP = 2.0

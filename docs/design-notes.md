@@ -375,3 +375,45 @@ latch_ontime (the block bench made a sign-off deck), is met at every corner, ext
   the discharge path; the path's 0.4 ns latch share holds only in the schematic.
 - **MIMs beside the legs, not over them.** The kit's KLayout deck refuses a capm that straddles poly, li or metal 1
   (capm.10) and one over 40 um across (capm.6), so CT and CA sit beside their legs inside each RC's ring.
+
+The holding comparator is drawn (hold_comparator in layout/core.py, 269.1 x 81.9 um, 22046 um2; DRC clean in both
+decks, LVS matched). Two tiers about a channel of metal-4 rails: R1 and R2 side by side with dummies (res_group), the
+input pair common-centroid in two rows (diff_pair ABBA/BAAB), the fourteen IBN units each its own device in one
+interdigitated group (ratio_group) below; the mirror load (mirror ABBA) and the small devices, grouped by size in
+their rings, above. Junction figures changed in cells/hold_comparator.spice to Magic's: the four MPTB units at the
+unit rows' ends share one column with the row's dummy (ad or as 0.145, pd or ps 1.29 on that side), MN6 (2.465,
+17.58) and INB (0.1218) exact; the pair's and the mirror's sums already equalled Magic's. Its row,
+comparator_alone_lag (the comparator alone, IBN and IREF from bench current sources at the bias's Ip and Ic for the
+corner's temperature, behind 10 kohm and 50 fF), is not met extracted. What the drawing met:
+
+- **P+ diffusion 15 um from an n-tap (LU.3).** The pair's two rows of 12 um fingers sit in one n-well ring, 41 um
+  tall: 14 places in Magic's rules. Fix: an n+ tap bar across the well between the rows, on the ring's metal 1.
+- **Risers over risers.** The top tier's risers came down into the channel over the bottom tier's (met3.2 in 34
+  places; LVS shorted RST to IBN). Fix: the top tier's groups are pushed east until their risers clear the bottom
+  tier's by 0.35 um. A port's rail drawn 3 um long at least ran past the span it had been packed by and shorted KS
+  to IREF on a shared track: the spans are packed at that length.
+- **The pair's n-well open.** The pair has no VH column, so its ring had no bus to tie it (LVS: two PMOS bodies on
+  an unmatched well net). Fix: a via stack from the ring's north side up to VH's rail.
+- **Lag doubled by O2's and O1's wiring.** The first drawing's lag was 1.63 us at tt extracted (0.73 us in the
+  schematic; comparator_alone_lag with IBN 0.11 uA fixed). O2 carried 73 fF, 14.6 fF of it to O2B (INA's input to
+  its output: Miller on the node MP8's 0.33 uA must lift), O2B 56 fF and O1 128 fF. Removing caps from the extracted
+  netlist in local decks (tt) showed O2 with O2B and O1 set it, DA much less. Fix: every device on O2 (INA, MNCL,
+  MN6) beside MP8's riser, O2's and O1's rails on the channel's top tracks (four of their five risers come from the
+  top tier), VH's rail between O2's and O2B's, O1's beside O2B's (it moves O1's way): O2 41 fF, O2B 29 fF, no O2 to
+  O2B coupling left over 1 fF; 1.22 us at tt. Still short: with the caps on O2 and O2B removed the lag would be
+  0.90 us, on O1 1.00 us (tt). What remains is the groups' metal-2 buses, which run each row's full width: O1's and
+  DA's over the pair's two 132 um rows and the mirror's 100 um row (O1 124 fF, DA 130 fF, mostly fringe to the
+  well and the substrate). Buses cut to each net's own columns, or a shorter mirror, are the next step.
+
+  comparator_alone_lag (lag_us; IBN = Ip 0.10 / 0.12 / 0.15 uA at -40 / 27 / 125 C; no mismatch run):
+
+  | corner | extracted | schematic | vth_mv extracted / schematic |
+  |---|---|---|---|
+  | tt | 1.197 | 0.785 | 14.63 / 14.30 |
+  | ss_cold | 1.323 | 0.790 | 13.96 / 13.48 |
+  | ss_hot | 1.270 | 0.764 | 17.87 / 17.36 |
+  | ff_cold | 1.164 | 0.792 | 12.25 / 11.98 |
+  | ff_hot | 1.100 | 0.717 | 15.21 / 14.84 |
+
+  The row (1 us or less) is met in the schematic at every corner and missed extracted at every corner, worst
+  1.32 us at ss_cold. `make core` took 177 s (JOBS=2).
