@@ -1493,8 +1493,189 @@ def hold_comparator():
     return lay, dev
 
 
+def bias():
+    """bias: one row of guarded groups left to right, then metal-4 rails above them (VH lowest, for the MIM's top
+    plate; the others packed by span), that each group's metal-3 risers reach by via3. The row: Rc (30 legs), RR and
+    Rp (14 legs each, side by side) of 0.35 x 50 um res_high_po in one p+ ring (VSS); beside them the 4/4 NMOS units
+    on NB in one ring: MN1 : MN2 = 1 : 8 common-centroid (B|B|B/B|A|B/B|B|B), MN2R's 8 units in a row above (the
+    replica beside MN2), MNSD and MNBO above it; the CTAT stack MN3, MN4; MN5; RY1's NMOS; the enable and sleep NMOS
+    (1/0.5 and 0.5/0.5); MS and MS2; MEN; then the 4/8 PMOS in one n-well ring on VH: the PC mirror interdigitated
+    (MP5 x 7 about MP6), the PB mirror (MP1, MP2, MP7, MP3), and the four cascodes; MPR/MPCR (5/8); the enable and
+    sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its metal-4 top plate, SU on its metal-3
+    bottom plate) at the east end. Groups with no column on their ring's net take the ring up on a riser of its own
+    (the ring's south-east corner). Ports are labelled on their rails."""
+    lay = Layout("bias")
+    dev = {}
+    risers = []          # (group, net, metal-3 riser box)
+    GAP = 2.0
+    PORTS = ("PD", "Q", "VH", "VSS", "IBN", "IREF", "READY")
+
+    def riser_out(m1, y0, y1, xr, net, gname):
+        b = Box(m1.x0, y0, m1.x1, y1)
+        via1(lay, b)
+        lay.rect(MET2, Box(m1.x0, y0, xr + RISER_W, y1))
+        r = Box(xr, y0, xr + RISER_W, y1)
+        via2(lay, r)
+        risers.append((gname, net, r))
+
+    # ---- the resistors: Rc X..VSS (30 legs), RR SR..VSS and Rp S2..VSS (14 legs each), legs 0.35 x 50 um
+    yr = 2.0 + RES_HEAD
+    res = [("rc", 30, "X"), ("rr", 14, "SR"), ("rp", 14, "S2")]
+    xl = 0.0
+    rr_ = {}
+    for name, n, net in res:
+        rr_[name] = res_high_po(lay, xl, yr, 0.35, 50.0, legs=n, gap=1.0)
+        xl = snap(xl + n * 1.35 + 0.65)
+    inner = bbox([r["extent"] for r in rr_.values()]).grow(1.0)
+    rg = ring(lay, inner, "p")
+    dev["res"] = {"ring": rg, "outer": rg["outer"]}
+    xr = snap(rg["outer"].x1 + 0.8)
+    for k, (name, n, net) in enumerate(res):
+        e_net, e_vss = rr_[name]["ends"]
+        lay.rect(MET1, Box(e_vss.x0, rg["s"].y0, e_vss.x1, e_vss.y1))      # the VSS end onto the ring
+        h0 = e_net.y0
+        riser_out(e_net, snap(h0 + 0.75 * k), snap(h0 + 0.75 * k + 0.45), snap(xr + k * (RISER_W + RISER_SP)),
+                  net, name)
+    e = rg["e"]
+    riser_out(e, snap(e.y0 + 0.3), snap(e.y0 + 0.9), snap(xr + 3 * (RISER_W + RISER_SP)), "VSS", "res")
+    x = snap(xr + 4 * (RISER_W + RISER_SP) + GAP)
+
+    def x0_of(x, kind):
+        return snap(x + 0.6 + 0.41 + (0.4 if kind == "p" else 0.0))
+
+    def row_taps(g, kind):
+        """A tap bar across the ring between each two rows (in the gap between one row's column buses and the
+        next row's gate buses, where no metal 1 runs), on the ring's metal 1 at both ends: no diffusion 15 um or
+        more from a tap (LU.2, LU.3)."""
+        ys = sorted(set((b.y0, b.y1) for bs in g["buses"].values() for b in bs))
+        rg = g["ring"]
+        o = rg["outer"]
+        diffs = [d for d in lay.shapes[DIFF] if o.x0 < d.x0 < o.x1 and o.y0 < d.y0 < o.y1]
+        for (_, a1), (b0, _) in zip(ys, ys[1:]):
+            if b0 - a1 < 0.9 or any(d.y1 > a1 and d.y0 < b0 for d in diffs):
+                continue
+            yg = snap((a1 + b0) / 2)
+            tap_bar(lay, Box(rg["w"].x1, snap(yg - 0.205), rg["e"].x0, snap(yg + 0.205)), "n" if kind == "p" else "p")
+
+    def place(name, g, rnet):
+        dev[name] = g
+        for net, r in g["pins"].items():
+            if r.x0 > g["outer"].x1:
+                risers.append((name, net, r))
+        x1 = g["extent"].x1
+        if rnet not in g["buses"]:
+            # no column on the ring's net: the ring goes up on its own riser from its south-east corner
+            c = Box(g["ring"]["e"].x0, g["ring"]["s"].y0, g["ring"]["e"].x1, g["ring"]["s"].y1)
+            via1(lay, c)
+            via2(lay, c)
+            risers.append((name, rnet, c))
+        return snap(x1 + GAP)
+
+    # ---- the 4/4 NMOS units on NB: the 1:8, MN2R's eight, MNSD and MNBO
+    units = {"A": ("NB", "NB", "VSS"), "B": ("PCAS", "NB", "S2"), "C": ("Y", "NB", "SR"),
+             "E": ("SU", "NB", "VSS"), "F": ("IBN", "NB", "VSS")}
+    g = ratio_group(lay, "n", x0_of(x, "n"), 0.0, 4.0, 4.0, units, "VSS",
+                    order="B|B|B/B|A|B/B|B|B/CCCCCCCC/EF")
+    row_taps(g, "n")
+    x = place("n44", g, "VSS")
+
+    # ---- the other groups: (name, kind, finger width, length, rows, devices, ring net)
+    groups = [
+        ("n34", "n", 8.0, 1.0, ["dAAAABBBBd"], {"A": ("NS", "NS", "M34"), "B": ("M34", "M34", "VSS")}, "VSS"),
+        ("n5", "n", 1.0, 16.0, ["A"], {"A": ("PC", "NS", "X")}, "VSS"),
+        ("nry1", "n", 2.0, 1.0, ["A"], {"A": ("YB", "Y", "VSS")}, "VSS"),
+        ("nw1", "n", 1.0, 0.5, ["ABCDE"],
+         {"A": ("EN", "PD", "ENM"), "B": ("ENM", "QN", "VSS"), "C": ("NB", "ENB", "VSS"), "D": ("NS", "ENB", "VSS"),
+          "E": ("Y", "ENB", "VSS")}, "VSS"),
+        ("nh", "n", 0.5, 0.5, ["ABC"],
+         {"A": ("QN", "Q", "VSS"), "B": ("ENB", "EN", "VSS"), "C": ("READY", "YB", "VSS")}, "VSS"),
+        ("nms", "n", 1.0, 2.0, ["AB"], {"A": ("PB", "SU", "SX"), "B": ("PCAS", "SU", "SX")}, "VSS"),
+        ("nmen", "n", 1.0, 1.0, ["A"], {"A": ("SX", "EN", "NB")}, "VSS"),
+        ("p48", "p", 4.0, 8.0, ["dEEEFEEEEd", "dBADCd", "dGHIJd"],
+         {"A": ("PB", "PB", "VH"), "B": ("A1", "PB", "VH"), "C": ("NS", "PB", "VH"), "D": ("O7", "PB", "VH"),
+          "E": ("PC", "PC", "VH"), "F": ("O6", "PC", "VH"), "G": ("PCAS", "PCAS", "PB"),
+          "H": ("NB", "PCAS", "A1"), "I": ("IREF", "PCAS", "O7"), "J": ("IREF", "PCAS", "O6")}, "VH"),
+        ("pr", "p", 5.0, 8.0, ["AB"], {"A": ("OR", "PB", "VH"), "B": ("Y", "PCAS", "OR")}, "VH"),
+        ("pl", "p", 1.0, 0.5, ["ABCDEFGH"],
+         {"A": ("QN", "Q", "VH"), "B": ("EN", "PD", "VH"), "C": ("EN", "QN", "VH"), "D": ("ENB", "EN", "VH"),
+          "E": ("PB", "EN", "VH"), "F": ("PCAS", "EN", "VH"), "G": ("PC", "EN", "VH"), "H": ("READY", "YB", "VH")},
+         "VH"),
+        ("ppre", "p", 1.0, 1.0, ["A"], {"A": ("SU", "EN", "VH")}, "VH"),
+        ("pry1", "p", 0.42, 4.0, ["A"], {"A": ("YB", "Y", "VH")}, "VH"),
+    ]
+    prev = "n"
+    for name, kind, wf, l, rows, devs, rnet in groups:
+        if kind == "p" and prev == "p":
+            x = snap(x + 0.6)
+        prev = kind
+        g = mos_group(lay, kind, x0_of(x, kind), 0.0, wf, l, rows, devs, None, rnet, tie={rnet})
+        if len(rows) > 1:
+            row_taps(g, kind)
+        x = place(name, g, rnet)
+
+    # ---- Csu: 16 x 16 um MIM, SU's riser on its bottom plate's west side (via3s 0.14 um inside the plate, capm.4)
+    xs = snap(x + 0.6)
+    cap = lay.rect(CAPM, Box(snap(xs + RISER_W + 0.14), 3.0, snap(xs + RISER_W + 16.14), 19.0))
+    c = {"cap": cap, "bot": lay.rect(MET3, cap.grow(0.14)), "top": lay.rect(MET4, cap)}
+    cuts(lay, VIA3, cap, VIA3_S, VIA3_SP + 0.1, 0.14)
+    dev["csu"] = c
+    b = c["bot"]
+    risers.append(("csu", "SU", lay.rect(MET3, Box(xs, b.y0, b.x0, b.y1))))
+
+    lay.rect(HVI, lay.extent([DIFF, TAP, NWELL, POLY]).grow(0.2))
+
+    # ---- rails: a net with risers in two groups or more, or a port; VH lowest (the MIM's top plate reaches it
+    # without crossing another rail), VSS next, the others packed by span
+    groups_of = {}
+    for gname, net, r in risers:
+        groups_of.setdefault(net, set()).add(gname)
+    need = [n for n, gs in groups_of.items() if len(gs) > 1 or n in PORTS]
+    spans = {}
+    for _, net, r in risers:
+        if net in need:
+            a, b_ = spans.get(net, (r.x0, r.x1))
+            spans[net] = (min(a, r.x0), max(b_, r.x1))
+    spans["VH"] = (spans["VH"][0], max(spans["VH"][1], cap.x1))
+    spans = {n: (a, max(b_, snap(a + 3.0))) for n, (a, b_) in spans.items()}
+    lo = ["VH", "VSS"]
+    ends, track_of = [], {}
+    for net in lo:
+        ends.append(spans[net][1])
+        track_of[net] = len(ends) - 1
+    for net in sorted((n for n in spans if n not in lo), key=lambda n: spans[n]):
+        a, b_ = spans[net]
+        for k, e_ in enumerate(ends):
+            if k >= len(lo) and e_ + 1.0 < a:
+                ends[k] = b_
+                track_of[net] = k
+                break
+        else:
+            ends.append(b_)
+            track_of[net] = len(ends) - 1
+    TH, TP = 0.8, 1.3
+    top = max([g["outer"].y1 for g in dev.values() if "outer" in g] + [c["bot"].y1] + [r.y1 for _, _, r in risers])
+    ch_y0 = snap(top + 2.0)
+    rails = {}
+    for net, k in track_of.items():
+        a, b_ = spans[net]
+        y = snap(ch_y0 + k * TP)
+        rails[net] = lay.rect(MET4, Box(a, y, b_, y + TH))
+    for gname, net, r in risers:
+        if net not in rails:
+            continue
+        t = rails[net]
+        lay.rect(MET3, Box(r.x0, r.y0, r.x1, t.y1))
+        via3(lay, Box(r.x0, t.y0, r.x1, t.y1))
+    tp = c["top"]
+    lay.rect(MET4, Box(snap(tp.x0 + 0.5), tp.y1 - 1.0, tp.x1, rails["VH"].y1))
+    for p in PORTS:
+        t = rails[p]
+        lay.port(p, MET4, Box(t.x0, t.y0, snap(t.x0 + 2.0), t.y1))
+    return lay, dev
+
+
 BLOCKS = {"driver": driver, "held_diode": held_diode, "schmitt": schmitt, "sr_latch": sr_latch,
-          "hold_comparator": hold_comparator}
+          "hold_comparator": hold_comparator, "bias": bias}
 
 
 def main(argv=None):
