@@ -28,23 +28,23 @@
 .subckt bias PD Q VH VSS IBN IREF READY
 
 * ---- enable logic: EN = NAND(PD, !Q), ENB = !EN (minimum 5 V inverters, L = 0.5 um; only gates to drive)
-xqn_p QN Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqn_n QN Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xen_pa EN PD VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xen_pb EN QN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xen_na EN PD ENM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xen_nb ENM QN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenb_p ENB EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenb_n ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xqn_p QN Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xqn_n QN Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.0725 pd=1.58 ps=0.79
+xen_pa EN PD VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xen_pb EN QN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xen_na EN PD ENM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xen_nb ENM QN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xenb_p ENB EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xenb_n ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.0725 pd=1.58 ps=0.79
 
 * ---- PTAT core (beta multiplier)
 * MP2/MPC2: the reference side of the cascoded PMOS mirror, both diodes: PB = VH - Vsg, PCAS = VH - 2*Vsg.
 * W = 4 um, L = 8 um (gmid_pfet L = 8, tt: Vsg 1.1 V at 24 nA/um, gm/ID 14, gm/gds 360): moderate inversion
 * for matching; MN2's drain sits at PCAS, ~0.4 V above Rp at VH = 2.8 V and ss_cold: still saturated
-xmp2 PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc2 PCAS PCAS PB VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmpc2 PCAS PCAS PB VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * MP1/MPC1: the copy into MN1, same size; the cascode holds its Vsd near MP2's so the 1:1 ratio does not move with VH
-xmp1 A1 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 A1 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmpc1 NB PCAS A1 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN1: diode, W/L = 4/4 um: ~30 nA/um at 0.12 uA, weak inversion (gmid_nfet L = 4, tt: Vgs ~0.79 V, gm/ID ~18)
 xmn1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,65 +63,65 @@ xcsu VH SU sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xmppre SU EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MS, MEN: pull PB onto NB while SU is high and EN is high; W/L 1/2: a few uA of kick at VH = 5 V, limited by the
 * two diodes it bridges
-xms PB SU SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms PB SU SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 * MS2: pulls the cascode line PCAS (MN2's drain) down with PB, so that both diodes of the reference side conduct
-xms2 PCAS SU SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2 PCAS SU SX VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xmen SX EN NB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNSD: discharges SU with ~1x the loop current once it runs (W/L 4/4, a copy of MN1): with Csu the kick ends
 * within ~2 us of EN rising (SU 1.8 V at 0.1 us, 0 by 2 us: comparator_lag bench, ff_hot), when IREF is within ~10 %
 * of its settled value, and then draws no static current
-xmnsd SU NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnsd SU NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * ---- sleep clamps (EN low): off rails on every gate line
-xslp_pb PB EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslp_pcas PCAS EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslp_pc PC EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslp_nb NB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslp_ns NS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslp_y Y ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp_pb PB EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xslp_pcas PCAS EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xslp_pc PC EN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xslp_nb NB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xslp_ns NS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xslp_y Y ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 
 * ---- CTAT share
 * MP3: feeds the stack with ~Ip (uncascoded: the stack's voltage moves with the log of its current only)
-xmp3 NS PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3 NS PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * MN3, MN4: the stack, W/L 32/1 each: ~4 nA/sq, deep weak inversion (Vgs ~0.66 V at tt); each 4 fingers of 8 um
 * in one diffusion (3 source columns, 2 drain columns)
-xmn3 NS NS M34 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmn4 M34 M34 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmn3 NS NS M34 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmn4 M34 M34 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * MN5: the follower, W/L 1/16: ~3 uA/sq at Ic, 2.3 Vgs-decades above the stack: X = 2Vgs - Vgs5 ~0.26 V at tt
 xmn5 PC NS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Rc: 1500 um of res_high_po w = 0.35 um, ~1.5 Mohm: Ic ~0.18 uA at tt, 0.27 uA at -40 C, 0.07 uA at 125 C
 xrc X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1500
 * MP5: the CTAT mirror's diode, 7 units of 4/8 against MP6's one (Ic/7), each its own instance and draw (copies
 * made with m share one draw in ngspice; drawn, ten units average theirs)
-xmp5a PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5b PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5c PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5d PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5e PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5f PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5g PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5a PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd=4.9029 ps=4.29
+xmp5b PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd=4.9029 ps=4.29
+xmp5c PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd=4.9029 ps=4.29
+xmp5d PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd=4.9029 ps=4.29
+xmp5e PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd=4.9029 ps=4.29
+xmp5f PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd=4.9029 ps=4.29
+xmp5g PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd=4.9029 ps=4.29
 
 * ---- output: IREF = Ip (MP7) + Ic/7 (MP6), both cascoded
-xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc7 IREF PCAS O7 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp6 O6 PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc6 IREF PCAS O6 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmpc7 IREF PCAS O7 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xmp6 O6 PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmpc6 IREF PCAS O6 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * ---- IBN: ~Ip sunk from the comparator's PMOS diode (a copy of MN1); off when asleep (NB at VSS)
-xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * ---- READY: replica of MN2 + Rp against 1.25 x Ip
 * MPR/MPCR: W = 5 um against MP2's 4 um: 1.25 x Ip
-xmpr OR PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmpcr Y PCAS OR VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmpr OR PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
+xmpcr Y PCAS OR VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=0.725 pd=10.58 ps=5.29
 * MN2R, RR: copies of MN2 and Rp (their own draws); MN2R is 8 fingers of 4 um in one diffusion (5 source, 4 drain
 * columns)
-xmn2r Y NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmn2r Y NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xrr SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 * RY1: Y's inverter with a low threshold (~1 V: weak PMOS 0.42/4, NMOS 2/1): Y is lifted by only 0.25*Ip, so
 * READY does not wait for Y's full swing
-xry1_p YB Y VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xry1_p YB Y VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xry1_n YB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xry2_p READY YB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xry2_p READY YB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xry2_n READY YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends bias
