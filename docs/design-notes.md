@@ -417,3 +417,35 @@ corner's temperature, behind 10 kohm and 50 fF), is not met extracted. What the 
 
   The row (1 us or less) is met in the schematic at every corner and missed extracted at every corner, worst
   1.32 us at ss_cold. `make core` took 177 s (JOBS=2).
+
+The bias is drawn (bias in layout/core.py, 453.6 x 86.3 um, 39157 um2; DRC clean in both decks, LVS matched,
+`signoff run signoff/core.toml -j 2`, build/signoff/layb-core): one row of guarded groups under metal-4 rails. Rc (30
+legs), RR and Rp (14 legs each, side by side) of 0.35 x 50 um res_high_po in one p+ ring; the 4/4 NMOS units on NB
+in one ring: MN1 : MN2 common-centroid (B|B|B/B|A|B/B|B|B), MN2R's eight units in the row above (the replica beside
+MN2, next to RR and Rp), MNSD and MNBO above it; the 4/8 PMOS in one n-well ring: the PC mirror (MP5's seven units
+about MP6), the PB mirror (MP1, MP2, MP7, MP3), the four cascodes; then the small groups and Csu (16 x 16 um MIM) at
+the east end, VH's rail the lowest so that the MIM's top plate reaches it without crossing another rail. The
+schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signoff extract). Failures met:
+
+- **Latch-up spacing in the tall groups.** LU.2 (9 places, the NB units' five rows, 62 um tall) and LU.3 (6, the
+  4/8 PMOS group's three rows, 86 um wide): the middle rows' diffusion lay more than 15 um from the ring. Fix: a tap
+  bar across the ring between every two rows, on the ring's metal 1. Looking for the comparator's 1 um gap between
+  rows found only some of them: rows are padded to the tallest row's bus count, so the gap is wider where a row has
+  fewer buses. The bars now go in every gap of 0.9 um or more between buses with no diffusion in it.
+- **The block bench gave no value.** bias_ready's first deck computed PD - {vdd}/2 with `let` in .control, where
+  {vdd} is not expanded (ngspice: no such vector). Fix: the differences are bench B-sources, measured as voltages.
+
+  bias_ready (ready_us, PD at VDD/2 falling to READY at VH/2, Q low; the row: 10 us or less; no mismatch run):
+
+  | corner | extracted | schematic | Ip / IREF settled, uA (extracted) |
+  |---|---|---|---|
+  | tt | 0.064 | 0.029 | 0.119 / 0.137 |
+  | ss_cold | 0.071 | 0.030 | 0.085 / 0.119 |
+  | ss_hot | 0.094 | 0.041 | 0.132 / 0.137 |
+  | ff_cold | 0.047 | 0.023 | 0.113 / 0.145 |
+  | ff_hot | 0.066 | 0.019 | 0.175 / 0.170 |
+
+  The row is met at every corner. But READY rises during the start-up kick: when it crosses VH/2 the current in IBN
+  is 86x (ss_hot) to 230x (ff_cold) its settled value, extracted (141x to 494x in the schematic), and IREF 38x to
+  90x: READY does not yet mark Ip above 70 % of its settled value, as the circuit intends, because MPR's copy of PB
+  carries the kick too. READY stays high afterwards (at least VH/2 + 2.25 V from 0.2 us after its rise).
