@@ -449,3 +449,13 @@ schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signo
   is 86x (ss_hot) to 230x (ff_cold) its settled value, extracted (141x to 494x in the schematic), and IREF 38x to
   90x: READY does not yet mark Ip above 70 % of its settled value, as the circuit intends, because MPR's copy of PB
   carries the kick too. READY stays high afterwards (at least VH/2 + 2.25 V from 0.2 us after its rise).
+- **The drawn comparator left "below" too slowly after a set (open).** With the drawn hold_comparator in the system
+  benches (holding, tt and ff_cold, pd 0) the clamp released at 200 mA before the 6 us check (q_held_6us = 0,
+  ihold_ma ~205). A debug copy of the holding deck at tt, pd 0, extracted, showed why: idle and awake at pd 0, the
+  comparator rests at "below" with its hysteresis source adding ~1.5 mV to V_REF; at the set V_SNS is 15.8 mV (200
+  mA) against ~13 mV, so stage 2 crawls and O2 falls only at ~2.5 us, after the latch's on-time has run down (RST
+  still high): the reset acts at 200 mA. The schematic returns in time (q_held_6us = 1, 106 mA at tt pd 0), the
+  drawing's wiring on O1, DA and O2 (the same that lifts comparator_alone_lag to 1.1 to 1.3 us) does not. The
+  return trip lies too near the bench's 200 mA since the corners were re-centred upward (R2 102 um). Until the
+  comparator is repaired (lighter buses on its slow nodes, a return trip further under 200 mA), the system benches
+  simulate its schematic and the bias's; both are drawn and signed off in signoff/core.toml.
