@@ -86,7 +86,7 @@ def main(argv=None):
     ax.set_ylim(-0.05 * max(heights), 1.2 * max(heights))
     ax.set_aspect("equal")
     ax.set_xlabel("um")
-    ax.set_title("reengageclamp core: drawn blocks (layout/core.py)", fontsize=10)
+    ax.set_title("reengageclamp core: drawn blocks (layout/core.py)", fontsize=10, pad=34)
     ax.legend(handles=[Patch(facecolor=c, alpha=min(1.0, a + 0.2), label=n) for _, (n, c, a) in LAYERS],
               loc="upper center", bbox_to_anchor=(0.5, -0.12), ncol=6, fontsize=7, frameon=False)
     fig.tight_layout()
