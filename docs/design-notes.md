@@ -146,6 +146,11 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   from the same coupling, is kept by 40 fF of MIM from DET to Y1: TRIG crosses mid-rail at DET 1.8 to 2.0 V on an
   unpowered 1.1 V/ns edge (1.8 to 1.9 V before) and 2.9 to 3.0 V on a powered 1 V/ns edge (2.6 V before). With the
   resistor alone that trip lagged to DET 4.2 to 4.4 V and the powered peak rose from 8.3 to 10.0 V (release, tt).
+  The powered trip still comes ~0.3 V of DET later than the first cut's: the powered peak is 8.62 to 8.95 V (8.27
+  to 8.53 V before) and VH on the powered pulse 7.61 to 8.07 V (7.10 to 7.64 V; release, every corner), inside the
+  10.5 V row but further from the pending 6.5 V rows. A larger CY buys it back at the cost of the hot plug's
+  margin: 60 fF gives a powered trip at DET 2.69 to 2.80 V, 80 fF 2.58 to 2.70 V with Y1 lifted to 0.66 V by the
+  30 V/us rail at ss_hot (TRIG still 0.08 V), against ~0.4 V at 40 fF (block bench); 40 fF was kept.
 
 ## The fail-safe release: the choice
 
