@@ -3,10 +3,11 @@
 * A weak-inversion beta multiplier (MN1 : MN2 = 1 : 8, Rp in MN2's source) makes Ip = n*Ut*ln(8)/Rp, PTAT.
 * A CTAT share is added to it: a stack of two NMOS diodes fed with Ip puts NS at 2*Vgs, and the follower MN5
 * (at a density far above the stack's) puts X = 2*Vgs(stack) - Vgs(MN5) ~0.26 V across Rc: Ic = X/Rc falls
-* steeply with temperature (about -0.6 %/K). The output IREF = Ip + Ic/5 is nearly flat over temperature, so
-* that V_REF = IREF*R2 (R2 in hold_comparator) tracks R1 and the sense finger's Ron: the holding current stays
-* within its corner budget where a PTAT IREF alone would move +/-27 %. Every resistor is res_high_po, so IREF*R2
-* is a ratio of resistors and does not move with the res corner.
+* steeply with temperature (about -0.6 %/K). The output IREF = Ip + Ic/7 rises with temperature, so that
+* V_REF = IREF*R2 (R2 in hold_comparator) follows the sense finger's Ron, which rises with temperature: with Ic/5
+* (IREF nearly flat) the holding current fell ~18 % from the cold to the hot corners, with Ic/10 it rose ~10 to 17 %
+* (holding, schematic); Ic/7 lies between. Every resistor is res_high_po, so IREF*R2 is a ratio of resistors and
+* does not move with the res corner.
 * The PMOS mirrors (L = 8 um, only gm/gds ~360) are cascoded: the loop's reference side is a stack of two PMOS
 * diodes (PB, PCAS), so IREF and Ip move little with VH from 2.8 to 6.5 V.
 *
@@ -21,7 +22,7 @@
 *
 * Ports: PD (VDD-level CMOS, high = sleep), Q (the latch's output, VH-level), VH (supply, 2.8..6.5 V), VSS,
 *        IBN (a sink of ~Ip for the comparator's own PMOS diode: the loop's gate lines stay inside), IREF (current out of the block into R2
-*        of hold_comparator, ~0.16 uA at tt), READY (VH-level, high when Ip > ~70 % of its settled value).
+*        of hold_comparator, ~0.14 uA at tt), READY (VH-level, high when Ip > ~70 % of its settled value).
 * Sized to: Ip ~0.12 uA at tt (0.10 .. 0.15 uA over -40..125 C); IREF within a few % over temperature; the whole
 *        block ~0.75 uA at tt; wake (READY) within 1 us of EN rising; zero current asleep.
 .subckt bias PD Q VH VSS IBN IREF READY
@@ -47,8 +48,9 @@ xmp1 A1 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.
 xmpc1 NB PCAS A1 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN1: diode, W/L = 4/4 um: ~30 nA/um at 0.12 uA, weak inversion (gmid_nfet L = 4, tt: Vgs ~0.79 V, gm/ID ~18)
 xmn1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MN2: 8 x MN1 (8 fingers of 4 um): dVgs = n*Ut*ln 8 ~85 mV at tt
-xmn2 PCAS NB S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=5.8 as=5.8 pd=41 ps=41
+* MN2: 8 x MN1 (8 fingers of 4 um): dVgs = n*Ut*ln 8 ~85 mV at tt. Junctions: MN1 and MN2 drawn as layout/core.py's
+* ratio_group B|B|B/B|A|B/B|B|B (each unit its own diffusion, the rows' end columns shared with the dummies)
+xmn2 PCAS NB S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=7.54 as=7.54 pd=55.77 ps=55.77
 * Rp: 700 um of res_high_po w = 0.35 um, ~0.70 Mohm: Ip = 85 mV / 0.70 Mohm ~0.12 uA at tt
 xrp S2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 
@@ -81,17 +83,25 @@ xslp_y Y ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 * ---- CTAT share
 * MP3: feeds the stack with ~Ip (uncascoded: the stack's voltage moves with the log of its current only)
 xmp3 NS PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MN3, MN4: the stack, W/L 32/1 each: ~4 nA/sq, deep weak inversion (Vgs ~0.66 V at tt)
-xmn3 NS NS M34 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41 ps=41
-xmn4 M34 M34 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41 ps=41
+* MN3, MN4: the stack, W/L 32/1 each: ~4 nA/sq, deep weak inversion (Vgs ~0.66 V at tt); each 4 fingers of 8 um
+* in one diffusion (3 source columns, 2 drain columns)
+xmn3 NS NS M34 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmn4 M34 M34 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * MN5: the follower, W/L 1/16: ~3 uA/sq at Ic, 2.3 Vgs-decades above the stack: X = 2Vgs - Vgs5 ~0.26 V at tt
 xmn5 PC NS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Rc: 1500 um of res_high_po w = 0.35 um, ~1.5 Mohm: Ic ~0.18 uA at tt, 0.27 uA at -40 C, 0.07 uA at 125 C
 xrc X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1500
-* MP5: the CTAT mirror's diode, 5 units of 4/8 (one shared draw is fine: it sets a ratio with MP6 only)
-xmp5 PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MP5: the CTAT mirror's diode, 7 units of 4/8 against MP6's one (Ic/7), each its own instance and draw (copies
+* made with m share one draw in ngspice; drawn, ten units average theirs)
+xmp5a PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5b PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5c PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5d PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5e PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5f PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5g PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- output: IREF = Ip (MP7) + Ic/5 (MP6), both cascoded
+* ---- output: IREF = Ip (MP7) + Ic/7 (MP6), both cascoded
 xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpc7 IREF PCAS O7 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp6 O6 PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,8 +114,9 @@ xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 p
 * MPR/MPCR: W = 5 um against MP2's 4 um: 1.25 x Ip
 xmpr OR PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xmpcr Y PCAS OR VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* MN2R, RR: copies of MN2 and Rp (their own draws)
-xmn2r Y NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=5.8 as=5.8 pd=41 ps=41
+* MN2R, RR: copies of MN2 and Rp (their own draws); MN2R is 8 fingers of 4 um in one diffusion (5 source, 4 drain
+* columns)
+xmn2r Y NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrr SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 * RY1: Y's inverter with a low threshold (~1 V: weak PMOS 0.42/4, NMOS 2/1): Y is lifted by only 0.25*Ip, so
 * READY does not wait for Y's full swing

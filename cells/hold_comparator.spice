@@ -18,17 +18,22 @@
 * Ports: SNS (sense finger's source), KS (Kelvin source), Q (latch output, VH level), RST (to sr_latch, VH level,
 *        high = reset request), VH, VSS, IBN (bias's sink of ~Ip, feeds the PMOS diode MPD), IREF (bias current in),
 *        READY (from bias).
-* Sized to: V_REF ~10 mV; input offset sigma ~0.9 mV, 14.7 mA of holding current at tt (pair 96/12 um;
-*        apportioned in docs/design-notes.md); tail ~0.35 uA idle, ~1 uA with Q high; lag on a 1.6 mV/us ramp 1 us
-*        or less; return trip ~1.5 to 2.5 mV above the release trip (comparator_dc).
+* Sized to: V_REF ~14 mV at tt; static threshold sigma 14.6 mA of 169.5 mA at tt (8.6 %: pair 96/12 um, every
+*        ratio unit its own instance; apportioned in docs/design-notes.md); tail ~0.35 uA idle, ~1 uA with Q high;
+*        lag on a 1.6 mV/us ramp 1 us or less; return trip ~2.25 to 3.25 mV above the release trip (comparator_dc).
 .subckt hold_comparator SNS KS Q RST VH VSS IBN IREF READY
 
 * ---- R1, R2
-* R1: four 5.73 x 6 um res_high_po in parallel, ~103 ohm (head-dominated: 2 x 59 ohm a piece); ~0.1 mA at 1 A peak
-xr1 SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6 m=4
-* R2: 69 um of res_high_po w = 0.35 um, ~70 kohm: V_REF = IREF*R2 ~10.4 mV at tt. 53 um (~8 mV) put the holding
-* current at 44 / 35 mA (pd 0 / 1) at ss_hot with the 96/12 pair (holding bench), under the 40 mA floor
-xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=69
+* R1: four 5.73 x 6 um res_high_po in parallel, ~103 ohm (head-dominated: 2 x 59 ohm a piece); ~0.1 mA at 1 A peak;
+* four instances, each leg its own draw as drawn (layout/core.py res_group)
+xr1a SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
+xr1b SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
+xr1c SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
+xr1d SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
+* R2: 102 um of res_high_po w = 0.35 um, ~103 kohm: V_REF = IREF*R2 ~14 mV at tt, with the bias's CTAT share at
+* Ic/7 (IREF ~0.145 uA). It centres the corners' holding current between the lowest (ss_hot, pd 1) and the highest
+* (ff_cold, pd 0): docs/design-notes.md. 53 um (~8 mV, Ic/5) put ss_hot at 44 / 35 mA (pd 0 / 1), under 40 mA
+xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=102
 * ---- local inverters: QN = !Q (boost switches), READYB = !READY (hold clamp)
 xqn_p QN Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqn_n QN Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -37,26 +42,38 @@ xrb_n READYB READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.14
 
 * ---- current sources: MPD, the PMOS diode on IBN (~0.11 uA, one unit), and its copies. The tail's copies are
 * units of W/L 1/1 (small gates, so that IBN settles in a fraction of a us after the bias wakes; their mismatch moves
-* the pair's gm only, not the threshold). The copies whose ratio sets the stage-2 balance (MPF0, MP8) are large and
-* long: 64 and 256 um2, sigma 1.5 and 0.75 mV, 4 % and 2 % of current.
+* the pair's gm only, not the threshold). Every unit is its own instance: copies made with m share one mismatch draw
+* in ngspice, where drawn units average theirs (MP8's three units: 6.5 mA of threshold sigma as one draw, 3.7 mA as
+* three). Each unit is one finger in its own diffusion (a ratio group with breaks), so its junctions are its own.
 xmpd IBN IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- stage 1
 * MPT: idle tail, 3 units (~0.35 uA)
-xmpt T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpta T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptb T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptc T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPTB + MPTS: tail boost, 6 more units while Q is high (QN low): ~1 uA in all
-xmptb TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptba TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbb TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbc TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbd TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbe TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmptbf TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpts T QN TB VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MPA, MPB: the input pair, W = 96 um, L = 12 um (1152 um2 each: sigma 0.35 mV a device, 0.5 mV for the pair, ~6 mA
 * of holding current); weak inversion at 0.2..0.5 uA a side. The inputs sit on 100 ohm (SNS) and R2 (V_REF): the
-* gate's ~3 pF on R2 settles in ~0.2 us.
-xmpa DA SNS T VH sky130_fd_pr__pfet_g5v0d10v5 w=96 l=12 nf=8 ad=27.8 as=27.8 pd=102 ps=102
-xmpb O1 IREF T VH sky130_fd_pr__pfet_g5v0d10v5 w=96 l=12 nf=8 ad=27.8 as=27.8 pd=102 ps=102
+* gate's ~3 pF on R2 settles in ~0.2 us. Junctions: drawn as layout/core.py's diff_pair ABBA/BAAB (two rows, two
+* 12 um fingers a place, the source T shared between neighbours): 4 drain and 4 source columns a side.
+xmpa DA SNS T VH sky130_fd_pr__pfet_g5v0d10v5 w=96 l=12 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32
+xmpb O1 IREF T VH sky130_fd_pr__pfet_g5v0d10v5 w=96 l=12 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32
 * MN3A (diode), MN3B: 1:1 mirror load, W/L 2/16: strong inversion (low gm/ID) so that their mismatch counts ~1/3
 * of a weak-inversion load's (1.45 mV a device, ~0.5 mV at the input: the largest share after the pair's, see
 * docs/design-notes.md). A 32/8 load degenerated by 0.4 Mohm counted ~1/6 but its 0.5 pF on DA and the pair's drain
-* asymmetry (DA 0.4 V above O1) cost ~0.3 us of lag.
-xmn3a DA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn3b O1 DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* asymmetry (DA 0.4 V above O1) cost ~0.3 us of lag. A stack of two 2/16 a side (its share ~1/4 of this one's, the
+* same lag) lifted DA by ~0.16 V: at ss_hot with VH at 3 V, DA then sat 0.07 V under the tail node and MPA starved,
+* so the comparator never decided (holding, ss_hot, pd 1: no reset). Drawn as layout/core.py's mirror ABBA (two 1 um
+* fingers a side, the source shared).
+xmn3a DA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3b O1 DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPF0 + MND: a quarter unit (W/L 1/4, ~20 nA) into a diode on O1 (W/L 0.5/2): at the balance MND carries MPF0's
 * current whatever the tail; it bounds O1 to ~+/-100 mV about the balance with a gain of ~(I_tail/2)/I_F0, ~7 idle and
 * ~20 boosted, tau ~0.1 us: O1 never rails, and a decision starts from the balance, not a 0.5 V slew. Larger, matched
@@ -70,7 +87,9 @@ xmnd O1 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145
 * the stage-1 current left in O1 at zero input (the pair's drains at unequal Vsd) sets the balance near zero input
 xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.5 l=2 nf=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
 * MP8: stage-2 current source, 3 units (~0.33 uA), not boosted (the balance of MN6 against MND holds either way)
-xmp8 O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8a O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8b O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8c O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNCL: holds O2 low ("hold") while not READY
 xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
