@@ -1,7 +1,8 @@
 * comparator_lag: the holding comparator's lag on the real holding ramp, with its bias, Q high (boosted).
 *
-* Two copies of bias + hold_comparator on one VH. Both start at V_SNS ~16 mV, the level of the 200 mA the holding
-* bench holds before its ramp (a start nearer the threshold left the last stage stuck after the reference's start-up
+* Two copies of bias + hold_comparator on one VH. Both start at V_SNS ~24 mV, above V_REF at every corner (up to
+* ~17 mV at ff_hot; ~16 mV, the level of the 200 mA the holding bench holds before its ramp, lay under it there), so
+* each starts in "hold" (a start nearer the threshold left the last stage stuck after the reference's start-up
 * overshoot at ff_hot: see docs/design-notes.md). Copy 1 sees V_SNS fall at 0.05 mV/us: the level at which its RST
 * rises is the static threshold vth_mv (its own lag there is ~0.1 mV). Copy 2 sees V_SNS fall at 1.6 mV/us, the
 * rate of the holding bench (a 200 mA limit ramping to zero in 10 us, read on the 1:1000 finger and ~100 ohm):
@@ -22,15 +23,15 @@ rq qi Q 1k
 rpd pdi PD 1k
 
 * V_SNS at R1 ~103 ohm behind 400 ohm: V_SNS ~ 0.205 x the source
-* copy 1: slow ramp, from ~16 mV (t = 10 us) down by 0.05 mV/us to ~2 mV at 290 us
-vs1 s1 0 pwl(0 78m 10u 78m 290u 9.75m)
+* copy 1: slow ramp, from ~24 mV (t = 10 us) down by 0.05 mV/us to ~2 mV at 450 us
+vs1 s1 0 pwl(0 117m 10u 117m 450u 9.75m)
 rs1 s1 SNS1 400
 rk1 KS1 0 0.15
 xb1 PD Q VH 0 IBN1 IREF1 READY1 bias
 xc1 SNS1 KS1 Q RST1 VH 0 IBN1 IREF1 READY1 hold_comparator
 crst1 RST1 0 10f
-* copy 2: 1.6 mV/us from ~16 mV at t = 10 us to ~-4 mV at t = 22.5 us
-vs2 s2 0 pwl(0 78m 10u 78m 22.5u -19.5m)
+* copy 2: 1.6 mV/us from ~24 mV at t = 10 us to ~-4 mV at t = 27.5 us
+vs2 s2 0 pwl(0 117m 10u 117m 27.5u -19.5m)
 rs2 s2 SNS2 400
 rk2 KS2 0 0.15
 xb2 PD Q VH 0 IBN2 IREF2 READY2 bias
@@ -40,7 +41,7 @@ crst2 RST2 0 10f
 .control
 set num_threads=1
 save v(VH) v(SNS1) v(KS1) v(RST1) v(IREF1) v(SNS2) v(KS2) v(RST2) v(IREF2) v(READY2) i(vmi)
-tran 10n 290u
+tran 10n 450u
 let vin1 = v(SNS1) - v(KS1)
 let vin2 = v(SNS2) - v(KS2)
 let vh2 = v(VH)/2

@@ -3,7 +3,7 @@
 * The array's gate sits at VH = 4.5 V (a bench source behind 1 kohm, the end of the holding range where the sense
 * finger's Ron is highest); bias and hold_comparator run from the same 4.5 V with Q high (boosted) and PD high.
 * The drain current is forced by a current-limited source (a PWL current source with the rail's 1 nF) that falls
-* slowly, 160 mA to 40 mA over 400 us (0.3 mA/us, so the comparator's lag costs ~0.3 mA); ihold_static_ma is the
+* slowly, 240 mA to 40 mA over 400 us (0.5 mA/us, so the comparator's lag costs ~0.5 mA); ihold_static_ma is the
 * array current, read by a 0 V source at the VDD pin, when RST crosses VH/2. vsns_mv is V_SNS - V_KS there.
 .param vdd=5
 .param vhold=4.5
@@ -21,8 +21,8 @@ rpd pdi PD 1k
 vq qi 0 pwl(0 0 0.5u 0 0.51u {vhold})
 rq qi Q 1k
 
-* the current-limited drain supply: its limit falls from 160 mA (t = 20 us) to 40 mA (t = 420 us)
-ilim 0 RAIL pwl(0 160m 20u 160m 420u 40m)
+* the current-limited drain supply: its limit falls from 240 mA (t = 20 us) to 40 mA (t = 420 us)
+ilim 0 RAIL pwl(0 240m 20u 240m 420u 40m)
 crail RAIL 0 1n
 vmc RAIL DRN 0
 xarr DRN GATE SNS KS 0 clamp_array
