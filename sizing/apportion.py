@@ -1,7 +1,7 @@
 """Apportioning the holding threshold's mismatch: one device at a time shifted by its kit sigma.
 
 The deck is benches/blocks/comparator_threshold.sp (bias + hold_comparator + clamp_array, VH = 4.5 V, Q high, the
-array's current falling 0.3 mA/us): it prints ihold_static_ma, the array current at which RST rises. For each MOS of
+array's current falling 0.5 mA/us): it prints ihold_static_ma, the array current at which RST rises. For each MOS of
 hold_comparator and bias, and for the sense finger of clamp_array, a copy of its cell puts a voltage source of
 sigma_Vt = A_VT / sqrt(W L) in series with the gate (A_VT from the kit's card: 8.2 mV um nfet, 12 mV um pfet, a
 device; an instance with m > 1 is one draw); each res_high_po gets an ideal series resistor of its kit sigma (the
