@@ -105,7 +105,7 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   -0.5 mV and the lag bench rose only from 0.53 to 0.60 us. The loss is dynamic and was not traced further (the
   pair's ~3 pF on R2's 54 kohm, against KS moving ~3 mV/us on the holding ramp, is the first suspect). Fix for the
   corners: R2 lengthened to 69 um (V_REF ~10.4 mV at tt).
-- **Holding current's mismatch, apportioned (C2, open).** Each device shifted by its kit sigma at a time
+- **Holding current's mismatch, apportioned (C2, first round).** Each device shifted by its kit sigma at a time
   (sizing/apportion.py on benches/blocks/comparator_threshold.sp: bias, comparator and clamp array, VH = 4.5 V,
   Q high, tt; the shift of the static threshold in array current; sigma from the kit's card, 8.2 mV um nfet and
   12 mV um pfet a device, one draw for an instance with m > 1, and the kit's res_high_po head and body spreads).
@@ -142,11 +142,99 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   matched source (three separate 1/1 instances alone take it from 6.5 to ~3.7 mA); the 2/16 load as a longer
   stack; MND; MP2 and MP7 at 8/16 (same W/L, half the spread) once the bias's wake and start-up are checked with
   their larger gates.
-- **Corners of the holding current (open).** holding, schematic, pd 0 / 1: tt 83.3 / 74.0, ss_cold 71.3 / 64.3,
+- **Corners of the holding current (first round).** holding, schematic, pd 0 / 1: tt 83.3 / 74.0, ss_cold 71.3 / 64.3,
   ss_hot 62.9 / 52.9, ff_cold 103.9 / 98.5, ff_hot 88.4 / 78.1 mA: inside 40 to 150 mA, but not re-centred on 75 to
   125 mA (ss_hot and ss_cold at pd 1 are under 75). The 9 to 10 mA between pd 0 and pd 1 comes with VH at the
   release (3.7 to 3.9 V at pd 0, 2.9 to 3.3 V at pd 1), which raises the sense finger's Ron; the spread ff_cold /
   ss_hot (~1.9) is wider than 125 / 75, so a change of V_REF alone cannot re-centre it.
+- **Copies made with m: one mismatch draw for several drawn units (C2, second round).** MP8's m = 3 (and the tail's
+  MPT m = 3 and MPTB m = 6, the bias's MP5 m = 5, R1's m = 4) drew one threshold shift for the whole copy in ngspice,
+  where three drawn units average three: MP8's share of the static threshold's sigma read 6.5 mA as one draw. Fix:
+  every unit that sets a ratio or a balance is its own instance (the same currents: comparator_lag at tt, a plain
+  ngspice run through sizing/kit.py, read 0.768 us before and after); MP8's three units now give 3 x 2.14 mA, rss 3.7
+  mA.
+- **A stacked mirror load starved the input pair at low VH.** A load of two 2/16 in series a side (the same lag, 0.767
+  us at tt, the same plain run; each side's share 2.7 and 1.3 mA against 5.5 mA for the single 2/16) lifted DA by
+  ~0.16 V. In the holding bench at ss_hot, pd 1, the latch then never reset (ihold_ma 0): with VH at ~3 V the tail
+  node sat at 1.38 V and DA at 1.32 V, so MPA had 0.07 V across it (comparator_threshold with VH = 3.0 V, ss_hot, at
+  40 mA of array current: RST low with V_SNS at 4.8 mV, ~10 mV under V_REF). The single 2/16 load (drawn ABBA, two 1
+  um fingers a side) was put back: DA 1.15 V against T 1.38 V there, and RST high. A load that matches better needs
+  the headroom first (a lower DA, or the tail node lifted).
+- **A larger MND pushed the lag to 1.4 us.** MND 1/4 with MN6 17/4 (the same W/L, 4x the area, sigma 4.1 mV in place
+  of 8.2) read comparator_lag 1.41 us at tt against 0.77 us (the same plain run): O1's time constant is its
+  capacitance (mostly MN6's gate) over MND's gm, and MND's gm is fixed by its current in weak inversion, so its share
+  and the lag trade against each other through MN6's area. MND stays 0.5/2.
+- **A larger PB mirror with the Ic/10 share failed to start numerically at ss_hot.** MP1, MP2, MP3, MP7 at 8/16 (and
+  MPR 10/16: the same W/L, 4x the area) took MP2's share from 4.4 to 2.2 mA and MP7's from 2.8 to 1.4 mA
+  (apportioning, tt). With MP5 at 10 units as well, the holding deck at ss_hot stopped at 0.45 us of the power-up
+  ("Timestep too small", at the PD pin and the latch's QB, pd 0 and 1); either change alone ran (the same deck to 1.5
+  us). The PB mirror was left at 4/8 for this round; it is the largest share now (below).
+- **Corners re-centred with the CTAT share (C2, second round).** With IREF nearly flat over temperature (Ic/5) the
+  holding current fell from the cold to the hot corners by ~18 % (ss_hot 52.9 against ss_cold 64.3 mA at pd 1), while
+  the sense finger's Ron rises with temperature: the corners spread ~1.9 (ff_cold / ss_hot). Fewer CTAT units into
+  IREF give a V_REF that rises with temperature: with Ic/10 (R2 105 um) the hot corners came out 10 to 17 % above the
+  cold ones (holding, schematic, corrected reading, pd 0 / 1: ss_cold 77.8 / 74.3, ss_hot 94.8 / 86.6, ff_cold 113.6 /
+  112.3, ff_hot 128.7 / 122.1 mA); Ic/7 lies between. Now (Ic/7, seven MP5 units; R2 102 um), holding, schematic, pd 0
+  / 1, the current at the last time point where the gate is still above 0.99 VH (a local copy of the bench; the
+  bench's own reading, at the last point before the gate falls under 0.8 VH, in brackets):
+
+  | corner | pd 0 (mA) | pd 1 (mA) | VH there, pd 0 / 1 (V) |
+  |---|---|---|---|
+  | tt | 110.2 (114.6) | 103.8 (103.7) | 4.07 / 3.35 |
+  | ss_cold | 88.9 (95.2) | 85.4 (88.3) | 3.92 / 3.37 |
+  | ss_hot | 94.9 (96.2) | 86.7 (84.3) | 3.98 / 3.19 |
+  | ff_cold | 125.1 (131.4) | 124.4 (126.6) | 4.14 / 3.51 |
+  | ff_hot | 127.9 (129.1) | 120.9 (115.1) | 4.02 / 3.15 |
+
+  85.4 to 127.9 mA: a spread of 1.50 (1.96 before), inside 40 to 150 with the ends at ss_cold pd 1 and ff_hot pd 0.
+  The lowest corner is now ss_cold and the highest ff_hot, not ss_hot and ff_cold, where the two corner mismatch rows
+  stand. The 0.8 VH reading is up to 6.3 mA higher at the cold corners at pd 0 (the bump during the gate's collapse)
+  and up to 5.8 mA lower at the hot corners at pd 1, where the current still falls over the last points.
+- **Holding current's mismatch, second round (C2, open).** sizing/apportion.py on comparator_threshold.sp (tt, VH =
+  4.5 V, Q high; its ramp now starts at 240 mA, above the larger threshold), the largest shares:
+
+  | device | cell | W x L (um) | shift (mA) | share |
+  |---|---|---|---|---|
+  | MP2 (PB diode) | bias | 4 x 8 | 6.42 | 19.3 % |
+  | MN3B, MN3A (mirror load), each | hold_comparator | 2 x 16 (2 fingers) | 5.29, 5.23 | 13.1, 12.8 % |
+  | MND (O1's diode) | hold_comparator | 0.5 x 2 | 5.21 | 12.7 % |
+  | MPA, MPB (input pair), each | hold_comparator | 96 x 12 | 4.36, 4.35 | 8.9 % |
+  | MP7 (Ip copy to IREF) | bias | 4 x 8 | 4.15 | 8.1 % |
+  | MN1 (beta multiplier) | bias | 4 x 4 | 2.46 | 2.8 % |
+  | MP8A, MP8B, MP8C (stage-2 source), each | hold_comparator | 1 x 1 | 2.14 | 2.1 % |
+  | MPF0 (O1's quarter unit) | hold_comparator | 1 x 4 | 2.12 | 2.1 % |
+  | MP1 (loop mirror) | bias | 4 x 8 | 1.95 | 1.8 % |
+  | MN6 (stage 2) | hold_comparator | 8.5 x 2 | 1.27 | 0.8 % |
+  | MPTB (tail boost, 6 units), MPT (3 units), each | hold_comparator | 1 x 1 | 0.34, 0.35 | 0.06 % |
+  | root-sum-square | | | 14.6 mA of 169.5 (8.6 %) | |
+
+  The relative sigma of the static threshold fell from 12.0 to 8.6 %: the offset terms (the pair, the load, MND, stage
+  2) stay in mV while V_REF rose from 10.4 to ~14.4 mV, and MP8's three draws average. The bias's PB mirror (MP2, MP7,
+  MN1: 30 %) moves IREF itself and so scales with the threshold.
+
+  The 12-sample holding run at tt (holding, schematic, the local copy's 0.99 VH reading; the bench's 0.8 VH reading in
+  brackets): pd 0, 89.7 to 124.0 mA, mean 108.1, sigma 13.2 (94.5 to 126.8, sigma 12.6); pd 1, 84.7 to 119.2 mA, mean
+  101.2, sigma 13.6 (85.0 to 118.0, sigma 13.3): 12 to 13 % of the mean, against 21 to 24 % in the first round.
+  Against the goal (mean from each corner, sigma from this run): the low side holds (ss_cold pd 1: 85.4 - 3 x 13.6 =
+  44.6 mA; ss_hot pd 1: 45.9 mA), the high side does not (ff_hot pd 0: 127.9 + 3 x 13.2 = 167.4 mA; ff_cold pd 0 164.6
+  mA). Centred for equal margins (R2 ~91 um: corners ~76 to ~114 mA) both ends would miss by a few mA at this sigma:
+  the goal needs sigma near 11 mA or less, or a narrower corner spread (now 1.50). The corner mismatch rows, run once
+  each (holding, 12 samples, schematic; the sign-off's statistic on the bench's 0.8 VH reading, the 0.99 VH reading in
+  brackets): holding_current_mismatch_ss_hot met, mean - 3 sigma 47.9 mA at pd 1 (mean 81.0, sigma 11.0; [82.9, 11.8:
+  47.4]) and mean + 3 sigma 124.4 mA at pd 0 (94.7, 9.9; [92.7, 10.0: 122.7]); holding_current_mismatch_ff_cold
+  missed, mean + 3 sigma 185.0 mA at pd 0 (mean 130.0, sigma 18.3, samples 103.7 to 151.8; [124.5, 18.7: 180.6]) and
+  179.0 mA at pd 1 (124.0, 18.3; [122.7, 18.9]); its lower bound 69.1 mA. The sigma grows from hot to cold, 10 to 12
+  mA at ss_hot, 13 to 14 at tt, 18 to 19 at ff_cold: the weak-inversion devices whose current errors set stage 2's
+  balance (MND, MP8, MPF0) and the bias's mirror give dI/I = dVt / (n Ut), larger as Ut falls, and their shares were
+  apportioned at 27 C only. ff_hot (not run with mismatch) has the highest corner mean (127.9 mA, pd 0). Next by
+  share: the PB mirror (MP2, MP7, and MP1, MP3, MPR with them) at 8/16 once its numerical start at ss_hot is
+  understood; the load and MND, both bound by headroom and lag (above); more stage-1 current while Q is high, within
+  the comparator_dc row's 4 uA (3.04 uA at ff_hot now).
+- **Comparator rows after the second round** (schematic, sign-off runs unless said). comparator_lag: 0.58 (tt), 0.82
+  (ss_cold), 0.79 (ss_hot), 0.50 (ff_cold), 0.62 us (ff_hot). comparator_dc: mid_us 0 to 0.0015 us; ivh_max_ua 1.42
+  (ss_cold) to 3.04 uA (ff_hot); trips -0.25 to -1.75 mV ("below") and +0.75 to +2.5 mV ("hold"). wake: 2.05 (ff_hot)
+  to 3.21 us (ff_cold). startup: ratio_min 0.9991 (ss_cold) to 1.000; IREF 0.123 (ss_cold), 0.140 (tt, ss_hot), 0.145
+  (ff_cold), 0.170 uA (ff_hot). standby at tt: 1.41 uA PD low, 0.021 uA PD high.
 - **The holding reading moves with the largest step (open, holding bench).** holding, release and cycle at tt, pd 0
   and 1, were run once with a 10 ns largest step in place of 1 ns (local copies of the decks, plain ngspice with the
   sign-off's options). release and cycle gave the same figures (iclamp_late_ma 0.00148 / 0.0000438 mA, recover_us
@@ -180,6 +268,12 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   0.9 still read 4.3 mA at ss_cold (pd 1), and the first time point past the gate's fall read 3.8 mA in a
   mismatch sample at tt, where the step was coarse. Fix: the bench reads the current at the last time point before the array's gate first falls below
   0.8 VH, from 1 us after the set.
+- **Block benches started under the larger V_REF.** With V_REF raised to ~14 mV at tt (~16.4 mV at ff_hot, ~19.4 mV
+  with the return step added), comparator_lag's copies started at V_SNS ~16 mV, under V_REF at ff_hot, so copy 1
+  never rose (lag not measured), and comparator_dc's first run (V_SNS ~16 mV) read V_REF in "below", step added, so
+  the staircase never went under it (trips not measured, ff_hot); comparator_threshold's ramp began at 160 mA, under
+  the 169.5 mA threshold at tt. Fix: the lag copies start at ~24 mV, the DC bench's first run at ~28 mV, the
+  threshold ramp at 240 mA.
 - **Wake-up timed on READY alone.** READY rises at 70 % of I_REF, 0.03 us after PD falls; V_REF comes within
   5 % of its settled value only ~3 us later (wake, every corner). Fix: wake-up is timed until
   READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled (3.09 us at tt).
