@@ -18,6 +18,9 @@ rpdh rail pdpin {pd > 0.5 ? 1k : 1e12}
 rpdl pdpin 0 {pd > 0.5 ? 1e12 : 1k}
 xdut vddpin 0 pdpin reengageclamp
 bqn qn 0 v = v(xdut.vh) > 0.5 ? v(xdut.xcore.q) / v(xdut.vh) : 0
+* 1 fF from every node to ground (ngspice's cshunt): without it the transient stalled in the power-up at ff_hot
+* ("timestep too small"), as on the powered fixture (benches/fixtures/powered_rail.spice)
+.option cshunt=1e-15
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.vh) v(xdut.det) v(xdut.xcore.trig) v(qn) v(set)

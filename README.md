@@ -7,10 +7,13 @@ through the whole discharge until its own current, read on a 1:1000 sense finger
 node VH, a 20 pF MIM reservoir charged from the rail through an n+/p-well diode, because the latched clamp pulls a
 current-limited rail to tens of millivolts. Ports: VDD, VSS, PD (high = sleep).
 
-This release is the whole macro in transistors, schematic only: every block of the plan, benched at every corner.
-The core's layout is begun (the driver and the held diode are drawn and signed off on their own in
-signoff/core.toml); the other four blocks' layout, the behavioural model, the planted faults and the datasheet are
-not built yet (signoff/pending).
+This release: the whole macro in transistors with the review's repairs (a fail-safe release below V_UV, the Schmitt's
+trip on DET, a comparator whose output never rests between the rails, separate matched units), and every block of
+the core drawn with gdstk (layout/core.py) and signed off on its own (signoff/core.toml: DRC clean in the kit's
+KLayout deck and Magic's full rules, LVS matched, one row a block at every corner, extracted). The system benches
+simulate the Schmitt, latch, driver and held diode extracted (capacitance); the comparator and the bias are drawn but
+still simulated from their schematics (signoff/pending, core_layout), and the detector, reservoir and array are
+schematic. The behavioural model, its fault and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -24,7 +27,8 @@ not built yet (signoff/pending).
   (gate ARM)      ▼                                                │               └──┬────────┬─────┘
        │DET   schmitt ─TRIG─► sr_latch ─Q─► driver (NOR of Q and TRIG, 4 stages) ─GATE  SNS  KS
        └────► (on VDD)        set-dominant,  │Q, QA, ARM                            │     │ Rbus_s
-                              min on-time    │                                      │    VSS
+                              min on-time,   │ (release below V_UV once the on-time │    VSS
+                              fail-safe      │  has run out and TRIG is low)         │
                                  ▲ RST       ▼ EN = !PD | Q                         │
                        hold_comparator ◄── bias (beta multiplier + CTAT share,     │
                        R1 SNS─KS, R2 IREF─KS    start-up, READY) ◄── PD            │

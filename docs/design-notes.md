@@ -31,6 +31,14 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   kit's diode_pw2nd_05v5 carries rs = 981e-12 divided by its area, ~4e-11 ohm for 25 um2; its 2.5e10 S in the
   matrix leaves rounding errors of microamps in the currents at 5 V. Fix: rs_int = 0 on the instance, as the kit's
   own ESD variant of the same diode sets it. Standby at tt then reads 1.40 uA (PD low) and 0.021 uA (PD high).
+- **The power-up stalled at ff_hot.** With the second round's bias and comparator and the drawn latch, every bench
+  that powers the macro up (release, holding, cycle, long_hold, false_trigger, wake; hot_plug too) stopped at
+  ff_hot 0.37 us into the supply's ramp ("timestep too small", the rail at 0.10 V; the nodes named were the latch's
+  on-time NOR stack, PD's pin and the sources' branches), at one pd or both, on the schematic as well as extracted.
+  No print step (0.1 or 0.2 ns), largest step, truncation tolerance (trtol 0.5 to 3), gmin, method or node shunt
+  resistance (rshunt) cured it for both pd; ngspice's cshunt of 1e-16 to 1e-14 F (a capacitor from every node to
+  ground) did. Fix: `.option cshunt=1e-15` in the powered and stiff fixtures and the hot-plug deck; 1 fF is under the
+  wiring of any node of the drawn core.
 - **.meas results were not vectors in the control block.** Netlist `.meas` lines ran after the control block's
   `run`, so the control block's arithmetic found no vector. Fix: every bench measures inside its control block.
 

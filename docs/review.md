@@ -26,3 +26,24 @@ has both.
 | S2 | At release the bypass PMOS (gate on Q) dumps VH into the collapsed rail, and the re-arm shunt loses its supply. | holding (retriggers) and cycle at every corner; cells/sr_latch.spice and cells/held_diode.spice | The bypass's gate is QA = Q OR ARM, made on VH: the bypass stays off through the re-arm window. retriggers = 0; cycle recovers in at most 4.23 us at a 29 mA limit. | held for the plan; fixed |
 | S3 | The VH limiter cannot hold 6.5 V when a powered rail is hit, and TRIG, on the rail, puts 8 V on latch gates. | release, every corner (vh_max_v, gate_max_v); project row powered_gate_max added | VH 7.64 V and gates 7.64 V at ss_hot against 6.5 V | held; still open, listed in signoff/pending |
 | S4 | Wake-up timed until READY accepts a reference still 30 % low. | wake, every corner: timed until READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled | 3.01 to 3.31 us, set by V_REF (READY at 0.03 us) | held for the plan; fixed in the bench |
+
+## Review of the first cut (C1 to C6) and of the revised plan (V1 to V5)
+
+Figures from the whole sign-off run of this release (`signoff run signoff/reengageclamp.toml`, CI) unless a block
+bench or another run is named. The Schmitt, latch, driver and held diode are simulated extracted (capacitance) in
+every system bench; the comparator and the bias are simulated from their schematics (both are drawn and signed off
+in signoff/core.toml; see C2 and core_layout in signoff/pending).
+
+| id | finding | run that shows it | figure now | state |
+|---|---|---|---|---|
+| C1 | The latch could hold the array on when its control cannot act (a long hold; a hot plug at ss_hot and ff_hot): a latch-up. | long_hold and hot_plug, every corner, pd 0 and 1 (rows long_hold_recovery, hot_plug_recovery); long_hold prints the endurance | LONG_HOLD_FIG; HOT_PLUG_FIG. First cut (schematic): long_hold failed at every corner at pd 0 and at ss_cold and ss_hot at pd 1 (the clamp still carried 20 mA, rail 14 to 36 mV); hot_plug failed at ss_hot and ff_hot (rail at 0.54 and 0.91 V with 29 mA in the clamp). Fix: the fail-safe release below V_UV in the latch (a bias-free detector run from Q, through the reset stack after the on-time) and the Schmitt's Y1 pull-down a resistor (V2). | closed |
+| C2 | The holding current's mismatch sigma (19 mA) is not the input pair's. | the apportioning bench (sizing/apportion.py on comparator_threshold.sp, tt; table in docs/design-notes.md); holding_current_mismatch (tt), holding_current_mismatch_ss_hot and _ff_cold (3 sigma) | apportioned: rss 14.6 mA of a 169.5 mA static threshold at tt after the second round (the bias's PB mirror 19 %, the comparator's mirror load 26 %, MND 13 %, the pair 18 %); MISMATCH_FIG | open: mean +/- 3 sigma not inside 40 to 150 mA at every corner (signoff/pending) |
+| C3 | The comparator's last stage could rest between the rails. | comparator_dc (block bench, DC staircase, every corner; rows comparator_no_mid_rest, comparator_no_crowbar_rest); holding, release and cycle at tt with a 10 ns largest step | CMPDC_FIG. 10 ns against 1 ns largest step (tt, local copies of the decks): release and cycle the same to the digits printed; holding 76.07 / 70.80 mA against 76.25 / 73.66 mA (pd 0 / 1), no sample flipped. | closed |
+| C4 | The oxide figure read VH and TRIG only. | release, every corner: gate_max_vh_v and gate_max_rail_v (benches/gate_stress.py, every core device) | GATE_FIG | open: powered_vh_max and powered_gate_max in signoff/pending, one attempt recorded (docs/design-notes.md) |
+| C5 | path_ns over its 2.5 ns budget. | discharge, fast_edge (printed) | PATH_FIG | budget kept as written, missed; peaks far inside the rows |
+| C6 | The discharge stretch row was never measured. | the sign-off's stretch line for discharge_peak_stretch | STRETCH_FIG | closed (lock copied again) |
+| V1 | A release below V_UV during an unpowered discharge. | discharge and fast_edge print the lowest VH from the trip to the pulse's end and Q at the end (rows discharge_latched_to_end, fast_edge_latched_to_end) | V1_FIG | closed |
+| V2 | The Schmitt's fix must be on DET, not the rail's level. | hot_plug every corner; schmitt_thresholds (core, extracted: V_T+ at VDD = {vdd} and with VDD = DET); discharge and fast_edge peaks | V2_FIG | closed |
+| V3 | The holding bench could read the droop, not the holding current. | holding: vh_margin_v (VH at the comparator's release less V_UV, read in a second hold of the same run), every corner and the 12-sample mismatch run | V3_FIG | open at the ends listed in signoff/pending |
+| V4 | A symmetric hysteresis would move the release trip down. | comparator_dc: both trip points | the hysteresis source acts only while the output says "below" (on the return to "hold"); TRIP_FIG | closed |
+| V5 | The model's parameter list could not reach 5 %. | model_agreement | the model is not built yet | open (signoff/pending) |
