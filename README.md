@@ -37,39 +37,51 @@ schematic. The behavioural model, its fault and the datasheet are not built yet 
 
 ## Results
 
-Every figure is from the schematic (no block is drawn), with estimated wire loads, from the last whole sign-off run
-(`signoff run signoff/reengageclamp.toml`); the bench and corner are named beside each. Corners: tt (5.0 V, 27 C),
-ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C), ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), with the kit's
-resistor and capacitor corners high at ss and low at ff. pd = 0 and 1 gave the same figures to the digits shown
-unless both are given.
+Figures from this release's sign-off runs: the whole run of `signoff run signoff/reengageclamp.toml` (CI's command)
+for discharge, fast_edge, comparator_dc, comparator_lag, startup and the holding mismatch samples, and one-bench runs
+(`signoff sim signoff/reengageclamp.toml BENCH`) for the benches whose fixtures took ngspice's cshunt (release,
+cycle, holding, false_trigger, wake, standby); where a figure predates that option it says so. View: the Schmitt,
+latch, driver and held diode extracted (capacitance), the comparator, bias, detector, reservoir and array schematic
+("extracted core" below means that mix). Corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C),
+ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitors high at ss and low at ff; pd 0 and 1.
 
-| row | limit | figure (bench, corner) | state |
+| row | limit | figure (bench, view) | state |
 |---|---|---|---|
-| Discharge peak, 1 A, 10 ns rise | at most 7.5 V | 3.51 (tt), 3.49 (ss_cold), 3.84 (ss_hot), 4.60 (ff_cold), 3.57 V (ff_hot), discharge | met |
-| Discharge plateau current | 1 A or more | 1.12 A (tt), 1.11 to 1.19 A over corners, discharge | met |
-| Fast-edge peak, 1 A, 1 ns rise | at most 9 V | 3.51 (tt) to 4.57 V (ff_cold), fast_edge | met |
-| path_ns, DET at V_T+ to 1.05 A, 10 ns rise | 2.5 ns budget | 3.31 (tt), 3.49 (ss_cold), 4.31 (ss_hot), 1.27 (ff_cold), 2.61 ns (ff_hot), discharge | budget missed (peaks far inside the row) |
-| path_ns, 1 ns rise | | 1.92 (tt), 1.49 (ss_cold), 3.15 (ss_hot), 1.06 (ff_cold), 2.44 ns (ff_hot), fast_edge | printed |
-| Release: clamp current 10 to 40 us after the pulse | at most 1 mA | 0.0015 (tt) to 0.0068 mA (ff_hot), release | met |
-| Release: lowest rail | at least 4.5 V | 5.50 V at every corner, release | met |
-| Powered peak, 1 ns pulse on 5.5 V | at most 10.5 V | 8.27 (tt) to 8.53 V (ss_hot), release | met |
-| VH on the powered pulse (powered_vh_max) | at most 6.5 V | 7.29 (tt) to 7.64 V (ss_hot), release | missed, pending |
-| Largest core gate on the powered pulse (powered_gate_max) | at most 6.5 V | 7.29 (tt) to 7.64 V (ss_hot; TRIG reaches 7.34 V), release | missed, pending |
-| Holding current | 40 to 150 mA | tt 78.7 / 70.0 (pd 0 / 1); ss_cold 62.5 / 56.5; ss_hot 59.2 / 51.8; ff_cold 96.6 / 92.4; ff_hot 90.6 / 79.9 mA, holding | met |
-| Holding current, 12-sample mismatch at tt | 40 to 150 mA | pd 0: 50.6 to 108.0 mA (mean 74.7, sigma 19.2); pd 1: 44.1 to 98.4 mA (mean 66.9, sigma 18.6), holding | met |
-| Latched 6 us after the set at 200 mA | Q high | at every corner and pd, holding | met |
-| Retriggers after the release | 0 | 0 at every corner and pd, holding | met |
-| No false trigger | at most 1 mA | 0.13 (ff_hot) to 0.43 mA (ss_cold), false_trigger | met |
-| Standby, PD low, 5 V | at most 3 uA | 1.40 uA (tt), standby | met |
-| Standby, PD high, 5 V | at most 0.3 uA | 0.021 uA (tt), standby | met |
-| Stretch: PD high at 125 C | at most 1 uA | 1.71 uA (tt process, 125 C), standby | missed (stretch: the array's leakage) |
-| Wake-up, PD falling to a valid comparator | at most 20 us | 3.09 (tt), 3.01 (ss_cold) to 3.31 us (ss_hot), wake | met |
-| Main function at typical | at most 10 us | 3.86 / 3.89 us (pd 0 / 1, tt), cycle | met |
-| Main function at every corner | at most 10 us | 2.99 (ff_cold) to 4.23 us (ss_cold), cycle | met |
-| Bias start-up | at least 0.9 | 0.999 (ss_cold) to 1.000, startup | met |
-| Comparator lag on the 1.6 mV/us ramp | at most 1 us | 0.53 (tt), 0.42 (ff_cold) to 0.71 us (ss_cold), comparator_lag (block bench) | met |
-| Model agreement | at most 5 % | not measured: the model is not built | pending |
-| Stretch: discharge peak at most 6.5 V | at most 6.5 V | 4.60 V worst (discharge, ff_cold); the sign-off command leaves this stretch row unmeasured because the discharge deck has no {vdd} (its rail is unpowered) | printed as not measured |
+| Discharge peak, 1 A, 10 ns rise | at most 7.5 V | 3.29 (ff_cold) to 3.85 V (ss_hot), discharge, extracted core | met |
+| Discharge stretch | at most 6.5 V | 3.85 V worst, discharge | met (stretch) |
+| Latched through the discharge (Q / VH at the pulse's end) | at least 0.9 | 1.00 at every corner; lowest VH from the trip 2.03 (ff_cold) to 2.49 V, discharge | met |
+| Fast-edge peak, 1 ns rise | at most 9 V | 3.31 (ff_cold) to 3.85 V (ss_hot), fast_edge | met |
+| path_ns, DET at V_T+ to 1.05 A (budget 2.5 ns) | | 2.31 (ff_hot) to 4.35 ns (ss_hot), discharge; 0.65 to 2.71 ns, fast_edge | budget missed, printed |
+| Release: clamp current 10 to 40 us after the pulse | at most 1 mA | 0.0026 mA worst (ss_hot), release | met |
+| Release: lowest rail | at least 4.5 V | 5.50 V, release | met |
+| Powered peak | at most 10.5 V | 9.40 (ff_cold) to 9.71 V (ss_hot), release | met |
+| VH on the powered pulse | at most 6.5 V | 8.41 to 8.85 V, release | missed, pending |
+| Largest gate-oxide voltage on the powered pulse | at most 6.5 V | VH domain 8.56 to 9.66 V, rail domain 9.34 to 9.66 V, release (whole run, before cshunt) | missed, pending |
+| Holding current | 40 to 150 mA | 87.0 (ss_cold, pd 1) to 121.8 mA (ff_cold, pd 1), holding; Q held 6 us after the set, no retrigger, every corner | met |
+| Holding current, 12-sample mismatch at tt | 40 to 150 mA | pd 0: 78.3 to 128.4 mA (mean 109.1, sigma 14.3); pd 1: 75.0 to 125.3 mA (mean 105.9, sigma 14.6), holding (whole run, before cshunt) | met |
+| Holding mismatch at ss_hot and ff_cold, mean +/- 3 sigma | 40 to 150 mA | ss_hot 47.9 to 125.4 mA; ff_cold about 185 mA high (12 samples each, one-bench runs on the schematic comparator) | ss_hot met; ff_cold missed, pending |
+| VH's margin over V_UV at the holding release | at least 0.3 V | 0.905 (ss_cold, pd 1) to 2.26 V, holding; 1.005 V least in the tt mismatch run | met |
+| Long hold, then a 20 mA supply: recovery | at most 10 us | 0 us at every corner (released before the step; the fail-safe's endurance at 100 mA 23 to 37 us), long_hold, schematic core before the layout | met |
+| Hot plug, 29 mA supply stepping to vdd | at most 20 us | 0.14 to 0.17 us, hot_plug (ss_hot, ff_hot extracted Schmitt; every corner on the schematic) | met |
+| No false trigger | at most 1 mA | 0.41 mA worst (ss_cold), false_trigger | met |
+| Standby, PD low / high, 5 V, tt | 3 / 0.3 uA | 1.408 / 0.021 uA, standby | met |
+| Stretch: PD high at 125 C | at most 1 uA | 1.72 uA, standby | missed (stretch: the array's leakage) |
+| Wake-up | at most 20 us | 2.17 (ss_hot) to 3.21 us (ff_cold), wake | met |
+| Main function at tt / every corner | at most 10 us | 4.16 / 4.12 us (tt, pd 0 / 1); 3.14 (ff_cold) to 4.50 us (ss_cold), cycle | met |
+| Bias start-up | at least 0.9 | 0.9991 (ss_cold) to 1.000, startup | met |
+| Comparator lag, 1.6 mV/us ramp | at most 1 us | 0.08 (ff_cold) to 0.84 us (ss_cold), comparator_lag, schematic | met |
+| Comparator never between the rails; VH current | mid_us at most 1 us; 4 uA | 0.0014 us worst; 1.42 to 3.04 uA; trips -1.75 to -0.25 mV to "below", +0.75 to +2.5 mV back to "hold", comparator_dc | met |
+| Model agreement | at most 5 % | the model is not built | pending |
+
+The drawn core's own sign-off (`signoff run signoff/core.toml`, every block extracted): DRC zero and LVS matched for all
+six blocks; driver_delay 0.39 to 0.67 ns (at most 1.6), held_diode_drop 0.82 to 0.96 V (at most 1.0), schmitt_vtp and
+schmitt_vtp_unpowered 2.61 to 3.04 V (2.5 to 3.2), latch_ontime 2.31 to 4.08 us (1.5 to 5), bias_ready 0.047 to
+0.094 us (at most 10), all met; comparator_alone_lag 1.10 to 1.32 us against 1 us, missed (pending). The planted
+faults (driver_via_dropped in the layout, array_digit_dropped in the array) are caught.
+
+![The drawn core](docs/core_layout.png)
+
+(docs/core_layout.png, made by `make layout-png` from build/gds.)
 
 The design review's findings and the second review's cases, each with its run and state, are in docs/review.md;
 each design failure met, with its cause and fix, in docs/design-notes.md.
@@ -78,7 +90,7 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
 
 - `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed
   off; `SIGNOFF OPEN` or `SIGNOFF FAIL` is not. This release ends `SIGNOFF OPEN` (not signed off): everything that
-  fails stands in signoff/pending (the powered VH and gate voltages, the model), and CI prints that list.
+  fails stands in signoff/pending, and CI prints that list.
 - ngspice 45, the SKY130 kit under $PDK_ROOT (sky130A), Python 3 with numpy, scipy, matplotlib and pytest (installed
   into build/venv by `make venv`).
 
@@ -91,7 +103,8 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
     make layout-png  # docs/core_layout.png: every drawn block of the core at one scale (layout/plot.py)
 
 `make bench BENCH=holding CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what the project uses and
-runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the whole CI run about 13 minutes.
+runs `make test`. The whole sign-off now runs ~80 holding runs (the tt, ss_hot and ff_cold mismatch rows) and the
+  100 us long-hold bench: on 8 cores it takes about an hour, over the 30 minutes aimed at (not yet cut).
 
 ## Files
 
@@ -108,9 +121,11 @@ runs `make test`; on 8 cores the sign-off part took 570 s of simulation and the 
 - layout/core.py: the core's blocks drawn as rectangles with gdstk, with its device helpers (5 V MOS, tap rings,
   MIM, res_high_po legs, the n+/p-well diode in deep n-well, the vertical PNP) and its matched groups in guard
   rings (diff_pair common-centroid, mirror interdigitated, ratio_group for the 1:8, res_group for R1 and R2 side by
-  side, all with dummies). Drawn so far: driver and held_diode, signed off in signoff/core.toml (block rows
-  driver_delay and held_diode_drop, extracted, every corner; the planted fault driver_via_dropped, caught by LVS).
+  side, all with dummies). All six blocks are drawn and signed off in signoff/core.toml (one block row each, extracted, every
+  corner; the planted layout fault driver_via_dropped is caught by LVS); layout/held_extraction.py gives the held
+  diode's extraction the schematic's rs_int=0.
   layout/plot.py draws docs/core_layout.png (generated).
 - signoff/: the configuration, the locked limits copy (never edited) and the pending list.
-- tests/: pytest on the sizing scripts' measurement code.
+- tests/: pytest on the project's measurement code (sizing scripts, the oxide-stress reader gate_stress.py, the
+  held diode's extraction); tests/cases/ (project-written inputs), tests/faults/ (the planted faults' patches).
 - docs/: design notes and the review table.
