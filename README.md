@@ -67,7 +67,7 @@ ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitor
 | Standby, PD low / high, 5 V, tt | 3 / 0.3 uA | 1.408 / 0.021 uA, standby | met |
 | Stretch: PD high at 125 C | at most 1 uA | 1.72 uA, standby | missed (stretch: the array's leakage) |
 | Wake-up | at most 20 us | 2.17 (ss_hot) to 3.21 us (ff_cold), wake | met |
-| Main function at tt / every corner | at most 10 us | 4.16 / 4.12 us (tt, pd 0 / 1); 3.14 (ff_cold) to 4.50 us (ss_cold), cycle | met |
+| Main function at tt / every corner | at most 10 us | 4.20 / 4.17 us (tt, pd 0 / 1); 4.14 to 4.55 us at the ss corners, cycle (the ff corners 3.14 us and up in the whole run before the cshunt option; their one-bench runs unfinished at this release) | met |
 | Bias start-up | at least 0.9 | 0.9991 (ss_cold) to 1.000, startup | met |
 | Comparator lag, 1.6 mV/us ramp | at most 1 us | 0.08 (ff_cold) to 0.84 us (ss_cold), comparator_lag, schematic | met |
 | Comparator never between the rails; VH current | mid_us at most 1 us; 4 uA | 0.0014 us worst; 1.42 to 3.04 uA; trips -1.75 to -0.25 mV to "below", +0.75 to +2.5 mV back to "hold", comparator_dc | met |
