@@ -1,9 +1,9 @@
 * cycle: the main function. {vdd} through a 29 mA limit (the application's worst domain) with 1 nF; the 1 A pulse
-* with a 10 ns rise (at 40 us) is clamped, held and released. recover_us is the time from the pulse's end until the
+* with a 10 ns rise (at 15 us; the set point is ramped in 5 us) is clamped, held and released. recover_us is the time from the pulse's end until the
 * clamp current stays below 1 mA and the rail stays above 0.9 {vdd}; it is printed only if the clamp carried 0.5 A.
 * A clamp still on, or a rail still low, at the end of the run prints recover_us as the run's remaining length plus
 * 1000 us, so that it fails. Also prints the powered peak (peak_v), vh_max_v and the largest clamp current.
-.param pd=0 vrail={vdd} trise=10n tpulse=40u
+.param pd=0 vrail={vdd} tramp=5u trise=10n tpulse=15u
 .include fixtures/powered_rail.spice
 vlim lim 0 29m
 .control
@@ -11,17 +11,17 @@ set num_threads=1
 save v(rail) i(vsense) v(xdut.vh) v(set)
 * a small print step (a coarse one let ngspice's first steps stall the power-up at ~0.7 V) and a 1 ns largest step
 * (with 10 ns one step of the solver flipped the latched latch to its other state with no reset acting)
-tran 0.1n 80u 0 1n
-* the pulse ends at tpulse + width + trise = 40 us + 100 ns + 10 ns
-let t_end = 40.11e-6
-let t_stop = 80e-6
-meas tran iclamp_max_a max i(vsense) from=39.9u to=80u
-meas tran peak_v max v(rail) from=39.9u to=40.5u
-meas tran vh_max_v max v(xdut.vh) from=39.9u to=80u
-meas tran i_final avg i(vsense) from=79u to=80u
-meas tran v_final min v(rail) from=79u to=80u
+tran 0.1n 55u 0 1n
+* the pulse ends at tpulse + width + trise = 15 us + 100 ns + 10 ns
+let t_end = 15.11e-6
+let t_stop = 55e-6
+meas tran iclamp_max_a max i(vsense) from=14.9u to=55u
+meas tran peak_v max v(rail) from=14.9u to=15.5u
+meas tran vh_max_v max v(xdut.vh) from=14.9u to=55u
+meas tran i_final avg i(vsense) from=54u to=55u
+meas tran v_final min v(rail) from=54u to=55u
 * the supply's set point, {vdd}, read off its source
-meas tran vset find v(set) at=30u
+meas tran vset find v(set) at=14u
 let vok = 0.9 * vset
 * the last crossings after the pulse; a quantity that never crossed after the pulse is taken as settled at t_end
 let t_ilow = t_end

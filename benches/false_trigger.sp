@@ -8,7 +8,8 @@ bpd pdsrc 0 v = {pd} * v(rail)
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.det)
-tran 0.1n 100u 0 2n
+* a 10 ns largest step (no latched phase): against 2 ns (ff_hot) iclamp_max_ma moved 0.04 % and det_max_v 0.3 %
+tran 0.1n 100u 0 10n
 meas tran iclamp_max max i(vsense)
 meas tran det_max_v max v(xdut.det)
 let iclamp_max_ma = iclamp_max * 1000

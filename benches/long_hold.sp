@@ -1,31 +1,32 @@
 * long_hold: a hold far longer than the holding bench's. {vdd} through a 100 mA limit with 1 nF; the 1 A pulse with a
-* 1 ns rise (at 40 us) sets the latch. The limit stays at 100 mA (above every corner's holding current, so the
-* comparator keeps the clamp latched) for 100 us after the pulse ends, then steps to 20 mA (10 ns edge), below any
-* holding current. VH is not replenished while the clamp is latched, so it droops for the whole hold; the latch must
+* 1 ns rise (at 15 us; the set point is ramped in 5 us) sets the latch. The limit stays at 100 mA (inside the holding
+* current's 87 to 122 mA over corners: where the holding current is higher the comparator releases the clamp after the
+* on-time, where it is lower the clamp stays latched and the fail-safe must end the hold) for 100 us after the pulse
+* ends, then steps to 20 mA (10 ns edge), below any holding current. VH is not replenished while the clamp is latched, so it droops for the whole hold; the latch must
 * still end in a release once the supply gives less than the holding current.
 * recover_us: from the step until the clamp current stays below 1 mA and the rail above 0.9 {vdd} (read as the
 * cycle bench reads it); a clamp still on, or a rail still low, at the end of the run prints the run's remaining
 * length plus 1000 us, so that it fails. endurance_us: from the set (Q / VH rising through 0.5) to the first release
 * (the array's gate falling below 0.8 VH) at the constant 100 mA; with no release before the step it prints the
 * whole 100 mA phase plus 1000 us and says so. Also prints VH at that release and the sets counted after it.
-.param pd=0 vrail={vdd} trise=1n tpulse=40u
+.param pd=0 vrail={vdd} tramp=5u trise=1n tpulse=15u
 .include fixtures/powered_rail.spice
-* the pulse ends at 40.101 us; the step starts 100 us later
-vlim lim 0 pwl(0 0.1 140.101u 0.1 140.111u 0.02 170u 0.02)
+* the pulse ends at 15.101 us; the step starts 100 us later
+vlim lim 0 pwl(0 0.1 115.101u 0.1 115.111u 0.02 145u 0.02)
 bqn qn 0 v = v(xdut.xcore.q) / max(v(xdut.vh), 0.1)
 bgn gn 0 v = v(xdut.gate) / max(v(xdut.vh), 0.1)
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.vh) v(qn) v(gn) v(set)
 * a 0.1 ns print step and a 1 ns largest step (latched phases), as the cycle and holding benches
-tran 0.1n 170u 0 1n
-let t_step = 140.101e-6
-let t_stop = 170e-6
-meas tran vset find v(set) at=30u
+tran 0.1n 145u 0 1n
+let t_step = 115.101e-6
+let t_stop = 145e-6
+meas tran vset find v(set) at=14u
 let vok = 0.9 * vset
-meas tran tqset when v(qn)=0.5 rise=1 from=39.9u
-meas tran i_final avg i(vsense) from=169u to=170u
-meas tran v_final min v(rail) from=169u to=170u
+meas tran tqset when v(qn)=0.5 rise=1 from=14.9u
+meas tran i_final avg i(vsense) from=144u to=145u
+meas tran v_final min v(rail) from=144u to=145u
 * endurance: the first fall of the gate below 0.8 VH from 1 us after the set, at the constant 100 mA
 let qv = v(qn)
 let gv = v(gn)
@@ -38,7 +39,7 @@ let k = 1
 let krel = 0
 let sets_after = 0
 while k < n
-  if (krel eq 0) & (tv[k] gt 41u) & (gv[k] lt 0.8) & (gv[k-1] ge 0.8)
+  if (krel eq 0) & (tv[k] gt 16u) & (gv[k] lt 0.8) & (gv[k-1] ge 0.8)
     let krel = k
   end
   if (krel gt 0) & (k gt krel) & (qv[k] gt 0.5) & (qv[k-1] le 0.5)
@@ -88,7 +89,7 @@ if (i_final ge 1m) | (v_final le vok)
   echo "long_hold: the clamp is still on, or the rail still low, at the end of the run"
   let recover_us = (t_stop - t_step) * 1e6 + 1000
 end
-meas tran vh_step_v find v(xdut.vh) at=140.1u
+meas tran vh_step_v find v(xdut.vh) at=115.1u
 print endurance_us vh_at_release_v sets_after vh_step_v i_final v_final recover_us
 .endc
 .end

@@ -39,6 +39,28 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   resistance (rshunt) cured it for both pd; ngspice's cshunt of 1e-16 to 1e-14 F (a capacitor from every node to
   ground) did. Fix: `.option cshunt=1e-15` in the powered and stiff fixtures and the hot-plug deck; 1 fF is under the
   wiring of any node of the drawn core.
+- **The whole sign-off took an hour.** CI's `signoff run` took ~4060 s on 8 cores, against the 30 minutes aimed at:
+  82 holding runs (the tt, ss_hot and ff_cold mismatch rows), long_hold, release and cycle. A time point costs ~1.5
+  ms (279 MOS instances; a plain run at tt), and ngspice keeps one largest step for a whole run, so the 1 ns that
+  the latched phases need held through the idle ones: the holding deck at tt took 99,500 points, 40,000 of them in
+  the 40 us before the pulse and 36,000 in the second phase, while VH drooped from ~6 V to V_UV at the core's own
+  ~0.09 V/us. Fixes: the powered benches (holding, release, cycle, long_hold) ramp the supply's set point in 5 us
+  and pulse at 15 us (20 and 40 us before; the bias wakes in 3.3 us at most); in the holding deck's second phase a
+  bench sink draws 12 uA from VH while VH is above ~4.1 V, and the last 0.9 V or more down to V_UV droops at the
+  core's own rate; the corner mismatch rows of the holding current leave the second phase out (vuv_phase = 0); the
+  discharge fixture takes a 0.1 ns largest step in place of the print step's 20 ps, false_trigger 10 ns in place of
+  2 ns. Before and after (sign-off runs, schematic comparator and bias): holding at tt 107.29 / 104.19 mA against
+  107.62 / 104.90 (pd 0 / 1), vh_margin_v 2.032 / 1.209 against 2.031 / 1.201 V, the same phase-1 figures with the
+  second phase left out; cycle at tt recover_us 4.2038 / 4.1685 against 4.2039 / 4.1683 us; release at tt
+  iclamp_late_ma 0.00148 against 0.00147; false_trigger at ff_hot 0.13922 / 0.13640 against 0.13927 / 0.13644 mA;
+  discharge at tt (plain runs) peak 3.5141 V both, path_ns 3.43 against 3.41 ns, vh_min_v 2.18 against 2.21 V. The
+  holding deck at tt now takes 60,000 points (plain run).
+- **A fast droop of VH carried it past the fail-safe (open).** In a plain run of the holding deck at tt, pd 0, with
+  the bench sink left on below 4.1 V (12 uA throughout the second phase: VH falling at ~0.5 V/us, against the core's
+  own ~0.09 V/us), the fail-safe never released: VH passed V_UV (2.65 V) and settled at 1.33 V with the clamp still
+  carrying 200 mA. Why the release did not come on the way down, what feeds VH at 1.33 V against the sink, and the
+  largest droop rate the fail-safe follows were not traced. The core's own droop releases (holding; long_hold at
+  every corner, pd 0 and 1), and the bench's sink is off below 4.0 V so that the release is read at that droop.
 - **.meas results were not vectors in the control block.** Netlist `.meas` lines ran after the control block's
   `run`, so the control block's arithmetic found no vector. Fix: every bench measures inside its control block.
 
