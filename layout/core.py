@@ -327,10 +327,11 @@ def ring(lay, inner, kind, tw=0.41, m1w=None, sides="nsew"):
 def mim(lay, x0, y0, w, l):
     """cap_mim_m3_1 of w x l um: the capm plate over a metal-3 bottom plate (0.14 around it), via3s on the plate up
     to a metal-4 top plate. Returns the boxes 'top' (metal 4, the schematic's first terminal) and 'bot' (metal 3).
-    Keep other metal 3 1.34 um or more from the plate, and via2s 0.1 um off it."""
+    Keep other metal 3 1.34 um or more from the plate, and via2s 0.1 um off it. The via3s sit 0.14 um or more
+    inside the plate (capm.4)."""
     cap = lay.rect(CAPM, Box(x0, y0, x0 + w, y0 + l))
     bot = lay.rect(MET3, cap.grow(0.14))
-    cuts(lay, VIA3, cap.grow(-0.08), VIA3_S, VIA3_SP + 0.1, 0.0)
+    cuts(lay, VIA3, cap, VIA3_S, VIA3_SP + 0.1, 0.14)
     top = lay.rect(MET4, cap)
     return {"cap": cap, "bot": bot, "top": top}
 
@@ -1035,10 +1036,7 @@ def schmitt():
         x = snap(g["extent"].x1 + GAP)
 
     # ---- CY: 4.4 x 4.4 um MIM, top plate (metal 4) DET, bottom plate (metal 3) Y1 taken up on its east side
-    # (drawn here as mim() draws it, but with its via3s 0.14 um inside the capm plate: mim()'s 0.08 fails capm.4)
-    cap = lay.rect(CAPM, Box(snap(x + 0.5), 3.0, snap(x + 4.9), 7.4))
-    c = {"cap": cap, "bot": lay.rect(MET3, cap.grow(0.14)), "top": lay.rect(MET4, cap)}
-    cuts(lay, VIA3, cap, VIA3_S, VIA3_SP + 0.1, 0.14)
+    c = mim(lay, snap(x + 0.5), 3.0, 4.4, 4.4)
     dev["cy"] = c
     yb = c["bot"]
     risers.append((lay.rect(MET3, Box(yb.x1, yb.y0, snap(yb.x1 + RISER_W), yb.y1)), "Y1"))

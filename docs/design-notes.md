@@ -461,9 +461,10 @@ res_high_po legs in one p+ ring; MND sits beside MPS (the two that set V_T+); MZ
 area and perimeter halved). Failures met:
 
 - **MIM via3s too near the plate's edge.** capm.4 (KLayout: via3 enclosed by capm 0.14 um; Magic's capm.4-via3.4)
-  in 36 places: mim() fills the plate less 0.08 um with via3s, which centres them 0.10 um from its edge. Fix: the
-  Schmitt draws its 4.4 x 4.4 um MIM as mim() does with the via3s 0.14 um inside the plate; mim() itself still
-  has 0.08 and fails capm.4 wherever it is used.
+  in 36 places: mim() filled the plate less 0.08 um with via3s, which centres them 0.10 um from its edge. Fix:
+  mim() fills the plate less 0.14 um, and the Schmitt's 4.4 x 4.4 um MIM and the latch's four are drawn by it (the
+  latch's had passed only because their plates left room for the centred cuts); DRC clean and LVS matched again
+  (`signoff run signoff/core.toml --only drc,lvs`).
 - **Rails above the resistors.** The first drawing put the metal-4 rails above the tallest group (the 30 um
   resistor legs): 107 x 57 um, most of it empty over the MOS groups. The rails now run beside the resistors, just
   above the MOS groups, from the resistors' risers east (and the resistor ring's VSS riser leaves at its bottom):
