@@ -2,9 +2,11 @@
 * (the comparator holds RST low while the bias is not READY, so no reset request helps the latch at power-up). Two
 * copies, each its own instances and so its own mismatch draw: copy S with VH ramped 0 -> {vdd} in 20 us (the
 * powered benches' slowest supply ramp), copy F in 100 ns (a hot plug through the held diode).
-* latch_powerup_q is the larger of the two copies' highest Q / VH from VH = 1.5 V (below it no inverter switches
-* and the ratio means nothing) to the end of the run, 10 us after the slow ramp; latch_powerup_q_slow and
-* latch_powerup_q_fast are the copies' own. A latch that powers up set shows Q / VH near 1 (and the clamp would
+* latch_powerup_q is the larger of the two copies' highest Q / VH from VH = 2.5 V (where the cross-coupled pair has
+* gain at every corner: Vtn + |Vtp| of the 5 V devices is ~2.1 V at ss_cold) to the end of the run, 10 us after the
+* slow ramp; latch_powerup_q_slow and latch_powerup_q_fast are the copies' own. latch_powerup_q_low is the highest Q /
+* VH of either copy while VH rises from 1.5 to 2.5 V, where no device is yet well on and the ratio tells little (at
+* the cold corners the fast ramp leaves Q at ~0.3 V there, ~0.19 VH, before the pair pulls it to 0 by VH = 2 V). A latch that powers up set shows Q / VH near 1 (and the clamp would
 * fire at power-up). Loads as in the core (latch_ontime's): the driver on Q and TRIG (its GATE into 13 pF), the
 * detector's re-arm shunt on ARM (rc_detector on {vdd}), 25 fF of the bypass PMOS's gate on QA; TRIG from 0 V
 * behind 500 ohm (the Schmitt's low output), RST from 0 V behind 1 kohm (the comparator's).
@@ -48,16 +50,24 @@ set num_threads=1
 save vhs vhf qs qf qsn qfn
 * 10 ns largest step: the 100 ns ramp is resolved in ten or more steps
 tran 1n 30u 0 10n
-meas tran tss when v(vhs)=1.5 rise=1
-meas tran tfs when v(vhf)=1.5 rise=1
+meas tran tss0 when v(vhs)=1.5 rise=1
+meas tran tfs0 when v(vhf)=1.5 rise=1
+meas tran tss when v(vhs)=2.5 rise=1
+meas tran tfs when v(vhf)=2.5 rise=1
 meas tran latch_powerup_q_slow max v(qsn) from=$&tss to=30u
 meas tran latch_powerup_q_fast max v(qfn) from=$&tfs to=30u
+meas tran q_low_s max v(qsn) from=$&tss0 to=$&tss
+meas tran q_low_f max v(qfn) from=$&tfs0 to=$&tfs
 let latch_powerup_q = latch_powerup_q_slow
 if latch_powerup_q_fast gt latch_powerup_q_slow
   let latch_powerup_q = latch_powerup_q_fast
 end
+let latch_powerup_q_low = q_low_s
+if q_low_f gt q_low_s
+  let latch_powerup_q_low = q_low_f
+end
 meas tran vh_end_s find v(vhs) at=29.9u
 meas tran q_end_s find v(qs) at=29.9u
-print latch_powerup_q latch_powerup_q_slow latch_powerup_q_fast vh_end_s q_end_s
+print latch_powerup_q latch_powerup_q_slow latch_powerup_q_fast latch_powerup_q_low vh_end_s q_end_s
 .endc
 .end

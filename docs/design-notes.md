@@ -400,6 +400,13 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   the staircase never went under it (trips not measured, ff_hot); comparator_threshold's ramp began at 160 mA, under
   the 169.5 mA threshold at tt. Fix: the lag copies start at ~24 mV, the DC bench's first run at ~28 mV, the
   threshold ramp at 240 mA.
+- **The latch's power-up row read the ramp's foot.** latch_powerup_state (latch_powerup, the sr_latch extracted,
+  12 samples at every corner) first read the highest Q / VH from VH = 1.5 V and missed at ss_cold (0.195 to 0.202
+  against 0.2, 3 of 60 values out; ff_cold 0.197): on the 100 ns ramp Q sat at ~0.3 V while VH passed 1.5 V, and
+  was at 3 mV by VH = 2.0 V (a plain run of sample 7). The spread over samples was 0.003: the figure was the
+  cold corners' foot of the ramp, where the 5 V devices (Vtn + |Vtp| ~2.1 V at ss_cold) are not yet on, not the
+  latch's state. Fix: the row reads from VH = 2.5 V, and the foot is printed apart (latch_powerup_q_low); at
+  ss_cold the row then reads at most 0.0004.
 - **Wake-up timed on READY alone.** READY rises at 70 % of I_REF, 0.03 us after PD falls; V_REF comes within
   5 % of its settled value only ~3 us later (wake, every corner). Fix: wake-up is timed until
   READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled (3.09 us at tt).
