@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png
+.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png results
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
@@ -54,6 +54,11 @@ signoff: extracted
 pending:
 	@echo "signoff/pending (what is not met or not built yet):"
 	@cat signoff/pending
+
+# The README's tables of results (generated between its markers) from the last whole runs of make signoff and make core
+results:
+	$(PYTHON) docs/results.py $(CONFIG) build/signoff/reengageclamp README.md
+	$(PYTHON) docs/results.py signoff/core.toml build/signoff/core README.md
 
 # Regenerate the sizing tables (generated files, committed with their generators)
 tables:
