@@ -357,6 +357,107 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   domain 8.15 to 8.57 V. The node VHD also needed 50 fF to let the discharge converge (the diode has no series
   resistance). Not adopted: the 20 pF reservoir cannot both stop below 6.5 V on a powered pulse and hold the
   control above V_UV + 0.3 V through the holding ramp.
+- **The state before attempts 2 and 3.** release, pd 0 / 1, the Schmitt, latch, driver and held diode extracted:
+  ss_hot VH 8.85 / 8.85 V, peak 9.71 V, gate_max 9.71 / 9.71 V; ff_cold VH 8.41 / 8.41 V, peak 9.40 V, gate_max 9.40 /
+  9.40 V. With the Schmitt and the held diode from their schematics (the view of the attempts below): ss_hot 8.25 V,
+  9.13 V, 9.13 V; ff_cold 7.80 V, 8.80 V, 8.80 V. The drawn Schmitt reads ~0.6 V higher than its schematic: on a rail
+  rising at ~1 V/ns, a trip ~0.6 ns later.
+- **Attempt 2: a limiter on VH.** What it can reach: the held diode (diode_pw2nd_05v5 with rs_int = 0) has no series
+  resistance in the model, so while the rail runs 3 to 4 V above VH on the spike a shunt on VH alone would have to
+  take the diode's whole current, i.e. clamp the rail through the diode: a second array, not a limiter. A limiter
+  therefore needs resistance in the held path (attempt 1's RS) and trims what RS lets through. It must act within the
+  ~4 ns spike (VH rises at ~1 V/ns) and draw nothing at VH = 5.5 V, so it cannot be a biased detector (the passive
+  six-PMOS stack of the cell moves ~84 mV a decade a device and carries nanoamps at 6.5 V). With no bias the only
+  reference is VH's own resting level held on a capacitor, and a PMOS whose gate sits there turns on one threshold
+  above it: 5.5 V plus |Vtp| (~1.05 V at ss_hot, as the clamp's drain below shows) is already the row's 6.5 V before
+  the overdrive that any current needs. Tried in a local copy of held_diode: the diode, the bypass and its PNP onto an
+  inner node VHD (50 fF of MIM), RS ~98 ohm of res_high_po (w 10, l 1) from VHD to VH, VR = VH through ~77 kohm (0.35
+  x 88 um) into ~8.8 pF (66 x 66 um of MIM, tau ~0.7 us), and the clamp, 2 x 1000 um of PMOS (L 0.5, source VH, gate
+  VR) over a 200 um NMOS (gate VR: off on an unpowered rail, where VR starts at 0), in place of the passive stack.
+  View for this and attempt 3: the changed block and the other of the two (Schmitt, held diode) from their schematics,
+  latch and driver extracted, comparator, bias, detector, reservoir and array schematic; the same view unchanged is
+  given beside each figure where it was run. release, pd 0 / 1: ss_hot VH 6.57 / 6.57 V, peak 9.20 V, gate_max 9.20 /
+  9.38 V (unchanged 8.25 V, 9.13 V, 9.13 V); ff_cold VH 6.63 / 6.63 V, peak 8.85 V, gate_max 8.85 / 9.03 V (unchanged
+  7.80 V, 8.80 V, 8.80 V). The clamp hardly conducts below 6.7 V: in a plain ngspice run of the release deck to 0.3 us
+  after the pulse (ss_hot, pd 0, the drawn Schmitt extracted) VR rose from 5.50 to 5.66 V through the clamp's ~3 pF of
+  gate, and the clamp's drain reached only 0.18 V at VH 6.72 V; in the same run with RS ~57 ohm (w 20, l 1.5) VH read
+  7.64 V without the clamp, 7.23 V with 400 um and 7.02 V with 2000 um, so RS does most of the work. Costs (pd 0 / 1):
+  holding, tt: VH max 6.15 V, margin over V_UV 0.96 / 0.51 V, holding current 112.8 / 108.6 mA (unchanged 7.39 V, 1.76
+  / 0.96 V, 106.7 / 102.7 mA); standby (PD low / high), tt: 1.407 / 0.020 uA (unchanged 1.408 / 0.021 uA), at 125 C PD
+  high 1.631 uA (unchanged 1.716 uA), ff_hot: 5.40 / 3.66 uA (unchanged 5.57 / 3.83 uA: the passive stack that the
+  clamp replaces drew more); discharge, ss_hot: pd 0 peaked at 4.70 V (unchanged 3.85 V) and then stopped at 58.7 ns
+  ("timestep too small" at the PNP on VHD), and pd 1 did not end (stopped after 9 minutes, where the unchanged deck
+  takes under a minute). Not adopted: it misses the row at both corners, and RS and VHD break the discharge's
+  convergence.
+- **Attempt 3: a trip sooner.** What it can reach: release, ss_hot, pd 0 (the drawn Schmitt extracted, a plain run to
+  0.3 us after the pulse): the rail leaves 5.5 V ~1 ns after the pulse starts and rises at ~1 V/ns; DET, ~0.93 of the
+  rail's rise, crosses 2.8 V at 4.5 ns, TRIG 3 V at 5.4 ns and GATE 3 V at 6.0 ns; the rail peaks at 9.72 V at 5.9 ns
+  and VH, a diode under it, at 8.86 V. So VH at 6.5 V or less needs a peak of ~7.4 V: the array at 1 A within ~2 ns of
+  the rail leaving 5.5 V, where the path through DET (V_T+ 2.5 to 3.2 V on DET, which stays) takes ~5 ns. The rail's
+  own edge tells a discharge from the slow rises that must not trip: a second RC of tau ~5 ns follows the rail's rise
+  itself in an edge's first nanoseconds (~1 V within 1 ns at 1 V/ns), but reaches only tau x dV/dt on a slow one: 0.15
+  V at 30 V/us (a current-limited power-up), 0.025 V on false_trigger's 5 V/us steps, 0.75 V at 150 V/us (the fastest
+  recovery after a release, which bounds tau). Tried in a local copy of the Schmitt: CF, 590 fF of MIM (17 x 17 um)
+  from VDD to F, RF ~7.4 kohm of res_high_po (0.35 x 7 um) from F to VSS, and MZF, 60/0.5 um (12 fingers) with its
+  gate on F, from Z to VSS beside MZ and MZ2. No DC path: V_T+ on DET is unchanged. Sizes from plain runs of the
+  release deck (ss_hot, pd 0, the drawn Schmitt extracted with the three devices added), VH / peak: 200 fF, 20 kohm,
+  10 um: 7.01 / 7.89 V; the same with 40 kohm: 6.93 / 7.82 V (tau matters little, as F follows the rail while t <<
+  tau); 400 fF, 10 kohm, 30 um: 6.69 / 7.57 V; 590 fF, 7.4 kohm, 60 um: 6.57 / 7.45 V. release, pd 0 / 1: ss_hot VH
+  6.46 / 6.46 V, peak 7.34 V, gate_max 7.34 / 7.34 V; ff_cold VH 6.33 / 6.33 V, peak 7.34 V, gate_max 7.34 / 7.34 V;
+  tt VH 6.35 / 6.35 V, peak 7.32 V; ss_cold 6.37 / 6.37 V, 7.37 V; ff_hot 6.37 / 6.36 V, 7.25 V (gate_max 7.25 to 7.37
+  V at these three); the clamp current 10 to 40 us after the pulse stays at 0.0068 mA or less (ff_hot). Costs (pd 0 /
+  1): holding, tt: VH max 5.78 V, holding current 102.6 / 95.9 mA, no retrigger, margin over V_UV 0.93 / 0.29 V:
+  missed at pd 1 (0.3 V); holding, ss_cold: VH max 5.33 V, margin 0.44 / 0.006 V, and at pd 1 the clamp released at
+  159.5 mA, over the 150 mA row, when VH reached V_UV: the fail-safe and not the comparator ended the hold (unchanged:
+  VH max 6.83 V, margin 1.27 / 0.63 V, 88.7 / 84.8 mA); false_trigger, ff_hot: 0.141 / 0.138 mA (unchanged 0.138 /
+  0.135 mA: 3 uA more); hot_plug, ff_hot: 0.176 us, no set, largest clamp current 1.12 mA, TRIG at most 0.33 V
+  (unchanged 0.175 us, 1.10 mA, 0.17 V); discharge, ss_hot: 3.85 V, path 4.39 ns (unchanged 3.85 V, 4.43 ns); standby,
+  tt: 1.408 / 0.022 uA (unchanged 1.408 / 0.021 uA); at 125 C, PD high, 1.734 uA (unchanged 1.716 uA: MZF's leakage
+  adds ~19 nA to the stretch row's figure). Not adopted: it meets powered_vh_max at all five corners on the Schmitt's
+  schematic (6.33 to 6.46 V; with the drawn Schmitt and the three devices added VH read 6.57 V at ss_hot, so the
+  drawing's wiring would need the margin back), but costs holding_vh_margin at tt and ss_cold and holding_current at
+  ss_cold, pd 1, and leaves powered_gate_max at 7.25 to 7.37 V.
+- **Attempts 2 and 3 together.** release, pd 0 / 1: ss_hot VH 5.68 / 5.68 V, peak 7.40 V, gate_max 7.40 / 7.59 V;
+  ff_cold VH 5.75 / 5.75 V, peak 7.37 V, gate_max 7.37 / 7.57 V; holding, tt: VH max 5.22 V, margin over V_UV 0.53 /
+  0.17 V (missed at pd 1), holding current 109.3 / 105.1 mA. Not adopted, for the costs of each.
+- **Why VH's margin at the hold's release goes with VH's peak.** In the holding bench the pulse lands on a powered
+  rail too, so the reservoir starts the hold at the spike's overcharge, and nothing recharges it once the latched
+  clamp pulls the rail down. VH max / margin over V_UV at the release, pd 0 / 1 (holding): tt, unchanged 7.39 V, 1.76
+  / 0.96 V; attempt 2 6.15 V, 0.96 / 0.51 V; attempt 3 5.78 V, 0.93 / 0.29 V; both 5.22 V, 0.53 / 0.17 V; ss_cold (4.5
+  V rail), unchanged 6.83 V, 1.27 / 0.63 V; attempt 2 5.51 V, 0.36 / -0.003 V (and at pd 1 the fail-safe released at
+  152.1 mA, over 150); attempt 3 5.33 V, 0.44 / 0.006 V (159.5 mA). The margin at pd 1 rests on the overcharge that
+  powered_vh_max limits: at ss_cold it falls ~0.48 V for each volt off VH's peak (0.63 V at 6.83 V, ~0 at 5.5 V), so
+  it needs VH at ~6.1 V or more at the hold's start on a 4.5 V rail, 1.6 V over the rail, while the release row allows
+  VH at most 1 V over a 5.5 V rail. Both attempts lower VH's peak relative to the spike (RS slows VH, the sooner trip
+  shortens the spike), so both take the overcharge away on the 4.5 V rail too. The two rows meet together only with
+  VH's peak pinned near an absolute 6.1 to 6.5 V whatever the rail's resting level, which needs a reference that acts
+  within nanoseconds and is silent at 5.5 V (attempt 2's analysis: a zero-bias device can only refer to VH's own
+  rest), or with less VH load while latched at pd 1 (the bias waking and the boosted comparator), a lower V_UV, a
+  larger reservoir, or VH kept alive while latched (the other option of the fail-safe choice above): each outside the
+  held diode and the Schmitt.
+- **powered_gate_max while the rail peaks above 6.5 V.** The row counts the core's MOS gates only. The rail's peak is
+  above 6.5 V on any triggered clamp here: the rail leaves 5.5 V, 1 V under the row, at ~1 V/ns, a detector needs ~1 V
+  of that rise and the driver and array ~1 ns more; with attempt 3 it is 7.34 V, without it 9.13 to 9.71 V. So every
+  core gate that faces the rail across a ground-referenced terminal sees more than 6.5 V. In the plain run with
+  attempt 3 (ss_hot, pd 0, peak 7.45 V, VH 6.57 V, the drawn Schmitt extracted with the three devices) the devices
+  over 6.5 V were: the Schmitt's MPZ (gate VSS, source on the rail) 7.45 V, its output inverter (gate Z) 7.33 to 7.40
+  V and MNH (gate TRIG) 7.37 V; the gates on TRIG, which runs to the rail's level over VH, in the latch (the set
+  device MS, the on-time NOR's NMOS) and in the driver's first stage, 7.37 V; the bypass PMOS (source on the rail,
+  gate QA near 0 V) 6.95 V; MNT in the latch, 7.22 V, whose drain tm1 is kicked over VH (to 7.22 V here, and to 7.40 V
+  against a VH of 5.82 V in the run below) by the 9.7 fF of TRIG's wire that the drawn latch puts on it (against ~4 fF
+  to VSS); and about twenty VH-domain devices at 6.5 to 6.85 V (VH plus nodes that overshoot VH or dip under VSS by
+  ~0.3 V as they switch). The same run with the Schmitt's Z stage and output inverter on VH (CF kept on the rail) and
+  attempt 2's clamp with RS ~57 ohm read VH 5.82 V, peak 7.60 V, and only three devices over 6.0 V: MZF 7.23 V (F dips
+  to -2.5 V as the rail collapses after the trip: F needs a clamp to VSS), the bypass PMOS 7.13 V (the rail against
+  QA) and MNT 7.01 V (tm1). At pd 1 PD is tied to the rail through 1 kohm and the bias's enable gates take the rail
+  (not run in that form). So the row can be met with the rail at ~7.5 V only by a core in which no gate faces the rail
+  across a ground-referenced node: VH held near 6 V (both attempts at once, with their costs above), the Schmitt's
+  output stages on VH, the bypass's gate kept no lower than the rail minus 6.5 V while the rail rises (QA's pull-down
+  returned to a node that follows the rail's rise, such as DET), PD's input behind a pass device with its gate on VH,
+  a clamp on F, and tm1 shielded from TRIG in the latch's drawing; it cannot be met while a core device keeps its gate
+  on a ground-referenced node and a terminal on the rail, as the Schmitt's always-on pull-up and the bypass do now.
+  Those are changes in the Schmitt, latch, bias and held diode, each with its own benches (the Schmitt on VH against
+  hot_plug and the unpowered trip at DET = V_T+ above all), and none is made here.
 
 ## Benches
 
