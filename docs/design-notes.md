@@ -411,12 +411,15 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   159.5 mA, over the 150 mA row, when VH reached V_UV: the fail-safe and not the comparator ended the hold (unchanged:
   VH max 6.83 V, margin 1.27 / 0.63 V, 88.7 / 84.8 mA); false_trigger, ff_hot: 0.141 / 0.138 mA (unchanged 0.138 /
   0.135 mA: 3 uA more); hot_plug, ff_hot: 0.176 us, no set, largest clamp current 1.12 mA, TRIG at most 0.33 V
-  (unchanged 0.175 us, 1.10 mA, 0.17 V); discharge, ss_hot: 3.85 V, path 4.39 ns (unchanged 3.85 V, 4.43 ns); standby,
-  tt: 1.408 / 0.022 uA (unchanged 1.408 / 0.021 uA); at 125 C, PD high, 1.734 uA (unchanged 1.716 uA: MZF's leakage
-  adds ~19 nA to the stretch row's figure). Not adopted: it meets powered_vh_max at all five corners on the Schmitt's
-  schematic (6.33 to 6.46 V; with the drawn Schmitt and the three devices added VH read 6.57 V at ss_hot, so the
-  drawing's wiring would need the margin back), but costs holding_vh_margin at tt and ss_cold and holding_current at
-  ss_cold, pd 1, and leaves powered_gate_max at 7.25 to 7.37 V.
+  (unchanged 0.175 us, 1.10 mA, 0.17 V); hot_plug, ss_hot: 0.160 / 0.158 us, no set, 1.24 mA, TRIG at most 0.36 V
+  (unchanged 0.160 / 0.144 us, 1.21 mA, 0.22 V); holding, ff_cold (the largest holding current, so the fastest
+  recovery after the release): 117.7 / 117.9 mA, no retrigger, margin 0.91 / 0.35 V (the unchanged view not run
+  there); discharge, ss_hot: 3.85 V, path 4.39 ns (unchanged 3.85 V, 4.43 ns); standby, tt: 1.408 / 0.022 uA
+  (unchanged 1.408 / 0.021 uA); at 125 C, PD high, 1.734 uA (unchanged 1.716 uA: MZF's leakage adds ~19 nA to the
+  stretch row's figure). Not adopted: it meets powered_vh_max at all five corners on the Schmitt's schematic (6.33 to
+  6.46 V; with the drawn Schmitt and the three devices added VH read 6.57 V at ss_hot, so the drawing's wiring would
+  need the margin back), but costs holding_vh_margin at tt and ss_cold and holding_current at ss_cold, pd 1, and
+  leaves powered_gate_max at 7.25 to 7.37 V.
 - **Attempts 2 and 3 together.** release, pd 0 / 1: ss_hot VH 5.68 / 5.68 V, peak 7.40 V, gate_max 7.40 / 7.59 V;
   ff_cold VH 5.75 / 5.75 V, peak 7.37 V, gate_max 7.37 / 7.57 V; holding, tt: VH max 5.22 V, margin over V_UV 0.53 /
   0.17 V (missed at pd 1), holding current 109.3 / 105.1 mA. Not adopted, for the costs of each.
