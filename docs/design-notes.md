@@ -448,7 +448,7 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   device MS, the on-time NOR's NMOS) and in the driver's first stage, 7.37 V; the bypass PMOS (source on the rail,
   gate QA near 0 V) 6.95 V; MNT in the latch, 7.22 V, whose drain tm1 is kicked over VH (to 7.22 V here, and to 7.40 V
   against a VH of 5.82 V in the run below) by the 9.7 fF of TRIG's wire that the drawn latch puts on it (against ~4 fF
-  to VSS); and about twenty VH-domain devices at 6.5 to 6.85 V (VH plus nodes that overshoot VH or dip under VSS by
+  to VSS); and about twenty-five VH-domain devices at 6.5 to 6.85 V (VH plus nodes that overshoot VH or dip under VSS by
   ~0.3 V as they switch). The same run with the Schmitt's Z stage and output inverter on VH (CF kept on the rail) and
   attempt 2's clamp with RS ~57 ohm read VH 5.82 V, peak 7.60 V, and only three devices over 6.0 V: MZF 7.23 V (F dips
   to -2.5 V as the rail collapses after the trip: F needs a clamp to VSS), the bypass PMOS 7.13 V (the rail against
