@@ -448,19 +448,19 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   device MS, the on-time NOR's NMOS) and in the driver's first stage, 7.37 V; the bypass PMOS (source on the rail,
   gate QA near 0 V) 6.95 V; MNT in the latch, 7.22 V, whose drain tm1 is kicked over VH (to 7.22 V here, and to 7.40 V
   against a VH of 5.82 V in the run below) by the 9.7 fF of TRIG's wire that the drawn latch puts on it (against ~4 fF
-  to VSS); and about twenty-five VH-domain devices at 6.5 to 6.85 V (VH plus nodes that overshoot VH or dip under VSS by
-  ~0.3 V as they switch). The same run with the Schmitt's Z stage and output inverter on VH (CF kept on the rail) and
-  attempt 2's clamp with RS ~57 ohm read VH 5.82 V, peak 7.60 V, and only three devices over 6.0 V: MZF 7.23 V (F dips
-  to -2.5 V as the rail collapses after the trip: F needs a clamp to VSS), the bypass PMOS 7.13 V (the rail against
-  QA) and MNT 7.01 V (tm1). At pd 1 PD is tied to the rail through 1 kohm and the bias's enable gates take the rail
-  (not run in that form). So the row can be met with the rail at ~7.5 V only by a core in which no gate faces the rail
-  across a ground-referenced node: VH held near 6 V (both attempts at once, with their costs above), the Schmitt's
-  output stages on VH, the bypass's gate kept no lower than the rail minus 6.5 V while the rail rises (QA's pull-down
-  returned to a node that follows the rail's rise, such as DET), PD's input behind a pass device with its gate on VH,
-  a clamp on F, and tm1 shielded from TRIG in the latch's drawing; it cannot be met while a core device keeps its gate
-  on a ground-referenced node and a terminal on the rail, as the Schmitt's always-on pull-up and the bypass do now.
-  Those are changes in the Schmitt, latch, bias and held diode, each with its own benches (the Schmitt on VH against
-  hot_plug and the unpowered trip at DET = V_T+ above all), and none is made here.
+  to VSS); and about twenty-five VH-domain devices at 6.5 to 6.85 V (VH plus nodes that overshoot VH or dip under VSS
+  by ~0.3 V as they switch). The same run with the Schmitt's Z stage and output inverter on VH (CF kept on the rail)
+  and attempt 2's clamp with RS ~57 ohm read VH 5.82 V, peak 7.60 V, and only three devices over 6.0 V: MZF 7.23 V (F
+  dips to -2.5 V as the rail collapses after the trip: F needs a clamp to VSS), the bypass PMOS 7.13 V (the rail
+  against QA) and MNT 7.01 V (tm1). At pd 1 PD is tied to the rail through 1 kohm and the bias's enable gates take the
+  rail (not run in that form). So the row can be met with the rail at ~7.5 V only by a core in which no gate faces the
+  rail across a ground-referenced node: VH held near 6 V (both attempts at once, with their costs above), the
+  Schmitt's output stages on VH, the bypass's gate kept no lower than the rail minus 6.5 V while the rail rises (QA's
+  pull-down returned to a node that follows the rail's rise, such as DET), PD's input behind a pass device with its
+  gate on VH, a clamp on F, and tm1 shielded from TRIG in the latch's drawing; it cannot be met while a core device
+  keeps its gate on a ground-referenced node and a terminal on the rail, as the Schmitt's always-on pull-up and the
+  bypass do now. Those are changes in the Schmitt, latch, bias and held diode, each with its own benches (the Schmitt
+  on VH against hot_plug and the unpowered trip at DET = V_T+ above all), and none is made here.
 
 ## Benches
 
