@@ -483,6 +483,10 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   keeps its gate on a ground-referenced node and a terminal on the rail, as the Schmitt's always-on pull-up and the
   bypass do now. Those are changes in the Schmitt, latch, bias and held diode, each with its own benches (the Schmitt
   on VH against hot_plug and the unpowered trip at DET = V_T+ above all), and none is made here.
+- **A floating node in the latch's schematic.** With the latch from its schematic (not the sign-off's view, which
+  simulates it extracted), gate_stress read 23.9 V on MPE1 at ss_hot (release): e1, between the on-time NOR's two
+  series PMOS, floats while both are off and carries no capacitance in the schematic but the devices' own. The
+  extracted latch (e1 with its wiring) does not show it. Not traced further.
 
 ## Benches
 
