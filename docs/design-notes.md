@@ -508,6 +508,14 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   the staircase never went under it (trips not measured, ff_hot); comparator_threshold's ramp began at 160 mA, under
   the 169.5 mA threshold at tt. Fix: the lag copies start at ~24 mV, the DC bench's first run at ~28 mV, the
   threshold ramp at 240 mA.
+- **At 100 mA the comparator ends the long hold.** long_hold's limit is 100 mA, which was above every corner's
+  holding current in the first cut (52 to 97 mA). Since the corners were re-centred (87 to 122 mA on the holding
+  ramp, whose lag reads ~15 mA under the static threshold), 100 mA is under the static threshold at the corners run:
+  long_hold at tt and ss_cold (pd 0 / 1, after the power-up was shortened) read endurance_us 3.09 / 3.20 and 3.21 /
+  5.16 us, the comparator's release once the on-time has run out, with VH still at 4.3 to 5.3 V. So long_hold now
+  checks that a 100 mA supply releases the clamp and that the 20 mA step after it leaves it off; the fail-safe's
+  release after a droop is exercised by the holding bench's second phase (200 mA, every corner and the tt mismatch
+  run: vuv_v, vh_margin_v) and by hot_plug. The bench's 100 mA is kept as written.
 - **The latch's power-up row read the ramp's foot.** latch_powerup_state (latch_powerup, the sr_latch extracted,
   12 samples at every corner) first read the highest Q / VH from VH = 1.5 V and missed at ss_cold (0.195 to 0.202
   against 0.2, 3 of 60 values out; ff_cold 0.197): on the 100 ns ramp Q sat at ~0.3 V while VH passed 1.5 V, and
