@@ -17,8 +17,9 @@
 * when EN rises MS (in series with MEN) pulls the PMOS diode line PB onto the NMOS diode line NB, which starts the
 * loop from its zero state; the loop's own current, copied by MNSD, then discharges SU and MS turns off. Once
 * started the start-up draws no current (SU at VSS, MNSD at Vds = 0).
-* READY: a replica of MN2 and Rp (MN2R, RR) against a PMOS copy of 1.25*Ip (MPR): with K = 8 the copy wins once
-* Ip is above ln(8/1.25)/(1.25*ln 8) = 71 % of its settled value; Y is clamped low asleep.
+* READY: a replica of MN2 and Rp (MN2R, RR) against a PMOS copy of ~1.25*Ip (MPR): with K = 8 a copy of r*Ip wins
+* once Ip is above ln(8/r)/(r*ln 8) of its settled value, 71 % at r = 1.25; MPR at L = 8 against MP2's 16 copies
+* r = 1.35 to 1.43 (plain runs, tt, ss_cold, ff_hot): ~61 %. Y is clamped low asleep.
 *
 * Ports: PD (VDD-level CMOS, high = sleep), Q (the latch's output, VH-level), VH (supply, 2.8..6.5 V), VSS,
 *        IBN (a sink of ~Ip for the comparator's own PMOS diode: the loop's gate lines stay inside), IREF (current out of the block into R2
@@ -39,12 +40,15 @@ xenb_n ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=
 
 * ---- PTAT core (beta multiplier)
 * MP2/MPC2: the reference side of the cascoded PMOS mirror, both diodes: PB = VH - Vsg, PCAS = VH - 2*Vsg.
-* W = 4 um, L = 8 um (gmid_pfet L = 8, tt: Vsg 1.1 V at 24 nA/um, gm/ID 14, gm/gds 360): moderate inversion
-* for matching; MN2's drain sits at PCAS, ~0.4 V above Rp at VH = 2.8 V and ss_cold: still saturated
-xmp2 PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+* The PB mirror (MP2, MP1, MP3, MP7) is W/L 8/16: the W/L of the 4/8 it replaced (gmid_pfet L = 8, tt: Vsg 1.1 V
+* at 24 nA/um, gm/ID 14, gm/gds 360: moderate inversion) at 4x its area, so each device's threshold sigma is
+* 1.06 mV in place of 2.12 mV: MP2's share of the holding threshold fell from 7.30 to 3.66 mA and MP7's from 4.63 to
+* 2.35 mA (sizing/apportion.py, ff_cold; docs/design-notes.md, C2 third round). The cascodes stay 4/8: their
+* mismatch counts ~0.02 mA. MN2's drain sits at PCAS, ~0.4 V above Rp at VH = 2.8 V and ss_cold: still saturated
+xmp2 PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=1.16 pd=16.58 ps=8.29
 xmpc2 PCAS PCAS PB VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * MP1/MPC1: the copy into MN1, same size; the cascode holds its Vsd near MP2's so the 1:1 ratio does not move with VH
-xmp1 A1 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp1 A1 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
 xmpc1 NB PCAS A1 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN1: diode, W/L = 4/4 um: ~30 nA/um at 0.12 uA, weak inversion (gmid_nfet L = 4, tt: Vgs ~0.79 V, gm/ID ~18)
 xmn1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -82,7 +86,7 @@ xslp_y Y ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.14
 
 * ---- CTAT share
 * MP3: feeds the stack with ~Ip (uncascoded: the stack's voltage moves with the log of its current only)
-xmp3 NS PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp3 NS PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
 * MN3, MN4: the stack, W/L 32/1 each: ~4 nA/sq, deep weak inversion (Vgs ~0.66 V at tt); each 4 fingers of 8 um
 * in one diffusion (3 source columns, 2 drain columns)
 xmn3 NS NS M34 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
@@ -102,7 +106,7 @@ xmp5f PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd
 xmp5g PC PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.6629 as=0.58 pd=4.9029 ps=4.29
 
 * ---- output: IREF = Ip (MP7) + Ic/7 (MP6), both cascoded
-xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xmp7 O7 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=1.16 pd=16.58 ps=8.29
 xmpc7 IREF PCAS O7 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xmp6 O6 PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xmpc6 IREF PCAS O6 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
@@ -111,7 +115,8 @@ xmpc6 IREF PCAS O6 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 
 xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * ---- READY: replica of MN2 + Rp against 1.25 x Ip
-* MPR/MPCR: W = 5 um against MP2's 4 um: 1.25 x Ip
+* MPR/MPCR: W/L 5/8 against MP2's 8/16 (1.25 x its W/L: ~1.25 x Ip, the ratio set across two lengths; the 10/16
+* of MP2's length stalled the holding deck's power-up at ss_hot numerically, 0.45 us into the ramp, at pd 0 and 1)
 xmpr OR PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 xmpcr Y PCAS OR VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=0.725 pd=10.58 ps=5.29
 * MN2R, RR: copies of MN2 and Rp (their own draws); MN2R is 8 fingers of 4 um in one diffusion (5 source, 4 drain

@@ -1497,10 +1497,10 @@ def bias():
     Rp (14 legs each, side by side) of 0.35 x 50 um res_high_po in one p+ ring (VSS); beside them the 4/4 NMOS units
     on NB in one ring: MN1 : MN2 = 1 : 8 common-centroid (B|B|B/B|A|B/B|B|B), MN2R's 8 units in a row above (the
     replica beside MN2), MNSD and MNBO above it; the CTAT stack MN3, MN4; MN5; RY1's NMOS; the enable and sleep NMOS
-    (1/0.5 and 0.5/0.5); MS and MS2; MEN; then the 4/8 PMOS in one n-well ring on VH: the PC mirror interdigitated
-    (MP5 x 7 about MP6), the PB mirror (MP1, MP2, MP7, MP3), and the four cascodes; MPR/MPCR (5/8); the enable and
-    sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its metal-4 top plate, SU on its metal-3
-    bottom plate) at the east end. Groups with no column on their ring's net take the ring up on a riser of its own
+    (1/0.5 and 0.5/0.5); MS and MS2; MEN; then the PB mirror (MP1, MP2, MP7, MP3, 8/16 fingers) in an n-well ring
+    on VH; the 4/8 PMOS in another: the PC mirror interdigitated (MP5 x 7 about MP6) and the four cascodes; MPR/MPCR
+    (5/8); the enable and sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its metal-4 top
+    plate, SU on its metal-3 bottom plate) at the east end. Groups with no column on their ring's net take the ring up on a riser of its own
     (the ring's south-east corner). Ports are labelled on their rails."""
     lay = Layout("bias")
     dev = {}
@@ -1589,9 +1589,10 @@ def bias():
          {"A": ("QN", "Q", "VSS"), "B": ("ENB", "EN", "VSS"), "C": ("READY", "YB", "VSS")}, "VSS"),
         ("nms", "n", 1.0, 2.0, ["AB"], {"A": ("PB", "SU", "SX"), "B": ("PCAS", "SU", "SX")}, "VSS"),
         ("nmen", "n", 1.0, 1.0, ["A"], {"A": ("SX", "EN", "NB")}, "VSS"),
-        ("p48", "p", 4.0, 8.0, ["dEEEFEEEEd", "dBADCd", "dGHIJd"],
-         {"A": ("PB", "PB", "VH"), "B": ("A1", "PB", "VH"), "C": ("NS", "PB", "VH"), "D": ("O7", "PB", "VH"),
-          "E": ("PC", "PC", "VH"), "F": ("O6", "PC", "VH"), "G": ("PCAS", "PCAS", "PB"),
+        ("p816", "p", 8.0, 16.0, ["dBADCd"],
+         {"A": ("PB", "PB", "VH"), "B": ("A1", "PB", "VH"), "C": ("NS", "PB", "VH"), "D": ("O7", "PB", "VH")}, "VH"),
+        ("p48", "p", 4.0, 8.0, ["dEEEFEEEEd", "dGHIJd"],
+         {"E": ("PC", "PC", "VH"), "F": ("O6", "PC", "VH"), "G": ("PCAS", "PCAS", "PB"),
           "H": ("NB", "PCAS", "A1"), "I": ("IREF", "PCAS", "O7"), "J": ("IREF", "PCAS", "O6")}, "VH"),
         ("pr", "p", 5.0, 8.0, ["AB"], {"A": ("OR", "PB", "VH"), "B": ("Y", "PCAS", "OR")}, "VH"),
         ("pl", "p", 1.0, 0.5, ["ABCDEFGH"],
