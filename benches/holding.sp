@@ -21,10 +21,12 @@
 * holding current, which read the first phase only).
 .param pd=0 vrail={vdd} tramp=5u trise=1n tpulse=15u vuv_phase=1
 .include fixtures/powered_rail.spice
-* Q as a share of VH, from the latch's output inside the core
-bqn qn 0 v = v(xdut.xcore.q) / max(v(xdut.vh), 0.1)
-* the array's gate as a share of VH
-bgn gn 0 v = v(xdut.gate) / max(v(xdut.vh), 0.1)
+* Q as a share of VH, from the latch's output inside the core, and the array's gate as a share of VH. The floor of
+* 1 V under VH (every reading is taken with VH above 2 V): with a floor of 0.1 V the two ratio nodes swung with VH
+* near 0.1 V during the power-up and the solver's step control on them stalled the run ("timestep too small" at
+* bgn's branch 0.11 us into the ramp, ss_hot, pd 1, one mismatch sample with the bias's 8/16 PB mirror)
+bqn qn 0 v = v(xdut.xcore.q) / max(v(xdut.vh), 1)
+bgn gn 0 v = v(xdut.gate) / max(v(xdut.vh), 1)
 vlim lim 0 pwl(0 0.2 21u 0.2 31u 0 32u 0 33u 0.2)
 * the second pulse, through its own line (the first line's diode keeps it out of the rail meanwhile)
 xsrc2 rail pulse_line trise={trise} width=100n tdel=35u vpk=60
