@@ -59,16 +59,16 @@ ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitor
 | Largest gate-oxide voltage on the powered pulse | at most 6.5 V | VH domain 8.56 to 9.66 V, rail domain 9.34 to 9.66 V, release (whole run, before cshunt) | missed, pending |
 | Holding current | 40 to 150 mA | 87.0 (ss_cold, pd 1) to 121.8 mA (ff_cold, pd 1), holding; Q held 6 us after the set, no retrigger, every corner | met |
 | Holding current, 12-sample mismatch at tt | 40 to 150 mA | pd 0: 78.3 to 128.4 mA (mean 109.1, sigma 14.3); pd 1: 75.0 to 125.3 mA (mean 105.9, sigma 14.6), holding (whole run, before cshunt) | met |
-| Holding mismatch at ss_hot and ff_cold, mean +/- 3 sigma | 40 to 150 mA | ss_hot 47.9 to 125.4 mA; ff_cold about 185 mA high (12 samples each, one-bench runs on the schematic comparator) | ss_hot met; ff_cold missed, pending |
+| Holding mismatch at ss_hot and ff_cold, mean +/- 3 sigma | 40 to 150 mA | ss_hot pd 1 mean - 3 sigma 49.6 mA (mean 92.5, sigma 14.3); ff_cold pd 1 mean + 3 sigma 178.4 mA (mean 122.6, sigma 18.6), pd 0 267.2 mA with three samples released at 205 mA at the end of the minimum on-time (12 samples each, holding, the bias's 8/16 PB mirror, schematic comparator and bias; ss_hot from plain runs of the sign-off's sample decks) | ss_hot met; ff_cold missed, out of reach in the bias (docs/design-notes.md, C2 third round) |
 | VH's margin over V_UV at the holding release | at least 0.3 V | 0.905 (ss_cold, pd 1) to 2.26 V, holding; 1.005 V least in the tt mismatch run | met |
 | Long hold, then a 20 mA supply: recovery | at most 10 us | 0 us at every corner (released before the step; the fail-safe's endurance at 100 mA 23 to 37 us), long_hold, schematic core before the layout | met |
 | Hot plug, 29 mA supply stepping to vdd | at most 20 us | 0.14 to 0.17 us, hot_plug (ss_hot, ff_hot extracted Schmitt; every corner on the schematic) | met |
 | No false trigger | at most 1 mA | 0.41 mA worst (ss_cold), false_trigger | met |
 | Standby, PD low / high, 5 V, tt | 3 / 0.3 uA | 1.408 / 0.021 uA, standby | met |
 | Stretch: PD high at 125 C | at most 1 uA | 1.72 uA, standby | missed (stretch: the array's leakage) |
-| Wake-up | at most 20 us | 2.17 (ss_hot) to 3.21 us (ff_cold), wake | met |
+| Wake-up | at most 20 us | 2.17 (ss_hot) to 3.21 us (ff_cold), wake, before the 8/16 PB mirror; 3.94 us at tt with it (3.09 before) | met |
 | Main function at tt / every corner | at most 10 us | 4.20 / 4.17 us (tt, pd 0 / 1); 4.14 to 4.55 us at the ss corners, cycle (the ff corners 3.14 us and up in the whole run before the cshunt option; their one-bench runs unfinished at this release) | met |
-| Bias start-up | at least 0.9 | 0.9991 (ss_cold) to 1.000, startup | met |
+| Bias start-up | at least 0.9 | 0.9991 (ss_cold) to 1.000, startup; 1.000 at tt and ss_cold with the 8/16 PB mirror | met |
 | Comparator lag, 1.6 mV/us ramp | at most 1 us | 0.08 (ff_cold) to 0.84 us (ss_cold), comparator_lag, schematic | met |
 | Comparator never between the rails; VH current | mid_us at most 1 us; 4 uA | 0.0014 us worst; 1.42 to 3.04 uA; trips -1.75 to -0.25 mV to "below", +0.75 to +2.5 mV back to "hold", comparator_dc | met |
 | Model agreement | at most 5 % | the model is not built | pending |
@@ -76,7 +76,8 @@ ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitor
 The drawn core's own sign-off (`signoff run signoff/core.toml`, every block extracted): DRC zero and LVS matched for all
 six blocks; driver_delay 0.39 to 0.67 ns (at most 1.6), held_diode_drop 0.82 to 0.96 V (at most 1.0), schmitt_vtp and
 schmitt_vtp_unpowered 2.61 to 3.04 V (2.5 to 3.2), latch_ontime 2.31 to 4.08 us (1.5 to 5), bias_ready 0.047 to
-0.094 us (at most 10), all met; comparator_alone_lag 1.10 to 1.32 us against 1 us, missed (pending). The planted
+0.094 us (at most 10; 0.099 at ff_cold to 0.231 us at ss_cold with the 8/16 PB mirror, `signoff sim` of the row at
+every corner, extracted), all met; comparator_alone_lag 1.10 to 1.32 us against 1 us, missed (pending). The planted
 faults (driver_via_dropped in the layout, array_digit_dropped in the array) are caught.
 
 ![The drawn core](docs/core_layout.png)

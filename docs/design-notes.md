@@ -260,6 +260,85 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   share: the PB mirror (MP2, MP7, and MP1, MP3, MPR with them) at 8/16 once its numerical start at ss_hot is
   understood; the load and MND, both bound by headroom and lag (above); more stage-1 current while Q is high, within
   the comparator_dc row's 4 uA (3.04 uA at ff_hot now).
+- **Holding current's mismatch, third round (C2, out of reach in the bias and R2).** The row: mean + 3 sigma at
+  ff_cold 150 mA or less, with ss_hot's mean - 3 sigma 40 mA or more. sizing/apportion.py at ff_cold and ss_hot
+  (comparator_threshold.sp, VH = 4.5 V, Q high; sizing/tables/apportion_ff_cold.csv and apportion_ss_hot.csv, on the
+  second round's schematic), beside tt:
+
+  | device | cell | W x L (um) | tt (mA) | ff_cold (mA) | ss_hot (mA) |
+  |---|---|---|---|---|---|
+  | MND (O1's diode) | hold_comparator | 0.5 x 2 | 5.21 | 9.17 | 3.21 |
+  | MP2 (PB diode) | bias | 4 x 8 | 6.42 | 7.30 | 5.37 |
+  | MN3B, MN3A (mirror load), each | hold_comparator | 2 x 16 | 5.29, 5.23 | 7.10, 7.02 | 3.86, 3.80 |
+  | MPA, MPB (input pair), each | hold_comparator | 96 x 12 | 4.36 | 5.27 | 3.53 |
+  | MP7 (Ip copy to IREF) | bias | 4 x 8 | 4.15 | 4.63 | 3.58 |
+  | MP8A, B, C (stage-2 source), each | hold_comparator | 1 x 1 | 2.14 | 3.39 | 1.49 |
+  | MPF0 (O1's quarter unit) | hold_comparator | 1 x 4 | 2.12 | 3.16 | 1.69 |
+  | MN1 (beta multiplier) | bias | 4 x 4 | 2.46 | 3.06 | 1.84 |
+  | MP1 (loop mirror) | bias | 4 x 8 | 1.95 | 2.26 | 1.55 |
+  | MP6 (CTAT share's copy) | bias | 4 x 8 | 1.17 | 2.21 | 0.37 |
+  | MN6 (stage 2) | hold_comparator | 8.5 x 2 | 1.27 | 2.13 | 0.84 |
+  | static threshold; root-sum-square | | | 169.5; 14.6 | 189.3; 19.7 | 152.1; 11.2 |
+  | the bias's devices (rss) | | | 8.4 | 9.8 | 7.0 |
+  | the comparator's and the sense finger (rss) | | | 12.0 | 17.1 | 8.8 |
+
+  The comparator's share grows toward ff_cold on two counts: a millivolt at the input costs 15.0 mA of array current
+  there against 12.4 at tt and 10.1 at ss_hot (the threshold over V_SNS at the trip: R1 low with the res corner and
+  the array's Ron low), and stage 2's offsets referred to the input double (MND: 0.61 mV at ff_cold, 0.32 mV at
+  ss_hot). Even a bias with no mismatch at all leaves 17.1 mA at ff_cold: with the holding bench's sigma about 0.95 of
+  the static one, mean + 3 sigma stays above 150 mA unless the mean falls under ~100 mA, and R2 cannot lower ff_cold
+  that far while ss_hot keeps 40 mA: with this round's figures (pd 1, below: ff_cold 122.6 +/- 18.6, ss_hot 92.5 +/-
+  14.3 mA) a V_REF scaled by s meets ff_cold for s up to 0.77 and ss_hot for s from 0.90. Attempts (each holding run below is the sign-off's
+  on the schematic comparator and bias, on the benches with the 5 us power-up and the pulse at 15 us; 12 samples):
+
+  - *Attempt 1 (kept): the PB mirror at 4x its area.* MP1, MP2, MP3 and MP7 at 8/16 (the same W/L, threshold sigma
+    1.06 mV in place of 2.12; the cascodes stay 4/8), drawn as their own group in layout/core.py. Apportioning at
+    ff_cold: MP2 3.66 mA (7.30), MP7 2.35 (4.63), MP1 1.13 (2.26); the bias's rss 5.98 mA (9.81), the whole 18.1 mA
+    (19.7, computed from the two runs), -8 %. The static thresholds did not move (comparator_threshold, plain runs: tt 169.47, ss_cold 142.70,
+    ss_hot 152.09, ff_cold 189.30, ff_hot 203.00 mA). Holding, nominal: ff_cold 122.68 / 121.41 mA (pd 0 / 1), ss_hot
+    94.25 / 87.96 mA. Mismatch at ff_cold, pd 1: mean 122.6, sigma 18.6, mean + 3 sigma 178.4 mA (83.3 to 144.1), against
+    126.6, 24.2 and 199.3 mA (96.2 to 163.8) with the 4/8 mirror on the same seeds and deck (plain ngspice runs of the
+    sign-off's sample decks); at pd 0 both read 267 mA (next item). ss_hot, pd 1: mean 92.5, sigma 14.3, mean - 3 sigma
+    49.6 mA (73.6 to 117.5), against 92.4, 14.3 and 49.5 mA (70.3 to 115.9) with the 4/8 mirror (plain runs of the
+    sign-off's sample decks); pd 0, the first six samples of the sign-off's run: 87.9 to 109.2 mA (mean 100.0, sigma
+    7.4). One ss_hot sample (seed 8, pd 1) stalled in the power-up with the 8/16 mirror (Benches, below) and read
+    73.6 mA once the holding bench's ratio nodes had a 1 V floor. MPR/MPCR (READY's 1.25 x
+    copy) stay 5/8: at 10/16 (MP2's length) the holding deck's power-up stalled at ss_hot ("timestep too small" at
+    the latch's node e2, 0.45 us into the ramp: at pd 0 and 1 on the 20 us ramp, at pd 0 on the 5 us ramp, with
+    the ratio nodes' 1 V floor too; 5/8 runs at both). The copy ratio is then set across two lengths: MPR over MP2 reads 1.39 (tt), 1.43 (ss_cold), 1.35
+    (ff_hot), against 1.15, 1.12 and 1.19 with the 4/8 mirror (MPR's drain held at 2.5 V, plain runs), so READY now
+    rises at ~61 % of the settled Ip where it rose at ~81 %; bias_ready 0.055 us (tt) and 0.073 us (ss_cold)
+    against 0.027 us (plain runs, schematic) and 0.099 (ff_cold) to 0.231 us (ss_cold) extracted (`signoff sim
+    signoff/core.toml bias_ready`, every corner; 0.047 to 0.094 us before); startup ratio_min 1.000 at tt and
+    ss_cold (IREF 0.140 and 0.123 uA); wake at tt 3.94 us (3.09 before: the PB line's larger gates). The drawn bias
+    is 562.7 x 86.3 um (453.6 x 86.3 before); DRC and LVS clean (`signoff run signoff/core.toml --only drc,lvs`).
+  - *The same mismatch run at pd 0.* Three of the 12 samples (seeds 1, 2 and 8 with the 8/16
+    mirror; 1, 3 and 12 with the 4/8 one) release the clamp at 205 to 206 mA at the end of the minimum on-time (2.4 us
+    after the set, the limit still at 200 mA: q_held_6us 0), so mean + 3 sigma reads 267.2 mA (mean 139.1, sigma
+    42.7; 4/8 mirror 267.6); the other nine read 83.3 to 140.6 mA (mean 116.9, sigma 17.0). At pd 1 the same seeds
+    read 140 to 144 mA (there the bias wakes with the set). Not traced further; the likely reading is that these
+    samples' thresholds lie above 200 mA until V_REF has sagged (next item): the static threshold at ff_cold is
+    189.3 mA with a sigma of 18 to 20 mA. With the 40 us power-up of the second round no sample released early.
+  - *V_REF sags while VH droops (a what-if, not made).* In the holding deck at ff_cold, pd 0 (the 4/8 mirror, the 20 us
+    power-up), IREF 5 us after the set is 142.3 nA (MP7 101.8, MP6 40.5 nA, hysteresis off), which through R2
+    (87.9 kohm there, from the 175.4 nA and 15.41 mV before the pulse) gives 12.5 mV; V_REF reads 9.03 mV (VH falling
+    0.1 V/us, the tail node T 1.90 to 1.82 V from 5 to 10 us after the set). The missing ~40 nA is the displacement
+    current of MPB's gate (1152 um2, its n-well on VH and its source on T, both falling), the only other branch on
+    R2's 88 kohm node: the holding current is set by a V_REF 28 % under the static one (122 against 189 mA), and by
+    each sample's droop. With IREF and the hysteresis unit scaled by 4 (MP7, MPC7, MP6, MPC6 and MPH, MPHS as four
+    units each) and R2 at 25.3 um (a what-if copy of the cells), V_REF reads 11.62 mV against 12.62 expected: the sag
+    falls from 3.5 to 1.0 mV, as R2. That needs the hysteresis devices of the comparator to scale with IREF (with
+    MPH alone, the return step would fall to ~0.4 mV, under the ~1 mV over which O2 crosses, C3), so it is not made
+    here; nor is the CTAT share moved again: Ic/10 narrowed ff_cold against ss_hot (113.6 / 86.6 mA, second round)
+    but puts ss_cold lowest (74.3 mA at pd 1; the static sigma there 12.7 mA, apportioning of the 22 largest devices with the
+    8/16 mirror: mean - 3 sigma ~36 mA), and Ic/7 gives the
+    narrowest spread over all five corners (1.50).
+
+  Best figure: ff_cold, pd 1, mean + 3 sigma 178.4 mA (pd 0 267.2 mA, from three early releases). The row's three
+  attempts (its out_of_reach): this round's PB mirror, the second round's larger MND and its stacked mirror load.
+  The way on lies in the comparator: V_REF's node at a lower impedance (IREF x 4, R2 / 4, the hysteresis unit x 4:
+  sag 3.5 to 1.0 mV), or the pair's wells off VH; and stage 2's balance (MND 9.2 mA, the load 7.1 mA a side at
+  ff_cold), bound by the lag and the headroom as recorded above.
 - **Comparator rows after the second round** (schematic, sign-off runs unless said). comparator_lag: 0.58 (tt), 0.82
   (ss_cold), 0.79 (ss_hot), 0.50 (ff_cold), 0.62 us (ff_hot). comparator_dc: mid_us 0 to 0.0015 us; ivh_max_ua 1.42
   (ss_cold) to 3.04 uA (ff_hot); trips -0.25 to -1.75 mV ("below") and +0.75 to +2.5 mV ("hold"). wake: 2.05 (ff_hot)
@@ -400,6 +479,13 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   the staircase never went under it (trips not measured, ff_hot); comparator_threshold's ramp began at 160 mA, under
   the 169.5 mA threshold at tt. Fix: the lag copies start at ~24 mV, the DC bench's first run at ~28 mV, the
   threshold ramp at 240 mA.
+- **The holding bench's ratio nodes stalled a power-up.** With the bias's PB mirror at 8/16, one mismatch sample of
+  the holding deck at ss_hot, pd 1 (seed 8) stopped 0.11 us into the supply's ramp ("timestep too small" at bgn's
+  branch); a copy with both ratio sources (Q / VH, GATE / VH) held at constants ran through, so the stall came from
+  the solver's step control on those two nodes, which swung with VH near their 0.1 V floor. Fix: the floor is 1 V
+  (every reading is taken with VH above 2 V); the sample then reads 73.6 mA, and the nominal runs read as before
+  (holding, 8/16 mirror, pd 0 / 1: ss_hot 94.09 / 87.96 against 94.25 / 87.96 mA, ff_cold 122.78 / 121.63 against
+  122.68 / 121.41 mA; vh_margin_v within 0.01 V). wake, long_hold and the discharge fixture keep the 0.1 V floor.
 - **Wake-up timed on READY alone.** READY rises at 70 % of I_REF, 0.03 us after PD falls; V_REF comes within
   5 % of its settled value only ~3 us later (wake, every corner). Fix: wake-up is timed until
   READY is high, V_REF stays within 5 % of its settled value and the comparator's output has settled (3.09 us at tt).
