@@ -57,7 +57,7 @@ ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitor
 | Powered peak | at most 10.5 V | 9.40 (ff_cold) to 9.71 V (ss_hot), release | met |
 | VH on the powered pulse | at most 6.5 V | 8.41 to 8.85 V, release | missed, pending |
 | Largest gate-oxide voltage on the powered pulse | at most 6.5 V | VH domain 8.56 to 9.66 V, rail domain 9.34 to 9.66 V, release (whole run, before cshunt) | missed, pending |
-| Holding current | 40 to 150 mA | 87.0 (ss_cold, pd 1) to 121.8 mA (ff_cold, pd 1), holding; Q held 6 us after the set, no retrigger, every corner | met |
+| Holding current | 40 to 150 mA | 86.9 (ss_cold, pd 1) to 122.8 mA (ff_cold, pd 0), holding, the bias's 8/16 PB mirror; Q held 6 us after the set, no retrigger, every corner | met |
 | Holding current, 12-sample mismatch at tt | 40 to 150 mA | pd 0: 78.3 to 128.4 mA (mean 109.1, sigma 14.3); pd 1: 75.0 to 125.3 mA (mean 105.9, sigma 14.6), holding (whole run, before cshunt) | met |
 | Holding mismatch at ss_hot and ff_cold, mean +/- 3 sigma | 40 to 150 mA | ss_hot pd 1 mean - 3 sigma 49.6 mA (mean 92.5, sigma 14.3); ff_cold pd 1 mean + 3 sigma 178.4 mA (mean 122.6, sigma 18.6), pd 0 267.2 mA with three samples released at 205 mA at the end of the minimum on-time (12 samples each, holding, the bias's 8/16 PB mirror, schematic comparator and bias; ss_hot from plain runs of the sign-off's sample decks) | ss_hot met; ff_cold missed, out of reach in the bias (docs/design-notes.md, C2 third round) |
 | VH's margin over V_UV at the holding release | at least 0.3 V | 0.905 (ss_cold, pd 1) to 2.26 V, holding; 1.005 V least in the tt mismatch run | met |
