@@ -313,7 +313,10 @@ from the schematic (no block is drawn yet); each names its bench and corner.
     ss_cold (IREF 0.140 and 0.123 uA); wake at tt 3.94 us (3.09 before: the PB line's larger gates). The drawn bias
     is 562.7 x 86.3 um (453.6 x 86.3 before); DRC and LVS clean (`signoff run signoff/core.toml --only drc,lvs`).
     Holding at the other corners (pd 0 / 1, with the ratio nodes' 1 V floor): tt 108.87 / 104.22, ss_cold 90.95 /
-    86.95, ff_hot 122.52 / 119.60 mA; vh_margin_v 0.81 V least (ss_cold, pd 1).
+    86.95, ff_hot 122.52 / 119.60 mA; vh_margin_v 0.81 V least (ss_cold, pd 1). comparator_lag 0.690 us at tt (0.750
+    with the 4/8 mirror, the same deck) and 0.839 us at ss_cold; comparator_dc at ff_hot ivh_max_ua 3.038, trips -0.75
+    / +2.5 mV. tt, pd 0, the first 12 of the locked row's 24 seeds (first phase, plain runs of the sign-off's deck):
+    90.8 to 145.9 mA (mean 114.9, sigma 18.4), every sample latched past the on-time; pd 1 and seeds 13 to 24 not run.
   - *The same mismatch run at pd 0.* Three of the 12 samples (seeds 1, 2 and 8 with the 8/16
     mirror; 1, 3 and 12 with the 4/8 one) release the clamp at 205 to 206 mA at the end of the minimum on-time (2.4 us
     after the set, the limit still at 200 mA: q_held_6us 0), so mean + 3 sigma reads 267.2 mA (mean 139.1, sigma
