@@ -9,7 +9,10 @@
 * rises at 1 us through 1 kohm, Q (the latch's output) at 0.5 us through 1 kohm. VH: {vdd} through 100 ohm with
 * the 20 pF reservoir. RST carries its real load, the latch's reset device MR1 (nfet 6/0.5) and 10 fF of wire.
 * Two copies on one VH, each from V_SNS ~24 mV (above V_REF at every corner, so each starts in "hold"). Copy 1 sees
-* V_SNS fall at 0.05 mV/us: the level at which its RST rises is the static threshold vth_mv. Copy 2 sees V_SNS fall
+* V_SNS fall at 0.05 mV/us: the level at which its RST rises is the static threshold vth_mv. V_SNS is read 0.2 us before
+* that edge (0.01 mV earlier on the ramp): at the edge itself the decision kicks SNS by up to ~0.4 mV either way
+* (RST's edge, the hysteresis switch's charge into IREF), which moved the reading, and lag_us with it, by up to
+* 0.2 us between drawings (vth_edge_mv is the reading at the edge). Copy 2 sees V_SNS fall
 * at 1.6 mV/us, the holding bench's rate (a 200 mA limit ramping to zero in 10 us, read on the 1:1000 finger and
 * ~100 ohm): lag_us is from V_SNS crossing vth_mv to RST crossing VH/2. V_SNS is made by a PWL source behind
 * 400 ohm (the sense finger's Ron) into R1; KS returns to ground through the array's 0.15 ohm source bus.
@@ -60,7 +63,11 @@ let vin1 = v(SNS1) - v(KS1)
 let vin2 = v(SNS2) - v(KS2)
 let vh2 = v(VH)/2
 meas tran t_trip1 when v(RST1)=vh2 rise=1 from=10u
-meas tran vth find vin1 when v(RST1)=vh2 rise=1 from=10u
+* the threshold is read 0.2 us before RST1 crosses VH/2 (the slow ramp moves 0.01 mV in that time): at the edge itself
+* the decision's kickback (RST's edge, the hysteresis switch's charge into IREF) moves SNS1 by some 0.3 mV either way
+let t_read1 = t_trip1 - 0.2e-6
+meas tran vth find vin1 at=$&t_read1
+meas tran vth_edge find vin1 when v(RST1)=vh2 rise=1 from=10u
 meas tran vref1 find v(IREF1) at=9u
 meas tran vks1 find v(KS1) at=9u
 meas tran t_trip2 when v(RST2)=vh2 rise=1 from=10u
@@ -70,6 +77,8 @@ meas tran t_cross when vin2=$&vth fall=1 from=10u
 let lag_us = (t_trip2 - t_cross)*1e6
 let vref_mv = (vref1 - vks1)*1e3
 echo "comparator_alone_vth_mv = $&vth_mv"
+let vth_edge_mv = vth_edge*1e3
+echo "comparator_alone_vth_edge_mv = $&vth_edge_mv"
 echo "comparator_alone_lag_us = $&lag_us"
 echo "comparator_alone_vref_mv = $&vref_mv"
 echo "comparator_alone_rst_before_v = $&rst1_pre"

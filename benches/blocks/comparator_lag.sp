@@ -4,7 +4,10 @@
 * ~17 mV at ff_hot; ~16 mV, the level of the 200 mA the holding bench holds before its ramp, lay under it there), so
 * each starts in "hold" (a start nearer the threshold left the last stage stuck after the reference's start-up
 * overshoot at ff_hot: see docs/design-notes.md). Copy 1 sees V_SNS fall at 0.05 mV/us: the level at which its RST
-* rises is the static threshold vth_mv (its own lag there is ~0.1 mV). Copy 2 sees V_SNS fall at 1.6 mV/us, the
+* rises is the static threshold vth_mv (its own lag there is ~0.1 mV). V_SNS is read 0.2 us before
+* that edge (0.01 mV earlier on the ramp): at the edge itself the decision kicks SNS by up to ~0.4 mV either way
+* (RST's edge, the hysteresis switch's charge into IREF), which moved the reading, and lag_us with it, by up to
+* 0.2 us between drawings (vth_edge_mv is the reading at the edge). Copy 2 sees V_SNS fall at 1.6 mV/us, the
 * rate of the holding bench (a 200 mA limit ramping to zero in 10 us, read on the 1:1000 finger and ~100 ohm):
 * lag_us is from V_SNS crossing vth_mv to RST crossing VH/2. V_SNS is made by a PWL source behind 400 ohm (the
 * sense finger's Ron) into R1; KS returns to ground through the array's 0.15 ohm source bus. PD is high, so only
@@ -46,7 +49,11 @@ let vin1 = v(SNS1) - v(KS1)
 let vin2 = v(SNS2) - v(KS2)
 let vh2 = v(VH)/2
 meas tran t_trip1 when v(RST1)=vh2 rise=1 from=10u
-meas tran vth find vin1 when v(RST1)=vh2 rise=1 from=10u
+* the threshold is read 0.2 us before RST1 crosses VH/2 (the slow ramp moves 0.01 mV in that time): at the edge itself
+* the decision's kickback (RST's edge, the hysteresis switch's charge into IREF) moves SNS1 by some 0.3 mV either way
+let t_read1 = t_trip1 - 0.2e-6
+meas tran vth find vin1 at=$&t_read1
+meas tran vth_edge find vin1 when v(RST1)=vh2 rise=1 from=10u
 meas tran vref1 find v(IREF1) at=9u
 meas tran t_trip2 when v(RST2)=vh2 rise=1 from=10u
 meas tran iq_q find i(vmi) at=9.9u
