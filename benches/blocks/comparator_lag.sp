@@ -59,9 +59,10 @@ meas tran t_trip2 when v(RST2)=vh2 rise=1 from=10u
 meas tran iq_q find i(vmi) at=9.9u
 if (t_trip1 > 0) & (t_trip2 > 0)
   let vth_mv = vth*1e3
+  let vth_edge_mv = vth_edge*1e3
   meas tran t_cross when vin2=$&vth fall=1 from=10u
   let lag_us = (t_trip2 - t_cross)*1e6
-  print vth_mv lag_us
+  print vth_mv lag_us vth_edge_mv
 end
 let vref_mv = vref1*1e3
 let iq_q_ua = -iq_q*1e6
