@@ -5,9 +5,9 @@
 * Stage 1: a PMOS pair (MPA on SNS, MPB on V_REF; inputs at 0..12 mV above VSS), n-wells on VH so that body effect
 * lifts the tail node T to ~1.8 V and leaves room for an NMOS mirror load in strong inversion (its offset then
 * counts ~1/3 of the pair's). Stage 2: NMOS common source MN6 against a PMOS current source, O1 held near its
-* balance by the diode MND. Decision: the inverter INA, its pull-up starved to one unit, then INB, the NAND with
+* balance by the diode MND. Decision: the inverter INA, its pull-up starved to three units, then INB, the NAND with
 * READY and the output inverter. Hysteresis acts on V_REF and on the return to "hold" only: while the output says
-* "below", MPH adds a quarter unit into R2 (~+1.5 mV); in "hold" it is off, so the release trip is V_REF itself
+* "below", MPH adds an eighth of a unit into R2 (~+1 mV); in "hold" it is off, so the release trip is V_REF itself
 * (V4). The step is larger than the input span over which O2 moves between the rails, so a decision regenerates
 * to a rail, and INA's starved pull-up bounds its current wherever O2 rests (C3: the last stage of the first cut
 * rested with O2 at 2 to 3 V and ~14 to 45 uA of crowbar current at 1 to 2 mV of overdrive).
@@ -20,7 +20,7 @@
 *        READY (from bias).
 * Sized to: V_REF ~14 mV at tt; static threshold sigma 14.6 mA of 169.5 mA at tt (8.6 %: pair 96/12 um, every
 *        ratio unit its own instance; apportioned in docs/design-notes.md); tail ~0.35 uA idle, ~1 uA with Q high;
-*        lag on a 1.6 mV/us ramp 1 us or less; return trip ~1.5 to 3 mV above the release trip (comparator_dc).
+*        lag on a 1.6 mV/us ramp 1 us or less; return trip ~1 mV above the release trip (comparator_dc).
 .subckt hold_comparator SNS KS Q RST VH VSS IBN IREF READY
 
 * ---- R1, R2
@@ -84,9 +84,12 @@ xmpf0 O1 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=
 xmnd O1 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- stage 2
-* MN6: common source, W/L 8.5/2 = 17 x MND: at O1's balance it would carry ~17 x MPF0's current against MP8's 3 units;
-* the stage-1 current left in O1 at zero input (the pair's drains at unequal Vsd) sets the balance near zero input
-xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.5 l=2 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* MN6: common source, W/L 4.25/1 = 17 x MND: at O1's balance it would carry ~17 x MPF0's current against MP8's 3
+* units; the stage-1 current left in O1 at zero input (the pair's drains at unequal Vsd) sets the balance near zero
+* input. L = 1 um, not 2: its gate (O1's largest load) and its gate-drain overlap (Miller on O1 through stage 2's gain)
+* are a quarter and a half of 8.5/2's; comparator_alone_lag 0.96 against 1.16 us at tt, extracted, and the threshold
+* within 0.1 mV (tt) and +0.7 mV (ss_cold). Its sigma share of the holding current, ~1.3 mA at 8.5/2, about doubles.
+xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.25 l=1 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 * MP8: stage-2 current source, 3 units (~0.33 uA), not boosted (the balance of MN6 against MND holds either way)
 xmp8a O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8b O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,18 +98,24 @@ xmp8c O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- decision: INA with a current-starved pull-up, and hysteresis on V_REF on the return to "hold" only
-* INA: O2 -> O2B. Its pull-up is one unit (MPIS), so whatever level O2 rests at, INA draws 0.11 uA at most; its
-* NMOS (1/1) sinks that unit at ~0.6 V of O2: O2 need rise only a little before the decision.
-xmpis IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* INA: O2 -> O2B. Its pull-up is three units (MPIS), so whatever level O2 rests at, INA draws ~0.35 uA at most; its
+* NMOS (2/1) sinks them at ~0.65 V of O2: O2 need rise only a little before the decision. One unit (0.11 uA) lifted
+* O2B's ~60 fF (drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while the rail
+* collapsed, the NAND and the output inverter crowbarred VH down, and the reset acted at 200 mA (holding, tt, pd 0).
+xmpisa IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpisb IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpisc IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xina_p O2B O2 IS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xina_n O2B O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MPCL: holds O2B high ("hold") while not READY (its starved pull-up is off while the bias sleeps)
 xmpcl O2B READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MPH + MPHS: while the output says "below" (O2B low), a quarter unit (~28 nA) more into R2 lifts V_REF by ~18 %
-* (~1.5 mV, ~18 mA): the return to "hold" needs that much more input, and the step it gives at the decision is
-* larger than the whole input span over which O2 moves between the rails (~1 mV), so the decision regenerates and
-* O2 settles at a rail. In "hold" MPHS is off: the release trip is V_REF itself.
-xmph HS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPH + MPHS: while the output says "below" (O2B low), an eighth of a unit (W/L 1/8, ~14 nA) more into R2 lifts
+* V_REF by ~9 % (~0.8 to 1.3 mV): the return to "hold" needs that much more input, and the step it gives at the
+* decision is larger than the input span over which O2 moves between the rails, so the decision regenerates and O2
+* settles at a rail (comparator_dc). In "hold" MPHS is off: the release trip is V_REF itself. A quarter unit (1/4,
+* ~1.5 mV) left the drawn comparator too little overdrive to return to "hold" within the latch's on-time after a set
+* at 200 mA (holding, tt, pd 0: the set leaves V_SNS ~2 mV above V_REF with the step added).
+xmph HS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmphs IREF O2B HS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * INB: O2B -> O3, L = 4 um: O2B rises at the starved unit's current, and INB's crowbar while it crosses stays at a
 * few uA

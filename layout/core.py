@@ -492,9 +492,12 @@ def _columns(row, devs):
     return segs
 
 
-def _finish(lay, inner, kind, top_buses, ring_net, tie, hvi=True):
+def _finish(lay, inner, kind, top_buses, ring_net, tie, hvi=True, apart=()):
     """Ring (and n-well) around inner, buses drawn from inner's west (the ring's outer edge for tied nets) east to
-    each net's metal-3 riser past the ring. top_buses: [(net, y0, y1)]. Returns the group's dict."""
+    each net's metal-3 riser past the ring. top_buses: [(net, y0, y1)] or [(net, y0, y1, x_west)], the latter a bus
+    cut to start at x_west (its net's westmost contact in that row). apart: nets whose risers come last, 2 um east of
+    the others (a fast node's riser away from the bias and tail risers it would couple into). Returns the group's
+    dict."""
     rg = ring(lay, inner, "p" if kind in ("n", "r") else "n")
     outer = rg["outer"]
     if kind == "p":
@@ -502,16 +505,22 @@ def _finish(lay, inner, kind, top_buses, ring_net, tie, hvi=True):
     if hvi and kind != "r":
         lay.rect(HVI, outer.grow(0.2 if kind == "p" else 0.6))
     nets = []
+    west = {}
+    for b in top_buses:
+        if len(b) == 4:
+            west[(b[0], b[1])] = b[3]
+    top_buses = [b[:3] for b in top_buses]
     for net, _, _ in top_buses:
         if net not in nets:
             nets.append(net)
     xr = snap(outer.x1 + 0.2 + 0.6)
     risers, buses = {}, {}
+    nets = [n for n in nets if n not in apart] + [n for n in nets if n in apart]
     for k, net in enumerate(nets):
-        x0 = snap(xr + k * (RISER_W + RISER_SP))
+        x0 = snap(xr + k * (RISER_W + RISER_SP) + (2.0 if net in apart and k > 0 else 0.0))
         ys = [(y0, y1) for n, y0, y1 in top_buses if n == net]
         for y0, y1 in ys:
-            xw = rg["w"].x0 if net in tie else inner.x0
+            xw = rg["w"].x0 if net in tie else west.get((net, y0), inner.x0)
             b = lay.rect(MET2, Box(xw, y0, x0 + RISER_W, y1))
             buses.setdefault(net, []).append(b)
             via2(lay, Box(x0, y0, x0 + RISER_W, y1))
@@ -524,12 +533,17 @@ def _finish(lay, inner, kind, top_buses, ring_net, tie, hvi=True):
             "extent": Box(outer.x0, outer.y0, max(outer.x1, max(r.x1 for r in risers.values())), outer.y1)}
 
 
-def mos_group(lay, kind, x0, y0, wf, l, rows, devs, dummy_gate, ring_net, tie=()):
+def mos_group(lay, kind, x0, y0, wf, l, rows, devs, dummy_gate, ring_net, tie=(), cut=False, apart=(),
+              bus_order=()):
     """Rows of 5 V MOS fingers (kind 'n' or 'p'), each finger wf x l um, in one guard ring: a p+ ring for NMOS, an
     n+ ring in the group's n-well for PMOS (the ring's net is the well's). rows: strings of fingers, bottom row first
-    (see expand); devs: {letter: (drain, gate, source)}. Returns 'pins' (a metal-3 riser a net, the ring's south
-    side for the ring's net), 'buses', 'ring', 'outer' (ring or n-well), 'extent', 'fingers' (count a letter) and
-    'centroid' (x, y a letter, to check the common centroid). x0, y0: the lower-left of the lowest gate bus."""
+    (see expand); devs: {letter: (drain, gate, source)}. cut: each untied net's bus in a row starts at that net's
+    westmost column or gate in the row, not at the group's west edge (less metal on a slow node); apart: as in
+    _finish; bus_order: the column buses' order from the row up (nets not named come last; default: as the columns
+    meet them, left to right). Returns 'pins' (a
+    metal-3 riser a net, the ring's south side for the ring's net), 'buses', 'ring', 'outer' (ring or n-well),
+    'extent', 'fingers' (count a letter) and 'centroid' (x, y a letter, to check the common centroid). x0, y0: the
+    lower-left of the lowest gate bus."""
     pitch = l + SD
     def gate(f, cols, i):
         return devs[f][1] if f != "d" else (dummy_gate or cols[i])
@@ -548,6 +562,8 @@ def mos_group(lay, kind, x0, y0, wf, l, rows, devs, dummy_gate, ring_net, tie=()
             for c in cols:
                 if c not in cnets:
                     cnets.append(c)
+        if bus_order:
+            cnets.sort(key=lambda n: bus_order.index(n) if n in bus_order else len(bus_order))
         plan.append((row, segs, gnets, cnets))
     # every row as tall as the tallest (the same bus count), so the rows' centres are evenly spaced
     n_g = max(len(p[2]) for p in plan)
@@ -569,6 +585,7 @@ def mos_group(lay, kind, x0, y0, wf, l, rows, devs, dummy_gate, ring_net, tie=()
         ym0 = yl0 - 0.08 + offm
         x = x0
         diffs = []
+        wx = {}          # (bus y, net): the westmost x that the bus must reach in this row
         for fingers, cols in segs:
             width = snap(len(fingers) * pitch + SD)
             diffs.append(lay.rect(DIFF, Box(x, yd, x + width, yd + wf)))
@@ -584,6 +601,7 @@ def mos_group(lay, kind, x0, y0, wf, l, rows, devs, dummy_gate, ring_net, tie=()
                 yb_ = cbus[net]
                 lay.rect(MET1, Box(cx - 0.13, yd + ym0 - 0.06, cx + 0.13, yb_ + BUS_H))
                 lay.rect(VIA1, Box(snap(cx - 0.075), snap(yb_ + 0.175), snap(cx + 0.075), snap(yb_ + 0.325)))
+                wx.setdefault((yb_, net), snap(cx - 0.3))
             for i, f in enumerate(fingers):
                 gx = x + SD + i * pitch
                 head = Box(gx, yh, gx + l, yh + GBAR_H)
@@ -597,6 +615,7 @@ def mos_group(lay, kind, x0, y0, wf, l, rows, devs, dummy_gate, ring_net, tie=()
                 cx = gx + l / 2
                 lay.rect(MET1, Box(cx - 0.16, gy, cx + 0.16, gl.y1 + 0.06))
                 lay.rect(VIA1, Box(snap(cx - 0.075), snap(gy + 0.175), snap(cx + 0.075), snap(gy + 0.325)))
+                wx.setdefault((gy, gate(f, cols, i)), snap(cx - 0.3))
                 if f != "d":
                     counts[f] = counts.get(f, 0) + 1
                     sx, sy = cents.get(f, (0.0, 0.0))
@@ -605,40 +624,46 @@ def mos_group(lay, kind, x0, y0, wf, l, rows, devs, dummy_gate, ring_net, tie=()
             x = snap(x + width + BREAK)
         lay.rect(PSDM if kind == "p" else NSDM, bbox(diffs).grow(0.125))
         bodies.append(Box(x0, yb, bbox(diffs).x1, ytop + len(cnets) * (BUS_H + BUS_SP) - BUS_SP))
-        buses += [(n, y, snap(y + BUS_H)) for n, y in gbus.items()] + [(n, y, snap(y + BUS_H)) for n, y in cbus.items()]
+        for n, y in list(gbus.items()) + list(cbus.items()):
+            b = (n, y, snap(y + BUS_H))
+            buses.append(b + (wx[(y, n)],) if cut and n not in tie and (y, n) in wx else b)
         yb = snap(ytop + n_t * (BUS_H + BUS_SP) - BUS_SP + 1.0)
-    g = _finish(lay, bbox(bodies).grow(0.6), kind, buses, ring_net, tie)
+    g = _finish(lay, bbox(bodies).grow(0.6), kind, buses, ring_net, tie, apart=apart)
+    g["buses_west"] = {(b[0], b[1]): b[3] for b in buses if len(b) == 4}
     g["fingers"] = counts
     g["centroid"] = {f: (round(sx / counts[f], 3), round(sy / counts[f], 3)) for f, (sx, sy) in cents.items()}
     return g
 
 
-def diff_pair(lay, kind, x0, y0, wf, l, nf, nets, ring_net, order="ABBA", dummies=1, dummy_gate=None, tie=()):
+def diff_pair(lay, kind, x0, y0, wf, l, nf, nets, ring_net, order="ABBA", dummies=1, dummy_gate=None, tie=(),
+              cut=False, bus_order=()):
     """A differential pair, common-centroid: nf fingers a side of wf x l, in the order given ("ABBA" one row,
     "ABBA/BAAB" two rows), dummies at both ends of each row (wholly on the neighbouring column's net: off).
     nets: {'A': (drain, gate, source), 'B': (...)}, the sources shared. Returns mos_group's dict."""
     return mos_group(lay, kind, x0, y0, wf, l, expand(order, nf, dummies), nets, dummy_gate, ring_net,
-                     tie=set(tie) | {ring_net})
+                     tie=set(tie) | {ring_net}, cut=cut, bus_order=bus_order)
 
 
-def mirror(lay, kind, x0, y0, wf, l, nf, nets, ring_net, order="ABBA", dummies=1, dummy_gate=None, tie=()):
+def mirror(lay, kind, x0, y0, wf, l, nf, nets, ring_net, order="ABBA", dummies=1, dummy_gate=None, tie=(),
+           cut=False, bus_order=()):
     """A current mirror interdigitated: the diode side 'A' (drain = gate) and copies 'B', 'C' ... of nf fingers
     each (nf a dict for unequal copies), in the order given ("ABBA", "AB|AB", "AB|CC|BA": where neighbours share no
     net the diffusion breaks anyway, found left to right, so write such breaks where symmetry wants them), dummies
     at both ends as in diff_pair. nets as in diff_pair. Returns mos_group's dict."""
     return mos_group(lay, kind, x0, y0, wf, l, expand(order, nf, dummies), nets, dummy_gate, ring_net,
-                     tie=set(tie) | {ring_net})
+                     tie=set(tie) | {ring_net}, cut=cut, bus_order=bus_order)
 
 
 def ratio_group(lay, kind, x0, y0, wf, l, nets, ring_net, order="B|B|B/B|A|B/B|B|B", dummies=1, dummy_gate=None,
-                tie=()):
+                tie=(), cut=False, apart=()):
     """A ratioed common-centroid group of unit fingers wf x l: each letter of order is one unit, rows split by '/'
     (the 1:8 of the beta multiplier, 1 unit in the middle of a 3 x 3 array: "B|B|B/B|A|B/B|B|B", where A and B share
     no source and so break the diffusion between them, and the same breaks in every row keep the columns in line;
     or one row "BBBB|A|BBBB"), dummies at both ends of each row.
     nets as in diff_pair. Returns mos_group's dict."""
     rows = ["d" * dummies + r + "d" * dummies for r in order.split("/")]
-    return mos_group(lay, kind, x0, y0, wf, l, rows, nets, dummy_gate, ring_net, tie=set(tie) | {ring_net})
+    return mos_group(lay, kind, x0, y0, wf, l, rows, nets, dummy_gate, ring_net, tie=set(tie) | {ring_net}, cut=cut,
+                     apart=apart)
 
 
 def res_group(lay, x0, y0, w, l, order, nets, ring_net, gap=1.0, parallel=(), tie=()):
@@ -1317,12 +1342,15 @@ def hold_comparator():
     to right: R1 (four 5.73 x 6 um legs in parallel) and R2 (four 0.35 x 25.5 um legs in series) side by side in one
     p+ ring, R2's legs between R1's pairs, R1's own size of dummy at both ends ("dAABBBBAAd"); the input pair MPA /
     MPB common-centroid in two rows (ABBA over BAAB, two 12 x 12 um fingers a place, a dummy at each row's ends) in
-    its n-well on VH, an n+ tap bar between the rows; the current-source units on IBN (MPD, MPT x 3, MPTB x 6, MP8 x 3,
-    MPIS: fourteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier: the mirror load
-    MN3A / MN3B (ABBA, 1 x 16 um fingers), the gates of the decision's slow end, then every device on O2 (INA, MNCL,
-    MN6) beside MP8's riser and O1's stage-2 devices (MND, MPF0), each group of one size in its own ring (PMOS
-    n-wells on VH). Every group's metal-3 risers reach their net's rail (bottom tier up, top tier down, never over
-    each other) by via3; nets of one group have no rail. Ports are labelled on their rails."""
+    its n-well on VH, an n+ tap bar between the rows; the tail's and INA's current-source units on IBN (MPD, MPT x 3,
+    MPTB x 6, MPIS x 3: thirteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier,
+    over the resistors and the pair's west half: QN's and READYB's inverters; then the mirror load MN3A / MN3B (ABBA,
+    1 x 16 um fingers) over the pair's east half, its risers just west of the pair's; then the devices on T, O1 and
+    O2 beside those risers (MPTS with the output inverter's PMOS, MND, MPF0, MN6, MP8's three units, MNCL, INA with
+    MPCL and MPHS), INB, MPH and the NAND with the output inverter's NMOS; each group of one size in its own ring
+    (PMOS n-wells on VH). The matched groups' buses stop at each net's westmost column (cut). Every group's metal-3
+    risers reach their net's rail (bottom tier up, top tier down, never over each other) by via3; nets of one group
+    have no rail. Ports are labelled on their rails."""
     lay = Layout("hold_comparator")
     dev = {}
     GAP = 2.0
@@ -1345,7 +1373,7 @@ def hold_comparator():
                   {"A": ("KS", "SNS"), "B": ("KS", "IREF")}, "VSS", parallel=("A",))
     x = place("r12", g, 0)
     g = diff_pair(lay, "p", x0_of(x, "p"), 0.0, 12.0, 12.0, 8, {"A": ("DA", "SNS", "T"), "B": ("O1", "IREF", "T")},
-                  "VH", order="ABBA/BAAB")
+                  "VH", order="ABBA/BAAB", cut=True, bus_order=("DA", "T", "O1"))
     # an n+ tap bar across the n-well between the two rows (in the 1 um between one row's column buses and the next
     # row's gate buses), on the ring's metal 1 at both ends: no p+ diffusion 15 um or more from an n-tap (LU.3)
     ys = sorted((b.y0, b.y1) for bs in g["buses"].values() for b in bs)
@@ -1362,37 +1390,42 @@ def hold_comparator():
     via1(lay, tie)
     via2(lay, tie)
     risers.append(("pair", "VH", tie, 0))
-    units = {"D": ("IBN", "IBN", "VH"), "T": ("T", "IBN", "VH"), "B": ("TB", "IBN", "VH"), "E": ("O2", "IBN", "VH"),
-             "S": ("IS", "IBN", "VH")}
-    g = ratio_group(lay, "p", x0_of(x, "p"), 0.0, 1.0, 1.0, units, "VH", order="B|T|E|D|E|T|B/B|E|B|S|B|T|B")
+    units = {"D": ("IBN", "IBN", "VH"), "T": ("T", "IBN", "VH"), "B": ("TB", "IBN", "VH"), "S": ("IS", "IBN", "VH")}
+    g = ratio_group(lay, "p", x0_of(x, "p"), 0.0, 1.0, 1.0, units, "VH", order="B|T|S|D|S|T|B/B|B|S|T|B|B", cut=True)
     x = place("units", g, 0)
     bottom_top = max(g_["outer"].y1 for g_ in dev.values())
     bottom_x1 = x
 
     # ---- the channel's nets and height (rails placed once every riser is known): laid out after the top tier's x
-    # is known, so the top tier is first drawn at a trial height, and its rails computed from both tiers' risers
-    # left to right: the mirror (its risers land just east of the pair's, DA and O1 short), the gates of the
-    # decision's slow end, then every device on O2 close together beside the MP8 units' O2 riser (O2's wiring and its
-    # coupling to O2B, INA's output, set the lag), and O1's stage-2 devices
+    # is known, so the top tier is first drawn at a trial height, and its rails computed from both tiers' risers.
+    # Left to right: QN's and READYB's inverters over the resistors and the pair's west half; the mirror over the
+    # pair's east half, its risers landing just west of the pair's, so that
+    # DA's and O1's rails are a few um long; then every device on T, O1 and O2 close beside those risers (MPTS, MND,
+    # MPF0, MN6, MP8's three units: O2 has no riser from the bottom tier, MNCL, INA), INB (O2B short: its starved
+    # pull-up lifts it on the return to "hold"), MPH, and the NAND and output inverter (O3 short). The wiring of O2, O1,
+    # DA and O2B sets the lag (comparator_alone_lag, extracted).
     top_groups = [
-        ("mirror", "n", 1.0, 16.0, None, {"A": ("DA", "DA", "VSS"), "B": ("O1", "DA", "VSS")}, "VSS"),
-        ("pl", "p", 1.0, 0.5, "A|B|F|G",
-         {"A": ("QN", "Q", "VH"), "B": ("READYB", "READY", "VH"), "F": ("RSTB", "O3", "VH"),
-          "G": ("RSTB", "READY", "VH")}, "VH"),
-        ("pw", "p", 2.0, 0.5, "A|B", {"A": ("T", "QN", "TB"), "B": ("RST", "RSTB", "VH")}, "VH"),
-        ("nl", "n", 1.0, 0.5, "B|C|D",
-         {"B": ("RSTB", "O3", "NDM"), "C": ("NDM", "READY", "VSS"), "D": ("RST", "RSTB", "VSS")}, "VSS"),
+        ("pl", "p", 1.0, 0.5, "A|B", {"A": ("QN", "Q", "VH"), "B": ("READYB", "READY", "VH")}, "VH"),
         ("nh", "n", 0.5, 0.5, "A|B", {"A": ("QN", "Q", "VSS"), "B": ("READYB", "READY", "VSS")}, "VSS"),
-        ("pinb", "p", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VH")}, "VH"),
-        ("ninb", "n", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VSS")}, "VSS"),
+        ("mirror", "n", 1.0, 16.0, None, {"A": ("DA", "DA", "VSS"), "B": ("O1", "DA", "VSS")}, "VSS"),
+        ("pw", "p", 2.0, 0.5, "A|B", {"A": ("T", "QN", "TB"), "B": ("RST", "RSTB", "VH")}, "VH"),
+        ("nd", "n", 0.5, 2.0, "A", {"A": ("O1", "O1", "VSS")}, "VSS"),
+        ("pq", "p", 1.0, 4.0, "F", {"F": ("O1", "IBN", "VH")}, "VH"),
+        ("n6", "n", 4.25, 1.0, "A", {"A": ("O2", "O1", "VSS")}, "VSS"),
+        ("p8", "p", 1.0, 1.0, "E|E|E", {"E": ("O2", "IBN", "VH")}, "VH"),
+        ("ncl", "n", 1.0, 0.5, "A", {"A": ("O2", "READYB", "VSS")}, "VSS"),
+        ("nina", "n", 2.0, 1.0, "A", {"A": ("O2B", "O2", "VSS")}, "VSS"),
         ("po2b", "p", 1.0, 0.5, "D|C|E",
          {"D": ("O2B", "O2", "IS"), "C": ("O2B", "READY", "VH"), "E": ("IREF", "O2B", "HS")}, "VH"),
-        ("nina", "n", 2.0, 1.0, "A", {"A": ("O2B", "O2", "VSS")}, "VSS"),
-        ("ncl", "n", 1.0, 0.5, "A", {"A": ("O2", "READYB", "VSS")}, "VSS"),
-        ("n6", "n", 8.5, 2.0, "A", {"A": ("O2", "O1", "VSS")}, "VSS"),
-        ("nd", "n", 0.5, 2.0, "A", {"A": ("O1", "O1", "VSS")}, "VSS"),
-        ("pq", "p", 1.0, 4.0, "F|H", {"F": ("O1", "IBN", "VH"), "H": ("HS", "IBN", "VH")}, "VH"),
+        ("pinb", "p", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VH")}, "VH"),
+        ("ninb", "n", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VSS")}, "VSS"),
+        ("ph", "p", 1.0, 8.0, "H", {"H": ("HS", "IBN", "VH")}, "VH"),
+        ("pnd", "p", 1.0, 0.5, "F|G", {"F": ("RSTB", "O3", "VH"), "G": ("RSTB", "READY", "VH")}, "VH"),
+        ("nl", "n", 1.0, 0.5, "B|C|D",
+         {"B": ("RSTB", "O3", "NDM"), "C": ("NDM", "READY", "VSS"), "D": ("RST", "RSTB", "VSS")}, "VSS"),
     ]
+    # the mirror's x: its risers end 0.5 um west of the pair's first riser
+    pair_r0 = min(r.x0 for gname, _, r, _ in risers if gname == "pair" and r.x0 > dev["pair"]["outer"].x1)
 
     # the bottom tier's risers climb into the channel: the top tier's come down into it beside them, never over
     keepout = [(snap(r.x0 - 0.35), snap(r.x1 + 0.35)) for _, _, r, _ in risers]
@@ -1400,11 +1433,14 @@ def hold_comparator():
     def top_group(into, name, x, y0):
         _, kind, wf, l, row, devs, rnet = next(t for t in top_groups if t[0] == name)
         if name == "mirror":
-            return mirror(into, kind, x0_of(x, kind), y0, wf, l, 2, devs, rnet, order="ABBA")
-        return mos_group(into, kind, x0_of(x, kind), y0, wf, l, [row], devs, None, rnet, tie={rnet})
+            return mirror(into, kind, x0_of(x, kind), y0, wf, l, 2, devs, rnet, order="ABBA", cut=True,
+                          bus_order=("DA", "VSS", "O1"))
+        return mos_group(into, kind, x0_of(x, kind), y0, wf, l, [row], devs, None, rnet, tie={rnet}, cut=True,
+                         apart=("O2",))
 
     def top_x():
-        """Each top-tier group's x: left to right, each pushed east until its risers clear the bottom tier's."""
+        """Each top-tier group's x: left to right, each pushed east until its risers clear the bottom tier's, the
+        mirror no further west than its risers' place beside the pair's."""
         xs, found = {}, []
         x = 0.0
         prev = None
@@ -1412,6 +1448,10 @@ def hold_comparator():
             if kind == "p" and prev == "p":
                 x = snap(x + 0.6)
             prev = kind
+            if name == "mirror":
+                m = top_group(Layout("trial"), name, 0.0, 0.0)
+                m_x1 = max(r.x1 for r in m["pins"].values() if r.x0 > m["outer"].x1)
+                x = max(x, snap(pair_r0 - 0.5 - m_x1))
             while True:
                 g = top_group(Layout("trial"), name, x, 0.0)
                 rs = [(net, r) for net, r in g["pins"].items() if r.x0 > g["outer"].x1]
@@ -1439,14 +1479,19 @@ def hold_comparator():
                 spans[net] = (min(a, r.x0), max(b, r.x1))
         # a rail 3 um long at least (a port's label)
         spans = {n: (a, max(b, snap(a + 3.0))) for n, (a, b) in spans.items()}
-        # O2 and O1, each with four risers from the top tier and one from the bottom, on the highest tracks (their
-        # risers short); VH between O2 and O2B, INA's input and output, so they are never neighbours; O1 beside O2B,
-        # which moves its way in a decision, not beside a rail
-        lo, hi = ["VSS"], ["O1", "O2B", "VH", "O2"]
+        # The quiet nets lowest, each on its own track, beside the bottom tier that they come from: VSS, then the
+        # inputs KS, SNS and IREF (a coupling from a switching rail into them reads as input: RST's rail beside
+        # IREF's cost 0.4 us of comparator_alone_lag, extracted), the tail T and TB, the current sources' gate line
+        # IBN (RST's rail beside it, 11 fF, kicked every source at each edge and the return to "hold" oscillated in
+        # comparator_dc), then VH as a shield. The nets that switch between the rails are packed above, by span. O1
+        # and O2 on the highest tracks (their risers short, most from the top tier), an empty track under O1 and one
+        # between O2B and O2 (INA's input and output, never neighbours).
+        lo = ["VSS", "KS", "SNS", "IREF", "T", "TB", "IBN", "VH"]
+        hi = [None, "O1", "O2B", None, "O2"]
         order = sorted((n for n in spans if n not in lo + hi), key=lambda n: (spans[n][0], spans[n][1]))
         ends, track_of = [], {}
         for net in lo:
-            ends.append(spans[net][1])
+            ends.append(math.inf)
             track_of[net] = len(ends) - 1
         for net in order:
             a, b = spans[net]
@@ -1459,8 +1504,9 @@ def hold_comparator():
                 ends.append(b)
                 track_of[net] = len(ends) - 1
         for net in hi:
-            ends.append(spans[net][1])
-            track_of[net] = len(ends) - 1
+            ends.append(math.inf)
+            if net is not None:
+                track_of[net] = len(ends) - 1
         return track_of, spans
 
     TH, TP = 0.8, 1.3
