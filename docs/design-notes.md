@@ -483,15 +483,18 @@ latch_ontime (the block bench made a sign-off deck), is met at every corner, ext
 - **MIMs beside the legs, not over them.** The kit's KLayout deck refuses a capm that straddles poly, li or metal 1
   (capm.10) and one over 40 um across (capm.6), so CT and CA sit beside their legs inside each RC's ring.
 
-The holding comparator is drawn (hold_comparator in layout/core.py, 269.1 x 81.9 um, 22046 um2; DRC clean in both
-decks, LVS matched). Two tiers about a channel of metal-4 rails: R1 and R2 side by side with dummies (res_group), the
-input pair common-centroid in two rows (diff_pair ABBA/BAAB), the fourteen IBN units each its own device in one
-interdigitated group (ratio_group) below; the mirror load (mirror ABBA) and the small devices, grouped by size in
-their rings, above. Junction figures changed in cells/hold_comparator.spice to Magic's: the four MPTB units at the
-unit rows' ends share one column with the row's dummy (ad or as 0.145, pd or ps 1.29 on that side), MN6 (2.465,
-17.58) and INB (0.1218) exact; the pair's and the mirror's sums already equalled Magic's. Its row,
-comparator_alone_lag (the comparator alone, IBN and IREF from bench current sources at the bias's Ip and Ic for the
-corner's temperature, behind 10 kohm and 50 fF), is not met extracted. What the drawing met:
+The holding comparator is drawn (hold_comparator in layout/core.py, 374.1 x 80.2 um, 30019 um2; DRC clean in both
+decks, LVS matched). Two tiers about a channel of metal-4 rails. Below: R1 and R2 side by side with dummies
+(res_group), the input pair common-centroid in two rows (diff_pair ABBA/BAAB), the sixteen tail and INA units on IBN
+each its own device in one interdigitated group (ratio_group). Above, left to right: QN's and READYB's inverters,
+the mirror load (mirror ABBA) over the pair's east half, then the devices on T, O1 and O2 (MPTS with the output
+inverter's PMOS, MND, MPF0, MN6, MP8's three units, MNCL, INA with MPCL and MPHS), INB, MPH and the NAND with the
+output inverter's NMOS, grouped by size in their rings. The matched groups' buses stop at each net's westmost column.
+Junction figures in cells/hold_comparator.spice are Magic's: the four MPTB units at the unit rows' ends share one
+column with the row's dummy (ad or as 0.145, pd or ps 1.29 on that side), MN6 (1.2325, 9.08) and INB (0.1218)
+exact; the pair's and the mirror's sums equal Magic's. Its row, comparator_alone_lag (the comparator alone, IBN and
+IREF from bench current sources at the bias's Ip and Ic for the corner's temperature, behind 10 kohm and 50 fF), is
+met extracted at every corner (table below). What the drawing met:
 
 - **P+ diffusion 15 um from an n-tap (LU.3).** The pair's two rows of 12 um fingers sit in one n-well ring, 41 um
   tall: 14 places in Magic's rules. Fix: an n+ tap bar across the well between the rows, on the ring's metal 1.
@@ -512,18 +515,65 @@ corner's temperature, behind 10 kohm and 50 fF), is not met extracted. What the 
   DA's over the pair's two 132 um rows and the mirror's 100 um row (O1 124 fF, DA 130 fF, mostly fringe to the
   well and the substrate). Buses cut to each net's own columns, or a shorter mirror, are the next step.
 
-  comparator_alone_lag (lag_us; IBN = Ip 0.10 / 0.12 / 0.15 uA at -40 / 27 / 125 C; no mismatch run):
+- **Buses over the whole row, and the mirror far from the pair.** The next drawing (1.20 us at tt, 1.32 at ss_cold,
+  extracted) still carried O1 118 fF, DA 130 fF and T 167 fF of wiring: each matched group's metal-2 buses ran its
+  rows' full width, and the mirror sat at the block's west end, so that O1's rail ran ~160 um to MND and MN6. Fix:
+  a bus starts at its net's westmost column or gate in the row (mos_group's cut, used by this block only); the
+  mirror sits over the pair's east half with its risers just west of the pair's; MPTS, MND, MPF0 and MN6 follow it
+  at once (O1's rail 68 um, DA's 3 um): O1 75 fF, DA 98 fF.
+- **The lag reading moved with the drawing.** Runs of comparator_alone_lag on drawings whose capacitances barely
+  differed read 0.95 to 1.35 us at tt. Cause: the bench read the threshold (vth_mv) on the slow copy at the instant
+  its RST crossed VH/2, where the decision kicks SNS by up to ~0.4 mV either way (RST's edge, the hysteresis switch
+  dumping HS's charge into IREF, ~+30 mV on IREF for ~50 ns); a reading 0.3 mV off moves lag_us by ~0.2 us. Fix in
+  both lag benches: vth_mv is read 0.2 us before the edge (the slow ramp moves 0.01 mV in that time), and the edge
+  reading is printed beside it (vth_edge_mv). The table below is on the new reading; on it the first drawing read
+  1.25 us at tt (1.20 on the old) and the schematic 0.82 (0.785).
+- **A switching rail beside the inputs.** One drawing put RST's rail beside IREF's (14 fF): 1.52 us at tt, 0.4 us
+  more than with the same caps less that one. Fix: the channel's lowest tracks, each its own, are the quiet nets
+  (VSS, KS, SNS, IREF, T, TB, IBN), then VH as a shield; the switching nets are packed above.
+- **O2's riser among the bias's.** MP8's O2 riser ran 40 um up the channel beside the units' IBN, T, TB and IS
+  risers (13 fF in all): removing those four caps alone took 0.12 us off (tt). Fix: MP8's three units moved to the
+  top tier beside MN6 (their own group, O2 has no riser from the bottom tier) and a group's O2 riser is drawn 2 um
+  apart from the others (_finish's apart): O2 22 fF (73 fF in the first drawing, 41 fF in the second).
+- **MN6's gate on O1.** With the wiring cut, MN6 (8.5/2) was O1's largest load: its gate and its gate-drain overlap
+  (Miller through stage 2's gain). MN6 at 4.25/1 (the same W/L, a quarter of the area): 0.96 against 1.16 us at tt
+  (a local copy of the extracted netlist), the threshold within 0.1 mV at tt and 0.7 mV higher at ss_cold; 2.125/0.5
+  was faster again (0.81 us) but moved the threshold by -1.1 mV. MP8 raised to 4 or 6 units with MN6 scaled did not
+  help (more gate on O1). MN6's sigma share roughly doubles (it was 1.27 mA of 14.6).
+- **IBN beside RST: the return to "hold" oscillated.** comparator_dc (tt, drawn comparator and bias) read
+  ivh_max_ua 8.4 against the 4 uA row: from +1 mV of overdrive on the way back to "hold" the comparator relaxed
+  between the states (O2 swinging 0 to 2.4 V every ~2 us, 20 to 46 uA of crowbar). RST's rail lay beside IBN's
+  (11.5 fF): each RST edge kicked IBN, the gate of every current source, and MP8's extra current lifted O2 again.
+  Removing the caps on RST, RSTB and O3, or on IBN and IS, stopped it; the drawing before showed none (3.4 uA).
+  Fix: IBN (with T and TB) on its own low track under VH: 2.28 uA, mid_us 0.0007 us (local copy of the bench, tt).
+- **The drawn comparator left "below" too slowly after a set.** With the drawn comparator and bias in the system
+  benches the holding bench released at 202 mA before its 6 us check (tt and ff_cold, pd 0; q_held_6us = 0).
+  Idle and awake at pd 0 the comparator rests at "below"; after the set O1 climbs from ~0.15 V to the balance
+  on the few tens of nA that ~2 mV of overdrive unbalances in the pair, and then INA's starved pull-up lifts O2B:
+  one unit (0.11 uA) into O2B's ~60 fF (drawn, with INB's and MPHS's gates). O2B stalled at ~2 V, INB, the NAND
+  and the output inverter crowbarred VH down by ~1.5 V in 0.25 us, and the reset acted at the end of the latch's
+  on-time. Fix, in steps (a local copy of the holding deck, extracted, pd 0): three INA units and MPH at 1/8 (half
+  the hysteresis, ~0.8 to 1.3 mV) returned in time at tt (RST low 1.4 us after the set); at ff_cold (V_SNS only
+  13 mV at 200 mA) O2B still stalled; six units returned there (RST low 1.5 us after the set, O2B at VH within
+  1.5 us). The hysteresis still acts on the return to "hold" only (V4), and INA's current stays bounded (~0.7 uA)
+  wherever O2 rests.
 
-  | corner | extracted | schematic | vth_mv extracted / schematic |
-  |---|---|---|---|
-  | tt | 1.197 | 0.785 | 14.63 / 14.30 |
-  | ss_cold | 1.323 | 0.790 | 13.96 / 13.48 |
-  | ss_hot | 1.270 | 0.764 | 17.87 / 17.36 |
-  | ff_cold | 1.164 | 0.792 | 12.25 / 11.98 |
-  | ff_hot | 1.100 | 0.717 | 15.21 / 14.84 |
+  comparator_alone_lag (lag_us; IBN = Ip 0.10 / 0.12 / 0.15 uA at -40 / 27 / 125 C; no mismatch run; extracted:
+  `signoff run signoff/core.toml -j 2`, build/signoff/core; schematic: the same decks run by hand with
+  cells/hold_comparator.spice in place of the extracted netlist):
 
-  The row (1 us or less) is met in the schematic at every corner and missed extracted at every corner, worst
-  1.32 us at ss_cold. `make core` took 177 s (JOBS=2).
+  | corner | extracted | schematic | vth_mv extracted / schematic | first drawing, extracted (edge reading) |
+  |---|---|---|---|---|
+  | tt | 0.846 | 0.539 | 14.79 / 14.40 | 1.197 |
+  | ss_cold | 0.864 | 0.562 | 14.61 / 14.22 | 1.323 |
+  | ss_hot | 0.870 | 0.544 | 18.23 / 17.79 | 1.270 |
+  | ff_cold | 0.810 | 0.534 | 11.91 / 11.39 | 1.164 |
+  | ff_hot | 0.816 | 0.598 | 14.52 / 13.87 | 1.100 |
+
+  The row (1 us or less) is met extracted at every corner, worst 0.870 us at ss_hot, with DRC clean in both decks
+  and LVS matched (`signoff run signoff/core.toml -j 2`: every other block's row met as well). The wiring still costs
+  ~0.3 us: with every wiring cap removed from the extracted netlist the same deck reads 0.539 us at tt (the
+  schematic's figure), with O2's 22 fF removed 0.669 us, with O1's 75 fF removed 0.743 us (local copies, tt).
 
 The bias is drawn (bias in layout/core.py, 453.6 x 86.3 um, 39157 um2; DRC clean in both decks, LVS matched,
 `signoff run signoff/core.toml -j 2`, build/signoff/layb-core): one row of guarded groups under metal-4 rails. Rc (30
@@ -556,13 +606,3 @@ schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signo
   is 86x (ss_hot) to 230x (ff_cold) its settled value, extracted (141x to 494x in the schematic), and IREF 38x to
   90x: READY does not yet mark Ip above 70 % of its settled value, as the circuit intends, because MPR's copy of PB
   carries the kick too. READY stays high afterwards (at least VH/2 + 2.25 V from 0.2 us after its rise).
-- **The drawn comparator left "below" too slowly after a set (open).** With the drawn hold_comparator in the system
-  benches (holding, tt and ff_cold, pd 0) the clamp released at 200 mA before the 6 us check (q_held_6us = 0,
-  ihold_ma ~205). A debug copy of the holding deck at tt, pd 0, extracted, showed why: idle and awake at pd 0, the
-  comparator rests at "below" with its hysteresis source adding ~1.5 mV to V_REF; at the set V_SNS is 15.8 mV (200
-  mA) against ~13 mV, so stage 2 crawls and O2 falls only at ~2.5 us, after the latch's on-time has run down (RST
-  still high): the reset acts at 200 mA. The schematic returns in time (q_held_6us = 1, 106 mA at tt pd 0), the
-  drawing's wiring on O1, DA and O2 (the same that lifts comparator_alone_lag to 1.1 to 1.3 us) does not. The
-  return trip lies too near the bench's 200 mA since the corners were re-centred upward (R2 102 um). Until the
-  comparator is repaired (lighter buses on its slow nodes, a return trip further under 200 mA), the system benches
-  simulate its schematic and the bias's; both are drawn and signed off in signoff/core.toml.
