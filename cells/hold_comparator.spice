@@ -5,7 +5,7 @@
 * Stage 1: a PMOS pair (MPA on SNS, MPB on V_REF; inputs at 0..12 mV above VSS), n-wells on VH so that body effect
 * lifts the tail node T to ~1.8 V and leaves room for an NMOS mirror load in strong inversion (its offset then
 * counts ~1/3 of the pair's). Stage 2: NMOS common source MN6 against a PMOS current source, O1 held near its
-* balance by the diode MND. Decision: the inverter INA, its pull-up starved to six units, then INB, the NAND with
+* balance by the diode MND. Decision: the inverter INA, its pull-up starved to five units, then INB, the NAND with
 * READY and the output inverter. Hysteresis acts on V_REF and on the return to "hold" only: while the output says
 * "below", MPH adds an eighth of a unit into R2 (~+1 mV); in "hold" it is off, so the release trip is V_REF itself
 * (V4). The step is larger than the input span over which O2 moves between the rails, so a decision regenerates
@@ -98,17 +98,17 @@ xmp8c O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- decision: INA with a current-starved pull-up, and hysteresis on V_REF on the return to "hold" only
-* INA: O2 -> O2B. Its pull-up is six units (MPIS), so whatever level O2 rests at, INA draws ~0.7 uA at most; its
-* NMOS (2/1) sinks them at ~0.7 V of O2: O2 need rise only a little before the decision. Fewer units lifted O2B
-* (~60 fF drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while VH collapsed, INB,
-* the NAND and the output inverter crowbarred VH down, and the reset acted at 200 mA (holding, pd 0: one unit at tt,
-* three at ff_cold).
+* INA: O2 -> O2B. Its pull-up is five units (MPIS), so whatever level O2 rests at, INA draws ~0.6 uA at most (at
+* ff_hot O2 rests between the rails over ~2 mV of "below", and six units read 4.08 uA in comparator_dc against its
+* 4 uA row); its NMOS (2/1) sinks them at ~0.7 V of O2: O2 need rise only a little before the decision. Fewer units
+* lifted O2B (~60 fF drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while VH
+* collapsed, INB, the NAND and the output inverter crowbarred VH down, and the reset acted at 200 mA (holding, pd 0:
+* one unit at tt, three at ff_cold).
 xmpisa IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpisb IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpisc IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpisd IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpise IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpisf IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xina_p O2B O2 IS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xina_n O2B O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MPCL: holds O2B high ("hold") while not READY (its starved pull-up is off while the bias sleeps)
