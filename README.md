@@ -11,9 +11,9 @@ This release: the whole macro in transistors with the review's repairs (a fail-s
 trip on DET, a comparator whose output never rests between the rails, separate matched units), and every block of
 the core drawn with gdstk (layout/core.py) and signed off on its own (signoff/core.toml: DRC clean in the kit's
 KLayout deck and Magic's full rules, LVS matched, one row a block at every corner, extracted). The system benches
-simulate the Schmitt, latch, driver and held diode extracted (capacitance); the comparator and the bias are drawn but
-still simulated from their schematics (signoff/pending, core_layout), and the detector, reservoir and array are
-schematic. The behavioural model, its fault and the datasheet are not built yet (signoff/pending).
+simulate all six drawn blocks (Schmitt, latch, driver, held diode, comparator, bias) extracted (capacitance); the
+detector, reservoir and array are schematic, and the wire loads between the blocks are estimates (signoff/pending,
+core_layout). The behavioural model, its fault and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -42,7 +42,9 @@ for discharge, fast_edge, comparator_dc, comparator_lag, startup and the holding
 (`signoff sim signoff/reengageclamp.toml BENCH`) for the benches whose fixtures took ngspice's cshunt (release,
 cycle, holding, false_trigger, wake, standby); where a figure predates that option it says so. View: the Schmitt,
 latch, driver and held diode extracted (capacitance), the comparator, bias, detector, reservoir and array schematic
-("extracted core" below means that mix). Corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C),
+("extracted core" below means that mix), except the rows marked "drawn core": one-bench runs (`--samples 0`) with
+the comparator and the bias extracted as well, after the comparator's last change; the other rows were not rerun
+with it. Corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C),
 ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitors high at ss and low at ff; pd 0 and 1.
 
 | row | limit | figure (bench, view) | state |
@@ -57,26 +59,26 @@ ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitor
 | Powered peak | at most 10.5 V | 9.40 (ff_cold) to 9.71 V (ss_hot), release | met |
 | VH on the powered pulse | at most 6.5 V | 8.41 to 8.85 V, release | missed, pending |
 | Largest gate-oxide voltage on the powered pulse | at most 6.5 V | VH domain 8.56 to 9.66 V, rail domain 9.34 to 9.66 V, release (whole run, before cshunt) | missed, pending |
-| Holding current | 40 to 150 mA | 87.0 (ss_cold, pd 1) to 121.8 mA (ff_cold, pd 1), holding; Q held 6 us after the set, no retrigger, every corner | met |
+| Holding current | 40 to 150 mA | 65.8 (ss_hot, pd 1) to 92.4 mA (ff_cold, pd 1), holding, drawn core (five INA units at tt and ff_cold, six at ss_hot, ss_cold, ff_hot); Q held 6 us after the set, no retrigger, every corner (schematic comparator before: 87.0 to 121.8 mA) | met |
 | Holding current, 12-sample mismatch at tt | 40 to 150 mA | pd 0: 78.3 to 128.4 mA (mean 109.1, sigma 14.3); pd 1: 75.0 to 125.3 mA (mean 105.9, sigma 14.6), holding (whole run, before cshunt) | met |
 | Holding mismatch at ss_hot and ff_cold, mean +/- 3 sigma | 40 to 150 mA | ss_hot 47.9 to 125.4 mA; ff_cold about 185 mA high (12 samples each, one-bench runs on the schematic comparator) | ss_hot met; ff_cold missed, pending |
-| VH's margin over V_UV at the holding release | at least 0.3 V | 0.905 (ss_cold, pd 1) to 2.26 V, holding; 1.005 V least in the tt mismatch run | met |
+| VH's margin over V_UV at the holding release | at least 0.3 V | 0.929 (ss_cold, pd 1) to 2.32 V, holding, drawn core; 1.005 V least in the tt mismatch run (schematic comparator) | met |
 | Long hold, then a 20 mA supply: recovery | at most 10 us | 0 us at every corner (released before the step; the fail-safe's endurance at 100 mA 23 to 37 us), long_hold, schematic core before the layout | met |
 | Hot plug, 29 mA supply stepping to vdd | at most 20 us | 0.14 to 0.17 us, hot_plug (ss_hot, ff_hot extracted Schmitt; every corner on the schematic) | met |
 | No false trigger | at most 1 mA | 0.41 mA worst (ss_cold), false_trigger | met |
 | Standby, PD low / high, 5 V, tt | 3 / 0.3 uA | 1.408 / 0.021 uA, standby | met |
 | Stretch: PD high at 125 C | at most 1 uA | 1.72 uA, standby | missed (stretch: the array's leakage) |
-| Wake-up | at most 20 us | 2.17 (ss_hot) to 3.21 us (ff_cold), wake | met |
+| Wake-up | at most 20 us | 6.77 us at tt (V_REF settling; READY 0.067 us, RST 0.45 us), wake, drawn core; 2.17 (ss_hot) to 3.21 us (ff_cold) with the schematic comparator and bias | met |
 | Main function at tt / every corner | at most 10 us | 4.20 / 4.17 us (tt, pd 0 / 1); 4.14 to 4.55 us at the ss corners, cycle (the ff corners 3.14 us and up in the whole run before the cshunt option; their one-bench runs unfinished at this release) | met |
-| Bias start-up | at least 0.9 | 0.9991 (ss_cold) to 1.000, startup | met |
-| Comparator lag, 1.6 mV/us ramp | at most 1 us | 0.08 (ff_cold) to 0.84 us (ss_cold), comparator_lag, schematic | met |
-| Comparator never between the rails; VH current | mid_us at most 1 us; 4 uA | 0.0014 us worst; 1.42 to 3.04 uA; trips -1.75 to -0.25 mV to "below", +0.75 to +2.5 mV back to "hold", comparator_dc | met |
+| Bias start-up | at least 0.9 | 1.000 at tt, startup, drawn core; 0.9991 (ss_cold) to 1.000 with the schematic bias | met |
+| Comparator lag, 1.6 mV/us ramp | at most 1 us | 0.831 (tt) and 0.947 us (ss_cold), comparator_lag, drawn core (six INA units; threshold read 0.2 us before the edge); 0.08 (ff_cold) to 0.84 us (ss_cold) on the schematic before, with the edge reading | met |
+| Comparator never between the rails; VH current | mid_us at most 1 us; 4 uA | tt: 0.0026 us, 2.69 uA, trips -0.5 / +0.75 mV (six INA units); ff_hot: 0.0024 us, 3.87 uA, trips -1.5 / -0.25 mV (five units), comparator_dc, drawn core; other corners not rerun | met at tt and ff_hot |
 | Model agreement | at most 5 % | the model is not built | pending |
 
 The drawn core's own sign-off (`signoff run signoff/core.toml`, every block extracted): DRC zero and LVS matched for all
 six blocks; driver_delay 0.39 to 0.67 ns (at most 1.6), held_diode_drop 0.82 to 0.96 V (at most 1.0), schmitt_vtp and
 schmitt_vtp_unpowered 2.61 to 3.04 V (2.5 to 3.2), latch_ontime 2.31 to 4.08 us (1.5 to 5), bias_ready 0.047 to
-0.094 us (at most 10), all met; comparator_alone_lag 1.10 to 1.32 us against 1 us, missed (pending). The planted
+0.094 us (at most 10), comparator_alone_lag 0.810 (ff_cold) to 0.870 us (ss_hot) (at most 1), all met. The planted
 faults (driver_via_dropped in the layout, array_digit_dropped in the array) are caught.
 
 ![The drawn core](docs/core_layout.png)

@@ -485,7 +485,7 @@ latch_ontime (the block bench made a sign-off deck), is met at every corner, ext
 
 The holding comparator is drawn (hold_comparator in layout/core.py, 374.1 x 80.2 um, 30019 um2; DRC clean in both
 decks, LVS matched). Two tiers about a channel of metal-4 rails. Below: R1 and R2 side by side with dummies
-(res_group), the input pair common-centroid in two rows (diff_pair ABBA/BAAB), the sixteen tail and INA units on IBN
+(res_group), the input pair common-centroid in two rows (diff_pair ABBA/BAAB), the fifteen tail and INA units on IBN
 each its own device in one interdigitated group (ratio_group). Above, left to right: QN's and READYB's inverters,
 the mirror load (mirror ABBA) over the pair's east half, then the devices on T, O1 and O2 (MPTS with the output
 inverter's PMOS, MND, MPF0, MN6, MP8's three units, MNCL, INA with MPCL and MPHS), INB, MPH and the NAND with the
@@ -555,8 +555,15 @@ met extracted at every corner (table below). What the drawing met:
   on-time. Fix, in steps (a local copy of the holding deck, extracted, pd 0): three INA units and MPH at 1/8 (half
   the hysteresis, ~0.8 to 1.3 mV) returned in time at tt (RST low 1.4 us after the set); at ff_cold (V_SNS only
   13 mV at 200 mA) O2B still stalled; six units returned there (RST low 1.5 us after the set, O2B at VH within
-  1.5 us). The hysteresis still acts on the return to "hold" only (V4), and INA's current stays bounded (~0.7 uA)
-  wherever O2 rests.
+  1.5 us). The hysteresis still acts on the return to "hold" only (V4), and INA's current stays bounded wherever O2
+  rests.
+- **Six INA units over the crowbar row at ff_hot.** comparator_dc at ff_hot read ivh_max_ua 4.08 against 4 uA: at
+  ff_hot O2 rests between the rails in "below" over ~2 mV of overdrive (1.5 to 4.8 V on the steps from -1.0 to
+  -3.0 mV; RST stays at the rail), so INA conducts its whole starved current (~1 uA with six units) on top of the
+  boosted comparator's 2.9 uA. Fix: five units, 3.87 uA (comparator_dc, ff_hot, drawn core). The wider span
+  likely comes with MN6 at 4.25/1 (less stage-2 gain) and the smaller hysteresis step (not traced); the quarter
+  unit's larger step was not tried at ff_hot, since it left too little overdrive for the return after a set
+  (above).
 
   comparator_alone_lag (lag_us; IBN = Ip 0.10 / 0.12 / 0.15 uA at -40 / 27 / 125 C; no mismatch run; extracted:
   `signoff run signoff/core.toml -j 2`, build/signoff/core; schematic: the same decks run by hand with
@@ -574,6 +581,39 @@ met extracted at every corner (table below). What the drawing met:
   and LVS matched (`signoff run signoff/core.toml -j 2`: every other block's row met as well). The wiring still costs
   ~0.3 us: with every wiring cap removed from the extracted netlist the same deck reads 0.539 us at tt (the
   schematic's figure), with O2's 22 fF removed 0.669 us, with O1's 75 fF removed 0.743 us (local copies, tt).
+
+  In the system benches (signoff/reengageclamp.toml, the comparator and the bias extracted with the Schmitt, latch,
+  driver and held diode; `signoff sim ... --samples 0`, one bench and corner a run; "5" and "6" are the INA unit
+  counts of the drawing run: the last change, five, was rerun at tt and ff_cold and on comparator_dc at ff_hot,
+  the other rows are from the drawing with six units):
+
+  | bench, corner | figures (pd 0 / pd 1) |
+  |---|---|
+  | holding, tt (5) | ihold_ma 84.9 / 79.9; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 2.07 / 1.22 |
+  | holding, tt (6) | ihold_ma 84.8 / 79.9; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 2.08 / 1.21 |
+  | holding, ff_cold (5) | ihold_ma 88.6 / 92.4; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 1.80 / 1.04 |
+  | holding, ff_cold (6) | ihold_ma 91.8 / 92.3; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 1.89 / 1.04 |
+  | holding, ss_hot (6) | ihold_ma 70.6 / 65.8; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 2.32 / 1.46 |
+  | holding, ss_cold (6) | ihold_ma 73.5 / 71.6; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 1.58 / 0.93 |
+  | holding, ff_hot (6) | ihold_ma 82.5 / 79.4; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 2.27 / 1.32 |
+  | comparator_lag, tt (6) | lag_us 0.831 (vth_mv 13.93; at the edge 13.76) |
+  | comparator_dc, tt (6) | mid_us 0.0026; ivh_max_ua 2.69; trips -0.5 mV to "below", +0.75 mV back to "hold" |
+  | wake, tt (6) | t_wake_us 6.77 (V_REF's settling; READY 0.067 us, RST 0.45 us) |
+  | startup, tt (6) | ratio_min 1.000 |
+  | comparator_lag, ss_cold (6) | lag_us 0.947 (vth_mv 12.47; at the edge 12.30) |
+  | comparator_dc, ff_hot (6) | mid_us 0.0012; ivh_max_ua 4.08 (missed, 4 uA): see below |
+  | comparator_dc, ff_hot (5) | mid_us 0.0024; ivh_max_ua 3.87; trips -1.5 mV to "below", -0.25 mV back to "hold" |
+  comparator_lag with the drawn bias reads more than the comparator alone at ss_cold (0.947 against 0.864 us):
+  met, but not with the 0.1 us of margin the alone bench keeps. Every holding corner is met, but the holding current
+  came out 20 to 30 mA under the schematic comparator's (tt
+  110.2 / 103.8, ss_hot 94.9 / 86.7, ff_cold 125.1 / 124.4 mA, pd 0 / 1): 65.8 (ss_hot, pd 1) to 92.3 mA (ff_cold,
+  pd 1). Not traced to the end: the drawn comparator's ~0.3 us more lag is ~6 mA of it (20 mA/us on the ramp); the
+  first suspect for the rest is V_REF itself, which VH's droop during the hold pulls down through the pair's ~3 pF
+  of gate on IREF (local copies of the holding deck on the drawings just before the last one, pd 0: V_REF 6 to 9 mV
+  1 to 6 us after a set at tt and ff_cold, against ~14.5 mV at rest). Not run with the drawn comparator: the
+  mismatch rows. With
+  the schematic comparator's sigma (11 mA at ss_hot) the low side at ss_hot, pd 1, would be ~33 mA, under 40; the
+  high side at ff_cold (sigma 18 mA) ~147 mA, under 150.
 
 The bias is drawn (bias in layout/core.py, 453.6 x 86.3 um, 39157 um2; DRC clean in both decks, LVS matched,
 `signoff run signoff/core.toml -j 2`, build/signoff/layb-core): one row of guarded groups under metal-4 rails. Rc (30
