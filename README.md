@@ -78,7 +78,7 @@ ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitor
 The drawn core's own sign-off (`signoff run signoff/core.toml`, every block extracted): DRC zero and LVS matched for all
 six blocks; driver_delay 0.39 to 0.67 ns (at most 1.6), held_diode_drop 0.82 to 0.96 V (at most 1.0), schmitt_vtp and
 schmitt_vtp_unpowered 2.61 to 3.04 V (2.5 to 3.2), latch_ontime 2.31 to 4.08 us (1.5 to 5), bias_ready 0.047 to
-0.094 us (at most 10), comparator_alone_lag 0.810 (ff_cold) to 0.870 us (ss_hot) (at most 1), all met. The planted
+0.094 us (at most 10), comparator_alone_lag 0.813 (ff_cold) to 0.872 us (ss_hot) (at most 1), all met. The planted
 faults (driver_via_dropped in the layout, array_digit_dropped in the array) are caught.
 
 ![The drawn core](docs/core_layout.png)

@@ -571,16 +571,17 @@ met extracted at every corner (table below). What the drawing met:
 
   | corner | extracted | schematic | vth_mv extracted / schematic | first drawing, extracted (edge reading) |
   |---|---|---|---|---|
-  | tt | 0.846 | 0.539 | 14.79 / 14.40 | 1.197 |
-  | ss_cold | 0.864 | 0.562 | 14.61 / 14.22 | 1.323 |
-  | ss_hot | 0.870 | 0.544 | 18.23 / 17.79 | 1.270 |
-  | ff_cold | 0.810 | 0.534 | 11.91 / 11.39 | 1.164 |
-  | ff_hot | 0.816 | 0.598 | 14.52 / 13.87 | 1.100 |
+  | tt | 0.848 | 0.545 | 14.79 / 14.40 | 1.197 |
+  | ss_cold | 0.865 | 0.564 | 14.61 / 14.22 | 1.323 |
+  | ss_hot | 0.872 | 0.547 | 18.24 / 17.78 | 1.270 |
+  | ff_cold | 0.813 | 0.605 | 11.91 / 11.39 | 1.164 |
+  | ff_hot | 0.820 | 0.591 | 14.52 / 13.88 | 1.100 |
 
-  The row (1 us or less) is met extracted at every corner, worst 0.870 us at ss_hot, with DRC clean in both decks
-  and LVS matched (`signoff run signoff/core.toml -j 2`: every other block's row met as well). The wiring still costs
-  ~0.3 us: with every wiring cap removed from the extracted netlist the same deck reads 0.539 us at tt (the
-  schematic's figure), with O2's 22 fF removed 0.669 us, with O1's 75 fF removed 0.743 us (local copies, tt).
+  The row (1 us or less) is met extracted at every corner, worst 0.872 us at ss_hot, with DRC clean in both decks
+  and LVS matched: `signoff run signoff/core.toml -j 2` passes (SIGNOFF PASS core, every block's row met; five INA
+  units). The wiring still costs ~0.3 us: with every wiring cap removed from the extracted netlist the same deck
+  reads 0.539 us at tt (the schematic's figure), with O2's 22 fF removed 0.669 us, with O1's 75 fF removed 0.743 us
+  (local copies, tt, the drawing with six INA units).
 
   In the system benches (signoff/reengageclamp.toml, the comparator and the bias extracted with the Schmitt, latch,
   driver and held diode; `signoff sim ... --samples 0`, one bench and corner a run; "5" and "6" are the INA unit
