@@ -89,7 +89,8 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   L = 4 um for the slow O2B edge; MPCL holds O2B high while not READY. comparator_dc now (schematic, every corner):
   mid_us 0 to 0.003 us, ivh_max_ua 1.45 (ss_cold) to 3.07 uA (ff_hot), the plain boosted current; trip_below_mv
   -0.25 (ff_cold) to -1.5 mV (ss_cold, ss_hot), trip_hold_mv +0.25 (ss_cold) to +1.75 mV (ff_hot): the return sits
-  1.5 to 2.5 mV above the release trip at every corner (0.25 mV steps).
+  1.5 to 2.5 mV above the release trip at every corner (0.25 mV steps). (Since the drawing: MPH an eighth unit and INA's
+  pull-up five units, for the return to "hold" after a set; see Layout, the holding comparator.)
 - **A degenerated mirror load with a large pair: -4.5 mV of built-in offset.** A 32/8 load on 0.4 to 0.6 Mohm of
   degeneration (to make its share ~1/6 of a device's offset) put DA 0.4 V above O1's balance (MND's Vgs): MPA's Vsd
   fell to 0.2 to 0.6 V against MPB's 1 V and, with a 4/16 load, MN3B went into triode. The static trip moved to
