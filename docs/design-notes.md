@@ -111,7 +111,8 @@ from the schematic (no block is drawn yet); each names its bench and corner.
   L = 4 um for the slow O2B edge; MPCL holds O2B high while not READY. comparator_dc now (schematic, every corner):
   mid_us 0 to 0.003 us, ivh_max_ua 1.45 (ss_cold) to 3.07 uA (ff_hot), the plain boosted current; trip_below_mv
   -0.25 (ff_cold) to -1.5 mV (ss_cold, ss_hot), trip_hold_mv +0.25 (ss_cold) to +1.75 mV (ff_hot): the return sits
-  1.5 to 2.5 mV above the release trip at every corner (0.25 mV steps).
+  1.5 to 2.5 mV above the release trip at every corner (0.25 mV steps). (Since the drawing: MPH an eighth unit and INA's
+  pull-up five units, for the return to "hold" after a set; see Layout, the holding comparator.)
 - **A degenerated mirror load with a large pair: -4.5 mV of built-in offset.** A 32/8 load on 0.4 to 0.6 Mohm of
   degeneration (to make its share ~1/6 of a device's offset) put DA 0.4 V above O1's balance (MND's Vgs): MPA's Vsd
   fell to 0.2 to 0.6 V against MPB's 1 V and, with a 4/16 load, MN3B went into triode. The static trip moved to
@@ -720,15 +721,18 @@ latch_ontime (the block bench made a sign-off deck), is met at every corner, ext
 - **MIMs beside the legs, not over them.** The kit's KLayout deck refuses a capm that straddles poly, li or metal 1
   (capm.10) and one over 40 um across (capm.6), so CT and CA sit beside their legs inside each RC's ring.
 
-The holding comparator is drawn (hold_comparator in layout/core.py, 269.1 x 81.9 um, 22046 um2; DRC clean in both
-decks, LVS matched). Two tiers about a channel of metal-4 rails: R1 and R2 side by side with dummies (res_group), the
-input pair common-centroid in two rows (diff_pair ABBA/BAAB), the fourteen IBN units each its own device in one
-interdigitated group (ratio_group) below; the mirror load (mirror ABBA) and the small devices, grouped by size in
-their rings, above. Junction figures changed in cells/hold_comparator.spice to Magic's: the four MPTB units at the
-unit rows' ends share one column with the row's dummy (ad or as 0.145, pd or ps 1.29 on that side), MN6 (2.465,
-17.58) and INB (0.1218) exact; the pair's and the mirror's sums already equalled Magic's. Its row,
-comparator_alone_lag (the comparator alone, IBN and IREF from bench current sources at the bias's Ip and Ic for the
-corner's temperature, behind 10 kohm and 50 fF), is not met extracted. What the drawing met:
+The holding comparator is drawn (hold_comparator in layout/core.py, 374.1 x 80.2 um, 30019 um2; DRC clean in both
+decks, LVS matched). Two tiers about a channel of metal-4 rails. Below: R1 and R2 side by side with dummies
+(res_group), the input pair common-centroid in two rows (diff_pair ABBA/BAAB), the fifteen tail and INA units on IBN
+each its own device in one interdigitated group (ratio_group). Above, left to right: QN's and READYB's inverters,
+the mirror load (mirror ABBA) over the pair's east half, then the devices on T, O1 and O2 (MPTS with the output
+inverter's PMOS, MND, MPF0, MN6, MP8's three units, MNCL, INA with MPCL and MPHS), INB, MPH and the NAND with the
+output inverter's NMOS, grouped by size in their rings. The matched groups' buses stop at each net's westmost column.
+Junction figures in cells/hold_comparator.spice are Magic's: the four MPTB units at the unit rows' ends share one
+column with the row's dummy (ad or as 0.145, pd or ps 1.29 on that side), MN6 (1.2325, 9.08) and INB (0.1218)
+exact; the pair's and the mirror's sums equal Magic's. Its row, comparator_alone_lag (the comparator alone, IBN and
+IREF from bench current sources at the bias's Ip and Ic for the corner's temperature, behind 10 kohm and 50 fF), is
+met extracted at every corner (table below). What the drawing met:
 
 - **P+ diffusion 15 um from an n-tap (LU.3).** The pair's two rows of 12 um fingers sit in one n-well ring, 41 um
   tall: 14 places in Magic's rules. Fix: an n+ tap bar across the well between the rows, on the ring's metal 1.
@@ -749,18 +753,106 @@ corner's temperature, behind 10 kohm and 50 fF), is not met extracted. What the 
   DA's over the pair's two 132 um rows and the mirror's 100 um row (O1 124 fF, DA 130 fF, mostly fringe to the
   well and the substrate). Buses cut to each net's own columns, or a shorter mirror, are the next step.
 
-  comparator_alone_lag (lag_us; IBN = Ip 0.10 / 0.12 / 0.15 uA at -40 / 27 / 125 C; no mismatch run):
+- **Buses over the whole row, and the mirror far from the pair.** The next drawing (1.20 us at tt, 1.32 at ss_cold,
+  extracted) still carried O1 118 fF, DA 130 fF and T 167 fF of wiring: each matched group's metal-2 buses ran its
+  rows' full width, and the mirror sat at the block's west end, so that O1's rail ran ~160 um to MND and MN6. Fix:
+  a bus starts at its net's westmost column or gate in the row (mos_group's cut, used by this block only); the
+  mirror sits over the pair's east half with its risers just west of the pair's; MPTS, MND, MPF0 and MN6 follow it
+  at once (O1's rail 68 um, DA's 3 um): O1 75 fF, DA 98 fF.
+- **The lag reading moved with the drawing.** Runs of comparator_alone_lag on drawings whose capacitances barely
+  differed read 0.95 to 1.35 us at tt. Cause: the bench read the threshold (vth_mv) on the slow copy at the instant
+  its RST crossed VH/2, where the decision kicks SNS by up to ~0.4 mV either way (RST's edge, the hysteresis switch
+  dumping HS's charge into IREF, ~+30 mV on IREF for ~50 ns); a reading 0.3 mV off moves lag_us by ~0.2 us. Fix in
+  both lag benches: vth_mv is read 0.2 us before the edge (the slow ramp moves 0.01 mV in that time), and the edge
+  reading is printed beside it (vth_edge_mv). The table below is on the new reading; on it the first drawing read
+  1.25 us at tt (1.20 on the old) and the schematic 0.82 (0.785).
+- **A switching rail beside the inputs.** One drawing put RST's rail beside IREF's (14 fF): 1.52 us at tt, 0.4 us
+  more than with the same caps less that one. Fix: the channel's lowest tracks, each its own, are the quiet nets
+  (VSS, KS, SNS, IREF, T, TB, IBN), then VH as a shield; the switching nets are packed above.
+- **O2's riser among the bias's.** MP8's O2 riser ran 40 um up the channel beside the units' IBN, T, TB and IS
+  risers (13 fF in all): removing those four caps alone took 0.12 us off (tt). Fix: MP8's three units moved to the
+  top tier beside MN6 (their own group, O2 has no riser from the bottom tier) and a group's O2 riser is drawn 2 um
+  apart from the others (_finish's apart): O2 22 fF (73 fF in the first drawing, 41 fF in the second).
+- **MN6's gate on O1.** With the wiring cut, MN6 (8.5/2) was O1's largest load: its gate and its gate-drain overlap
+  (Miller through stage 2's gain). MN6 at 4.25/1 (the same W/L, a quarter of the area): 0.96 against 1.16 us at tt
+  (a local copy of the extracted netlist), the threshold within 0.1 mV at tt and 0.7 mV higher at ss_cold; 2.125/0.5
+  was faster again (0.81 us) but moved the threshold by -1.1 mV. MP8 raised to 4 or 6 units with MN6 scaled did not
+  help (more gate on O1). MN6's sigma share roughly doubles (it was 1.27 mA of 14.6).
+- **IBN beside RST: the return to "hold" oscillated.** comparator_dc (tt, drawn comparator and bias) read
+  ivh_max_ua 8.4 against the 4 uA row: from +1 mV of overdrive on the way back to "hold" the comparator relaxed
+  between the states (O2 swinging 0 to 2.4 V every ~2 us, 20 to 46 uA of crowbar). RST's rail lay beside IBN's
+  (11.5 fF): each RST edge kicked IBN, the gate of every current source, and MP8's extra current lifted O2 again.
+  Removing the caps on RST, RSTB and O3, or on IBN and IS, stopped it; the drawing before showed none (3.4 uA).
+  Fix: IBN (with T and TB) on its own low track under VH: 2.28 uA, mid_us 0.0007 us (local copy of the bench, tt).
+- **The drawn comparator left "below" too slowly after a set.** With the drawn comparator and bias in the system
+  benches the holding bench released at 202 mA before its 6 us check (tt and ff_cold, pd 0; q_held_6us = 0).
+  Idle and awake at pd 0 the comparator rests at "below"; after the set O1 climbs from ~0.15 V to the balance
+  on the few tens of nA that ~2 mV of overdrive unbalances in the pair, and then INA's starved pull-up lifts O2B:
+  one unit (0.11 uA) into O2B's ~60 fF (drawn, with INB's and MPHS's gates). O2B stalled at ~2 V, INB, the NAND
+  and the output inverter crowbarred VH down by ~1.5 V in 0.25 us, and the reset acted at the end of the latch's
+  on-time. Fix, in steps (a local copy of the holding deck, extracted, pd 0): three INA units and MPH at 1/8 (half
+  the hysteresis, ~0.8 to 1.3 mV) returned in time at tt (RST low 1.4 us after the set); at ff_cold (V_SNS only
+  13 mV at 200 mA) O2B still stalled; six units returned there (RST low 1.5 us after the set, O2B at VH within
+  1.5 us). The hysteresis still acts on the return to "hold" only (V4), and INA's current stays bounded wherever O2
+  rests.
+- **Six INA units over the crowbar row at ff_hot.** comparator_dc at ff_hot read ivh_max_ua 4.08 against 4 uA: at
+  ff_hot O2 rests between the rails in "below" over ~2 mV of overdrive (1.5 to 4.8 V on the steps from -1.0 to
+  -3.0 mV; RST stays at the rail), so INA conducts its whole starved current (~1 uA with six units) on top of the
+  boosted comparator's 2.9 uA. Fix: five units, 3.87 uA (comparator_dc, ff_hot, drawn core). The wider span
+  likely comes with MN6 at 4.25/1 (less stage-2 gain) and the smaller hysteresis step (not traced); the quarter
+  unit's larger step was not tried at ff_hot, since it left too little overdrive for the return after a set
+  (above).
 
-  | corner | extracted | schematic | vth_mv extracted / schematic |
-  |---|---|---|---|
-  | tt | 1.197 | 0.785 | 14.63 / 14.30 |
-  | ss_cold | 1.323 | 0.790 | 13.96 / 13.48 |
-  | ss_hot | 1.270 | 0.764 | 17.87 / 17.36 |
-  | ff_cold | 1.164 | 0.792 | 12.25 / 11.98 |
-  | ff_hot | 1.100 | 0.717 | 15.21 / 14.84 |
+  comparator_alone_lag (lag_us; IBN = Ip 0.10 / 0.12 / 0.15 uA at -40 / 27 / 125 C; no mismatch run; extracted:
+  `signoff run signoff/core.toml -j 2`, build/signoff/core; schematic: the same decks run by hand with
+  cells/hold_comparator.spice in place of the extracted netlist):
 
-  The row (1 us or less) is met in the schematic at every corner and missed extracted at every corner, worst
-  1.32 us at ss_cold. `make core` took 177 s (JOBS=2).
+  | corner | extracted | schematic | vth_mv extracted / schematic | first drawing, extracted (edge reading) |
+  |---|---|---|---|---|
+  | tt | 0.848 | 0.545 | 14.79 / 14.40 | 1.197 |
+  | ss_cold | 0.865 | 0.564 | 14.61 / 14.22 | 1.323 |
+  | ss_hot | 0.872 | 0.547 | 18.24 / 17.78 | 1.270 |
+  | ff_cold | 0.813 | 0.605 | 11.91 / 11.39 | 1.164 |
+  | ff_hot | 0.820 | 0.591 | 14.52 / 13.88 | 1.100 |
+
+  The row (1 us or less) is met extracted at every corner, worst 0.872 us at ss_hot, with DRC clean in both decks
+  and LVS matched: `signoff run signoff/core.toml -j 2` passes (SIGNOFF PASS core, every block's row met; five INA
+  units). The wiring still costs ~0.3 us: with every wiring cap removed from the extracted netlist the same deck
+  reads 0.539 us at tt (the schematic's figure), with O2's 22 fF removed 0.669 us, with O1's 75 fF removed 0.743 us
+  (local copies, tt, the drawing with six INA units).
+
+  In the system benches (signoff/reengageclamp.toml, the comparator and the bias extracted with the Schmitt, latch,
+  driver and held diode; `signoff sim ... --samples 0`, one bench and corner a run; "5" and "6" are the INA unit
+  counts of the drawing run: the last change, five, was rerun at tt and ff_cold and on comparator_dc at ff_hot,
+  the other rows are from the drawing with six units):
+
+  | bench, corner | figures (pd 0 / pd 1) |
+  |---|---|
+  | holding, tt (5) | ihold_ma 84.9 / 79.9; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 2.07 / 1.22 |
+  | holding, tt (6) | ihold_ma 84.8 / 79.9; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 2.08 / 1.21 |
+  | holding, ff_cold (5) | ihold_ma 88.6 / 92.4; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 1.80 / 1.04 |
+  | holding, ff_cold (6) | ihold_ma 91.8 / 92.3; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 1.89 / 1.04 |
+  | holding, ss_hot (6) | ihold_ma 70.6 / 65.8; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 2.32 / 1.46 |
+  | holding, ss_cold (6) | ihold_ma 73.5 / 71.6; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 1.58 / 0.93 |
+  | holding, ff_hot (6) | ihold_ma 82.5 / 79.4; q_held_6us 1 / 1; retriggers 0 / 0; vh_margin_v 2.27 / 1.32 |
+  | comparator_lag, tt (6) | lag_us 0.831 (vth_mv 13.93; at the edge 13.76) |
+  | comparator_dc, tt (6) | mid_us 0.0026; ivh_max_ua 2.69; trips -0.5 mV to "below", +0.75 mV back to "hold" |
+  | wake, tt (6) | t_wake_us 6.77 (V_REF's settling; READY 0.067 us, RST 0.45 us) |
+  | startup, tt (6) | ratio_min 1.000 |
+  | comparator_lag, ss_cold (6) | lag_us 0.947 (vth_mv 12.47; at the edge 12.30) |
+  | comparator_dc, ff_hot (6) | mid_us 0.0012; ivh_max_ua 4.08 (missed, 4 uA): see below |
+  | comparator_dc, ff_hot (5) | mid_us 0.0024; ivh_max_ua 3.87; trips -1.5 mV to "below", -0.25 mV back to "hold" |
+  comparator_lag with the drawn bias reads more than the comparator alone at ss_cold (0.947 against 0.864 us):
+  met, but not with the 0.1 us of margin the alone bench keeps. Every holding corner is met, but the holding current
+  came out 20 to 30 mA under the schematic comparator's (tt
+  110.2 / 103.8, ss_hot 94.9 / 86.7, ff_cold 125.1 / 124.4 mA, pd 0 / 1): 65.8 (ss_hot, pd 1) to 92.3 mA (ff_cold,
+  pd 1). Not traced to the end: the drawn comparator's ~0.3 us more lag is ~6 mA of it (20 mA/us on the ramp); the
+  first suspect for the rest is V_REF itself, which VH's droop during the hold pulls down through the pair's ~3 pF
+  of gate on IREF (local copies of the holding deck on the drawings just before the last one, pd 0: V_REF 6 to 9 mV
+  1 to 6 us after a set at tt and ff_cold, against ~14.5 mV at rest). Not run with the drawn comparator: the
+  mismatch rows. With
+  the schematic comparator's sigma (11 mA at ss_hot) the low side at ss_hot, pd 1, would be ~33 mA, under 40; the
+  high side at ff_cold (sigma 18 mA) ~147 mA, under 150.
 
 The bias is drawn (bias in layout/core.py, 453.6 x 86.3 um, 39157 um2; DRC clean in both decks, LVS matched,
 `signoff run signoff/core.toml -j 2`, build/signoff/layb-core): one row of guarded groups under metal-4 rails. Rc (30
@@ -793,13 +885,3 @@ schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signo
   is 86x (ss_hot) to 230x (ff_cold) its settled value, extracted (141x to 494x in the schematic), and IREF 38x to
   90x: READY does not yet mark Ip above 70 % of its settled value, as the circuit intends, because MPR's copy of PB
   carries the kick too. READY stays high afterwards (at least VH/2 + 2.25 V from 0.2 us after its rise).
-- **The drawn comparator left "below" too slowly after a set (open).** With the drawn hold_comparator in the system
-  benches (holding, tt and ff_cold, pd 0) the clamp released at 200 mA before the 6 us check (q_held_6us = 0,
-  ihold_ma ~205). A debug copy of the holding deck at tt, pd 0, extracted, showed why: idle and awake at pd 0, the
-  comparator rests at "below" with its hysteresis source adding ~1.5 mV to V_REF; at the set V_SNS is 15.8 mV (200
-  mA) against ~13 mV, so stage 2 crawls and O2 falls only at ~2.5 us, after the latch's on-time has run down (RST
-  still high): the reset acts at 200 mA. The schematic returns in time (q_held_6us = 1, 106 mA at tt pd 0), the
-  drawing's wiring on O1, DA and O2 (the same that lifts comparator_alone_lag to 1.1 to 1.3 us) does not. The
-  return trip lies too near the bench's 200 mA since the corners were re-centred upward (R2 102 um). Until the
-  comparator is repaired (lighter buses on its slow nodes, a return trip further under 200 mA), the system benches
-  simulate its schematic and the bias's; both are drawn and signed off in signoff/core.toml.
