@@ -600,7 +600,11 @@ carries the whole peak). The trigger waits for the rail to rise by V_T+ (2.5 to 
   5.16 us, the comparator's release once the on-time has run out, with VH still at 4.3 to 5.3 V. So long_hold now
   checks that a 100 mA supply releases the clamp and that the 20 mA step after it leaves it off; the fail-safe's
   release after a droop is exercised by the holding bench's second phase (200 mA, every corner and the tt mismatch
-  run: vuv_v, vh_margin_v) and by hot_plug. The bench's 100 mA is kept as written.
+  run: vuv_v, vh_margin_v) and by hot_plug. The bench's 100 mA is kept as written. With all six core blocks
+  extracted (CI's run, the drawn comparator and the bias's 8/16 PB mirror) the picture splits with pd: at pd 0 (every
+  corner) and at ss_hot and ff_hot, pd 1, the comparator releases after 2.4 to 4.3 us with VH at 3.8 to 5.3 V; at tt,
+  ss_cold and ff_cold, pd 1, the clamp holds until the fail-safe releases it, 17.3 to 32.4 us after the set, with VH
+  at 2.64 to 3.42 V. Recovery after the step is 0 us everywhere.
 - **The latch's power-up row read the ramp's foot.** latch_powerup_state (latch_powerup, the sr_latch extracted,
   12 samples at every corner) first read the highest Q / VH from VH = 1.5 V and missed at ss_cold (0.195 to 0.202
   against 0.2, 3 of 60 values out; ff_cold 0.197): on the 100 ns ramp Q sat at ~0.3 V while VH passed 1.5 V, and

@@ -29,20 +29,19 @@ has both.
 
 ## Review of the first cut (C1 to C6) and of the revised plan (V1 to V5)
 
-Figures from the whole sign-off run of this release (`signoff run signoff/reengageclamp.toml`, CI) unless a block
-bench or another run is named. The Schmitt, latch, driver and held diode are simulated extracted (capacitance) in
-every system bench; the comparator and the bias are simulated from their schematics (both are drawn and signed off
-in signoff/core.toml; see C2 and core_layout in signoff/pending).
+Figures from the whole sign-off run of this release (`signoff run signoff/reengageclamp.toml` in CI) unless a block
+bench or another run is named. All six drawn blocks of the core (Schmitt, latch, driver, held diode, comparator,
+bias) are simulated extracted (capacitance) in every system bench; the detector, reservoir and array are schematic.
 
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
-| C1 | The latch could hold the array on when its control cannot act (a long hold; a hot plug at ss_hot and ff_hot): a latch-up. | long_hold and hot_plug, every corner, pd 0 and 1 (rows long_hold_recovery, hot_plug_recovery); long_hold prints the endurance | long_hold: recovery 0 us at every corner and pd (the fail-safe released the clamp before the step; endurance at a constant 100 mA 23.2 to 36.9 us at pd 0, VH at that release 2.19 to 3.24 V; schematic core, one-bench runs); hot_plug: 0.14 to 0.17 us, no set, TRIG at most 0.34 V. First cut (schematic): long_hold failed at every corner at pd 0 and at ss_cold and ss_hot at pd 1 (the clamp still carried 20 mA, rail 14 to 36 mV); hot_plug failed at ss_hot and ff_hot (rail at 0.54 and 0.91 V with 29 mA in the clamp). Fix: the fail-safe release below V_UV in the latch (a bias-free detector run from Q, through the reset stack after the on-time) and the Schmitt's Y1 pull-down a resistor (V2). | closed |
-| C2 | The holding current's mismatch sigma (19 mA) is not the input pair's. | the apportioning bench (sizing/apportion.py on comparator_threshold.sp, tt; table in docs/design-notes.md); holding_current_mismatch (tt), holding_current_mismatch_ss_hot and _ff_cold (3 sigma) | apportioned: rss 14.6 mA of a 169.5 mA static threshold at tt after the second round (the bias's PB mirror 19 %, the comparator's mirror load 26 %, MND 13 %, the pair 18 %); holding, 12 samples: tt pd 0 78.3 to 128.4 mA (sigma 14.3), pd 1 75.0 to 125.3 mA (sigma 14.6); ss_hot 47.9 to 125.4 mA at mean +/- 3 sigma; ff_cold about 185 mA at mean + 3 sigma | open: mean +/- 3 sigma not inside 40 to 150 mA at every corner (signoff/pending) |
-| C3 | The comparator's last stage could rest between the rails. | comparator_dc (block bench, DC staircase, every corner; rows comparator_no_mid_rest, comparator_no_crowbar_rest); holding, release and cycle at tt with a 10 ns largest step | comparator_dc: mid_us 0.0014 us at most, VH current 1.42 to 3.04 uA (14.2 uA in the first cut at tt). 10 ns against 1 ns largest step (tt, local copies of the decks): release and cycle the same to the digits printed; holding 76.07 / 70.80 mA against 76.25 / 73.66 mA (pd 0 / 1), no sample flipped. | closed |
-| C4 | The oxide figure read VH and TRIG only. | release, every corner: gate_max_vh_v and gate_max_rail_v (benches/gate_stress.py, every core device) | release: VH domain 8.56 to 9.66 V, rail domain 9.34 to 9.66 V (the Schmitt's pull-up and the bypass carry the rail's peak; at pd 1 PD's input gates sit on the rail) | open: powered_vh_max and powered_gate_max in signoff/pending, one attempt recorded (docs/design-notes.md) |
-| C5 | path_ns over its 2.5 ns budget. | discharge, fast_edge (printed) | path_ns 2.31 (ff_hot) to 4.35 ns (ss_hot), discharge; peaks 3.29 to 3.85 V | budget kept as written, missed; peaks far inside the rows |
+| C1 | The latch could hold the array on when its control cannot act (a long hold; a hot plug at ss_hot and ff_hot): a latch-up. | long_hold and hot_plug, every corner, pd 0 and 1 (rows long_hold_recovery, hot_plug_recovery); long_hold prints the endurance | long_hold: recovery 0 us at every corner and pd (released before the step: at a constant 100 mA the comparator released after 2.4 to 4.3 us at pd 0 and at ss_hot and ff_hot, pd 1, and the fail-safe after 17.3 to 32.4 us at tt, ss_cold and ff_cold, pd 1, VH at 2.64 to 3.42 V there); hot_plug: 0.16 to 0.18 us; the fail-safe's release in holding's second phase at every corner (vh_margin_v 0.54 to 2.29 V, 0.78 V least in the tt mismatch run). CI run, the six core blocks extracted. First cut (schematic): long_hold failed at every corner at pd 0 and at ss_cold and ss_hot at pd 1 (the clamp still carried 20 mA, rail 14 to 36 mV); hot_plug failed at ss_hot and ff_hot (rail at 0.54 and 0.91 V with 29 mA in the clamp). Fix: the fail-safe release below V_UV in the latch (a bias-free detector run from Q, through the reset stack after the on-time) and the Schmitt's Y1 pull-down a resistor (V2). | closed |
+| C2 | The holding current's mismatch sigma (19 mA) is not the input pair's. | the apportioning bench (sizing/apportion.py on comparator_threshold.sp, tt; table in docs/design-notes.md); holding_current_mismatch (tt), holding_current_mismatch_ss_hot and _ff_cold (3 sigma) | apportioned at tt, ff_cold and ss_hot (rss 14.6, 19.7 and 11.2 mA of static thresholds 169.5, 189.3 and 152.1 mA, schematic; the bias's PB mirror then at 8/16, 4x its area). CI run, the six core blocks extracted: holding 60.9 (ss_hot, pd 1) to 81.4 mA over corners (20 to 30 mA under the schematic comparator's: V_REF sags while VH droops); tt 12 samples 50.4 to 105.2 mA (sigma ~15), met; ss_hot mean - 3 sigma 28.9 mA (pd 1), missed; ff_cold pd 1 mean + 3 sigma 138.8 mA, but at pd 0 two samples released at 202 and 205 mA and one never reset (270.8 mA), missed. Latch power-up state and Schmitt V_T+ rows in mismatch (core) | open: ss_hot and ff_cold mismatch rows missed (signoff/pending) |
+| C3 | The comparator's last stage could rest between the rails. | comparator_dc (block bench, DC staircase, every corner; rows comparator_no_mid_rest, comparator_no_crowbar_rest); holding, release and cycle at tt with a 10 ns largest step | comparator_dc (CI run, drawn comparator): mid_us 0.0024 us at most, VH current 1.73 to 3.87 uA (14.2 uA in the first cut at tt); comparator_lag 0.70 to 0.92 us, but 1.40 us at ss_cold (missed, pending). 10 ns against 1 ns largest step (tt, local copies of the decks): release and cycle the same to the digits printed; holding 76.07 / 70.80 mA against 76.25 / 73.66 mA (pd 0 / 1), no sample flipped. | closed |
+| C4 | The oxide figure read VH and TRIG only. | release, every corner: gate_max_vh_v and gate_max_rail_v (benches/gate_stress.py, every core device) | release (CI run): VH 8.41 to 8.85 V; gate_max VH domain 8.54 to 9.69 V, rail domain 9.40 to 9.71 V (the Schmitt's pull-up and the bypass carry the rail's peak; at pd 1 PD's input gates sit on the rail) | out of reach: three attempts recorded for each row (docs/attempts/, docs/design-notes.md), none adopted; both rows pending |
+| C5 | path_ns over its 2.5 ns budget. | discharge, fast_edge (printed) | path_ns 2.33 to 4.35 ns, discharge; peaks 3.29 to 3.86 V (CI run) | budget kept as written, missed; peaks far inside the rows |
 | C6 | The discharge stretch row was never measured. | the sign-off's stretch line for discharge_peak_stretch | discharge_peak_stretch measured: 3.85 V worst against 6.5 V | closed (lock copied again) |
-| V1 | A release below V_UV during an unpowered discharge. | discharge and fast_edge print the lowest VH from the trip to the pulse's end and Q at the end (rows discharge_latched_to_end, fast_edge_latched_to_end) | Q / VH at the pulse's end 1.00 at every corner and pd (discharge and fast_edge); lowest VH from the trip 2.03 to 2.49 V | closed |
+| V1 | A release below V_UV during an unpowered discharge. | discharge and fast_edge print the lowest VH from the trip to the pulse's end and Q at the end (rows discharge_latched_to_end, fast_edge_latched_to_end) | Q / VH at the pulse's end 1.00 at every corner and pd (discharge and fast_edge); lowest VH from the trip 2.05 to 2.50 V (CI run) | closed |
 | V2 | The Schmitt's fix must be on DET, not the rail's level. | hot_plug every corner; schmitt_thresholds (core, extracted: V_T+ at VDD = {vdd} and with VDD = DET); discharge and fast_edge peaks | hot_plug met at every corner; V_T+ on DET 2.61 to 3.04 V at VDD = {vdd} and with VDD = DET (schmitt_thresholds, extracted); discharge peaks 3.29 to 3.85 V (3.49 to 4.60 V in the first cut) | closed |
 | V3 | The holding bench could read the droop, not the holding current. | holding: vh_margin_v (VH at the comparator's release less V_UV, read in a second hold of the same run), every corner and the 12-sample mismatch run | vh_margin_v 0.905 (ss_cold, pd 1) to 2.26 V over corners; 1.005 V least in the tt mismatch run | closed |
 | V4 | A symmetric hysteresis would move the release trip down. | comparator_dc: both trip points | the hysteresis source acts only while the output says "below" (on the return to "hold"); comparator_dc: -1.75 to -0.25 mV to "below", +0.75 to +2.5 mV back to "hold" | closed |
