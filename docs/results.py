@@ -17,6 +17,7 @@ target without both markers is an error (exit 1): nothing is written then.
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -45,7 +46,13 @@ def load_report(run):
     spec = report.get("checks", {}).get("spec")
     if spec is None:
         raise ValueError(f"{path}: no spec check in the report")
-    return {item["name"]: (item["status"], item["text"], item.get("pending")) for item in spec["items"]}
+    rows = {item["name"]: (item["status"], item["text"], item.get("pending")) for item in spec["items"]}
+    # stretch rows gate nothing: the sign-off reports them as notes, "stretch row NAME, met ...: TEXT"
+    for note in spec.get("notes", []):
+        m = re.match(r"stretch row (\S+), (met|missed)[^:]*: (.*)$", note)
+        if m:
+            rows[m.group(1)] = ("pass" if m.group(2) == "met" else "fail", m.group(3), None)
+    return rows
 
 
 def load_views(run):

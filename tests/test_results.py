@@ -44,7 +44,8 @@ def test_known_table(case):
     # a bar in a row's words cannot split the table; a lone max reads "at most"
     assert lag.startswith("| lag: Lag / with a bar in its words | at most 1.0 us |")
     assert lag.endswith("| lag_bench | extracted | met |")
-    assert peak.endswith("| pulse | schematic | met (stretch: gates nothing) |")
+    # a stretch row, reported among the notes
+    assert "| 3.9 V (at most 6.5) at ss_hot | pulse | schematic | met (stretch: gates nothing) |" in peak
     assert "12 samples, every sample" in peak
 
 
@@ -83,3 +84,12 @@ def test_garbled_values_fail(case):
 def test_missing_markers_fail(case):
     (case / "README.md").write_text("no markers here\n")
     assert run(case) == 1
+
+
+def test_missed_stretch_note(case):
+    report = case / "run" / "report.json"
+    report.write_text(report.read_text().replace("stretch row peak_stretch, met on the schematic",
+                                                 "stretch row peak_stretch, missed on the schematic"))
+    assert results.load_report(case / "run")["peak_stretch"][0] == "fail"
+    assert run(case) == 0
+    assert rows_of(case)[2].endswith("| missed (stretch: gates nothing) |")
