@@ -143,6 +143,22 @@ def cut_row(n_len, size, space, margin):
     return n, math.floor((n_len - used) / 2 / GRID + 1e-6) * GRID
 
 
+def first_fit(order, spans, gap, ends, track_of):
+    """Packs nets onto channel tracks by span, in the given order: each net takes the first track whose last span
+    ends more than gap before its own starts, or a new track. ends holds each track's last end and track_of each
+    net's track; both are updated in place (a track reserved beforehand has its end at math.inf)."""
+    for net in order:
+        a, b = spans[net]
+        for k, e in enumerate(ends):
+            if e + gap < a:
+                ends[k] = b
+                track_of[net] = k
+                break
+        else:
+            ends.append(b)
+            track_of[net] = len(ends) - 1
+
+
 def cuts(lay, layer, box, size, space, margin=0.0):
     """An array of square cuts filling box (less margin on each side), centred. Returns the count."""
     nx, ox = cut_row(box.w, size, space, margin)
@@ -1238,16 +1254,7 @@ def sr_latch():
     order = sorted((n for n in spans if n not in fixed_lo + fixed_hi), key=lambda n: (spans[n][0], spans[n][1]))
     ends = []
     track_of = {}
-    for net in order:
-        a, b = spans[net]
-        for k, e in enumerate(ends):
-            if e + 0.5 < a:
-                ends[k] = b
-                track_of[net] = k
-                break
-        else:
-            ends.append(b)
-            track_of[net] = len(ends) - 1
+    first_fit(order, spans, 0.5, ends, track_of)
     track_of = {n: k + len(fixed_lo) for n, k in track_of.items()}
     track_of.update({n: k for k, n in enumerate(fixed_lo)})
     track_of.update({n: len(ends) + len(fixed_lo) + k for k, n in enumerate(fixed_hi)})
@@ -1491,16 +1498,7 @@ def hold_comparator():
         for net in lo:
             ends.append(math.inf)
             track_of[net] = len(ends) - 1
-        for net in order:
-            a, b = spans[net]
-            for k, e in enumerate(ends):
-                if e + 1.0 < a:
-                    ends[k] = b
-                    track_of[net] = k
-                    break
-            else:
-                ends.append(b)
-                track_of[net] = len(ends) - 1
+        first_fit(order, spans, 1.0, ends, track_of)
         for net in hi:
             ends.append(math.inf)
             if net is not None:
