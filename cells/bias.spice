@@ -115,10 +115,15 @@ xmpc6 IREF PCAS O6 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 
 xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * ---- READY: replica of MN2 + Rp against 1.25 x Ip
-* MPR/MPCR: W/L 5/8 against MP2's 8/16 (1.25 x its W/L: ~1.25 x Ip, the ratio set across two lengths; the 10/16
+* MPR: W/L 5/8 against MP2's 8/16 (1.25 x its W/L: ~1.25 x Ip, the ratio set across two lengths; the 10/16
 * of MP2's length stalled the holding deck's power-up at ss_hot numerically, 0.45 us into the ramp, at pd 0 and 1)
-xmpr OR PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
-xmpcr Y PCAS OR VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xmpr OR PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* MPCR: MPR's cascode, the W/L of 5/8 at 1/25 of its area. After a wake Y climbs to VH on MPR's excess alone (~0.4 Ip
+* into ~0.2 pF drawn: ~15 us at ss_cold), and over its last volt the cascode is in triode: its channel charge
+* follows Y and is drawn from its gate PCAS, MN2's drain. At 5/8 that was ~10 nA out of the loop for ~15 us, which
+* held Ip and IREF 6 to 8 % low (V_REF 0.8 mV) while the holding ramp crossed the threshold (comparator_lag,
+* ss_cold: 1.40 us); at 1/1.6 it is ~0.4 nA (docs/design-notes.md)
+xmpcr Y PCAS OR VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MN2R, RR: copies of MN2 and Rp (their own draws); MN2R is 8 fingers of 4 um in one diffusion (5 source, 4 drain
 * columns)
 xmn2r Y NB SR VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32

@@ -1542,8 +1542,8 @@ def bias():
     on NB in one ring: MN1 : MN2 = 1 : 8 common-centroid (B|B|B/B|A|B/B|B|B), MN2R's 8 units in a row above (the
     replica beside MN2), MNSD and MNBO above it; the CTAT stack MN3, MN4; MN5; RY1's NMOS; the enable and sleep NMOS
     (1/0.5 and 0.5/0.5); MS and MS2; MEN; then the PB mirror (MP1, MP2, MP7, MP3, 8/16 fingers) in an n-well ring
-    on VH; the 4/8 PMOS in another: the PC mirror interdigitated (MP5 x 7 about MP6) and the four cascodes; MPR/MPCR
-    (5/8); the enable and sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its metal-4 top
+    on VH; the 4/8 PMOS in another: the PC mirror interdigitated (MP5 x 7 about MP6) and the four cascodes; MPR
+    (5/8); MPCR (1/1.6); the enable and sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its metal-4 top
     plate, SU on its metal-3 bottom plate) at the east end. Groups with no column on their ring's net take the ring up on a riser of its own
     (the ring's south-east corner). Ports are labelled on their rails."""
     lay = Layout("bias")
@@ -1638,7 +1638,8 @@ def bias():
         ("p48", "p", 4.0, 8.0, ["dEEEFEEEEd", "dGHIJd"],
          {"E": ("PC", "PC", "VH"), "F": ("O6", "PC", "VH"), "G": ("PCAS", "PCAS", "PB"),
           "H": ("NB", "PCAS", "A1"), "I": ("IREF", "PCAS", "O7"), "J": ("IREF", "PCAS", "O6")}, "VH"),
-        ("pr", "p", 5.0, 8.0, ["AB"], {"A": ("OR", "PB", "VH"), "B": ("Y", "PCAS", "OR")}, "VH"),
+        ("pr", "p", 5.0, 8.0, ["A"], {"A": ("OR", "PB", "VH")}, "VH"),
+        ("prc", "p", 1.0, 1.6, ["A"], {"A": ("Y", "PCAS", "OR")}, "VH"),
         ("pl", "p", 1.0, 0.5, ["ABCDEFGH"],
          {"A": ("QN", "Q", "VH"), "B": ("EN", "PD", "VH"), "C": ("EN", "QN", "VH"), "D": ("ENB", "EN", "VH"),
           "E": ("PB", "EN", "VH"), "F": ("PCAS", "EN", "VH"), "G": ("PC", "EN", "VH"), "H": ("READY", "YB", "VH")},
