@@ -100,7 +100,9 @@ xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * ---- decision: INA with a current-starved pull-up, and hysteresis on V_REF on the return to "hold" only
 * INA: O2 -> O2B. Its pull-up is five units (MPIS), so whatever level O2 rests at, INA draws ~0.6 uA at most (at
 * ff_hot O2 rests between the rails over ~2 mV of "below", and six units read 4.08 uA in comparator_dc against its
-* 4 uA row); its NMOS (2/1) sinks them at ~0.7 V of O2: O2 need rise only a little before the decision. Fewer units
+* 4 uA row); its NMOS (W/L 2, 1/0.5) sinks them at ~0.7 V of O2 (~0.9 V at ss_cold): O2 need rise only a little
+* before the decision. The NMOS was 2/1: its gate was ~4 fF of O2's ~30 fF, which MP8's few tens of nA over MN6's
+* lift, and 1/0.5 took 0.03 us off comparator_lag at ss_cold (extracted, docs/design-notes.md). Fewer units
 * lifted O2B (~60 fF drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while VH
 * collapsed, INB, the NAND and the output inverter crowbarred VH down, and the reset acted at 200 mA (holding, pd 0:
 * one unit at tt, three at ff_cold).
@@ -110,7 +112,7 @@ xmpisc IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd
 xmpisd IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpise IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xina_p O2B O2 IS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xina_n O2B O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xina_n O2B O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPCL: holds O2B high ("hold") while not READY (its starved pull-up is off while the bias sleeps)
 xmpcl O2B READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPH + MPHS: while the output says "below" (O2B low), an eighth of a unit (W/L 1/8, ~14 nA) more into R2 lifts
