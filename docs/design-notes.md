@@ -725,7 +725,7 @@ latch_ontime (the block bench made a sign-off deck), is met at every corner, ext
 - **MIMs beside the legs, not over them.** The kit's KLayout deck refuses a capm that straddles poly, li or metal 1
   (capm.10) and one over 40 um across (capm.6), so CT and CA sit beside their legs inside each RC's ring.
 
-The holding comparator is drawn (hold_comparator in layout/core.py, 374.1 x 80.2 um, 30019 um2; DRC clean in both
+The holding comparator is drawn (hold_comparator in layout/core.py, 373.6 x 80.2 um, 29979 um2; DRC clean in both
 decks, LVS matched). Two tiers about a channel of metal-4 rails. Below: R1 and R2 side by side with dummies
 (res_group), the input pair common-centroid in two rows (diff_pair ABBA/BAAB), the fifteen tail and INA units on IBN
 each its own device in one interdigitated group (ratio_group). Above, left to right: QN's and READYB's inverters,
@@ -889,3 +889,35 @@ schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signo
   is 86x (ss_hot) to 230x (ff_cold) its settled value, extracted (141x to 494x in the schematic), and IREF 38x to
   90x: READY does not yet mark Ip above 70 % of its settled value, as the circuit intends, because MPR's copy of PB
   carries the kick too. READY stays high afterwards (at least VH/2 + 2.25 V from 0.2 us after its rise).
+- **comparator_lag at ss_cold: the bias had not settled when the ramp crossed.** With the 8/16 PB mirror the row
+  read 1.40 us at ss_cold (0.70 to 0.92 us elsewhere; the comparator alone 0.87 us). Traced in plain runs of the
+  sign-off's own deck (ss_cold, the comparator and bias extracted; the fast copy alone, the threshold fixed at the
+  sign-off's vth_mv 12.475, internal nodes saved): at the crossing, 17.3 us after Q wakes the bias, IBN was 78.3 nA
+  and IREF 112.2 nA against 84.8 and 119.3 nA settled (-7.6 and -6.0 %), so V_REF read 12.47 mV against 13.29 mV
+  settled: the threshold the fast copy met was ~0.8 mV under the one the slow copy reads 250 us later, ~0.5 us of
+  the ramp. The same deck with the ramp 50 us later read 0.937 us; IREF from an ideal 119.3 nA source 0.973 us; IBN
+  from an ideal 84.8 nA sink 1.287 us: V_REF's shortfall is most of it, the slower comparator currents the rest.
+  Cause: READY's replica node Y. After the wake it climbs to VH on MPR's excess over MN2R alone (~0.4 Ip with the
+  8/16 mirror: MPR over MP2 reads 1.43 at ss_cold) into its ~0.2 pF drawn (136 fF of wiring on a 400 um rail):
+  1.6 V at 1 us, 4.4 V only at 18 us (the schematic's Y is at VH within 1 us). Over its last volt the cascode MPCR
+  (5/8, 40 um2 of gate) is in triode with its channel following Y, and that channel charge is drawn from its gate
+  PCAS, MN2's drain: ~10 nA out of the loop's ~85 nA for ~15 us. Checks (same deck): MPCR's gate on a buffered copy
+  of PCAS 0.915 us, MPR's on a buffered PB 1.252 us, MN2R's on a buffered NB 1.655 us; 30 nA more into Y 0.874 us;
+  Y's rail moved off NB's and NS's (its 31.5 and 24.6 fF to them down to 3.5 and 7.2 fF, a trial drawing, signoff
+  sim) 1.474 us: the coupling was not it. With the 4/8 mirror MPR over MP2 read 1.12 at ss_cold, so Y climbed ~3.5x
+  slower and the same charge was drawn at a third of the rate (likely why that drawing read 0.947 us; not rerun).
+  Fix: MPCR at 1/1.6, the same W/L at 1/25 of the area, in its own group (the replica's ratio is MPR's; the cascode
+  only holds MPR's drain): ~0.4 nA out of PCAS; the bias is 563.4 x 86.3 um. Then INA's NMOS at 1/0.5 in place of 2/1 (the same W/L): a quarter
+  of the gate on O2 (~30 fF in all, lifted by MP8's few tens of nA over MN6's), 0.909 to 0.873 us at ss_cold.
+  comparator_lag (`signoff sim ... --samples 0`, the comparator and bias extracted):
+
+  | corner | before (CI run) | MPCR 1/1.6 | and INA's NMOS 1/0.5 (vth_mv, vref_mv) |
+  |---|---|---|---|
+  | tt | 0.846 | 0.848 | 0.802 (13.98, 14.78) |
+  | ss_cold | 1.399 | 0.909 | 0.873 (12.50, 14.33) |
+  | ss_hot | 0.922 | not run | 0.886 (15.58, 16.68) |
+  | ff_cold | 0.764 | not run | 0.712 (12.45, 13.24) |
+  | ff_hot | 0.703 | not run | 0.665 (15.45, 15.88) |
+
+  vref_mv (V_REF at 9 us) reads 14.33 mV at ss_cold against 12.88 before: the bias now settles from above, on the
+  start-up kick's tail (IREF 127 nA at 9 us, 119.9 at 17 us, 119.3 settled; the trace deck with both changes).
