@@ -921,3 +921,11 @@ schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signo
 
   vref_mv (V_REF at 9 us) reads 14.33 mV at ss_cold against 12.88 before: the bias now settles from above, on the
   start-up kick's tail (IREF 127 nA at 9 us, 119.9 at 17 us, 119.3 settled; the trace deck with both changes).
+  The other rows on both changes (`signoff sim ... --samples 0`, one bench and corner a run, the six core blocks
+  extracted): comparator_dc at ff_hot mid_us 0.0028, ivh_max_ua 3.87, trips -1.25 mV to "below", -0.25 mV back to
+  "hold"; at ss_cold mid_us 0.0011, ivh_max_ua 1.73, trips -1.0 / +0.25 mV; holding at tt ihold_ma 79.7 / 77.7
+  (pd 0 / 1), q_held_6us 1 / 1, retriggers 0 / 0, vh_margin_v 1.07 / 1.03; wake at ss_cold t_wake_us 11.18 (16.10
+  in the CI run: V_REF settles sooner); startup ratio_min 1.000 at tt and ss_cold. Not run on them: the mismatch
+  rows (holding's samples), and the other benches and corners. `signoff run signoff/core.toml -j 2` passes (DRC
+  clean in both decks, LVS matched, every block row met): comparator_alone_lag 0.802 (tt), 0.832 (ss_cold), 0.836
+  (ss_hot), 0.758 (ff_cold), 0.766 us (ff_hot); bias_ready 0.084 (ff_cold) to 0.195 us (ss_cold).
