@@ -14,7 +14,8 @@ KLayout deck and Magic's full rules, LVS matched, one row a block at every corne
 simulate all six drawn blocks (Schmitt, latch, driver, held diode, comparator, bias) extracted (capacitance); the
 detector, reservoir and array are schematic, and the wire loads between the blocks are estimates (signoff/pending,
 core_layout). Open in this release (signoff/pending, each with its figure): the holding current's mismatch rows at
-ss_hot and ff_cold, both since the drawn comparator and bias entered the system benches; the oxide rows of the powered pulse, out of reach after three recorded attempts each (docs/attempts/).
+ss_hot and ff_cold, both since the drawn comparator and bias entered the system benches; the fail-safe release of
+the holding bench's second hold at ss_cold, pd 0 (holding_vh_margin); the oxide rows of the powered pulse, out of reach after three recorded attempts each (docs/attempts/).
 The behavioural model, its fault and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram

@@ -923,9 +923,24 @@ schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signo
   start-up kick's tail (IREF 127 nA at 9 us, 119.9 at 17 us, 119.3 settled; the trace deck with both changes).
   The other rows on both changes (`signoff sim ... --samples 0`, one bench and corner a run, the six core blocks
   extracted): comparator_dc at ff_hot mid_us 0.0028, ivh_max_ua 3.87, trips -1.25 mV to "below", -0.25 mV back to
-  "hold"; at ss_cold mid_us 0.0011, ivh_max_ua 1.73, trips -1.0 / +0.25 mV; holding at tt ihold_ma 79.7 / 77.7
-  (pd 0 / 1), q_held_6us 1 / 1, retriggers 0 / 0, vh_margin_v 1.07 / 1.03; wake at ss_cold t_wake_us 11.18 (16.10
+  "hold"; at ss_cold mid_us 0.0011, ivh_max_ua 1.73, trips -1.0 / +0.25 mV; at tt, ss_hot and ff_cold ivh_max_ua
+  2.55, 2.74 and 2.51, mid_us 0.003 at most; holding (pd 0 / 1; q_held_6us 1 and retriggers 0 in every run) at tt
+  ihold_ma 79.7 / 77.7 (77.9 / 76.3 on commit 0dbecea, the same sign-off run), vh_margin_v 1.07 / 1.03; ss_cold 66.7 /
+  67.6 mA, vh_margin_v -1 (missed, next item) / 0.75; ss_hot 68.6 / 59.8 mA, 2.30 / 1.26 V; ff_cold 79.1 / 88.0 mA,
+  1.67 / 0.88 V; ff_hot 80.4 / 74.5 mA, 0.57 / 1.15 V; wake at ss_cold t_wake_us 11.18 (16.10
   in the CI run: V_REF settles sooner); startup ratio_min 1.000 at tt and ss_cold. Not run on them: the mismatch
   rows (holding's samples), and the other benches and corners. `signoff run signoff/core.toml -j 2` passes (DRC
   clean in both decks, LVS matched, every block row met): comparator_alone_lag 0.802 (tt), 0.832 (ss_cold), 0.836
   (ss_hot), 0.758 (ff_cold), 0.766 us (ff_hot); bias_ready 0.084 (ff_cold) to 0.195 us (ss_cold).
+- **The second hold at ss_cold, pd 0, is no longer released within the run (open).** holding at ss_cold (the same
+  sign-off runs): pd 1 ihold_ma 67.6, vh_margin_v 0.75; pd 0 ihold_ma 66.7, q_held_6us 1, but vh_margin_v -1: the
+  fail-safe did not release the second hold before the run's 105 us. In that phase VH droops at only ~8 mV/us below
+  the bench sink's 4.0 V (the core's own draw, pd 0), so it reaches V_UV (~3.4 V) only at ~120 us. Before the MPCR
+  change the row was met there only because the comparator released the second hold falsely, at 200 mA, at ~104 us
+  with VH at 3.3 V: as VH drooped, Y followed it down and MPCR's channel charge went back into PCAS, lifting V_REF
+  from 26.9 to 29.0 mV (the core's VREF node to ground, plain run of the same deck on the earlier extraction); with the
+  change V_REF stays at 26.8 to 27.0 mV and the comparator holds. The same deck run to 220 us (plain run, not the
+  bench): when the detector trips at VH 3.38 V, Q stalls at ~0.8 VH and VH falls to 2.35 V within 0.2 us and to
+  1.38 V by 130 us, and the clamp is released only at 164 us, at VH 1.38 V (vh_margin_v would read 3.28 V: a figure
+  the row must not take, so the bench keeps its 105 us). Not traced: what draws VH down at the trip (Q between the rails into the driver
+  is the first suspect); it is the fail-safe's, as in "A fast droop of VH carried it past the fail-safe" above.
