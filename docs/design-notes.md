@@ -927,9 +927,11 @@ schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signo
   2.55, 2.74 and 2.51, mid_us 0.003 at most; holding (pd 0 / 1; q_held_6us 1 and retriggers 0 in every run) at tt
   ihold_ma 79.7 / 77.7 (77.9 / 76.3 on commit 0dbecea, the same sign-off run), vh_margin_v 1.07 / 1.03; ss_cold 66.7 /
   67.6 mA, vh_margin_v -1 (missed, next item) / 0.75; ss_hot 68.6 / 59.8 mA, 2.30 / 1.26 V; ff_cold 79.1 / 88.0 mA,
-  1.67 / 0.88 V; ff_hot 80.4 / 74.5 mA, 0.57 / 1.15 V; wake at ss_cold t_wake_us 11.18 (16.10
-  in the CI run: V_REF settles sooner); startup ratio_min 1.000 at tt and ss_cold. Not run on them: the mismatch
-  rows (holding's samples), and the other benches and corners. `signoff run signoff/core.toml -j 2` passes (DRC
+  1.67 / 0.88 V; ff_hot 80.4 / 74.5 mA, 0.57 / 1.15 V; holding's tt mismatch run (`signoff sim ... holding --corner
+  tt`, 12 fixed-seed samples, pd 0 and 1): ihold_ma 52.9 to 95.5 mA (50.4 to 105.2 in the CI run), vh_margin_v 0.90
+  to 1.23 V (0.78 least in the CI run), q_held_6us 1 and retriggers 0 in every sample; wake at ss_cold t_wake_us
+  11.18 (16.10 in the CI run: V_REF settles sooner); startup ratio_min 1.000 at tt and ss_cold. Not run on them: the mismatch
+  rows at ss_hot and ff_cold, and the other benches and corners. `signoff run signoff/core.toml -j 2` passes (DRC
   clean in both decks, LVS matched, every block row met): comparator_alone_lag 0.802 (tt), 0.832 (ss_cold), 0.836
   (ss_hot), 0.758 (ff_cold), 0.766 us (ff_hot); bias_ready 0.084 (ff_cold) to 0.195 us (ss_cold).
 - **The second hold at ss_cold, pd 0, is no longer released within the run (open).** holding at ss_cold (the same
