@@ -5,13 +5,54 @@
 * 1000 us, so that it fails. Also prints the powered peak (peak_v), vh_max_v and the largest clamp current.
 .param pd=0 vrail={vdd} tramp=5u trise=10n tpulse=15u
 .include fixtures/powered_rail.spice
-vlim lim 0 29m
+* 29 mA. The corner at 14 us changes nothing but gives the solver a time point where the largest step changes
+* (below), the one at 54 us time points inside the last microsecond, which the final readings average
+vlim lim 0 pwl(0 29m 14u 29m 54u 29m)
 .control
 set num_threads=1
-save v(rail) i(vsense) v(xdut.vh) v(set)
-* a small print step (a coarse one let ngspice's first steps stall the power-up at ~0.7 V) and a 1 ns largest step
-* (with 10 ns one step of the solver flipped the latched latch to its other state with no reset acting)
-tran 0.1n 55u 0 1n
+save v(rail) i(vsense) v(xdut.vh) v(set) v(xdut.gate) v(xdut.xcore.q)
+* The largest step. 1 ns wherever the latch or the comparator may act (with 10 ns one step of the solver could flip
+* the latched latch with no reset acting): from 14 us through the set, the hold and 2 us past the release (the gate
+* below 1 V from 16 us; the rail's rise, where a retrigger would start). Elsewhere (the power-up to 14 us; the clamp
+* off, Q and the gate below 0.3 V, from 2 us after the release to the end) ngspice's own step control sets the
+* step: no tmax is given, so the largest step is the print step (1 ns), or with nostepsizelimit a fiftieth of the
+* run; a set in the second stretch (Q above 1 V) ends it. The run is paused (stop, resume) where the largest step
+* changes. A clamp that never releases is run at 1 ns to the end.
+set nostepsizelimit
+stop when time > 13.99u
+tran 1n 55u
+delete all
+unset nostepsizelimit
+stop when time > 16u when v(xdut.gate) < 1
+resume
+let tv = time
+let tnow = tv[length(tv) - 1]
+if tnow lt 52.8u
+  * the release: 1 ns for 2 us more
+  delete all
+  let tfine = tnow + 2u
+  stop when time > $&tfine
+  resume
+  let tv = time
+  let tnow = tv[length(tv) - 1]
+  let qlast = v(xdut.xcore.q)[length(tv) - 1]
+  let glast = v(xdut.gate)[length(tv) - 1]
+  if (tnow lt 54u) & (qlast lt 0.3) & (glast lt 0.3)
+    * the clamp off: coarse to the end or a set
+    delete all
+    set nostepsizelimit
+    stop when v(xdut.xcore.q) > 1
+    resume
+    unset nostepsizelimit
+  end
+end
+let tv = time
+let tnow = tv[length(tv) - 1]
+if tnow lt 54.99u
+  * 1 ns to the end
+  delete all
+  resume
+end
 * the pulse ends at tpulse + width + trise = 15 us + 100 ns + 10 ns
 let t_end = 15.11e-6
 let t_stop = 55e-6

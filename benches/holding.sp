@@ -27,7 +27,9 @@
 * bgn's branch 0.11 us into the ramp, ss_hot, pd 1, one mismatch sample with the bias's 8/16 PB mirror)
 bqn qn 0 v = v(xdut.xcore.q) / max(v(xdut.vh), 1)
 bgn gn 0 v = v(xdut.gate) / max(v(xdut.vh), 1)
-vlim lim 0 pwl(0 0.2 21u 0.2 31u 0 32u 0 33u 0.2)
+* the limit; its corners at 14 and 34.5 us change nothing but give the solver a time point where the largest step
+* changes (below)
+vlim lim 0 pwl(0 0.2 14u 0.2 21u 0.2 31u 0 32u 0 33u 0.2 34.5u 0.2)
 * the second pulse, through its own line (the first line's diode keeps it out of the rail meanwhile)
 xsrc2 rail pulse_line trise={trise} width=100n tdel=35u vpk=60
 * the second phase's droop: 12 uA from VH above ~4.1 V, from 36 us (1 us after the second set)
@@ -36,13 +38,72 @@ bvhs xdut.vh 0 i = (time > 36u ? 12u : 0) * 0.5 * (1 + tanh((v(xdut.vh) - 4.1) /
 vph ph 0 {vuv_phase}
 .control
 set num_threads=1
-* a 1 ns largest step: with 10 ns one step of the solver could flip the latched latch with no reset acting
 save v(rail) i(vsense) v(xdut.vh) v(qn) v(gn) v(ph)
-* stop at the second release (the gate falling below 0.4 VH after 36 us); at most 105 us
-stop when time > 36u when v(gn) < 0.4
-* without the second phase, stop at 32 us
+* The largest step. 1 ns wherever the latch or the comparator may act (with 10 ns one step of the solver could flip
+* the latched latch with no reset acting): from 14 us through the set, the minimum on-time, the ramp of the limit
+* and 2 us past the first release (the rail's rise, where a retrigger would start), and from 34.5 us through the
+* second set, the droop and the fail-safe's release. Elsewhere (the power-up to 14 us; the clamp off from 2 us after
+* the first release to 34.5 us) ngspice's own step control sets the step: no tmax is given, so the largest step is
+* the print step (1 ns), or with nostepsizelimit a fiftieth of the run; a set in the second stretch (Q / VH above
+* 0.5) ends it. The run is paused (stop, resume) where the largest step changes.
+set nostepsizelimit
+stop when time > 13.99u
+tran 1n 105u
+delete all
+unset nostepsizelimit
+* 1 ns until the first release (the gate below 0.8 VH from 16 us), the end of the run without the second phase (32
+* us), or the end of the run
+stop when time > 16u when v(gn) < 0.8
 stop when time > 32u when v(ph) < 0.5
-tran 0.1n 105u 0 1n
+resume
+let ph_on = v(ph)[0]
+let tv = time
+let tnow = tv[length(tv) - 1]
+let done = 0
+if (tnow gt 32u) & (ph_on lt 0.5)
+  let done = 1
+end
+if tnow gt 104.99u
+  let done = 1
+end
+if (done eq 0) & (tnow lt 32u)
+  * the first release: 1 ns for 2 us more
+  delete all
+  let tfine = tnow + 2u
+  stop when time > $&tfine
+  stop when time > 32u when v(ph) < 0.5
+  resume
+  let tv = time
+  let tnow = tv[length(tv) - 1]
+  if (tnow gt 32u) & (ph_on lt 0.5)
+    let done = 1
+  end
+  let qlast = v(qn)[length(tv) - 1]
+  let glast = v(gn)[length(tv) - 1]
+  if (done eq 0) & (tnow lt 34.4u) & (qlast lt 0.1) & (glast lt 0.1)
+    * the clamp off: coarse until 34.5 us, the end of the run without the second phase, or a set
+    delete all
+    set nostepsizelimit
+    stop when time > 34.49u
+    stop when time > 32u when v(ph) < 0.5
+    stop when v(qn) > 0.5
+    resume
+    unset nostepsizelimit
+    let tv = time
+    let tnow = tv[length(tv) - 1]
+    if (tnow gt 32u) & (ph_on lt 0.5)
+      let done = 1
+    end
+  end
+end
+if done eq 0
+  * 1 ns to the end: the second release (the gate falling below 0.4 VH after 36 us), at most 105 us; without the
+  * second phase, 32 us
+  delete all
+  stop when time > 36u when v(gn) < 0.4
+  stop when time > 32u when v(ph) < 0.5
+  resume
+end
 meas tran q_held_6us find v(qn) at=20.99u
 meas tran tqset when v(qn)=0.5 rise=1 from=14.9u
 meas tran peak_v max v(rail) from=14.9u to=15.5u

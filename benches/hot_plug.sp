@@ -9,7 +9,9 @@
 .param pd=0
 .include ../cells/reengageclamp.spice
 .include fixtures/limited_supply.spice
-vset set 0 pwl(0 0 1u 0 1.01u {vdd})
+* the set point's step; its corner at 40 us changes nothing but gives the solver time points inside the last
+* microsecond, which the final readings average
+vset set 0 pwl(0 0 1u 0 1.01u {vdd} 40u {vdd})
 vlim lim 0 29m
 xsup rail set lim limited_supply
 crail rail 0 1n
@@ -24,8 +26,34 @@ bqn qn 0 v = v(xdut.vh) > 0.5 ? v(xdut.xcore.q) / v(xdut.vh) : 0
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.vh) v(xdut.det) v(xdut.xcore.trig) v(qn) v(set)
-* a 0.1 ns print step and a 1 ns largest step (a latched phase may follow)
-tran 0.1n 41u 0 1n
+* The largest step. 1 ns to 3 us (the step at 1 us, the rail's rise and 2 us past it; a latched phase may follow).
+* From there, if the clamp is off and the rail up (Q / VH below 0.1, the clamp below 1 mA and the rail at 0.9 {vdd}
+* or more), ngspice's own step control sets the step to the end (no tmax given: the largest step is the print step,
+* 1 ns, or with nostepsizelimit a fiftieth of the run); a set there (Q / VH above 0.5) ends the coarse stretch and
+* the run goes on at 1 ns. Otherwise the run is 1 ns to the end. The run is paused (stop, resume) where the largest
+* step changes.
+stop when time > 3u
+tran 1n 41u
+let tv = time
+let n3 = length(tv) - 1
+let qlast = v(qn)[n3]
+let ilast = i(vsense)[n3]
+let vlast = v(rail)[n3]
+let vsetlast = v(set)[n3]
+delete all
+if (qlast lt 0.1) & (ilast lt 1m) & (vlast gt 0.9 * vsetlast)
+  set nostepsizelimit
+  stop when v(qn) > 0.5
+  resume
+  unset nostepsizelimit
+end
+let tv = time
+let tnow = tv[length(tv) - 1]
+if tnow lt 40.99u
+  * 1 ns to the end
+  delete all
+  resume
+end
 let t_step = 1e-6
 let t_stop = 41e-6
 * the supply's set point, {vdd}, read off its source

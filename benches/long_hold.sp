@@ -11,15 +11,80 @@
 * whole 100 mA phase plus 1000 us and says so. Also prints VH at that release and the sets counted after it.
 .param pd=0 vrail={vdd} tramp=5u trise=1n tpulse=15u
 .include fixtures/powered_rail.spice
-* the pulse ends at 15.101 us; the step starts 100 us later
-vlim lim 0 pwl(0 0.1 115.101u 0.1 115.111u 0.02 145u 0.02)
+* the pulse ends at 15.101 us; the step starts 100 us later. The corners at 14 and 115 us change nothing but give the
+* solver a time point where the largest step changes (below), the one at 144 us time points inside the last
+* microsecond, which the final readings average
+vlim lim 0 pwl(0 0.1 14u 0.1 115u 0.1 115.101u 0.1 115.111u 0.02 144u 0.02 145u 0.02)
 bqn qn 0 v = v(xdut.xcore.q) / max(v(xdut.vh), 0.1)
 bgn gn 0 v = v(xdut.gate) / max(v(xdut.vh), 0.1)
 .control
 set num_threads=1
 save v(rail) i(vsense) v(xdut.vh) v(qn) v(gn) v(set)
-* a 0.1 ns print step and a 1 ns largest step (latched phases), as the cycle and holding benches
-tran 0.1n 145u 0 1n
+* The largest step. 1 ns wherever the latch or the comparator may act (with 10 ns one step of the solver could flip
+* the latched latch with no reset acting): from 14 us through the set and the whole hold to 2 us past the first
+* release (the rail's rise, where a retrigger would start), and from 115 us through the step to 20 mA and 2 us past
+* it. Elsewhere (the power-up to 14 us; the clamp off, Q / VH and the gate / VH below 0.1, from 2 us after the
+* release to 115 us and from 117 us to the end) ngspice's own step control sets the step: no tmax is given, so the
+* largest step is the print step (1 ns), or with nostepsizelimit a fiftieth of the run; a set in a stretch with the
+* clamp off (Q / VH above 0.5) ends it. The run is paused (stop, resume) where the largest step changes. A clamp
+* that never releases is run at 1 ns to the end.
+set nostepsizelimit
+stop when time > 13.99u
+tran 1n 145u
+delete all
+unset nostepsizelimit
+* 1 ns until the first release (the gate below 0.8 VH from 16 us) or the end of the run
+stop when time > 16u when v(gn) < 0.8
+resume
+let tv = time
+let tnow = tv[length(tv) - 1]
+if tnow lt 113u
+  * the first release: 1 ns for 2 us more
+  delete all
+  let tfine = tnow + 2u
+  stop when time > $&tfine
+  resume
+  let tv = time
+  let tnow = tv[length(tv) - 1]
+  let qlast = v(qn)[length(tv) - 1]
+  let glast = v(gn)[length(tv) - 1]
+  if (tnow lt 114.9u) & (qlast lt 0.1) & (glast lt 0.1)
+    * the clamp off: coarse until 115 us or a set
+    delete all
+    set nostepsizelimit
+    stop when time > 114.99u
+    stop when v(qn) > 0.5
+    resume
+    unset nostepsizelimit
+  end
+end
+* 1 ns through the step to 20 mA and 2 us past it
+let tv = time
+let tnow = tv[length(tv) - 1]
+if tnow lt 117.1u
+  delete all
+  stop when time > 117.1u
+  resume
+end
+let tv = time
+let tnow = tv[length(tv) - 1]
+let qlast = v(qn)[length(tv) - 1]
+let glast = v(gn)[length(tv) - 1]
+if (tnow lt 144u) & (qlast lt 0.1) & (glast lt 0.1)
+  * the clamp off: coarse to the end or a set
+  delete all
+  set nostepsizelimit
+  stop when v(qn) > 0.5
+  resume
+  unset nostepsizelimit
+end
+let tv = time
+let tnow = tv[length(tv) - 1]
+if tnow lt 144.99u
+  * 1 ns to the end
+  delete all
+  resume
+end
 let t_step = 115.101e-6
 let t_stop = 145e-6
 meas tran vset find v(set) at=14u

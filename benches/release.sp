@@ -9,13 +9,54 @@
 * The rail's level and limit are the specification's, so no corner's supply enters this bench.
 .param pd=0 vrail=5.5 tramp=5u trise=1n tpulse=15u
 .include fixtures/powered_rail.spice
-vlim lim 0 20m
+* 20 mA; the corner at 14 us changes nothing but gives the solver a time point where the largest step changes (below)
+vlim lim 0 pwl(0 20m 14u 20m)
 .control
 set num_threads=1
-* a 1 ns largest step: with 10 ns one step of the solver could flip the latched latch with no reset acting
 * every node, from 14.9 us on, for the oxide's stress (every measure below lies in that window)
 save all
-tran 0.1n 55.2u 14.9u 1n
+* The largest step. 1 ns wherever the latch or the comparator may act (with 10 ns one step of the solver could flip
+* the latched latch with no reset acting): from 14 us through the set, the hold and 2 us past the release (the gate
+* below 1 V from 16 us; the rail's rise, where a retrigger would start). Elsewhere (the power-up to 14 us; the clamp
+* off, Q and the gate below 0.3 V, from 2 us after the release to the end) ngspice's own step control sets the
+* step: no tmax is given, so the largest step is the print step (1 ns), or with nostepsizelimit a fiftieth of the
+* run; a set in the second stretch (Q above 1 V) ends it. The run is paused (stop, resume) where the largest step
+* changes. A clamp that never releases is run at 1 ns to the end.
+set nostepsizelimit
+stop when time > 13.99u
+tran 1n 55.2u 14.9u
+delete all
+unset nostepsizelimit
+stop when time > 16u when v(xdut.gate) < 1
+resume
+let tv = time
+let tnow = tv[length(tv) - 1]
+if tnow lt 53u
+  * the release: 1 ns for 2 us more
+  delete all
+  let tfine = tnow + 2u
+  stop when time > $&tfine
+  resume
+  let tv = time
+  let tnow = tv[length(tv) - 1]
+  let qlast = v(xdut.xcore.q)[length(tv) - 1]
+  let glast = v(xdut.gate)[length(tv) - 1]
+  if (tnow lt 54.2u) & (qlast lt 0.3) & (glast lt 0.3)
+    * the clamp off: coarse to the end or a set
+    delete all
+    set nostepsizelimit
+    stop when v(xdut.xcore.q) > 1
+    resume
+    unset nostepsizelimit
+  end
+end
+let tv = time
+let tnow = tv[length(tv) - 1]
+if tnow lt 55.19u
+  * 1 ns to the end
+  delete all
+  resume
+end
 * the pulse ends at 15 us + 100 ns + 1 ns
 meas tran peak_v max v(rail) from=14.9u to=15.5u
 meas tran vh_max_v max v(xdut.vh) from=14.9u to=55.2u
