@@ -64,6 +64,85 @@ from the schematic (no block is drawn yet); each names its bench and corner.
 - **.meas results were not vectors in the control block.** Netlist `.meas` lines ran after the control block's
   `run`, so the control block's arithmetic found no vector. Fix: every bench measures inside its control block.
 
+## Sign-off time
+
+The spec check (`signoff run signoff/reengageclamp.toml`) spent ~17,100 CPU seconds in simulation on the last
+clean-clone CI run, 8664 of them in holding's 82 runs and 3499 in long_hold's 10. ngspice keeps one largest step for
+a whole run, so the 1 ns that the latched phases need held through every idle stretch too.
+
+- **The largest step by phase.** holding, long_hold, cycle, release and hot_plug now pause the transient (stop,
+  resume) where the largest step changes. With no tmax given, ngspice's largest step is the print step (1 ns, the
+  old tmax) or, with nostepsizelimit set, a fiftieth of the run; the step inside that bound is the solver's own
+  truncation control (the sign-off's reltol = 1e-3, gear). 1 ns stays from 14 us (1 us before the pulse) through
+  the set, the minimum on-time, the holding ramp, 2 us past each release (the rail's rise, where a retrigger would
+  start), holding's whole second phase (the second set, the droop and the fail-safe's release), long_hold's whole
+  hold and its step to 20 mA with 2 us after it, and hot_plug's first 3 us. The coarse stretches are the power-up
+  to 14 us and, with the clamp off (Q / VH and the gate / VH under 0.1; Q and the gate under 0.3 V in cycle and
+  release), the rest; a set inside one (Q / VH above 0.5) ends it, and a clamp that never releases runs at 1 ns to
+  the end. No phase is shorter and no limit, circuit or sample count moved. Time points per run (plain runs, tt,
+  pd 0): holding 58,000 to 39,100; long_hold at least 145,000 (1 ns throughout) to 15,100 (pd 1, the fail-safe's
+  release: 38,900); cycle at least 55,000 to 7,400; release at least 40,000 saved points to 6,300; hot_plug at
+  least 41,000 to 3,100.
+- **The power-up at the coarse step.** The old note above (a coarse print step stalled the power-up) was a 2 ns
+  print step under a 10 ns tmax. The power-up with no tmax at all (print step 1 ns, nostepsizelimit) took 150 to
+  450 points to 14 us, and none stalled: every corner at pd 0 and 1 on the holding deck and at release's 5.5 V, and
+  the fixed-seed samples 1 to 12 of the tt, ss_hot and ff_cold rows at pd 0 and 1 (72 power-ups; plain runs of the
+  sign-off's decks to 14 us). The state at 14 us agreed with the 1 ns power-up's: VH to 1 uV, VREF to 10 uV
+  (holding deck, every corner, pd 0 and 1).
+- **A coarse last microsecond left the final average without points.** long_hold's first coarse run to the end
+  failed its `meas avg` over 144 to 145 us ("out of interval"): the solver stepped over the window. Fix: a PWL corner
+  that changes no value at the window's start (long_hold 144 us, cycle 54 us, hot_plug 40 us) puts time points
+  inside it.
+- **The readings' own resolution.** holding's ihold_ma is read at one time point next to the array gate's ~0.4 ns
+  collapse, and its VH readings on a reservoir that moves ~0.3 V within ~0.1 us there, so any change of the solver's
+  time points moves them, with nothing else changed. The old deck with only the two PWL corners (14 and 34.5 us)
+  added read ihold_ma -0.13 mA at tt, pd 0 (77.913 to 77.784), -0.56 mA in sample 1 (80.040 to 79.482) and +0.49
+  mA at ss_hot, pd 1 (60.862 to 61.352); the old deck with a 1 ns print step alone -0.11 and -0.62 mA; vh_margin_v
+  moved by up to 10 mV and vuv_v by up to 7 mV in these runs (plain runs of the sign-off's decks). Differences of
+  that size are the bench's resolution, not a change of what it measures.
+- **Before and after** (`signoff sim`, -j 2, this branch's schematic comparator and bias, the drawn blocks
+  extracted; CPU seconds are the user time of the whole command on the shared machine, before / after):
+
+  | bench, corner | CPU (s) | figures, pd 0 before / after; pd 1 before / after |
+  |---|---|---|
+  | holding, tt, nominal and the first 3 samples (14 runs) | 1586 / 995 | nominal: ihold_ma 77.913 / 77.780, 76.320 / 76.018; vh_margin_v 1.0142 / 1.0110, 1.0806 / 1.0863; vuv_v 3.7192 / 3.7244, 2.6719 / 2.6698; samples 1 to 3, pd 0: ihold_ma 80.040 / 79.190, 76.900 / 76.925, 65.715 / 65.714; vh_margin_v 0.8931 / 0.9069, 1.0147 / 1.0111, 0.7842 / 0.7917; pd 1: ihold_ma 76.903 / 76.794, 75.360 / 75.336, 63.193 / 63.311; vh_margin_v 1.0028 / 1.0104, 1.1210 / 1.1092, 0.8882 / 0.8867; q_held_6us 1 and retriggers 0 in all |
+  | holding, ss_cold | 407 / 308 | ihold_ma 67.434 / 66.805, 64.463 / 64.396; vh_margin_v 1.2888 / 1.2957, 0.8090 / 0.8185; vuv_v 3.3521 / 3.3544, 3.0999 / 3.0910 |
+  | long_hold, tt | 722 / 114 | recover_us 0 / 0, 0 / 0; endurance_us 3.1034 / 3.1034, 32.399 / 32.397; sets_after 0 |
+  | long_hold, ss_cold | 735 / 111 | recover_us 0 / 0, 0 / 0; endurance_us 3.2244 / 3.2255, 30.853 / 30.920; sets_after 0 |
+  | cycle, tt | 242 / 41 | recover_us 4.2075 / 4.2069, 4.1677 / 4.1677; peak_v 9.1772 / 9.1770, 9.1789 / 9.1795 |
+  | cycle, ss_cold | 237 / 43 | recover_us 4.5380 / 4.5378, 4.4777 / 4.4779; peak_v 8.7208 / 8.7199, 8.7204 / 8.7158 |
+  | release, tt | 238 / 43 | iclamp_late_ma 0.00144 / 0.00144, 6.09e-5 / 5.89e-5; vrail_late_min_v 5.5 all; vh_max_v 8.5726 / 8.5738, 8.5755 / 8.5744; gate_max_v 9.5317 / 9.5327, 9.5335 / 9.5330 |
+  | release, ss_cold | 229 / 42 | iclamp_late_ma 0.0012 / 0.0012, 2.96e-5 / 2.87e-5; vrail_late_min_v 5.5 all; vh_max_v 8.5485 / 8.5511, 8.5510 / 8.5536; gate_max_v 9.5504 / 9.5521, 9.5529 / 9.5545 |
+  | hot_plug, tt | 175 / 19 | plug_us 0.17698 / 0.17696, 0.15958 / 0.15926; sets 0; iclamp_max_ma 1.5508 / 1.5474, 1.5510 / 1.5511 |
+  | hot_plug, ss_cold | 170 / 20 | plug_us 0.16115 / 0.16115, 0.15964 / 0.15964; sets 0; iclamp_max_ma 2.0329 / 2.0330, 2.0258 / 2.0258 |
+
+  Per figure against its resolution: holding's ihold_ma moved by 0.85 mA at most (sample 1, pd 0) and 0.63 mA at
+  ss_cold, pd 0, the size that the two PWL corners alone gave in the same sample (0.56 mA) and at ss_hot (0.49 mA);
+  vh_margin_v by 14 mV at most, every sample far above the 0.3 V row; q_held_6us, retriggers, long_hold's and
+  hot_plug's recover_us and sets, and cycle's recover_us (1 ns resolution) agree. long_hold's fail-safe endurance at
+  ss_cold, pd 1 moved by 0.07 us of a 31 us droop (~6 mV of VH; no row reads it). release's pd 1 iclamp_late_ma is
+  the released clamp's tens of nanoamps, settling through the window and now read on fewer points (3 % lower, 1e-4
+  of its bar); peak_v, vh_max_v and gate_max_v are maxima on the 1 ns pulse, within 3 mV. hot_plug's iclamp_max_ma
+  (not a row) moved 0.2 % at tt, pd 0: the peak of a 0.2 us edge sampled at 1 ns points from a different first
+  step. The new decks at ss_hot, ff_cold and ff_hot (plain runs, pd 0 and 1) gave release_current 0.006771961 mA
+  at ff_hot, pd 0 (CI's 0.006771951), cycle 3.1538 us at ff_hot, pd 0 (CI's least, 3.1538), holding's
+  vh_margin_v 0.5360 V at ff_hot, pd 0 (CI's least, 0.5410) and ihold_ma 81.359 at ff_cold, pd 1 (CI's most,
+  81.358).
+- **The ff_cold mismatch row's first phase, samples 1 to 12, pd 0** (plain runs of the sign-off's decks, vuv_phase
+  = 0, old deck / new deck; 78 to 85 s / 25 to 47 s each): every sample reads the same way in both. Sample 2 never
+  resets (ihold_ma 0 in both), samples 5 and 6 release at the end of the minimum on-time at 202.2 / 202.2 and
+  204.61 / 204.50 mA (q_held_6us ~0 in both), the other nine read 47.7 to 118.3 mA with tqfall equal to 10 ps,
+  retriggers 0 everywhere. ihold_ma moved by 1.40 mA at most (sample 9: 49.139 / 47.735) and vh_at_release by 25
+  mV; the old deck with only the two PWL corners added read sample 9 at 47.373 mA (-1.77) and sample 3 at 69.741
+  (69.751 / 70.996 new). At ff_cold the reading's resolution is thus ~2 mA: the last point with the gate still at
+  0.99 VH falls at a different place on the gate's sag before its collapse. The reading would resolve better if
+  taken at a fixed lead before the gate's crossing (interpolated), in the holding bench; not changed here.
+- **Estimate for the whole spec check** (scaling CI's per-bench sums by this table's CPU ratios; holding by its tt
+  mix of full and first-phase runs): holding ~5400 s, long_hold ~540, cycle ~200, release ~210, hot_plug ~100, the
+  unchanged benches ~1760: ~8200 CPU seconds against ~17,100. Not measured: the whole `signoff run`, and the ss_hot
+  and ff_cold mismatch rows of the holding current through the sign-off (ff_cold's first 12 samples at pd 0 as
+  plain runs above; pd 1 and ss_hot not run).
+
 ## Blocks
 
 - **Schmitt leak at the hot corners.** At 125 C with VDD = DET at 0.5 to 1 V, the sense PMOS's off-current lifted
