@@ -1025,3 +1025,74 @@ schematic's ad, as, pd, ps and nf are now Magic's figures of this drawing (signo
   1.38 V by 130 us, and the clamp is released only at 164 us, at VH 1.38 V (vh_margin_v would read 3.28 V: a figure
   the row must not take, so the bench keeps its 105 us). Not traced: what draws VH down at the trip (Q between the rails into the driver
   is the first suspect); it is the fail-safe's, as in "A fast droop of VH carried it past the fail-safe" above.
+
+## V_REF's error while VH droops (C2, fourth round: made, measured, not adopted)
+
+What follows was built and signed off as a drawing (DRC clean, LVS matched) and run in the system benches, and is
+not in this release: with it the comparator oscillates near its trips (last item). The cells and drawing stay as the
+third round left them, with the lag fix above (MPCR 1/1.6, INA's NMOS 1/0.5).
+
+
+- **V_REF's sag through R2.** The input pair's gate (~3 pF on R2's node, its n-well on VH) carries C x dVH/dt while
+  VH droops in a hold; through R2's ~90 kohm that moved V_REF ~28 % under its static value (third round, above).
+  Change: IREF at four times (Ip + Ic/7) and R2 at a quarter, the hysteresis unit MPH at four times (4/8). Schematic
+  (holding, `--schematic`, pd 0 / 1): ss_hot 135.9 / 130.2 mA with R2 at a quarter (two 51 um strings in
+  parallel), against 87 to 92 mA before: the threshold now stood near the static one, so R2 was shortened to two
+  30.6 um strings (0.6 x): ss_hot 86.2 / 79.7, ff_cold 112.1 / 110.4 mA.
+- **Four MP7 units of 8/16 stalled the wake.** 3 x 128 um2 more gate on the PB line: READY at ss_cold 4.39 us after
+  PD's fall (0.07 us before), wake 21.2 us against 20 (wake, ss_cold, schematic). Fix: MP7 as four 4/8 units (W/L 2,
+  MP2's area): the PB line's gate area as before. The ratio across lengths (8 against 16 um) lifts IREF by ~12 % at
+  ss_cold (V_REF 16.4 against 14.6 mV at the same R2), taken up in R2's length.
+- **A cascode a unit on PCAS slowed the loop.** With MPC7 and MPC6 four units each, PCAS (then MN2's drain, inside the
+  loop) carried 6 x 32 um2 more gate: V_REF settled 8.3 us after PD's fall at ss_cold (3.8 us before). Fix: one
+  cascode MPC (two 4/8 units) for MP7 and MP6 together. Tried and undone: ending the start-up kick at READY (a
+  series NMOS on YB in the kick's path): wake 10.9 us, the loop then crept from 61 % of Ip on its own.
+- **The drawn bias lost 36 % of V_REF while VH droops (the holding current 20 to 30 mA low extracted).** With the
+  above, holding extracted read ss_hot 53.8 / 46.6 mA against 86.2 / 79.7 on the schematic, and in the hold V_REF
+  read 7.4 to 7.8 mV extracted against 10.5 to 10.8 mV (holding, ss_hot, pd 1, plain runs of the sign-off's decks).
+  The bias alone (its extraction or schematic with the schematic comparator, VH ramped 5 to 3 V at 0.1 V/us, ss_hot):
+  V_REF 12.0 to 5.2 mV extracted, 12.1 to 10.6 mV schematic; after a 1 V step down the extracted V_REF took ~15 us to
+  recover, the schematic's ~1 us; static at VH = 4 V they agree (11.89 and 12.02 mV). Cause: every node of the PTAT
+  loop on the PMOS side follows VH (PB, PCAS, A1), and a capacitance of it to a ground-referenced net draws
+  C x dVH/dt out of the loop, amplified by the loop about 1/(1 - 1/(1 + ln 8)) = 1.5. Drawn, PCAS (MN2's drain) had
+  53 fF to NB, 45 to VSS, 35 to SU and 15 to S2 (metal-4 rails interleaved by span, and MN2's eight drain columns).
+  Removing the extracted capacitors of one net at a time (V_REF at VH = 4 V on the ramp, 6.24 mV with all) pointed at
+  PCAS (8.47), NB (7.57) and PB (7.06); all capacitors removed, 9.60 mV. Fixes, each run on the same ramp: the rails of
+  A1, PCAS, PB and PC next to VH's under a VH shield rail (7.11 mV); PCAS from its own generator (MPG1, MPG2, MNG),
+  outside the loop, MN2 into PB (7.59 mV); MN2 cascoded by MNC2 (gate on NS), so its drain wiring sits on a
+  ground-referenced node (9.05 mV, static 11.43; schematic 10.80 / 11.94). What is left: PB's ~60 fF to NS, VSS and
+  the enable nets (MP3's drain and MNC2's gate beside PB), and NB's ~50 fF to nets that follow VH.
+- **Where the rows stood with it (extracted, `signoff sim` runs).** holding, pd 0 / 1: ss_hot 69.5 / 63.3 mA, ff_cold 101.7 / 98.4,
+  ss_cold 75.2 / 70.2 (vh_margin_v 1.41 / 0.31); comparator_lag at ss_cold 0.779 us; wake at ss_cold 3.76 us (16.1 in
+  the last CI run). Mismatch, 12 fixed-seed samples (first phase): ss_hot pd 0 mean 70.8, sigma 9.1, mean - 3 sigma
+  43.4 mA (met); pd 1 mean 62.8, sigma 8.1, 38.4 mA (missed, 28.9 before); ff_cold pd 1 mean 96.9, sigma 14.4, mean +
+  3 sigma 140.2 mA (met, 138.8 before); pd 0 samples 1 and 8 release at 204.6 and 205.2 mA when the on-time runs out,
+  the other ten 77.5 to 117.7 mA (bounds -5.7 to 244.3 mA). No length of R2 meets both: 5 % more V_REF puts ss_hot
+  pd 1 at ~40.3 and ff_cold pd 1 at ~147 mA, with the early releases at ff_cold pd 0 more likely.
+- **The early releases at ff_cold, pd 0 (open, traced in part).** Sample 8 (the sign-off's deck, run with its
+  start-up file, ngbehavior=hsa): RST rises 0.35 us after the set with V_SNS 12.8 mV and V_REF -7.7 mV (the pulse's
+  kick on R2's node), falls at 16.5 us and rises again at 17.0 to 17.3 us with V_SNS 13.1 against V_REF 5.5 mV: the
+  comparator says "below" with 7 mV or more of "hold" at its input, while VH falls from 6.1 V after the pulse, and the
+  latch resets at 17.5 us when the on-time runs out. The same deck without the start-up file (ngspice's default
+  compatibility) holds: RST stays low and V_REF 7.5 to 7.8 mV. So either stage 2's balance (MP8 on the IBN line against
+  MN6) moves with VH's slope after the pulse, or the solver mode decides it; not told apart.
+- **The second phase's bench sink collapsed the bias.** At 12 uA (VH falling ~0.5 V/us) the drawn bias's loop fell
+  to ~15 % of its current, and when the sink let go at 4.1 V the comparator, recovering, said "below" with V_SNS at
+  13.5 and V_REF at 1.5 mV and released the clamp at 200 mA (holding, ff_cold, pd 0, extracted: vuv_v read 4.75 V, VH
+  where the gate began to lag VH's fall, and vh_margin_v -0.30 V). The last CI run's vuv_v of 3.35 to 4.01 V at
+  tt, ss_cold, ff_cold and ff_hot, pd 0, are likely the same misfire (not rerun on that design). Fix: the sink at 4 uA:
+  vuv_v 2.864 V against 2.863 V with no sink at all (plain runs of the sign-off's deck, ff_cold, pd 0; 145 against
+  169 s). Not adopted with the rest: on the release's bias the 4 uA sink leaves more corners' second hold above
+  V_UV at the run's end (ss_cold, pd 0, already is at 12 uA: holding_vh_margin, above), so the bench keeps 12 uA, and
+  the second phase's vuv_v at pd 0 stays suspect where it reads above the block bench's V_UV (signoff/pending).
+- **The comparator oscillated near its trips (why it was not adopted).** The whole sign-off on the fourth round
+  (`signoff run`, 1343 s on 6 cores) failed comparator_no_crowbar_rest: ivh_max_ua 12.4 (ff_hot), 11.1 (ff_cold),
+  7.4 (tt), 5.6 (ss_hot), 3.96 uA (ss_cold) against 4. A plain run of the ff_hot deck (its start-up file) shows a
+  ~1.3 MHz oscillation on the steps from -1.0 to +0.5 mV: O2B toggles every ~0.37 us, V_REF swings 5.7 to 20.7 mV
+  with each edge (the hysteresis node HS, at VH while its switch is off, dumps its charge into R2's node as the
+  switch closes), and the comparator returns to "hold" with V_SNS ~0.8 mV under V_REF. Tried, each `--schematic`
+  at ff_hot (the schematic oscillates too, 10.0 uA): the switch moved above MPH (HS never at VH) 10.9 uA; MPH at 1/2
+  in place of 4/8 (an eighth of its gate on IBN) 10.9 uA (tt 7.6). Not traced further. The same row reads 3.87 uA at
+  ff_hot on this release's comparator (MPH 1/8 into R2's 102 um). Also measured on the fourth round, in the same
+  sign-off run: holding_current_mismatch_ss_hot pd 1 mean - 3 sigma 26.1 mA (mean 64.8, sigma 12.9), and at
+  ff_cold three samples released at 202 to 205 mA (pd 0 samples 1 and 11, pd 1 sample 11).
