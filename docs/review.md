@@ -11,7 +11,7 @@ has both.
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
 | R1 | The held diode must not be a p+/n-well diode (a vertical PNP that gives VH only base current). | standby at tt (both PD); discharge at ss_cold; the netlist cells/held_diode.spice | The held diode is diode_pw2nd_05v5 (n+ in an isolated p-well). The one p+/n-well junction between VDD and VH, the bypass PMOS's drain, is in the schematic as pnp_05v5 (m = 12). Standby 1.40 uA (PD low) and 0.021 uA (PD high) at tt; discharge at ss_cold: peak 3.49 V, VH 2.66 V. | closed on the schematic; LVS of the drawn diode pending with the core's layout |
-| R2 | The comparator must be judged on the real 1.6 mV/us ramp, not a 10 mV step. | comparator_lag (block bench: bias and comparator, Q high, 1.6 mV/us through the threshold), every corner; holding at ss_cold and ff_cold | lag 0.42 to 0.71 us (worst ss_cold), row comparator_lag at most 1 us: met. Holding: 56.5 to 62.5 mA at ss_cold, 92.4 to 96.6 mA at ff_cold. | closed |
+| R2 | The comparator must be judged on the real 1.6 mV/us ramp, not a 10 mV step. | comparator_lag (block bench: bias and comparator, Q high, 1.6 mV/us through the threshold), every corner; holding at ss_cold and ff_cold | lag 0.665 (ff_hot) to 0.886 us (ss_hot), row comparator_lag at most 1 us: met (clean-clone CI run, the comparator and bias extracted; 1.40 us at ss_cold before READY's cascode MPCR was made 1/1.6). Holding (same run, pd 0 / 1): 66.7 / 67.6 mA at ss_cold, 77.8 / 88.9 mA at ff_cold. | closed |
 | R3 | The holding threshold has an absolute R1 and a PTAT reference: it must stay 75 to 125 mA static over corners. | holding, every corner, pd 0 and 1; the 12-sample mismatch run at tt | 51.8 (ss_hot pd 1) to 96.6 mA (ff_cold pd 0) over corners; mismatch 44.1 to 108.0 mA (pd 1: mean 66.9, sigma 18.6 mA; pd 0: mean 74.7, sigma 19.2 mA). All inside 40 to 150 mA. The spread in mismatch is wider than the plan's (+/-15 % at 3 sigma); a 4x larger input pair narrowed it only to 17 mA, so its source is elsewhere (design notes). | closed for the rows; offset budget open (design note) |
 | R4 | With PD high the latch must not obey a comparator that is still waking. | holding at pd 1, every corner; wake, every corner | Q still high 6 us after the set at every corner (q_held_6us = 1); READY 0.03 us after PD falls; wake-up (V_REF within 5 % and the output settled) 3.01 to 3.31 us. | closed |
 | R5 | A pulse on a powered rail has no bound on the rail, VH or the gates. | release, every corner (peak_v, vh_max_v, gate_max_v); cycle | Powered peak 8.11 to 8.53 V (row powered_peak at most 10.5 V: met). VH 7.10 to 7.64 V and the largest gate 7.64 V against 6.5 V: rows powered_vh_max and powered_gate_max missed. | open, listed in signoff/pending |
