@@ -1543,9 +1543,9 @@ def bias():
     replica beside MN2), MNSD and MNBO above it; the CTAT stack MN3, MN4; MN5; RY1's NMOS; the enable and sleep NMOS
     (1/0.5 and 0.5/0.5); MS and MS2; MEN; then the PB mirror (MP1, MP2, MP7, MP3, 8/16 fingers) in an n-well ring
     on VH; the 4/8 PMOS in another: the PC mirror interdigitated (MP5 x 7 about MP6) and the four cascodes; MPR
-    (5/8); MPCR (1/1.6); the enable and sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its metal-4 top
-    plate, SU on its metal-3 bottom plate) at the east end. Groups with no column on their ring's net take the ring up on a riser of its own
-    (the ring's south-east corner). Ports are labelled on their rails."""
+    (5/8); MPCR (1/1.6); the enable and sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its
+    metal-4 top plate, SU on its metal-3 bottom plate) at the east end. Groups with no column on their ring's net take
+    the ring up on a riser of its own (the ring's south-east corner). Ports are labelled on their rails."""
     lay = Layout("bias")
     dev = {}
     risers = []          # (group, net, metal-3 riser box)
