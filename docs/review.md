@@ -35,8 +35,8 @@ bias) are simulated extracted (capacitance) in every system bench; the detector,
 
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
-| C1 | The latch could hold the array on when its control cannot act (a long hold; a hot plug at ss_hot and ff_hot): a latch-up. | long_hold and hot_plug, every corner, pd 0 and 1 (rows long_hold_recovery, hot_plug_recovery); long_hold prints the endurance | long_hold: recovery 0 us at every corner and pd (released before the step: at a constant 100 mA the comparator released after 2.4 to 4.3 us at pd 0 and at ss_hot and ff_hot, pd 1, and the fail-safe after 17.3 to 32.4 us at tt, ss_cold and ff_cold, pd 1, VH at 2.64 to 3.42 V there); hot_plug: 0.16 to 0.18 us; the fail-safe's release in holding's second phase at every corner (vh_margin_v 0.54 to 2.29 V, 0.78 V least in the tt mismatch run). CI run, the six core blocks extracted. First cut (schematic): long_hold failed at every corner at pd 0 and at ss_cold and ss_hot at pd 1 (the clamp still carried 20 mA, rail 14 to 36 mV); hot_plug failed at ss_hot and ff_hot (rail at 0.54 and 0.91 V with 29 mA in the clamp). Fix: the fail-safe release below V_UV in the latch (a bias-free detector run from Q, through the reset stack after the on-time) and the Schmitt's Y1 pull-down a resistor (V2). | closed |
-| C2 | The holding current's mismatch sigma (19 mA) is not the input pair's. | the apportioning bench (sizing/apportion.py on comparator_threshold.sp, tt; table in docs/design-notes.md); holding_current_mismatch (tt), holding_current_mismatch_ss_hot and _ff_cold (3 sigma) | apportioned at tt, ff_cold and ss_hot (rss 14.6, 19.7 and 11.2 mA of static thresholds 169.5, 189.3 and 152.1 mA, schematic; the bias's PB mirror then at 8/16, 4x its area). CI run, the six core blocks extracted: holding 60.9 (ss_hot, pd 1) to 81.4 mA over corners (20 to 30 mA under the schematic comparator's: V_REF sags while VH droops); tt 12 samples 50.4 to 105.2 mA (sigma ~15), met; ss_hot mean - 3 sigma 28.9 mA (pd 1), missed; ff_cold pd 1 mean + 3 sigma 138.8 mA, but at pd 0 two samples released at 202 and 205 mA and one never reset (270.8 mA), missed. Latch power-up state and Schmitt V_T+ rows in mismatch (core) | open: ss_hot and ff_cold mismatch rows missed (signoff/pending) |
+| C1 | The latch could hold the array on when its control cannot act (a long hold; a hot plug at ss_hot and ff_hot): a latch-up. | long_hold and hot_plug, every corner, pd 0 and 1 (rows long_hold_recovery, hot_plug_recovery); long_hold prints the endurance | long_hold: recovery 0 us at every corner and pd (released before the step: at a constant 100 mA the comparator released after 2.4 to 4.3 us at every corner at pd 0 and all but ss_cold at pd 1, and the fail-safe after 29.4 us at ss_cold, pd 1); hot_plug met at every corner and pd; holding's second phase: vh_margin_v 0.54 to 2.31 V and 0.89 V least in the tt mismatch run, but at ss_cold, pd 0, the second hold is not released within the run's 105 us (vh_margin_v -1): VH droops to V_UV only at ~120 us, where Q stalls between the rails and VH collapses to 1.4 V before the release at 164 us (a plain run to 220 us, not traced); and the second phase's 12 uA bench sink can collapse the drawn bias's loop, so a pd 0 vuv_v above the detector's V_UV may be a comparator misfire at 200 mA, not the fail-safe. A plain run with a 12 uA load on VH carried VH past V_UV to 1.33 V with the clamp on at 200 mA (docs/design-notes.md: no such load exists in the macro, but the fail-safe then does not act). Clean-clone CI run of 712321d, the six core blocks extracted. First cut (schematic): long_hold failed at every corner at pd 0 and at ss_cold and ss_hot at pd 1 (the clamp still carried 20 mA, rail 14 to 36 mV); hot_plug failed at ss_hot and ff_hot (rail at 0.54 and 0.91 V with 29 mA in the clamp). Fix: the fail-safe release below V_UV in the latch (a bias-free detector run from Q, through the reset stack after the on-time) and the Schmitt's Y1 pull-down a resistor (V2). | open: holding_vh_margin at ss_cold, pd 0 (signoff/pending); the fail-safe at a slow droop and under a load on VH |
+| C2 | The holding current's mismatch sigma (19 mA) is not the input pair's. | the apportioning bench (sizing/apportion.py on comparator_threshold.sp, tt; table in docs/design-notes.md); holding_current_mismatch (tt), holding_current_mismatch_ss_hot and _ff_cold (3 sigma) | apportioned at tt, ff_cold and ss_hot (rss 14.6, 19.7 and 11.2 mA of static thresholds 169.5, 189.3 and 152.1 mA, schematic; the bias's PB mirror then at 8/16, 4x its area). Clean-clone CI run of 712321d, the six core blocks extracted: holding 59.8 (ss_hot, pd 1) to 88.9 mA (ff_cold, pd 1) over corners (V_REF sits ~28 % under its static value while VH droops, ff_cold, pd 0, a what-if run of the third round: the pair's gate current through R2 and the drawn bias's PTAT loop, docs/design-notes.md, fourth round, not adopted); tt 24 samples 52.9 to 95.5 mA, met; ss_hot mean - 3 sigma 29.6 mA (pd 1) and 34.9 mA (pd 0), missed; ff_cold pd 1 mean + 3 sigma 142.0 mA but mean - 3 sigma 27.9 mA, and at pd 0 one sample released at 203.2 mA and one never reset (-62.4 to 223.6 mA), missed. Latch power-up state and Schmitt V_T+ rows in mismatch (core) | open: ss_hot and ff_cold mismatch rows missed (signoff/pending) |
 | C3 | The comparator's last stage could rest between the rails. | comparator_dc (block bench, DC staircase, every corner; rows comparator_no_mid_rest, comparator_no_crowbar_rest); holding, release and cycle at tt with a 10 ns largest step | comparator_dc (CI run, drawn comparator): mid_us 0.0024 us at most, VH current 1.73 to 3.87 uA (14.2 uA in the first cut at tt); comparator_lag 0.70 to 0.92 us, but 1.40 us at ss_cold (missed, pending). 10 ns against 1 ns largest step (tt, local copies of the decks): release and cycle the same to the digits printed; holding 76.07 / 70.80 mA against 76.25 / 73.66 mA (pd 0 / 1), no sample flipped. | closed |
 | C4 | The oxide figure read VH and TRIG only. | release, every corner: gate_max_vh_v and gate_max_rail_v (benches/gate_stress.py, every core device) | release (CI run): VH 8.41 to 8.85 V; gate_max VH domain 8.54 to 9.69 V, rail domain 9.40 to 9.71 V (the Schmitt's pull-up and the bypass carry the rail's peak; at pd 1 PD's input gates sit on the rail) | out of reach: three attempts recorded for each row (docs/attempts/, docs/design-notes.md), none adopted; both rows pending |
 | C5 | path_ns over its 2.5 ns budget. | discharge, fast_edge (printed) | path_ns 2.33 to 4.35 ns, discharge; peaks 3.29 to 3.86 V (CI run) | budget kept as written, missed; peaks far inside the rows |
