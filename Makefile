@@ -33,14 +33,15 @@ extracted: gds
 core: extracted
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 
-# The main job: prints recover_us, peak_v, vh_max_v and the clamp's largest current at tt, pd = 0 and 1
-cycle:
+# The main job: prints recover_us, peak_v, vh_max_v and the clamp's largest current at tt, pd = 0 and 1. It builds
+# what it simulates first (the drawn blocks' GDS and the held diode's extraction), so it runs on a fresh clone.
+cycle: extracted
 	$(SIGNOFF) sim $(CONFIG) cycle --corner tt --out build/signoff/cycle
 
 # One bench at one corner while designing: make bench BENCH=holding CORNER=ss_cold
 BENCH ?= cycle
 CORNER ?= tt
-bench:
+bench: extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/bench-$(BENCH)
 
 test: pytest signoff core pending
