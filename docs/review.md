@@ -46,3 +46,16 @@ bias) are simulated extracted (capacitance) in every system bench; the detector,
 | V3 | The holding bench could read the droop, not the holding current. | holding: vh_margin_v (VH at the comparator's release less V_UV, read in a second hold of the same run), every corner and the 12-sample mismatch run | vh_margin_v 0.905 (ss_cold, pd 1) to 2.26 V over corners; 1.005 V least in the tt mismatch run | closed |
 | V4 | A symmetric hysteresis would move the release trip down. | comparator_dc: both trip points | the hysteresis source acts only while the output says "below" (on the return to "hold"); comparator_dc: -1.75 to -0.25 mV to "below", +0.75 to +2.5 mV back to "hold" | closed |
 | V5 | The model's parameter list could not reach 5 %. | model_agreement | the model is not built yet | open (signoff/pending) |
+
+## Review of the drawn core (D1 to D5)
+
+The drawn core (every locked row met at every corner with the six core blocks extracted) read again with cases that
+no bench of the project ran. Each finding names the run that shows it repaired.
+
+| id | finding | run that shows it | figure now | state |
+|---|---|---|---|---|
+| D1 | The fail-safe release does not regenerate on a slow droop of VH: Q stalls near VH, VH collapses, and the array holds 200 mA in saturation for tens of microseconds, VH fed from the rail through the held diode. | latch_droop (block bench, VH ramped through V_UV at 1, 10 and 100 mV/us); slow_droop (system bench, 200 mA held, 0.1 uA on VH, every corner, pd 0 and 1); holding_vh_margin at ss_cold, pd 0 | holding's second hold at ss_cold, pd 0, not released within 105 us (vh_margin_v -1; clean-clone CI run of 712321d) | open |
+| D2 | The bias can fall into its zero-current state while latched and never restart at pd 0 (its start-up kicks only when EN rises). | bias_droop (block bench: the loop stopped and let go; VH ramped down at 0.1 and 1 V/us) | ff_cold, pd 0: V_REF -0.5 mV at 45 us, the latch never resets (the ff_cold mismatch sample 10 that never resets) | open |
+| D3 | The holding threshold follows VH's slope: MPB's gate-to-well capacitance injects C x dVH/dt into V_REF alone (R2 ~100 kohm), and the bias's PMOS gate lines carry it out of the loop. | comparator_slope (block bench: the trip with VH flat and falling at 0.1 and 0.3 V/us, every corner); holding and its mismatch rows | holding 59.8 to 88.9 mA over corners against static thresholds of 143 to 203 mA; the ss_hot and ff_cold 3-sigma rows missed (clean-clone CI run of 712321d) | open |
+| D4 | READY cannot fall when the bias is dead (Y floats between two copies that both carry nothing). | bias_droop: READY while the loop is stopped | no such bench in this release | open |
+| D5 | The README's main command failed on a fresh clone (no GDS). | `make cycle` on a fresh clone with an empty HOME; .ci/run runs it first | `make cycle` and `make bench` build the GDS and the extraction they simulate | closed when the clean-clone run passes |
