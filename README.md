@@ -152,8 +152,10 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
     make layout-png  # docs/core_layout.png: every drawn block of the core at one scale (layout/plot.py)
     make results  # the Results tables below, from the last make signoff and make core runs (docs/results.py)
 
-`make bench BENCH=holding CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what the project uses and
-runs `make test`. CI's whole run (`.ci/run` on a clean clone with an empty HOME, exit 0)
+`make bench BENCH=holding CORNER=ss_cold` runs one bench at one corner. `make cycle` and `make bench` build what
+they simulate first (the venv, the drawn blocks' GDS and the held diode's extraction), so both run on a fresh clone
+(`make cycle` there: 46 s, tt, exit 0). `.ci/run` installs what the project uses, runs `make cycle` on its clean
+clone, then `make test`. CI's whole run (`.ci/run` on a clean clone with an empty HOME, exit 0)
 took 23 minutes on 8 cores: the benches pause their transient where the largest step changes, with a 1 ns step
 through every set, hold, release and the second phase, and a coarse one only in the power-up and where the clamp
 is off (docs/design-notes.md, "Sign-off time"); it took 41 minutes before and about 68 before that.
