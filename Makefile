@@ -7,13 +7,20 @@ SIGNOFF ?= signoff
 CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png results
+.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png results model
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The behavioural model, compiled with OpenVAF (never committed); the sign-off loads it ([spice] osdi) and the model
+# bench (model/fit.py) fits its parameters at each corner
+model: build/model/reengageclamp.osdi
+build/model/reengageclamp.osdi: model/reengageclamp.va
+	mkdir -p build/model
+	openvaf model/reengageclamp.va -o $@
 
 # The core's layout: one GDS a drawn block, build/gds/{cell}.gds (never committed)
 gds: build/venv/.done
@@ -35,13 +42,13 @@ core: extracted
 
 # The main job: prints recover_us, peak_v, vh_max_v and the clamp's largest current at tt, pd = 0 and 1. It builds
 # what it simulates first (the drawn blocks' GDS and the held diode's extraction), so it runs on a fresh clone.
-cycle: extracted
+cycle: extracted model
 	$(SIGNOFF) sim $(CONFIG) cycle --corner tt --out build/signoff/cycle
 
 # One bench at one corner while designing: make bench BENCH=holding CORNER=ss_cold
 BENCH ?= cycle
 CORNER ?= tt
-bench: extracted
+bench: extracted model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/bench-$(BENCH)
 
 test: pytest signoff core pending
@@ -49,7 +56,7 @@ test: pytest signoff core pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: extracted
+signoff: extracted model
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:
