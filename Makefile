@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png results model
+.PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png results model \
+	model-fit sweep train hbm
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
@@ -21,6 +22,14 @@ model: build/model/reengageclamp.osdi
 build/model/reengageclamp.osdi: model/reengageclamp.va
 	mkdir -p build/model
 	openvaf model/reengageclamp.va -o $@
+
+# The long records (recorded in docs/records/, gating nothing): the model bench at tt (its fit, the drawn blocks
+# extracted), then the record on the model with those parameters
+MODEL_FIT := build/records/fit
+model-fit: extracted model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at pd=0 --out $(MODEL_FIT)
+sweep train hbm: model-fit
+	$(PYTHON) model/records.py $@ $$(dirname $$(ls $(MODEL_FIT)/spec/model/*/params.json | head -1))
 
 # The core's layout: one GDS a drawn block, build/gds/{cell}.gds (never committed)
 gds: build/venv/.done

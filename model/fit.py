@@ -567,7 +567,7 @@ nclamp vddpin 0 pdpin rcm
 MODEL_CYCLE = POWERED + """vlim lim 0 29m
 .control
 set num_threads=1
-tran 1n 55u 0 10n
+tran 1n 55u 0 2n
 meas tran cycle_peak_v max v(rail) from=14.9u to=15.5u
 meas tran cycle_iclamp_max_a max i(vsense) from=14.9u to=55u
 let v09 = 0.9 * v(set)
@@ -586,7 +586,7 @@ print cycle_recover_us
 MODEL_HOLDING = POWERED + """vlim lim 0 pwl(0 200m 21u 200m 31u 0)
 .control
 set num_threads=1
-tran 1n 35u 0 10n
+tran 1n 35u 0 2n
 meas tran t_rel when i(vsense)=5m fall=1 from=15.2u
 let t_read = t_rel - 50n
 meas tran ih find i(vsense) at=t_read

@@ -130,13 +130,16 @@ module reengageclamp(VDD, VSS, PD);
 
     // the latch: the timer tm runs down while latched, the on-time is out once it passes 0.3; the reset request
     // is "below" while READY, or VH under V_UV, and acts only once the on-time is out and TRIG is low
-    ex = `SIG(0.3 - V(tm), 0.03);
+    ex = `SIG(0.3 - V(tm), 0.005);
     uvq = `SIG(l_vuv - vhv, 0.05);
     rst = ex * (1.0 - trgs) * min(V(bl) * `SIG(V(rd) - 0.7, 0.05) + uvq, 1.0);
     I(q, VSS) <+ 0.1e-9 * ddt(V(q, VSS))
                  - (4.0 * trgs * (1.0 - V(q)) - 2.0 * rst * V(q)
                     + 4.0 * V(q) * (1.0 - V(q)) * (V(q) - 0.5) - 0.01 * V(q));
-    I(tm, VSS) <+ ddt(V(tm, VSS)) - ((1.0 - qs) * (1.0 - V(tm)) / 10e-9 - qs * V(tm) / (l_ton / ln(1.0 / 0.3)));
+    // the timer is held at 1 only once Q is fully low (under 0.1), and runs down while Q is above 0.5: a reset, once
+    // the time is out, completes and never stalls with Q half-way
+    I(tm, VSS) <+ ddt(V(tm, VSS)) - ((1.0 - `SIG(V(q) - 0.1, 0.02)) * (1.0 - V(tm)) / 10e-9
+                                      - qs * V(tm) / (l_ton / ln(1.0 / 0.3)));
     I(ad, VSS) <+ ddt(V(ad, VSS)) - (qs * (1.0 - V(ad)) / 10e-9 - (1.0 - qs) * V(ad) / (l_tarm / ln(1.0 / 0.3)));
 
     // the driver: GATE = Q or TRIG after its delay, pulled to VH or VSS with a strength that grows with VH
