@@ -462,7 +462,7 @@ xb3 pd q3 h3 0 ibn3 iref3 rdy3 bias
 xc3 sn 0 q3 rst3 h3 0 ibn3 iref3 rdy3 hold_comparator
 .control
 set num_threads=1
-tran 2n 20u
+tran 10n 20u
 let h12 = v(h1) / 2
 meas tran tset when v(q1)=h12 rise=1
 meas tran toff when v(q1)=h12 fall=1
@@ -470,7 +470,7 @@ meas tran tarm0 when v(arm1)=h12 rise=1
 meas tran tarm1 when v(arm1)=h12 fall=1
 meas tran iq avg i(vh3) from=12u to=20u
 reset
-tran 10n @TEND@
+tran 20n @TEND@
 let h22 = v(h2) / 2
 meas tran tuv when v(q2)=h22 fall=1 from=10u
 meas tran vuv find v(h2) at=tuv
