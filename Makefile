@@ -8,7 +8,7 @@ CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png results model \
-	model-fit sweep train hbm
+	model-fit sweep train hbm curves
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
@@ -28,7 +28,7 @@ build/model/reengageclamp.osdi: model/reengageclamp.va
 MODEL_FIT := build/records/fit
 model-fit: extracted model
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at pd=0 --out $(MODEL_FIT)
-sweep train hbm: model-fit
+sweep train hbm curves: model-fit
 	$(PYTHON) model/records.py $@ $$(dirname $$(ls $(MODEL_FIT)/spec/model/*/params.json | head -1))
 
 # The core's layout: one GDS a drawn block, build/gds/{cell}.gds (never committed)

@@ -90,22 +90,24 @@ def crossing(t, y, level, rising=True, after=None):
     raise FitError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
 
 
-def schmitt_trip(slope, vtp, vtm, s_tau, s_tauy, s_vy, s_ve, s_tauo, h=None):
-    """The DET level (DET = VDD = slope * t) at which the model's Schmitt (reengageclamp.va) crosses TRIG = VDD / 2.
-    The static path: X lags DET by s_tau against the threshold (V_T+, V_T- once tripped). The early path: Y, DET
-    through a high-pass of s_tauy (the pull-down's gate coupled to DET), trips it once Y passes s_vy and VDD passes
-    s_ve (the least supply at which the pull-down wins). trg, the bistable state, has its own s_tauo. Implicit
+def schmitt_trip(slope, vtp, vtm, s_tau, s_tauz, s_vz, s_tauo, vdd=None, h=None):
+    """The DET level (DET = slope * t; VDD = DET, or fixed at vdd and settled) at which the model's Schmitt
+    (reengageclamp.va) crosses TRIG = VDD / 2. The static path: X lags DET by s_tau against the threshold (V_T+, V_T-
+    once tripped). The early path: Z, the output stage's weak pull-up node, lags VDD by s_tauz, and TRIG rises once
+    VDD - Z passes s_vz (a fast rise of an unpowered rail). trg, the bistable state, has its own s_tauo. Implicit
     Euler, 2 mV of DET a step unless h is given; None if it never trips by DET = 8 V."""
     h = h or 0.002 / slope
-    x = y = trg = 0.0
+    x = trg = 0.0
+    z = 0.0 if vdd is None else vdd
     u = 0.0
     while u < 8.0:
         u += slope * h
+        sup = u if vdd is None else vdd
         x = (x * s_tau + h * u) / (s_tau + h)
-        y = (y * s_tauy + s_tauy * slope * h) / (s_tauy + h)
+        z = (z * s_tauz + h * sup) / (s_tauz + h)
         th = vtp - trg * (vtp - vtm)
         a = 0.5 * (1 + math.tanh((x - th) / 0.005))
-        e = 0.25 * (1 + math.tanh((y - s_vy) / 0.02)) * (1 + math.tanh((u - s_ve) / 0.02))
+        e = 0.5 * (1 + math.tanh((sup - z - s_vz) / 0.02))
         target = 1.0 - (1.0 - a) * (1.0 - e)
         trg = (trg * s_tauo + h * target) / (s_tauo + h)
         if trg >= 0.5:
@@ -113,41 +115,51 @@ def schmitt_trip(slope, vtp, vtm, s_tau, s_tauy, s_vy, s_ve, s_tauo, h=None):
     return None
 
 
-def fit_schmitt(vtp, vtm, ramps):
-    """s_tau, s_tauy, s_vy, s_ve and s_tauo of schmitt_trip from the DET levels at which TRIG crossed on ramps of
-    DET = VDD (slope in V/s, level in V), five or more; the ramps of 0.25 V/ns and faster weigh twice. Returns them
-    and the largest error of a trip (V); more than 0.5 V fails."""
-    if len(ramps) < 5:
-        raise FitError("fit_schmitt: needs five ramps")
-    for sl, lv in ramps:
-        if not (sl > 0 and lv is not None and 0 < lv < 8):
-            raise FitError(f"fit_schmitt: a ramp of slope {sl} crossing at {lv}")
+# the fastest rise from rest that must not trip the Schmitt early (V/s): a rail powered up through a current limit
+SLOW_RISE = 30e6
 
-    def res(x, weighted=True):
-        st, sy, vy, ve, so = math.exp(x[0]), math.exp(x[1]), x[2], x[3], math.exp(x[4])
+
+def fit_schmitt(vtp, vtpp, vtm, vdd, ramps):
+    """s_tau, s_tauz, s_vz and s_tauo of schmitt_trip from the DET levels at which TRIG crossed on fast ramps
+    (slope, level, powered: VDD at vdd and settled, else VDD = DET), four or more, one powered at least (the static
+    path's lag) and three not (the early path), by least squares; a slow ramp's step is 20 ps of its time at most
+    10 mV. Returns the four and the largest error of a trip
+    (V); more than 0.3 V fails."""
+    if len(ramps) < 4 or not any(r[2] for r in ramps) or sum(1 for r in ramps if not r[2]) < 3:
+        raise FitError("fit_schmitt: needs a powered ramp and three unpowered")
+    for f_ in ramps:
+        if not (f_[0] > 0 and f_[1] is not None and 0 < f_[1] < 8):
+            raise FitError(f"fit_schmitt: a ramp of slope {f_[0]} crossing at {f_[1]}")
+
+    def unpack(x):
+        # Z's lag is a share (under 0.9) of the most that keeps a 30 V/us rise from rest clear of the early trip
+        # (VDD - Z = 30 V/us x s_tauz < s_vz): the specification's power-up through a current limit
+        st, share, vz, so = math.exp(x[0]), x[1], x[2], math.exp(x[3])
+        return st, share * vz / SLOW_RISE, vz, so
+
+    def res(x):
+        st, sz, vz, so = unpack(x)
         out = []
-        for sl, lv in ramps:
-            got = schmitt_trip(sl, vtp, vtm, st, sy, vy, ve, so)
-            # the discharge's edges (0.25 V/ns and faster) count twice
-            out.append(((got if got is not None else 8.0) - lv) * (2.0 if weighted and sl >= 0.25e9 else 1.0))
+        for slope, level, powered in ramps:
+            got = schmitt_trip(slope, vtpp if powered else vtp, vtm, st, sz, vz, so, vdd=vdd if powered else None,
+                               h=max(0.002 / slope, min(0.01 / slope, 1e-9)))
+            out.append((got if got is not None else 8.0) - level)
         return out
-    best = None
-    starts = [[math.log(st), math.log(sy), vy, ve, math.log(so)]
-              for st in (0.5e-9, 3e-9) for sy in (5e-9, 15e-9, 40e-9) for vy in (0.5, 1.0, 2.0) for ve in (1.3, 1.8)
-              for so in (0.3e-9,)]
+    starts = [[math.log(st), share, vz, math.log(so)]
+              for st in (0.2e-9, 1e-9) for share in (0.2, 0.5, 0.85) for vz in (0.8, 1.5, 2.2) for so in (0.1e-9, 0.4e-9)]
     # the best few starts by their first cost, then each polished
     starts.sort(key=lambda x0: float(np.sum(np.square(res(x0)))))
+    best = None
     for x0 in starts[:4]:
-        r = least_squares(res, x0, bounds=([math.log(1e-12), math.log(1e-11), 0.05, 0.2, math.log(1e-12)],
-                                           [math.log(1e-7), math.log(1e-5), 8.0, 6.0, math.log(1e-8)]),
-                          diff_step=0.01)
+        r = least_squares(res, x0, bounds=([math.log(1e-12), 0.01, 0.05, math.log(1e-12)],
+                                           [math.log(1e-7), 0.9, 8.0, math.log(1e-8)]), diff_step=0.01)
         if best is None or r.cost < best.cost:
             best = r
-    worst = max(abs(v) for v in res(best.x, weighted=False))
-    if worst > 0.5:
+    worst = max(abs(v) for v in best.fun)
+    if worst > 0.3:
         raise FitError(f"fit_schmitt: a trip {worst:.3g} V off")
-    x = best.x
-    return math.exp(x[0]), math.exp(x[1]), float(x[2]), float(x[3]), math.exp(x[4]), worst
+    st, sz, vz, so = unpack(best.x)
+    return st, sz, vz, so, worst
 
 
 def spl(x, w):
@@ -326,9 +338,11 @@ meas tran qd2 integ i(vd2) from=0 to=40n
 """
 
 FRONT = """* the detector with the Schmitt on its DET (the rail 0 to 3.5 V at 1 V/ns, then held: the RC fit); the Schmitt
-* alone with VDD = DET on a 1 V/ns ramp (its lag) and on slow ramps (V_T+ unpowered), and at the supply (V_T+, V_T-);
+* alone with VDD = DET on ramps of 1, 0.5, 0.25, 0.1, 0.05 and 0.03 V/ns and a slow one (V_T+ unpowered), and at
+* the supply on ramps of 1 and 0.01 V/ns (its early trip powered, its lag) and slow ones (V_T+, V_T-);
 * the re-arm shunt's conductance. Each crossing is read once its ramp has passed 0.5 V (both sides start at 0 V).
 vr r 0 pwl(0 0 2n 0 5.5n 3.5)
+vpp pp 0 {vdd}
 xd r 0 det arm0 rc_detector
 xs det trig r 0 schmitt
 varm0 arm0 0 0
@@ -344,9 +358,12 @@ vf5 f5 0 pwl(0 0 2n 0 14n 6)
 xsf5 f5 trigf5 f5 0 schmitt
 vf6 f6 0 pwl(0 0 2n 0 202n 6)
 xsf6 f6 trigf6 f6 0 schmitt
+vg1 g1 0 pwl(0 0 2n 0 8n 6)
+xsg1 g1 trigg1 pp 0 schmitt
+vg2 g2 0 pwl(0 0 2n 0 602n 6)
+xsg2 g2 trigg2 pp 0 schmitt
 vu u 0 pwl(0 0 20u 5)
 xsu u trigu u 0 schmitt
-vpp pp 0 {vdd}
 vp p 0 pwl(0 0 20u 5 40u 0)
 xsp p trigp pp 0 schmitt
 vsh sh 0 1
@@ -356,7 +373,7 @@ vsh0 sh0 0 1
 xdsh0 0 0 sh0 0 rc_detector
 .control
 set num_threads=1
-tran 10p 210n
+tran 10p 610n
 wrdata front_rc.txt v(r) v(det)
 let vdd2 = v(f) / 2
 meas tran tfc when v(trigf)=vdd2 rise=1 from=2.5n
@@ -376,6 +393,11 @@ meas tran vcross5 find v(f5) at=tfc5
 let vdd26 = v(f6) / 2
 meas tran tfc6 when v(trigf6)=vdd26 rise=1 from=19n
 meas tran vcross6 find v(f6) at=tfc6
+let ppd2 = v(pp) / 2
+meas tran tg1 when v(trigg1)=ppd2 rise=1 from=2n
+meas tran vpow1 find v(g1) at=tg1
+meas tran tg2 when v(trigg2)=ppd2 rise=1 from=2n
+meas tran vpow2 find v(g2) at=tg2
 reset
 tran 10n 40u
 let u2 = v(u) / 2
@@ -651,18 +673,28 @@ def fit_all(run, vdd, temp, fit_err):
     p["a_cg"] = cgt - p["a_cgd"]
     p["a_cd"] = max(abs(f["qd2"]) / 5.0 - p["a_cgd"], 0.0)
     # -- the detector and the Schmitt
-    f = run.run("front", FRONT, need=("vcross", "vcross2", "vcross3", "vcross4", "vcross5", "vcross6", "vtpu", "vtpp", "vtm", "ish", "ish0"))
+    f = run.run("front", FRONT, need=("vcross", "vcross2", "vcross3", "vcross4", "vcross5", "vcross6", "vpow1", "vpow2", "vtpu", "vtpp", "vtm", "ish", "ish0"))
     rc = run.table("front_rc.txt", 2)
     tau, k = fit_rc(rc[:, 0], rc[:, 1], rc[:, 2])
     p["d_r"] = 1.0 / abs(f["ish0"])
     p["d_c"], p["d_cp"] = k * tau / p["d_r"], (1.0 - k) * tau / p["d_r"]
     p["d_garm"] = max(abs(f["ish"]) - abs(f["ish0"]), 1e-9)
     p["s_vtpu"], p["s_vtpp"], p["s_vtm"], p["s_vdd"] = f["vtpu"], f["vtpp"], f["vtm"], vdd
-    # the lag and the early trip: the forced ramps of DET = VDD at 1, 0.5, 0.25, 0.1, 0.05 and 0.03 V/ns from 2 ns
-    ramps = [(1e9, f["vcross"]), (0.5e9, f["vcross5"]), (0.25e9, f["vcross2"]), (0.1e9, f["vcross4"]),
-             (0.05e9, f["vcross3"]), (0.03e9, f["vcross6"])]
-    p["s_tau"], p["s_tauy"], p["s_vy"], p["s_ve"], p["s_tauo"], fit_err["schmitt_fit_err_v"] = fit_schmitt(
-        f["vtpu"], f["vtm"], ramps)
+    # the lag (a powered ramp of 1 V/ns) and the early trip (ramps of DET = VDD at 1, 0.5 and 0.25 V/ns)
+    # (the slow unpowered ramp, 0.25 V/us, that read V_T+ itself, keeps the early path off on a power-up ramp)
+    ramps = [(1e9, f["vcross"], False), (0.5e9, f["vcross5"], False), (0.25e9, f["vcross2"], False),
+             (1e9, f["vpow1"], True), (0.25e6, f["vtpu"], False)]
+    p["s_tau"], p["s_tauz"], p["s_vz"], p["s_tauo"], fit_err["schmitt_fit_err_v"] = fit_schmitt(
+        f["vtpu"], f["vtpp"], f["vtm"], vdd, ramps)
+    # the slower ramps, not fitted (the early trip there is a race the model does not carry): the transistors' trip
+    # and the model's, unpowered from rest at 100, 50 and 30 V/us and powered at 10 V/us
+    for key, slope, powered in (("vcross4", 0.1e9, False), ("vcross3", 0.05e9, False), ("vcross6", 0.03e9, False),
+                                ("vpow2", 0.01e9, True)):
+        got = schmitt_trip(slope, f["vtpp"] if powered else f["vtpu"], f["vtm"], p["s_tau"], p["s_tauz"], p["s_vz"],
+                           p["s_tauo"], vdd=vdd if powered else None)
+        tag = f"{slope / 1e6:g}vus" + ("_powered" if powered else "")
+        fit_err[f"schmitt_trip_{tag}_transistors_v"] = f[key]
+        fit_err[f"schmitt_trip_{tag}_model_v"] = got if got is not None else 8.0
     # -- the driver
     run.run("driver", DRIVER)
     dr = run.table("driver.txt", 4)

@@ -7,6 +7,8 @@ bench first) and writes its figures, the command that made them and a small PNG 
     python3 model/records.py train FOLDER   1000 pulses of 1 A on a 29 mA-limited powered rail, each release
                                             completed before the next pulse: peak, VH at the release, recovery
     python3 model/records.py hbm FOLDER     human-body-model discharges of 2 kV and 4 kV into the unpowered rail
+    python3 model/records.py curves FOLDER  the datasheet's waveforms at tt: the 1 A discharge (transistors and
+                                            model), the holding ramp and its release, the wake-up (transistors)
 
 A simulation that fails is recorded as a failure (the record says so and the command exits non-zero).
 """
@@ -273,12 +275,124 @@ wrdata hbm_{kv:g}kv.txt v(rail) i(vsense)
     return not failed
 
 
+def curves(folder):
+    """The datasheet's waveforms at tt on FOLDER's netlists (the drawn blocks extracted) and the model fitted there:
+    the 1 A discharge of the discharge bench (transistors and model), the holding bench's ramp and release (200 mA
+    limit falling to zero over 10 us after a 1 ns pulse, pd 0) and the wake bench's PD fall (READY and V_REF)."""
+    folder, p = folder_params(folder)
+    run = model_runner(folder, p)
+    macro = fit.macro_netlist(folder)
+    failed = []
+    waves = {}
+    try:
+        run.run("curve_dis_model", discharge_deck("nclamp vddpin 0 pdpin rcm", vpk_for(1.0), "m")
+                .replace(".endc", "wrdata curve_dis_model.txt v(rail) i(vsense)\n.endc"),
+                extra=fit.model_card(p), netlist=False)
+        waves["dis_model"] = run.table("curve_dis_model.txt", 2)
+    except fit.FitError as e:
+        failed.append(f"discharge, model: {e}")
+    (folder / ".spiceinit").unlink()
+    dut = "xdut vddpin 0 pdpin reengageclamp"
+    try:
+        run.run("curve_dis", discharge_deck(dut, vpk_for(1.0), "t")
+                .replace(".endc", "wrdata curve_dis.txt v(rail) i(vsense) v(xdut.vh) v(xdut.gate)\n.endc"),
+                extra=f".include {macro}\n")
+        waves["dis"] = run.table("curve_dis.txt", 4)
+    except fit.FitError as e:
+        failed.append(f"discharge, transistors: {e}")
+    holding = f""".include {ROOT}/benches/fixtures/limited_supply.spice
+.include {ROOT}/benches/fixtures/pulse_line.spice
+vset set 0 pwl(0 0 5u {{vdd}})
+vlim lim 0 pwl(0 200m 21u 200m 31u 0)
+xsup rail set lim limited_supply
+xsrc rail pulse_line trise=1n width=100n tdel=15u vpk=60
+crail rail 0 1n
+vsense rail vddpin 0
+rpdl pdpin 0 1k
+{dut}
+.control
+set num_threads=1
+tran 2n 36u 0 2n
+wrdata curve_hold.txt v(rail) i(vsense) v(xdut.vh) v(xdut.gate)
+.endc
+"""
+    wake = f""".include {ROOT}/benches/fixtures/limited_supply.spice
+vset set 0 pwl(0 0 20u {{vdd}})
+vlim lim 0 1
+xsup rail set lim limited_supply
+crail rail 0 1n
+vpd pdsrc 0 pwl(0 0 1u 0 2u {{vdd}} 60u {{vdd}} 60.1u 0)
+rpd pdsrc pdpin 100
+{dut}
+.control
+set num_threads=1
+tran 5n 80u 0 5n
+let vref = v(xdut.xcore.vref) - v(xdut.ks)
+wrdata curve_wake.txt v(pdpin) v(xdut.xcore.ready) vref v(xdut.vh)
+.endc
+"""
+    for name, deck, n in (("curve_hold", holding, 4), ("curve_wake", wake, 4)):
+        try:
+            run.run(name, deck, extra=f".include {macro}\n")
+            waves[name] = run.table(f"{name}.txt", n)
+        except fit.FitError as e:
+            failed.append(f"{name}: {e}")
+    lines = ["The datasheet's waveforms at tt, the drawn blocks extracted: the discharge bench's 1 A pulse into the",
+             "unpowered rail (transistors, and the model fitted at tt), the holding ramp and its release (a 200 mA",
+             "limit falling to zero over 10 us from 21 us, the 1 ns pulse at 15 us, pd 0) and the wake-up (PD falling",
+             "at 60 us on a settled 5 V supply).", "", "Failed: " + ("; ".join(failed) if failed else "none")]
+    write_record("curves", lines, "make curves")
+    if "dis" in waves:
+        def d1(ax):
+            t = waves["dis"]
+            ax.plot(t[:, 0] * 1e9, t[:, 1], label="rail, transistors")
+            ax.plot(t[:, 0] * 1e9, t[:, 3], label="VH", lw=0.8)
+            ax.plot(t[:, 0] * 1e9, t[:, 4], label="gate", lw=0.8)
+            if "dis_model" in waves:
+                m = waves["dis_model"]
+                ax.plot(m[:, 0] * 1e9, m[:, 1], "--", label="rail, model")
+            ax.set_xlim(0, 200)
+            ax.set_xlabel("time (ns)")
+            ax.set_ylabel("V")
+            ax.set_title("1 A discharge, unpowered rail, tt")
+            ax.legend(fontsize=7)
+        plot("curve_discharge", d1)
+    if "curve_hold" in waves:
+        def d2(ax):
+            t = waves["curve_hold"]
+            k = t[:, 0] > 14e-6
+            ax.plot(t[k, 0] * 1e6, t[k, 2] * 1e3, label="clamp current (mA)")
+            ax2 = ax.twinx()
+            ax2.plot(t[k, 0] * 1e6, t[k, 1], "C1", lw=0.8, label="rail (V)")
+            ax2.plot(t[k, 0] * 1e6, t[k, 3], "C2", lw=0.8, label="VH (V)")
+            ax2.set_ylabel("V")
+            ax.set_ylim(-10, 260)
+            ax.set_xlabel("time (us)")
+            ax.set_ylabel("mA")
+            ax.set_title("Holding: 200 mA limit ramped to zero, tt, pd 0")
+            ax.legend(loc="upper right", fontsize=7)
+            ax2.legend(loc="center right", fontsize=7)
+        plot("curve_holding", d2)
+    if "curve_wake" in waves:
+        def d3(ax):
+            t = waves["curve_wake"]
+            k = t[:, 0] > 59e-6
+            ax.plot(t[k, 0] * 1e6, t[k, 1], label="PD (V)")
+            ax.plot(t[k, 0] * 1e6, t[k, 2], label="READY (V)")
+            ax.plot(t[k, 0] * 1e6, t[k, 3] * 1e2, label="V_REF (x100 V)")
+            ax.set_xlabel("time (us)")
+            ax.set_title("Wake-up: PD falls at 60 us, tt")
+            ax.legend(fontsize=7)
+        plot("curve_wake", d3)
+    return not failed
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("record", choices=("sweep", "train", "hbm"))
+    ap.add_argument("record", choices=("sweep", "train", "hbm", "curves"))
     ap.add_argument("folder", help="a model bench run folder (params.json, header.spice, cells.spice)")
     args = ap.parse_args(argv)
-    ok = {"sweep": sweep, "train": train, "hbm": hbm}[args.record](args.folder)
+    ok = {"sweep": sweep, "train": train, "hbm": hbm, "curves": curves}[args.record](args.folder)
     sys.exit(0 if ok else 1)
 
 

@@ -21,7 +21,7 @@ module reengageclamp(VDD, VSS, PD);
   // states, each a voltage of 0 to 1 on its own node: trg (the Schmitt), q (the latch), tm (the on-time timer, 1
   // at rest, falls while latched), ad (the re-arm timer), dn (the driver's input), fl (the sensed current
   // filtered by the comparator's lag, in A), bl (the comparator says "below"), rd (the bias READY)
-  electrical dn_a, sn_a, hd, vh, gate, det, x, y, trg, q, tm, ad, dn, fl, bl, rd;
+  electrical dn_a, sn_a, hd, vh, gate, det, x, z, trg, q, tm, ad, dn, fl, bl, rd;
 
   // ---- the clamp array: the channel Id = B Veff^a F(Vds / Vdsat) (1 + lam Vds + exp((Vds - vbd) / sbd)),
   // Veff = w ln(1 + exp((Vgs - Vt) / w)), Vdsat = c Veff + 0.05 V, F(x) = x / (1 + x^m)^(1/m), Vds smoothed above
@@ -52,9 +52,8 @@ module reengageclamp(VDD, VSS, PD);
   parameter real s_vtm = 1.5;
   parameter real s_tau = 1e-9;
   parameter real s_tauo = 0.3e-9;  // the output's own time constant (trg's)
-  parameter real s_tauy = 15e-9;   // Y: DET through a high-pass (the pull-down's gate coupled to DET) ...
-  parameter real s_vy = 1.0;       // ... trips it early once Y passes s_vy ...
-  parameter real s_ve = 1.5;       // ... and VDD passes s_ve, the least supply at which the pull-down wins
+  parameter real s_tauz = 20e-9;   // Z, the output stage's weak pull-up node, lags VDD by s_tauz ...
+  parameter real s_vz = 1.5;       // ... and TRIG rises early once VDD - Z passes s_vz (an unpowered rail's fast rise)
   // ---- the driver: its delay, its pull-up and pull-down strength (each rising with VH above vt), and the gate's
   // coupling to VH before the trip
   parameter real g_tau = 0.5e-9;
@@ -107,14 +106,14 @@ module reengageclamp(VDD, VSS, PD);
     I(det, VSS) <+ V(det, VSS) / d_r + d_cp * ddt(V(det, VSS)) + d_garm * arm * V(det, VSS);
 
     // the Schmitt: X lags DET by s_tau; the threshold falls from V_T+ to V_T- as trg rises (its hysteresis); a fast
-    // edge trips it early: Y, DET's slope through a high-pass of s_tauy, passes s_vy with VDD above s_ve
+    // rise of an unpowered rail trips it early: Z lags VDD by s_tauz, and TRIG rises once VDD - Z passes s_vz
     I(x, VSS) <+ s_tau * ddt(V(x, VSS)) + V(x, VSS) - V(det, VSS);
-    I(y, VSS) <+ s_tauy * ddt(V(y, VSS)) + V(y, VSS) - s_tauy * ddt(V(det, VSS));
+    I(z, VSS) <+ s_tauz * ddt(V(z, VSS)) + V(z, VSS) - vd;
     vtp = s_vtpu + (s_vtpp - s_vtpu) * min(max(V(VDD, det) / s_vdd, 0.0), 1.0);
     th = vtp - V(trg) * (vtp - s_vtm);
     I(trg, VSS) <+ s_tauo * ddt(V(trg, VSS)) + V(trg, VSS)
                    - (1.0 - (1.0 - `SIG(V(x, VSS) - th, 0.005))
-                            * (1.0 - `SIG(V(y, VSS) - s_vy, 0.02) * `SIG(vd - s_ve, 0.02)));
+                            * (1.0 - `SIG(vd - V(z, VSS) - s_vz, 0.02)));
     trgs = `SIG(V(trg) - 0.5, 0.05);
 
     // the bias: awake with PD low or Q high; READY follows after its wake time

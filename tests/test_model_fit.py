@@ -107,28 +107,32 @@ def test_fit_array_gives_back_the_currents():
 
 
 def test_schmitt_trip_static_and_early():
-    # a slow ramp trips at V_T+ plus its lag; a fast one early, once Y (DET's high-pass) passes s_vy above s_ve
-    args = (2.9, 1.6, 4e-9, 15e-9, 1.0, 1.7, 0.4e-9)
+    # a slow ramp trips at V_T+ plus its lag; a fast rise of an unpowered rail early, once VDD - Z passes s_vz
+    args = (2.9, 1.6, 0.3e-9, 40e-9, 1.6, 0.4e-9)
     slow = fit.schmitt_trip(1e6, *args)
     assert slow == pytest.approx(2.9, abs=0.02)
     fast = fit.schmitt_trip(1e9, *args)
-    assert 1.7 < fast < 2.3
-    # no early path (s_vy out of reach): the fast ramp trips at V_T+ plus ~its lag times the slope
-    late = fit.schmitt_trip(1e9, 2.9, 1.6, 4e-9, 15e-9, 7.9, 1.7, 0.4e-9)
-    assert late > 5.0
+    assert 1.6 < fast < 2.2
+    # powered (VDD settled at 5 V): no early trip, V_T+ plus the lag times the slope and the output's delay
+    powered = fit.schmitt_trip(1e9, *args, vdd=5.0)
+    assert 3.0 < powered < 3.6
 
 
 def test_fit_schmitt_gives_back_its_trips():
-    truth = (4e-9, 15e-9, 1.0, 1.7, 0.4e-9)
-    ramps = [(s, fit.schmitt_trip(s, 2.9, 1.6, *truth)) for s in (1e9, 0.5e9, 0.25e9, 0.1e9, 0.05e9, 0.03e9)]
-    *got, worst = fit.fit_schmitt(2.9, 1.6, ramps)
-    assert worst < 0.05
-    for (s, lv) in ramps:
-        assert fit.schmitt_trip(s, 2.9, 1.6, *got) == pytest.approx(lv, abs=0.05)
+    truth = (0.3e-9, 40e-9, 1.6, 0.4e-9)
+    ramps = [(s, fit.schmitt_trip(s, 2.9, 1.6, *truth), False) for s in (1e9, 0.5e9, 0.25e9)]
+    ramps.append((1e9, fit.schmitt_trip(1e9, 3.0, 1.6, *truth, vdd=5.0), True))
+    got = fit.fit_schmitt(2.9, 3.0, 1.6, 5.0, ramps)
+    assert got[4] < 0.05
+    for s, lv, powered in ramps:
+        vtp = 3.0 if powered else 2.9
+        assert fit.schmitt_trip(s, vtp, 1.6, *got[:4], vdd=5.0 if powered else None) == pytest.approx(lv, abs=0.05)
+    # Z's lag keeps a 30 V/us rise from rest clear of the early trip
+    assert got[1] * fit.SLOW_RISE < got[2]
     with pytest.raises(fit.FitError):
-        fit.fit_schmitt(2.9, 1.6, ramps[:3])
+        fit.fit_schmitt(2.9, 3.0, 1.6, 5.0, ramps[:3])
     with pytest.raises(fit.FitError):
-        fit.fit_schmitt(2.9, 1.6, ramps[:4] + [(0.05e9, None)])
+        fit.fit_schmitt(2.9, 3.0, 1.6, 5.0, ramps[:3] + [(1e9, None, True)])
 
 
 def test_driver_response_pull_up_known_answer():
