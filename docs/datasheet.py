@@ -9,6 +9,8 @@ Reads the runs' spec/values.csv (every value of every row, where it was read and
     <!-- end datasheet electrical --> of docs/datasheet.md;
   - the main function on the model beside the transistors at tt (cycle and holding), between
     <!-- datasheet model --> and <!-- end datasheet model -->;
+  - the endurance at a constant 100 mA (long_hold's printed endurance_us, which no row judges), between
+    <!-- datasheet endurance --> and <!-- end datasheet endurance -->;
   - docs/datasheet_standby.png, the standby current against temperature (PD low and high, the corners' values).
 
     python3 docs/datasheet.py build/signoff/reengageclamp build/signoff/core docs/datasheet.md
@@ -99,6 +101,32 @@ def electrical(rows_by_config, values_by_config):
     return lines
 
 
+def bench_figures(run, bench, name):
+    """[(run folder's name, value)] of a figure that a bench printed ("name = number") in every run of a sign-off run
+    (spec/BENCH/*/run.log or command.log), for figures that no row judges."""
+    out = []
+    for log in sorted((Path(run) / "spec" / bench).glob("*/*.log")):
+        if log.name not in ("run.log", "command.log"):
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            m = re.match(rf"\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if m:
+                out.append((log.parent.name, float(m.group(1))))
+    if not out:
+        raise ValueError(f"{run}: no {name} printed by {bench}")
+    return out
+
+
+def endurance_lines(run):
+    """The endurance at a constant 100 mA (long_hold's endurance_us: from the set to the release), least and greatest
+    over its runs."""
+    vals = bench_figures(run, "long_hold", "endurance_us")
+    lo = min(vals, key=lambda v: v[1])
+    hi = max(vals, key=lambda v: v[1])
+    return [f"Endurance at a constant 100 mA (long_hold: from the set to the release), over its {len(vals)} runs: "
+            f"{lo[1]:.3g} us ({lo[0]}) to {hi[1]:.3g} us ({hi[0]})."]
+
+
 def model_log(run):
     """The figures that the model bench printed at tt, pd 0 (its command's log in the run folder)."""
     logs = sorted((Path(run) / "spec" / "model").glob("tt*0*/command.log"))
@@ -176,6 +204,7 @@ def main(argv=None):
         model = model_table(model_log(args.macro_run), values["reengageclamp"])
         text = put_between(Path(args.target).read_text(), "electrical", elec)
         text = put_between(text, "model", model)
+        text = put_between(text, "endurance", endurance_lines(args.macro_run))
         standby_plot(values["reengageclamp"], Path(args.target).parent / "datasheet_standby.png")
         Path(args.target).write_text(text)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as err:

@@ -76,3 +76,16 @@ def test_put_between_needs_both_markers():
     assert "old" not in out and "new" in out and out.startswith("a\n") and out.endswith("b\n")
     with pytest.raises(ValueError):
         datasheet.put_between("no markers", "x", ["new"])
+
+
+def test_bench_figures_and_endurance(tmp_path):
+    for where, val in (("tt_pd_0", 3.1), ("ss_cold_pd_1", 30.9), ("ff_hot_pd_0", 2.4)):
+        d = tmp_path / "spec" / "long_hold" / where
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(f"x = 1\nendurance_us = {val}\n")
+    vals = dict(datasheet.bench_figures(tmp_path, "long_hold", "endurance_us"))
+    assert vals == {"tt_pd_0": 3.1, "ss_cold_pd_1": 30.9, "ff_hot_pd_0": 2.4}
+    line = datasheet.endurance_lines(tmp_path)[0]
+    assert "2.4 us (ff_hot_pd_0) to 30.9 us (ss_cold_pd_1)" in line
+    with pytest.raises(ValueError):
+        datasheet.bench_figures(tmp_path, "long_hold", "missing_figure")
