@@ -8,7 +8,7 @@ CONFIG := signoff/reengageclamp.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: venv cycle test pytest signoff pending tables bench clean gds extracted core layout-png results model \
-	model-fit sweep train hbm curves
+	model-fit sweep train hbm curves datasheet
 
 venv: build/venv/.done
 build/venv/.done: requirements.txt
@@ -76,6 +76,11 @@ pending:
 results:
 	$(PYTHON) docs/results.py $(CONFIG) build/signoff/reengageclamp README.md
 	$(PYTHON) docs/results.py signoff/core.toml build/signoff/core README.md
+
+# The datasheet's tables and standby plot (generated between its markers) from the last whole runs of make signoff
+# and make core
+datasheet:
+	$(PYTHON) docs/datasheet.py build/signoff/reengageclamp build/signoff/core docs/datasheet.md
 
 # Regenerate the sizing tables (generated files, committed with their generators)
 tables:
