@@ -38,7 +38,10 @@
 xms QB TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * INV_A (QB -> Q): PMOS 4 um lifts Q (~30 fF with the driver's input) in ~0.2 ns; NMOS 4 um, as strong as 10 um of
 * PMOS, favours Q low at power-up
-xmpa Q QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpa Q QB ax VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MPX: INV_A's pull-up opens on the fail-safe request (gate REQ, below): Q then falls through the reset stack with
+* nothing pulling it up, whatever VH has drooped to. 8 um, twice MPA: the set's pull-up loses ~10 % (TRIG to Q)
+xmpx ax REQ VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmna Q QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * INV_B (Q -> QB): PMOS 1 um / NMOS 0.42 um x 2 um: favours QB high at power-up and lets MS win the set
 xmpb QB Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,12 +121,16 @@ xmu2 b b u1 u1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58
 * RB: ~8 Mohm of res_high_po (w = 0.35 um, 8000 um, folded): the stack's load, b = I x RB = VH - 2 Vsg. It sets the
 * detector's current while latched, (VH - 2 Vsg) / RB, with MUP's: ~0.45 uA at VH = 4.5 V (tt); 5 Mohm gave 0.6
 * to 0.9 uA
-xrb b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8000
+xrba b t VSS sky130_fd_pr__res_high_po w=0.35 l=1600
+xrbb t VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6400
 * MUS: senses b, W/L 1/4: it sinks more than the pull-up once b passes ~0.6 V (its weak-inversion turn-on), so
 * V_UV ~ 2 Vsg + 0.6 V: 2.99 V tt, 3.41 ss_cold, 2.57 ss_hot, 3.22 ff_cold, 2.39 V ff_hot (block bench, VH ramped
 * down at 20 mV/us). V_UV falls ~5 mV/K against the floor's ~2.5 mV/K, so it sits on the floor at the hot corners
 * and 0.23 to 0.42 V above it elsewhere; a wider MUS (4/1) moved the hot corners most, the wrong way
-xmus OKB b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmus OKB b us VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmusx us UVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmus2 OKB t us2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmus2x us2 UV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MUP: OKB's pull-up, a copy of MU1 at a quarter of its W/L (1/8): ~I/4, so the crossing is set by MUS's turn-on
 * and not by a ratio of currents; MUSW (gate QB) opens it at rest, where OKB at VH would drive MUP backwards into
 * the stack
@@ -138,4 +145,13 @@ xmui1p UVB OKB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0
 xmui1n UVB OKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmui2p UV UVB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmui2n UV UVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* REQ = NOR(UVB, EXPB, TRIG) = UV AND EXP AND NOT TRIG: the fail-safe request as it may act, once the on-time has
+* run out and never while TRIG is high; it opens MPX. Series PMOS 1 um, NMOS 0.42 um (TRIG's 1 um, so a set
+* pulls REQ down in ~0.1 ns)
+xmprq1 rq1 UVB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmprq2 rq2 EXPB rq1 VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmprq3 REQ TRIG rq2 VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnrq1 REQ UVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnrq2 REQ EXPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnrq3 REQ TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sr_latch

@@ -1134,7 +1134,8 @@ def sr_latch():
         "mnt": ("n", 1, 0.5, "tm1", "Q", "VSS"), "mne1": ("n", 1, 1, "EXPN", "TM", "VSS"),
         "mne2": ("n", 1, 0.5, "EXPN", "TRIG", "VSS"), "mne3": ("n", 0.42, 8, "EXPB", "EXPN", "VSS"),
         "mne4": ("n", 0.42, 0.5, "EXP", "EXPB", "VSS"),
-        "mpa": ("p", 4, 0.5, "Q", "QB", "VH"), "mpb": ("p", 1, 0.5, "QB", "Q", "VH"),
+        "mpx": ("p", 8, 0.5, "ax", "REQ", "VH"), "mpa": ("p", 4, 0.5, "Q", "QB", "ax"),
+        "mpb": ("p", 1, 0.5, "QB", "Q", "VH"),
         "mr1": ("n", 6, 0.5, "Q", "RST", "r1"), "mr1b": ("n", 6, 0.5, "Q", "UV", "r1"),
         "mr2": ("n", 6, 0.5, "r1", "EXP", "VSS"), "ms": ("n", 4, 0.5, "QB", "TRIG", "VSS"),
         "mna": ("n", 4, 0.5, "Q", "QB", "VSS"), "mnb": ("n", 0.42, 2, "QB", "Q", "VSS"),
@@ -1142,15 +1143,20 @@ def sr_latch():
         "mu2": ("p", 4, 8, "b", "b", "u1"), "mup": ("p", 1, 8, "pu", "u1", "st"),
         "musw": ("p", 1, 0.5, "OKB", "QB", "pu"), "mur": ("p", 0.42, 0.5, "OKB", "Q", "VH"),
         "mui1p": ("p", 0.42, 4, "UVB", "OKB", "VH"), "mui2p": ("p", 1, 0.5, "UV", "UVB", "VH"),
-        "mus": ("n", 1, 4, "OKB", "b", "VSS"), "mui1n": ("n", 0.42, 4, "UVB", "OKB", "VSS"),
-        "mui2n": ("n", 0.42, 0.5, "UV", "UVB", "VSS"),
+        "mus": ("n", 1, 4, "OKB", "b", "us"), "musx": ("n", 1, 0.5, "us", "UVB", "VSS"),
+        "mus2": ("n", 1, 4, "OKB", "t", "us2"), "mus2x": ("n", 1, 0.5, "us2", "UV", "VSS"),
+        "mui1n": ("n", 0.42, 4, "UVB", "OKB", "VSS"), "mui2n": ("n", 0.42, 0.5, "UV", "UVB", "VSS"),
+        "mprq1": ("p", 1, 0.5, "rq1", "UVB", "VH"), "mprq2": ("p", 1, 0.5, "rq2", "EXPB", "rq1"),
+        "mprq3": ("p", 1, 0.5, "REQ", "TRIG", "rq2"), "mnrq1": ("n", 0.42, 0.5, "REQ", "UVB", "VSS"),
+        "mnrq2": ("n", 0.42, 0.5, "REQ", "EXPB", "VSS"), "mnrq3": ("n", 1, 0.5, "REQ", "TRIG", "VSS"),
     }
     # the latch core first (mna and mnb side by side at the middle of the NMOS ring, mpa and mpb alone in theirs,
     # CQB and CQ above them), then the on-time timer, the re-arm gates and the V_UV detector
-    rows = [["mpa", "mpb"], ["mr1", "ms", "mna", "mnb", "mr2", "mr1b"],
+    rows = [["mpx", "mpa", "mpb"], ["mr1", "ms", "mna", "mnb", "mr2", "mr1b"],
             ["mpt", "mpe1", "mpe1b", "mpe2", "mpe2b", "mpe3", "mpe4"], ["mnt", "mne1", "mne2", "mne3", "mne4"],
             ["mpd", "mpad", "mpr1", "mpr2", "mpq1", "mpq2"], ["mnda", "mnad", "mnr1", "mnr2", "mnq1", "mnq2"],
-            ["muh", "mu1", "mup", "musw", "mur", "mui1p", "mui2p"], ["mu2"], ["mus", "mui1n", "mui2n"]]
+            ["muh", "mu1", "mup", "musw", "mur", "mui1p", "mui2p", "mprq1", "mprq2", "mprq3"], ["mu2"],
+            ["mus", "musx", "mus2", "mus2x", "mui1n", "mui2n", "mnrq1", "mnrq2", "mnrq3"]]
     rail = {"n": "VSS", "p": "VH"}
     # a row in a well of its own net: MU2's n-well on its source u1 (no body effect against MU1)
     well = {"mu2": "u1"}
@@ -1201,7 +1207,7 @@ def sr_latch():
         groups[names[0]] = outer
         x = snap(outer.x1 + 1.6)
     bottom_top = max(o.y1 for o in groups.values())
-    core_x = (groups["mpa"].x0 + groups["mr1"].x1) / 2
+    core_x = (groups["mpx"].x0 + groups["mr1"].x1) / 2
 
     def nets_spans(items):
         sp = {}
@@ -1214,7 +1220,8 @@ def sr_latch():
     # Left to right: CQB and CQ centred over the core, RT (16 legs) beside CT, RA (16 legs) beside CA, RB (160
     # legs of 50 um); legs 0.35 um wide, 0.5 um apart
     wleg, lgap = 0.35, 0.5
-    res = {"RT": (16, 46.875, "TM", "tm1"), "RA": (16, 40.625, "AD", "ad1"), "RB": (160, 50.0, "b", "VSS")}
+    res = {"RT": (16, 46.875, "TM", "tm1"), "RA": (16, 40.625, "AD", "ad1"), "RBA": (32, 50.0, "b", "t"),
+           "RBB": (128, 50.0, "t", "VSS")}
     caps = {"RT": (31.0, "TM"), "RA": (22.0, "AD")}
 
     def legs_w(n):
@@ -1228,7 +1235,7 @@ def sr_latch():
                ("Q", snap(cq_x0 + 6.9 + 0.6)), ("VSS", snap(cq_x0 + 10.0 - 0.6))]
     place = {}
     x = snap(cq_x0 + 10.0 + 3.0)
-    for r in ("RT", "RA", "RB"):
+    for r in ("RT", "RA", "RBA", "RBB"):
         n, l, ea, eb = res[r]
         xl = snap(x + 0.41 + 1.2)                   # the first leg (ring inner 1.2 um left of it)
         xc = snap(xl + legs_w(n) + 3.5) if r in caps else None
@@ -1310,7 +1317,7 @@ def sr_latch():
     mim_drops(cqb, cq_x0 + 3.1 - 0.6, cq_x0 + 0.6, "QB", "VH")
     mim_drops(cq, cq_x0 + 6.9 + 0.6, cq_x0 + 10.0 - 0.6, "Q", "VSS")
     # the three resistors, each in its p+ ring; RT and RA with their MIMs beside them
-    for r in ("RT", "RA", "RB"):
+    for r in ("RT", "RA", "RBA", "RBB"):
         n, l, ea, eb = res[r]
         xl, xc, x_in1 = place[r]
         rr = res_high_po(lay, xl, body_y0, wleg, l, legs=n, gap=lgap)
