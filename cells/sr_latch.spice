@@ -14,19 +14,28 @@
 * = Q OR ARM holds the bypass PMOS off while the clamp is on and through the re-arm window.
 * Fail-safe release (C1): the latch holds only while its control can act. UV is high whenever VH is below V_UV, the
 * lowest VH at which the bias and the comparator are valid (with margin), and MR1B (gate UV) in parallel with MR1
-* (gate RST) resets the latch through MR2 (gate EXP): so the release below V_UV needs neither the bias nor READY, and
-* acts only once the minimum on-time has run out and never while TRIG is high (an unpowered discharge at ss_cold keeps
-* VH under V_UV for the whole pulse, V1). The detector compares VH with the sum of two PMOS diode voltages (copies of
+* (gate RST) resets the latch through MR2 (gate EXP), with INV_A's pull-up opened (MPX, gate REQ, below): so the
+* release below V_UV needs neither the bias nor READY, and acts only once the minimum on-time has run out and never
+* while TRIG is high (an unpowered discharge at ss_cold keeps VH under V_UV for the whole pulse, V1). The detector compares VH with the sum of two PMOS diode voltages (copies of
 * the bias's reference-side diodes, so that V_UV follows the bias's floor over corners) and an NMOS turn-on; it runs
 * only while Q is high (header MUH, gate QB) and draws nothing at rest. It is fail-safe in polarity: OKB is held high
 * ("VH low") at rest and while the detector wakes, and only a conducting stack pulls it low.
+* The fail-safe regenerates (D1): on a slow droop through V_UV a detector without feedback and a reset ratioed
+* against INV_A's pull-up let Q stall between the rails; the driver's stages and the latch's PMOS then crowbarred VH
+* down, and the array, its gate at VH, carried the supply with VH fed from the rail through the held diode (43 us at
+* ss_cold). So (1) the detector has ~0.34 V of hysteresis: once its output starts to say "VH low", it senses a lower
+* tap of its load and needs VH ~0.34 V higher to say "good" again, so a droop of any rate gives one clean UV edge at
+* the same V_UV; (2) the request REQ = UV AND EXP AND NOT TRIG opens INV_A's pull-up (MPX), so Q falls to VSS
+* through the reset stack with nothing fighting it, whatever VH has drooped to, and GATE (= Q OR TRIG, TRIG low) falls
+* with it: Q is low whenever REQ is high, so no state has the array on with its gate at VH while the request acts.
 * Power-up: reset, by skew: INV_B's PMOS is 5x its NMOS in W/L and INV_A's NMOS equals its PMOS (2.5x stronger), so
 * each inverter favours Q low; 20 fF of MIM from QB to VH and from Q to VSS hold that state on a fast ramp.
 * Zero static current: every leg is complementary or a capacitor; TM and AD leave their resistors at VSS or VH.
 *
 * Ports: TRIG (from schmitt, VDD level), RST (from hold_comparator, VH level, high = reset request), Q (to driver,
 *        VH level), QB, QA (to held_diode's bypass gate), ARM (to rc_detector's shunt), VH, VSS
-* Sized to: minimum on-time 1.5..5 us over corners; ARM 0.5..2 us; V_UV within 0.05 V of the bias's floor (IREF
+* Sized to: minimum on-time 1.5..5 us over corners; ARM 0.5..2 us; on a droop of VH through V_UV at 1 to 100 mV/us
+* with the on-time run out, Q from VH to VSS in nanoseconds (latch_droop); V_UV within 0.05 V of the bias's floor (IREF
 * at 95 %: 2.43 V ff_hot .. 2.99 V ss_cold) or above it, and 0.3 V or more above READY's fall (2.07 .. 2.66 V), at
 * every corner; the detector ~0.45 uA of VH load while latched (VH 4.5 V, tt),
 * the on-time NOR and its squaring stage a few nA once the timer has run down; TRIG to Q about 0.4 ns at ss corners with the
@@ -120,13 +129,19 @@ xmu1 u1 u1 st VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.
 xmu2 b b u1 u1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * RB: ~8 Mohm of res_high_po (w = 0.35 um, 8000 um, folded): the stack's load, b = I x RB = VH - 2 Vsg. It sets the
 * detector's current while latched, (VH - 2 Vsg) / RB, with MUP's: ~0.45 uA at VH = 4.5 V (tt); 5 Mohm gave 0.6
-* to 0.9 uA
+* to 0.9 uA. Tapped at t = 0.8 b (RBA 1600 um over RBB 6400 um) for the hysteresis
 xrba b t VSS sky130_fd_pr__res_high_po w=0.35 l=1600
 xrbb t VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6400
 * MUS: senses b, W/L 1/4: it sinks more than the pull-up once b passes ~0.6 V (its weak-inversion turn-on), so
 * V_UV ~ 2 Vsg + 0.6 V: 2.99 V tt, 3.41 ss_cold, 2.57 ss_hot, 3.22 ff_cold, 2.39 V ff_hot (block bench, VH ramped
 * down at 20 mV/us). V_UV falls ~5 mV/K against the floor's ~2.5 mV/K, so it sits on the floor at the hot corners
-* and 0.23 to 0.42 V above it elsewhere; a wider MUS (4/1) moved the hot corners most, the wrong way
+* and 0.23 to 0.42 V above it elsewhere; a wider MUS (4/1) moved the hot corners most, the wrong way.
+* Hysteresis: MUS acts through MUSX (gate UVB) while the detector says "good"; once OKB starts to rise, UVB falls and
+* MUS2 (gate on the tap t, through MUS2X, gate UV) takes over: it needs b = 0.6 V / 0.8, so VH must rise ~0.34 V
+* above V_UV (0.32 ff_hot .. 0.35 V ss_cold, schematic) for OKB to fall again; the loop (OKB up, UVB down, the
+* pull-down weaker) makes the edge regenerative. The falling trip is MUS's alone, as before (within 4 mV). With
+* MUS2 always on (no MUS2X) it added to MUS's pull-down and moved V_UV 20 mV lower at the hot corners (ff_hot 2.36 V,
+* under the bias's floor by more than 0.05 V); with the tap at 0.7 b the hysteresis was 0.52 to 0.55 V
 xmus OKB b us VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmusx us UVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmus2 OKB t us2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

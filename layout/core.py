@@ -1115,8 +1115,9 @@ def sr_latch():
     row in a p+ ring on VSS; every device's gate, drain and (where it is not the ring's rail) source go up on metal 2
     into a channel of metal-3 tracks, a net a track. Top tier, left to right: the latch core's skew capacitors CQB
     and CQ side by side, mirror images of each other, centred over the core, the on-time RC (RT's legs beside CT) in
-    one p+ ring, the re-arm RC (RA's legs beside CA) in another, and RB's legs in their own p+ ring; each of their
-    terminals comes down into the channel on metal 4. Every leg count is even, so both ends of a resistor are at the
+    one p+ ring, the re-arm RC (RA's legs beside CA) in another, and RB's two parts (RBA and RBB, the V_UV
+    detector's tap t between them) each in its own p+ ring; each of their terminals comes down into the channel on
+    metal 4. Every leg count is even, so both ends of a resistor are at the
     bottom."""
     lay = Layout("sr_latch")
     # name: (kind, w, l, drain, gate, source), from cells/sr_latch.spice (every device one finger)
@@ -1150,8 +1151,9 @@ def sr_latch():
         "mprq3": ("p", 1, 0.5, "REQ", "TRIG", "rq2"), "mnrq1": ("n", 0.42, 0.5, "REQ", "UVB", "VSS"),
         "mnrq2": ("n", 0.42, 0.5, "REQ", "EXPB", "VSS"), "mnrq3": ("n", 1, 0.5, "REQ", "TRIG", "VSS"),
     }
-    # the latch core first (mna and mnb side by side at the middle of the NMOS ring, mpa and mpb alone in theirs,
-    # CQB and CQ above them), then the on-time timer, the re-arm gates and the V_UV detector
+    # the latch core first (mna and mnb side by side at the middle of the NMOS ring, mpx, mpa and mpb alone in
+    # theirs, CQB and CQ above them), then the on-time timer, the re-arm gates and the V_UV detector with the
+    # fail-safe request's NOR
     rows = [["mpx", "mpa", "mpb"], ["mr1", "ms", "mna", "mnb", "mr2", "mr1b"],
             ["mpt", "mpe1", "mpe1b", "mpe2", "mpe2b", "mpe3", "mpe4"], ["mnt", "mne1", "mne2", "mne3", "mne4"],
             ["mpd", "mpad", "mpr1", "mpr2", "mpq1", "mpq2"], ["mnda", "mnad", "mnr1", "mnr2", "mnq1", "mnq2"],
@@ -1217,8 +1219,8 @@ def sr_latch():
         return sp
 
     # ---- top tier, placed in x first (the drops' x), drawn once the channel's height is known.
-    # Left to right: CQB and CQ centred over the core, RT (16 legs) beside CT, RA (16 legs) beside CA, RB (160
-    # legs of 50 um); legs 0.35 um wide, 0.5 um apart
+    # Left to right: CQB and CQ centred over the core, RT (16 legs) beside CT, RA (16 legs) beside CA, RBA (32 legs
+    # of 50 um) and RBB (128 legs of 50 um); legs 0.35 um wide, 0.5 um apart
     wleg, lgap = 0.35, 0.5
     res = {"RT": (16, 46.875, "TM", "tm1"), "RA": (16, 40.625, "AD", "ad1"), "RBA": (32, 50.0, "b", "t"),
            "RBB": (128, 50.0, "t", "VSS")}

@@ -45,6 +45,15 @@ xd q trig gate vh 0 driver
 cg gate 0 13p
 xdet vdd 0 det arm rc_detector
 cqa qa 0 25f
+* A step bound on the ramp: a sine of 10 mV / {rate} period into 1 pF, on no node of the circuit, so that the solver's
+* truncation-error control keeps ~10 steps a period (~1 mV of VH a step) while VH ramps down. Without it the solver's
+* own step control (with nostepsizelimit, up to a fiftieth of the run) took 5 to 20 us steps, and one of them jumped
+* over the fail-safe's whole trip: Q from VH to VSS in one step, at VH 3.25 V, against 2.97 V with the bound
+* (extracted, tt, 10 mV/us). From the detector's first move (OKB above 0.3 V) the step is 1 ns, as below.
+.param tper={10e-6 / mvus}
+vtick tick0 0 sin(0 1 {1 / tper} {tr0})
+rtick tick0 tick 1k
+ctick tick 0 1p
 * Q and GATE as shares of VH (floor 0.5 V: every reading is taken with VH at 1.8 V or above)
 bqn qn 0 v = v(q) / max(v(vh), 0.5)
 bgn gn 0 v = v(gate) / max(v(vh), 0.5)
@@ -52,7 +61,7 @@ bgn gn 0 v = v(gate) / max(v(vh), 0.5)
 vend endn 0 pwl(0 0 {tend} 0 {tend + 1n} 1)
 .control
 set num_threads=1
-save vh q qb gate qn gn endn
+save vh vhs q qb gate qn gn endn xl.okb
 * The largest step: 1 ns (the print step) from 7.9 us through the set and the on-time to 16 us, and wherever Q has
 * left VH; elsewhere (the power-up, the ramp with Q at VH, the released latch) ngspice's own step control with
 * nostepsizelimit. The run is paused (stop, resume) where the largest step changes.
@@ -63,14 +72,16 @@ delete all
 unset nostepsizelimit
 stop when time > 16u
 resume
-* the ramp, coarse until Q leaves VH (Q / VH under 0.95) or the end
+* the ramp, coarse (the bound above) until the V_UV detector starts to move (its output OKB, held near VSS while VH
+* is good, above 0.3 V), Q leaves VH (Q / VH under 0.95), or the end
 delete all
 set nostepsizelimit
+stop when v(xl.okb) > 0.3
 stop when v(qn) < 0.95
 stop when v(endn) > 0.5
 resume
 unset nostepsizelimit
-* fine in 2 us slices while Q or GATE is between the rails, at most 100 slices; then coarse to the end
+* 1 ns in 2 us slices until Q and GATE are both under 0.1 VH, at most 100 slices; then coarse to the end
 let kslice = 0
 let busy = 1
 while (busy gt 0) & (kslice lt 100)
