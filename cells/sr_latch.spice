@@ -14,7 +14,7 @@
 * = Q OR ARM holds the bypass PMOS off while the clamp is on and through the re-arm window.
 * Fail-safe release (C1): the latch holds only while its control can act. UV is high whenever VH is below V_UV, the
 * lowest VH at which the bias and the comparator are valid (with margin), and MR1B (gate UV) in parallel with MR1
-* (gate RST) resets the latch through MR2 (gate EXP), with INV_A's pull-up opened (MPX, gate REQ, below): so the
+* (gate RST) resets the latch through MR2 (gate EXP), with QB driven to VH (MQH, gate REQB, below): so the
 * release below V_UV needs neither the bias nor READY, and acts only once the minimum on-time has run out and never
 * while TRIG is high (an unpowered discharge at ss_cold keeps VH under V_UV for the whole pulse, V1). The detector compares VH with the sum of two PMOS diode voltages (copies of
 * the bias's reference-side diodes, so that V_UV follows the bias's floor over corners) and an NMOS turn-on; it runs
@@ -25,9 +25,10 @@
 * down, and the array, its gate at VH, carried the supply with VH fed from the rail through the held diode (43 us at
 * ss_cold). So (1) the detector has ~0.34 V of hysteresis: once its output starts to say "VH low", it senses a lower
 * tap of its load and needs VH ~0.34 V higher to say "good" again, so a droop of any rate gives one clean UV edge at
-* the same V_UV; (2) the request REQ = UV AND EXP AND NOT TRIG opens INV_A's pull-up (MPX), so Q falls to VSS
-* through the reset stack with nothing fighting it, whatever VH has drooped to, and GATE (= Q OR TRIG, TRIG low) falls
-* with it: Q is low whenever REQ is high, so no state has the array on with its gate at VH while the request acts.
+* the same V_UV; (2) the request REQ = UV AND EXP AND NOT TRIG drives QB to VH (MQH), which turns INV_A's pull-up
+* off, so Q falls to VSS through MNA and the reset stack with nothing fighting it, whatever VH has drooped to, and
+* GATE (= Q OR TRIG, TRIG low) falls with it: Q is low whenever REQ is high, so no state has the array on with its
+* gate at VH while the request acts.
 * Power-up: reset, by skew: INV_B's PMOS is 5x its NMOS in W/L and INV_A's NMOS equals its PMOS (2.5x stronger), so
 * each inverter favours Q low; 20 fF of MIM from QB to VH and from Q to VSS hold that state on a fast ramp.
 * Zero static current: every leg is complementary or a capacitor; TM and AD leave their resistors at VSS or VH.
@@ -47,10 +48,13 @@
 xms QB TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * INV_A (QB -> Q): PMOS 4 um lifts Q (~30 fF with the driver's input) in ~0.2 ns; NMOS 4 um, as strong as 10 um of
 * PMOS, favours Q low at power-up
-xmpa Q QB ax VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MPX: INV_A's pull-up opens on the fail-safe request (gate REQ, below): Q then falls through the reset stack with
-* nothing pulling it up, whatever VH has drooped to. 8 um, twice MPA: the set's pull-up loses ~10 % (TRIG to Q)
-xmpx ax REQ VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpa Q QB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MQH: the fail-safe request (REQB low, below) drives QB to VH: MPA is then off and MNA and the reset stack pull Q to
+* VSS with nothing pulling it up, whatever VH has drooped to. 2 um against INV_B's 0.42/2 NMOS (~15x in current,
+* and that NMOS turns off as Q falls); a set overrides it, as TRIG clears the request in ~0.3 ns and MS (4 um) is
+* the stronger meanwhile. Off the set's path: a PMOS in series with MPA (8 um, gate REQ) did the same, but TRIG to Q
+* went from 0.60 to 0.78 ns (ss_cold, extracted)
+xmqh QB REQB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmna Q QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * INV_B (Q -> QB): PMOS 1 um / NMOS 0.42 um x 2 um: favours QB high at power-up and lets MS win the set
 xmpb QB Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -161,12 +165,14 @@ xmui1n UVB OKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as
 xmui2p UV UVB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmui2n UV UVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * REQ = NOR(UVB, EXPB, TRIG) = UV AND EXP AND NOT TRIG: the fail-safe request as it may act, once the on-time has
-* run out and never while TRIG is high; it opens MPX. Series PMOS 1 um, NMOS 0.42 um (TRIG's 1 um, so a set
-* pulls REQ down in ~0.1 ns)
+* run out and never while TRIG is high; REQB, its inverse, drives MQH. Series PMOS 1 um, NMOS 0.42 um (TRIG's 1 um,
+* so a set clears the request in ~0.1 ns)
 xmprq1 rq1 UVB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprq2 rq2 EXPB rq1 VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprq3 REQ TRIG rq2 VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnrq1 REQ UVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnrq2 REQ EXPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnrq3 REQ TRIG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpri REQB REQ VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnri REQB REQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sr_latch

@@ -1135,8 +1135,8 @@ def sr_latch():
         "mnt": ("n", 1, 0.5, "tm1", "Q", "VSS"), "mne1": ("n", 1, 1, "EXPN", "TM", "VSS"),
         "mne2": ("n", 1, 0.5, "EXPN", "TRIG", "VSS"), "mne3": ("n", 0.42, 8, "EXPB", "EXPN", "VSS"),
         "mne4": ("n", 0.42, 0.5, "EXP", "EXPB", "VSS"),
-        "mpx": ("p", 8, 0.5, "ax", "REQ", "VH"), "mpa": ("p", 4, 0.5, "Q", "QB", "ax"),
-        "mpb": ("p", 1, 0.5, "QB", "Q", "VH"),
+        "mpa": ("p", 4, 0.5, "Q", "QB", "VH"), "mpb": ("p", 1, 0.5, "QB", "Q", "VH"),
+        "mqh": ("p", 2, 0.5, "QB", "REQB", "VH"),
         "mr1": ("n", 6, 0.5, "Q", "RST", "r1"), "mr1b": ("n", 6, 0.5, "Q", "UV", "r1"),
         "mr2": ("n", 6, 0.5, "r1", "EXP", "VSS"), "ms": ("n", 4, 0.5, "QB", "TRIG", "VSS"),
         "mna": ("n", 4, 0.5, "Q", "QB", "VSS"), "mnb": ("n", 0.42, 2, "QB", "Q", "VSS"),
@@ -1150,15 +1150,16 @@ def sr_latch():
         "mprq1": ("p", 1, 0.5, "rq1", "UVB", "VH"), "mprq2": ("p", 1, 0.5, "rq2", "EXPB", "rq1"),
         "mprq3": ("p", 1, 0.5, "REQ", "TRIG", "rq2"), "mnrq1": ("n", 0.42, 0.5, "REQ", "UVB", "VSS"),
         "mnrq2": ("n", 0.42, 0.5, "REQ", "EXPB", "VSS"), "mnrq3": ("n", 1, 0.5, "REQ", "TRIG", "VSS"),
+        "mpri": ("p", 1, 0.5, "REQB", "REQ", "VH"), "mnri": ("n", 1, 0.5, "REQB", "REQ", "VSS"),
     }
-    # the latch core first (mna and mnb side by side at the middle of the NMOS ring, mpx, mpa and mpb alone in
+    # the latch core first (mna and mnb side by side at the middle of the NMOS ring, mpa, mpb and mqh alone in
     # theirs, CQB and CQ above them), then the on-time timer, the re-arm gates and the V_UV detector with the
     # fail-safe request's NOR
-    rows = [["mpx", "mpa", "mpb"], ["mr1", "ms", "mna", "mnb", "mr2", "mr1b"],
+    rows = [["mpa", "mpb", "mqh"], ["mr1", "ms", "mna", "mnb", "mr2", "mr1b"],
             ["mpt", "mpe1", "mpe1b", "mpe2", "mpe2b", "mpe3", "mpe4"], ["mnt", "mne1", "mne2", "mne3", "mne4"],
             ["mpd", "mpad", "mpr1", "mpr2", "mpq1", "mpq2"], ["mnda", "mnad", "mnr1", "mnr2", "mnq1", "mnq2"],
-            ["muh", "mu1", "mup", "musw", "mur", "mui1p", "mui2p", "mprq1", "mprq2", "mprq3"], ["mu2"],
-            ["mus", "musx", "mus2", "mus2x", "mui1n", "mui2n", "mnrq1", "mnrq2", "mnrq3"]]
+            ["muh", "mu1", "mup", "musw", "mur", "mui1p", "mui2p", "mprq1", "mprq2", "mprq3", "mpri"], ["mu2"],
+            ["mus", "musx", "mus2", "mus2x", "mui1n", "mui2n", "mnrq1", "mnrq2", "mnrq3", "mnri"]]
     rail = {"n": "VSS", "p": "VH"}
     # a row in a well of its own net: MU2's n-well on its source u1 (no body effect against MU1)
     well = {"mu2": "u1"}
@@ -1209,7 +1210,7 @@ def sr_latch():
         groups[names[0]] = outer
         x = snap(outer.x1 + 1.6)
     bottom_top = max(o.y1 for o in groups.values())
-    core_x = (groups["mpx"].x0 + groups["mr1"].x1) / 2
+    core_x = (groups["mpa"].x0 + groups["mr1"].x1) / 2
 
     def nets_spans(items):
         sp = {}
