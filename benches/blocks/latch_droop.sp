@@ -1,13 +1,13 @@
 * latch droop: the sr_latch block alone (its rows in signoff/core.toml, extracted, every corner) on a slow droop of VH
 * through V_UV with the latch set and its minimum on-time run out: the fail-safe release must complete on any rate.
 *
-* VH: a bench source behind 100 kohm with the 20 pF reservoir (tau 2 us), so that VH follows the source's ramp but the
-* latch's own current, if it crowbars, pulls VH down as the reservoir alone would in a hold (the D1 stall drew VH from
-* 3.4 to 1.6 V in 1 us). The source rises to {vdd} in 1 us; TRIG (a 20 ns pulse to {vdd} at 8 us, 0.3 ns edges behind
-* 500 ohm, the Schmitt's output stage) sets the latch once VH has settled; RST is held low through 1 kohm (the
-* comparator holding). From 16 us (the on-time, 5 us at most, has run out) the source falls to 3.8 V in 2 us (above
-* V_UV at every corner, 2.4 to 3.4 V, and below the detector's return), waits to 26 us, and then ramps down at
-* {rate} mV/us to 1.8 V, where it stays for 5 us: the run ends there. Loads as in the core (latch_ontime's): the
+* VH: a bench source with the 20 pF reservoir, stiff (1 ohm) until 15 us and behind 100 kohm from then on (tau ~2 us
+* with the reservoir), so that VH follows the source's ramp but the latch's own current, if it crowbars, pulls VH down
+* as the reservoir alone would in a hold (the D1 stall drew VH from 3.4 to 1.6 V in 1 us). The source rises to {vdd}
+* in 1 us; TRIG (a 20 ns pulse to {vdd} at 8 us, 0.3 ns edges behind 500 ohm, the Schmitt's output stage) sets the
+* latch once VH has settled; RST is held low through 1 kohm (the comparator holding). From 16 us (the on-time, 5 us at
+* most, has run out) the source falls to 3.8 V in 2 us (above V_UV at every corner, 2.4 to 3.4 V), waits to 26 us,
+* and then ramps down at {rate} mV/us to 1.8 V, where it stays for 5 us: the run ends there. Loads as in the core (latch_ontime's): the
 * driver on Q and TRIG (its GATE into 13 pF, the array's gate), the detector's re-arm shunt (rc_detector on {vdd}) on
 * ARM, 25 fF of the bypass PMOS's gate on QA.
 * q_mid_us: the longest stretch, from 16 us to the end, that Q / VH spends between 0.2 and 0.8 (a release that

@@ -1096,3 +1096,47 @@ third round left them, with the lag fix above (MPCR 1/1.6, INA's NMOS 1/0.5).
   ff_hot on this release's comparator (MPH 1/8 into R2's 102 um). Also measured on the fourth round, in the same
   sign-off run: holding_current_mismatch_ss_hot pd 1 mean - 3 sigma 26.1 mA (mean 64.8, sigma 12.9), and at
   ff_cold three samples released at 202 to 205 mA (pd 0 samples 1 and 11, pd 1 sample 11).
+
+## The fail-safe regenerates (D1)
+
+- **The fail-safe release stalled on a slow droop.** With the detector's output OKB following VH's droop (no
+  feedback) and the reset (MR1B on UV in series with MR2 on EXP) ratioed against INV_A's 4 um PMOS, Q sat between
+  the rails while VH drooped through V_UV: latch_droop (schematic, ss_cold, 10 mV/us) held Q / VH between 0.2 and
+  0.8 for 2.42 us; in the whole macro the driver's stages and the latch's PMOS then crowbarred VH down and the array,
+  its gate at VH, carried the supply. Fix (cells/sr_latch.spice): (1) a hysteresis in the V_UV detector: RB is
+  tapped at t = 0.8 b (RBA 1600 um over RBB 6400 um); MUS (gate b) acts through MUSX (gate UVB) while VH is good,
+  MUS2 (gate t) through MUS2X (gate UV) once OKB has started to say "VH low", so the edge regenerates and VH must rise
+  0.32 to 0.35 V above V_UV (schematic, every corner) to say "good" again; (2) the request REQ = NOR(UVB, EXPB,
+  TRIG) = UV AND EXP AND NOT TRIG drives QB to VH through MQH (2 um, gate REQB), so INV_A's pull-up is off and Q
+  falls through MNA and the reset stack with nothing against it, and GATE (Q OR TRIG) with it. latch_droop
+  (extracted, tt and ss_cold, 1, 10 and 100 mV/us): Q between 0.2 and 0.8 VH for 5 to 18 ns, Q / VH ~0 at the end.
+  V_UV as before within 4 mV (schematic, VH ramped at 25 mV/us with TRIG high: 2.981 V tt, 3.407 ss_cold, 2.560
+  ss_hot, 3.219 ff_cold, 2.375 ff_hot; the return 3.320, 3.761, 2.913, 3.548, 2.695 V).
+- **The hysteresis's second sense device lowered V_UV at the hot corners.** With MUS2 on the tap always on (no
+  MUS2X), it added to MUS's pull-down: V_UV 20 mV lower at ss_hot (2.544 against 2.563 V) and ff_hot (2.358 against
+  2.379 V, 0.07 V under the bias's 2.43 V floor, the budget's 0.05 V exceeded; schematic, the same ramp). Fix: MUS2X
+  (gate UV) lets MUS2 act only once the detector says "VH low"; the falling trip is MUS's alone again.
+- **A tap at 0.7 b gave too much hysteresis.** 0.52 V (tt) and 0.55 V (ss_cold): the detector woke "good" only above
+  3.96 V at ss_cold. Fix: the tap at 0.8 b, 0.32 to 0.35 V.
+- **A PMOS in series with INV_A's pull-up slowed the set.** The request first opened MPA's path (MPX, 8 um, gate
+  REQ): TRIG to Q 0.78 ns at ss_cold and 0.73 ns at tt (extracted, latch_ontime) against 0.60 ns before (schematic
+  0.38 against 0.31 ns). Fix: the request drives QB to VH (MQH) instead, off the set's path: 0.64 ns at ss_cold,
+  0.59 ns at tt (extracted; the rest of the 0.04 ns is the wider cell's Q and QB tracks).
+- **latch_droop: the set pulled VH under V_UV.** The draft deck fed VH from its source through 100 kohm from the
+  start: the set's charge into the driver's stages and the 13 pF gate pulled VH from 4.2 to 2.8 V (ss_cold), under
+  V_UV, and the fail-safe reset the latch as the on-time ran out (q_set 8e-7, "not set"). Fix: a 1 ohm switch
+  parallel to the 100 kohm until 15 us, so VH is at {vdd} when the detector wakes and the on-time runs out.
+- **latch_droop: one solver step jumped over the trip.** With ngspice's own step control on the ramp (nostepsizelimit,
+  steps of 5 to 20 us), Q went from VH to VSS in one ~0.4 us step, VH 0.44 V lower, at VH 3.25 V against the
+  detector's 2.97 V (extracted, tt, 10 mV/us): q_mid_us read 0 for any latch. A bound of ~1 mV of VH a step (a sine
+  of 10 mV / rate period into 1 pF, on no node of the circuit) still let Q fall in one 30 ns step. Fix: the bound on
+  the ramp and 1 ns from the detector's first move (OKB above 0.3 V) until Q and GATE are low.
+- **slow_droop does not reach the D1 droop rate (open).** On the macro as landed (the old latch's extraction, ss_cold,
+  pd 0) VH droops at ~40 mV/us through V_UV (the core's own ~0.8 uA and the bench's 0.1 uA on 20 pF) and the old
+  latch released 2.8 ns after Q's fall (61.5 us, VH 3.16 V), as the new one does (2.4 ns, 62.3 us). The ~8 mV/us
+  droop at V_UV is holding's second phase at ss_cold, pd 0 (VH 4.06 V at 41 us to 3.55 V at 103 us, after the
+  12 uA bench sink). There VH reaches V_UV only at ~124 us, after the deck's 105 us, so holding_vh_margin reads -1
+  (the second hold not released within the run) with the new latch too. A plain copy of that run extended to 170 us
+  (extracted core, ss_cold, pd 0): the fail-safe released the second hold at 124.9 us at 200.7 mA, Q between 0.2
+  and 0.8 VH for 9.3 ns, vuv_v 3.06 V, vh_margin_v 1.63 V (the landed latch: Q stalled and VH fell to 1.4 V before
+  a release at 164 us). The row needs the deck's run past ~130 us at that corner.
