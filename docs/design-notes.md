@@ -1140,3 +1140,11 @@ third round left them, with the lag fix above (MPCR 1/1.6, INA's NMOS 1/0.5).
   (extracted core, ss_cold, pd 0): the fail-safe released the second hold at 124.9 us at 200.7 mA, Q between 0.2
   and 0.8 VH for 9.3 ns, vuv_v 3.06 V, vh_margin_v 1.63 V (the landed latch: Q stalled and VH fell to 1.4 V before
   a release at 164 us). The row needs the deck's run past ~130 us at that corner.
+- **slow_droop at ss_hot, pd 0: the clamp retriggers after the fail-safe's release (open).** The release itself is
+  clean (4.4 ns from Q's fall at 70.3 us, VH 2.29 V), but the rail, recovering at ~200 V/us (200 mA into 1 nF), sets
+  the latch again within ~0.2 us with the rail near 2.2 V: ARM is at VH (1.5 to 2.2 V there), too low for the
+  detector's shunt to hold DET down. Each new hold starts with VH under V_UV and ends at the on-time, so the clamp
+  cycles: 3 sets after the release, rail_end 0.058 (extracted, pd 0); pd 1 recovers after 2 sets (rail_end 1.0).
+  The landed latch does the same on this bench (3 sets, rail_end 0.090): a retrigger of the release with V_UV under
+  3 V (2.56 V at ss_hot), not the latch's regeneration. ss_cold, tt, ff_cold and ff_hot recover with no set after
+  the release, at pd 0 and 1.
