@@ -48,7 +48,7 @@ save v(rail) i(vsense) v(xdut.vh) v(qn) v(gn) v(ph)
 * 0.5) ends it. The run is paused (stop, resume) where the largest step changes.
 set nostepsizelimit
 stop when time > 13.99u
-tran 1n 105u
+tran 1n 150u
 delete all
 unset nostepsizelimit
 * 1 ns until the first release (the gate below 0.8 VH from 16 us), the end of the run without the second phase (32
@@ -63,7 +63,7 @@ let done = 0
 if (tnow gt 32u) & (ph_on lt 0.5)
   let done = 1
 end
-if tnow gt 104.99u
+if tnow gt 149.99u
   let done = 1
 end
 if (done eq 0) & (tnow lt 32u)
@@ -97,7 +97,7 @@ if (done eq 0) & (tnow lt 32u)
   end
 end
 if done eq 0
-  * 1 ns to the end: the second release (the gate falling below 0.4 VH after 36 us), at most 105 us; without the
+  * 1 ns to the end: the second release (the gate falling below 0.4 VH after 36 us), at most 150 us; without the
   * second phase, 32 us
   delete all
   stop when time > 36u when v(gn) < 0.4

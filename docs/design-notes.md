@@ -1139,7 +1139,8 @@ third round left them, with the lag fix above (MPCR 1/1.6, INA's NMOS 1/0.5).
   (the second hold not released within the run) with the new latch too. A plain copy of that run extended to 170 us
   (extracted core, ss_cold, pd 0): the fail-safe released the second hold at 124.9 us at 200.7 mA, Q between 0.2
   and 0.8 VH for 9.3 ns, vuv_v 3.06 V, vh_margin_v 1.63 V (the landed latch: Q stalled and VH fell to 1.4 V before
-  a release at 164 us). The row needs the deck's run past ~130 us at that corner.
+  a release at 164 us). Fix (benches/holding.sp): the run goes on to 150 us at most (it still ends at the second
+  release), so the slowest droop's fail-safe release lies inside it.
 - **slow_droop at ss_hot, pd 0: the clamp retriggers after the fail-safe's release (open).** The release itself is
   clean (4.4 ns from Q's fall at 70.3 us, VH 2.29 V), but the rail, recovering at ~200 V/us (200 mA into 1 nF), sets
   the latch again within ~0.2 us with the rail near 2.2 V: ARM is at VH (1.5 to 2.2 V there), too low for the
