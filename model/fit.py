@@ -8,7 +8,9 @@ extracted). It
      on a 1 V/ns edge and on slow ramps, the driver into the array's gate, the held diode and limiter, the
      reservoir, the latch's on-time, re-arm window and V_UV, the comparator's threshold, hysteresis and lag, the
      bias's wake);
-  2. fits the model's parameters to them (numpy, scipy) and writes them to params.json and model.cir;
+  2. fits the model's parameters to them (numpy, scipy) and writes them to params.json and model.cir; the runs at
+     pd 0 and 1 of a corner share one fit (build/model/fits/, keyed on a hash of the header, the netlists, this
+     script and the model's source);
   3. compiles model/reengageclamp.va with OpenVAF into build/model (as make model does) unless that is up to date;
   4. runs the transistors and the model on the discharge bench's 1 A pulse (10 ns rise) and prints
      model.peak_error_pct and every fitted parameter as a figure ("name = value").
@@ -19,6 +21,8 @@ It exits non-zero when a simulation, a reading or a fit fails.
 """
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -775,6 +779,33 @@ def discharge(run, name, dut, pd, extra="", netlist=True):
     return run.run(name, body, need=("peak_v", "iplateau_a"), extra=extra, netlist=netlist)
 
 
+def fit_key(header, netlist):
+    """The fit's inputs, hashed: the corner's header, the cells' netlists, this script and the model's source."""
+    h = hashlib.sha256()
+    for f in (header, netlist, Path(__file__), VA):
+        h.update(Path(f).read_bytes())
+    return h.hexdigest()[:20]
+
+
+def shared_fit(run, vdd, temp):
+    """fit_all, done once for a corner's netlists: the runs at pd 0 and 1 of one corner share their inputs, so the
+    first to take the lock fits and leaves its parameters in build/model/fits/, and the other reads them (the fit
+    does not depend on pd). Returns the parameters and the fits' errors."""
+    folder = ROOT / "build" / "model" / "fits"
+    folder.mkdir(parents=True, exist_ok=True)
+    key = fit_key(run.header, run.netlist)
+    done = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.is_file():
+            saved = json.loads(done.read_text())
+            return saved["params"], saved["errors"]
+        fit_err = {}
+        p = fit_all(run, vdd, temp, fit_err)
+        done.write_text(json.dumps({"params": p, "errors": fit_err}, indent=1, sort_keys=True) + "\n")
+        return p, fit_err
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
@@ -793,8 +824,7 @@ def main(argv=None):
     pd = int(float(os.environ.get("SIGNOFF_PD", "0")))
     run = Runner(folder, header, netlist)
 
-    fit_err = {}
-    p = fit_all(run, vdd, temp, fit_err)
+    p, fit_err = shared_fit(run, vdd, temp)
     (folder / "params.json").write_text(json.dumps(p, indent=1, sort_keys=True) + "\n")
     (folder / "model.cir").write_text(model_card(p))
     osdi = compile_model()
@@ -817,6 +847,9 @@ def main(argv=None):
     print(f"peak_model_v = {fm['peak_v']:.6g}")
     print(f"iplateau_transistors_a = {ft['iplateau_a']:.6g}")
     print(f"iplateau_model_a = {fm['iplateau_a']:.6g}")
+    # the fitted array's strength: its current at a 5 V gate and a 3.5 V drain (about the 1 A discharge's peak)
+    pa = [p[k] for k in ("a_b", "a_vt", "a_alpha", "a_c", "a_lam", "a_m", "a_vbd", "a_sbd", "a_w", "a_rs", "a_rd")]
+    print(f"i_array_a = {float(array_current(pa, 5.0, 3.5)):.6g}")
     for k, v in sorted(main_fn.items()) + sorted(fit_err.items()):
         print(f"{k} = {v:.6g}")
     for k, v in sorted(p.items()):

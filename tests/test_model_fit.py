@@ -153,3 +153,15 @@ def test_model_card_and_main_without_folder(tmp_path):
         fit.main(["--dir", str(tmp_path / "missing")])
     with pytest.raises(fit.FitError):
         fit.main(["--dir", str(tmp_path)])
+
+
+def test_fit_key_follows_its_inputs(tmp_path):
+    h, n = tmp_path / "h.spice", tmp_path / "n.spice"
+    h.write_text(".param vdd=5\n")
+    n.write_text(".subckt a\n.ends\n")
+    k1 = fit.fit_key(h, n)
+    assert fit.fit_key(h, n) == k1
+    n.write_text(".subckt a x\n.ends\n")
+    assert fit.fit_key(h, n) != k1
+    with pytest.raises(OSError):
+        fit.fit_key(tmp_path / "none", n)
