@@ -1149,3 +1149,155 @@ third round left them, with the lag fix above (MPCR 1/1.6, INA's NMOS 1/0.5).
   The landed latch does the same on this bench (3 sets, rail_end 0.090): a retrigger of the release with V_UV under
   3 V (2.56 V at ss_hot), not the latch's regeneration. ss_cold, tt, ff_cold and ff_hot recover with no set after
   the release, at pd 0 and 1.
+
+## A bias that restarts and a trip independent of VH's slope (D2, D3, D4): made, measured, not adopted
+
+Both blocks below were redesigned, drawn (DRC and LVS clean) and measured on their block benches (bias_droop,
+comparator_slope, with their rows), but neither is in this release: in the whole macro each broke the holding bench,
+a locked row. This release keeps the drawn bias and comparator of the release before (R2 102 um), the two block
+benches and their rows (open, signoff/pending), and these records.
+
+- **The restarting bias in the holding bench** (its design below, extracted with the rest of the core; holding, tt,
+  pd 0, this release's latch and comparator): the clamp released at 198.1 mA when the on-time ran out, with VH at
+  2.06 V: VH collapsed within ~5 us of the pulse. Cause: the start-up (MS, MS2, W/L 1/2, gates on RDB = !READY at VH,
+  pulling PB and PCAS into VSS) acts while READY is low after the pulse, pulls the PB line far down, and every PB copy
+  then conducts: milliamperes from the 20 pF reservoir. Tried: MS, MS2 at 0.42/20 (a kick of tens of uA): VH held
+  (4.29 V at the release), but V_REF read 16 to 24 mV against its static ~14 mV in the 3 us after the pulse, while
+  VH fell ~0.3 V/us, and the comparator released at 202.0 mA at the on-time's end (extracted). The same with CS2
+  removed (schematic): held, 100.7 mA; with CS2 (schematic): 153.5 mA: CS2 returns more than the lines take at
+  that droop. With the comparator's R2 at 58.8 um as well (extracted): pd 0 met (tt 56.3, ss_hot 49.9, ff_cold 58.8
+  mA), but at pd 1 the clamp released at 199 mA (tt, ff_cold) with VH at 2.3 V: the bias wakes with Q, READY is low
+  for microseconds, and the kick through the PB copies draws ~0.3 mA from VH. Open: a kick limited to a fraction of
+  Ip at any VH (its own current source, not a switch to VSS), and CS2 sized against the droop of the macro's hold.
+- **The comparator re-centred without its slope fix** (R2 58.8 um, MPH 1/4.8, the bias of this release, extracted):
+  holding tt 39.9 / 37.3 mA and ss_hot 29.3 / 26.1 mA (pd 0 / 1), under 40 mA: with V_REF still sagging while VH
+  droops (the pair's gate-to-well path and the bias's lines), the static threshold cannot be re-centred alone.
+  comparator_dc at ff_hot met (3.88 uA).
+
+### The bias through a stopped loop and a drooping VH (bias_droop)
+
+The bias must restart whenever its loop is near zero with EN high, and READY must fall when it is. Block bench
+bias_droop (PD low, Q high, every corner, extracted unless said). What was tried, cause and fix:
+
+- **Bootstrap capacitors stalled the wake kick.** With PB, PCAS and PC each bootstrapped to VH (MIM 20 x 24, 24 x 24
+  and 12 x 24 um, ~5x each line's capacitance to the rest), the edge-triggered kick (Csu discharged by MNSD, a 4/4
+  copy of MN1) ended before the lines had moved ~3.6 pC: Ip 2 nA 39 us after PD fell (bias_ready, tt, schematic).
+  Fix then: MNSD 1/4 (ready 0.22 us, tt, extracted); the edge-triggered kick has since gone (below).
+- **A stopped loop never restarted.** PB shorted to VH for 1 us at pd 0: the kick acts only on EN rising, so the loop
+  stayed at zero and READY at VH (ready_stopped 1.0, IREF not back by 40 us; tt, schematic). Fix: the kick runs
+  whenever READY is low with EN high (MS, MS2 gated by RDB = !READY), and READY comes from detectors that read a
+  dead loop as "not ready".
+- **READY could not fall fast through Y.** Y (~0.15 pF) is pulled down by MN2R at ~Ip and must swing ~4 V: microseconds.
+  Fix: Z, a small node (a PB copy against an NB copy): when the PB side stops, NB (~1 pF of gates) decays over
+  ~0.5 us, so MZN pulls Z down at once. On the long metal-4 rail Z was 165 fF and READY did not fall at all in the
+  stop (tt); Z's devices in one cluster: 81 fF; then 2 Ip / 3 Ip of MZN at 4/4: READY fell 0.35 to 0.5 us into the
+  stop; short devices (MZP 2/2, MZN 1/1) x 5: 0.22 us at tt, met at tt, ss_hot and the ff corners, 0.40 us at
+  ss_cold (ready_stopped 1.0 from 0.3 us there, the row missed).
+- **The kick into NB locked itself on.** With MEN's source on NB the kick lifts NB, so the detectors' NB copies win:
+  at ff_hot Z rested at 4.2 V, READY low, the kick on for good and IREF at 16 uA (bias_ready not measured, extracted).
+  Fix: the kick pulls PB and PCAS towards VSS; the PB side then feeds NB through MP1.
+- **Z2's ratio was too tight.** An NB copy 1/2 against a PB copy 1/8 left Z2 at 2.3 V with READY at half VH and IREF at
+  0.18 uA (tt). Fix: MZ2N 4/4 (~Ip) against MZ2P 1/8 (~Ip/4).
+- **The NB side collapsed under a live PB side.** VH falling at 1 V/us, ss_cold: NB fell 0.3 V while the bootstrapped
+  PB kept its Vsg, IREF fell to ~3 % of its static value and stayed there, and Y and Z (PB copies against NB copies)
+  read "running" (iref_share_1 0.04). Fix: Z2, an NB copy against a weaker PB copy, pulls READY low then (0.94).
+- **The bootstrap capacitors do not cure a steady droop on the drawn block.** Extracted, IREF fell to 0.42 of its
+  static value at 0.1 V/us and 0.03 at 1 V/us (tt), the committed bootstrap alone as much as with the new start-up.
+  Cause: while VH falls at s, each line's capacitance to nodes that do not follow VH (drawn: PB ~110 fF, PCAS
+  ~105 fF, to VSS, NB, RDB, NS; NB ~110 fF to nodes that do) takes C x s from the loop in steady state, and a
+  capacitor to VH returns none of it (it only makes the line follow at once). Sensitivity, schematic, tt, 0.1 V/us:
+  100 fF PCAS-VSS 0.97 -> 0.86, 60 fF PB-VSS -> 0.90, 60 fF NB-VH -> 0.95. Fixes: rails reordered (PB, PCAS, PC
+  beside VH; NB between VSS and NS): 0.42 -> 0.65; CS2, 14 x 14 um of MIM from VH to MN2's source, which draws
+  ~0.4 pF x s from S2 through MN2 while VH falls: 0.98 to 0.995 at 0.1 V/us and 0.94 to 0.96 at 1 V/us, every
+  corner. Rising VH pushes S2 up and throttles MN2 for ~Rp x C = 0.3 us: the start-up covers it.
+- **Restart after a stop is slow with the bootstrap capacitors (open).** The loop's small-signal settling, a 10 nA
+  step into NB for 1 us (tt, schematic): tau ~4 us with the bootstrap capacitors, ~1.3 us without. Every kick lands
+  far above or below the operating point and the last 5 % takes ~3 tau: restart_us 13 to 20 us over corners
+  (extracted). Tried, tt / ss_hot, schematic: kick MS 0.42/20 or 0.42/8 (15, 15 us), a kick held by an NB copy on
+  its gate (16 to 17 us), the kick on PB only (16 / 21 us) or PCAS only (15 / 18 us), into VSS (14 / 17 us); bootstrap
+  capacitors at 1/4 of their area 6.7 / 8.0 us (iref_share_1 0.71 / 0.74); none 4.3 / 4.9 us (share_1 0.63 / 0.66,
+  schematic). The restart row and the bootstrap capacitors' size pull against each other. The system bench wake,
+  with them: 16.6 us at tt and 18.4 us at ss_cold against 20 (V_REF's settling; 4.4 to 11.2 us before them).
+  With CS2 in place they are no longer needed for the droop: removed (extracted, CS2 only): iref_share_0p1 0.984 to
+  0.990, iref_share_1 0.84 to 0.92 at every corner, restart_us 4.6 (ss_hot, ff_cold), 5.1 (tt), 5.6 (ss_cold) and
+  11.0 us (ff_hot: IREF undershoots to 0.94 of its value ~9 us after the release and recovers over ~5 us, not traced;
+  likely MPCR's channel charge drawn from PCAS while Y climbs, as on a wake).
+- **READY at ss_cold.** READY reaches VH/2 0.29 us into the stop at ss_cold (ready_stopped 0.62 from 0.3 us), 0.07
+  to 0.19 us elsewhere: RZ1's threshold is VH - |Vtp|, highest in volts at ss_cold, where Ip is lowest. MZN at 5 x 1/1
+  (~5 Ip) already costs ~0.6 uA awake (standby with PD low 2.20 uA at tt against 1.38 before, limit 3).
+
+### The holding comparator's trip and VH's slope (D3, first round: R2M)
+
+- **Where the slope entered.** MPB's gate sits on R2's node with the pair's n-well on VH, so its gate-to-well
+  capacitance (~0.45 pF in weak inversion) carried C x dVH/dt into V_REF alone while VH drooped; MPA's gate sat on R1
+  (~100 ohm). comparator_slope (bias and comparator, VH 4.6 V at the trip, tt, extracted, R2 102 um): trip 13.80 mV
+  with VH flat, and neither sloped copy tripped while its V_SNS fell 7.5 mV below the flat trip.
+- **Fix: R2M, R2's matched copy, from SNS to MPA's gate (GA).** It carries no DC current, so it does not enter the
+  threshold; both gates then see the same resistance and the same capacitance to the well, and the drop is
+  common-mode (~-13 mV on both gates at 0.3 V/us, 102 um). Drawn interleaved with R2 in R1's ring (BCBCCBCB), GA on its
+  own metal-4 rail between SNS's and IREF's: extracted, IREF has 41 fF to VH and GA 38 fF. Rejected: the pair's wells on
+  T (T ~1 V lower without body effect; the strong-inversion 2/16 load, which keeps the load's offset share ~1/3, no
+  longer fits under it), and a lower-impedance V_REF (a larger IREF into a shorter R2 made the comparator oscillate near
+  its trips in the fourth round, above). The other VH-slope paths checked: the pair's drain junctions (DA, O1) cancel
+  through the 1:1 mirror; MPF0's on O1, MPHS's and the bias's output device on IREF are a few fF (~0.3 mV at 0.3
+  V/us). What is left is the bias's IREF itself: with VH held at 24 mV of V_SNS (no trip), IREF fell 148 to 129 nA at
+  0.3 V/us (schematic bias before the bootstrap) and 148 to 80 nA at 0.1 V/us, 54 nA at 0.3 V/us (the bootstrapped bias
+  extracted, tt), while V_REF - V_GA followed IREF x R2 to 0.1 mV: the comparator's own part is gone.
+- **Figures (comparator_slope, tt).** Bias and comparator both schematic, before the bootstrap: slope_err_pct 5.7 %;
+  with it: trips 13.53 / 13.13 / 13.22 mV (the 0.3 V/us copy at 5.0 V, before the fourth pass). The comparator
+  extracted with the schematic bias (a scratch run of the sign-off's deck): 13.84 / 13.45 / 13.37 mV, 3.4 %. Both
+  extracted: no figure (the 0.3 V/us copy never trips; the bias's extraction sags as above).
+- **The bench's first draft read the wrong thing.** It moved VH's ramp so that each sloped copy passed 4.6 V at the
+  flat copy's trip time, on a 0.25 mV/us V_SNS ramp. The threshold moves with VH's level (~0.8 mV/V, tt, schematic:
+  14.27 mV at 6.1 V, 13.64 at 4.6 V), so when the sloped trip came later, the copy sat at 6.1 V longer and tripped
+  there, flat (trip_s03 14.27 mV at VH 6.09 V, 4.6 % "error" that was no slope at all). Fix: VH's ramps stay put and
+  each copy's V_SNS ramp moves (a third pass by the second's error, a fourth by a secant through both, since the trip
+  moves with VH); V_SNS falls at 1 mV/us, four times the threshold's own drift at 0.3 V/us (at 0.5 mV/us copy 3 was
+  only ~2 mV above its threshold when its slope began and tripped on the onset, tt, comparator extracted); a sloped
+  trip more than 0.25 V of VH from 4.6 V gives no figure. The first draft also started V_SNS at 15.4 mV, under V_REF
+  at ff_hot (~16.5 mV, R2 102 um).
+- **Re-centring R2.** Static threshold (comparator_threshold, VH 4.5 V, extracted) at 102 um: ss_cold 149.9, ss_hot
+  156.9, tt 172.2, ff_cold 187.6, ff_hot 199.2 mA. At 58.8 um (four 14.7 um legs, ~60 kohm): 84.0, 87.4, 99.2, 108.9,
+  112.5 mA.
+- **The return step shrank with R2.** MPH's eighth of a unit into 58.8 um gave ~0.5 mV: comparator_dc (tt, extracted)
+  read 4.5 to 8.8 uA from VH on the steps 0 to +1 mV above the return trip (comparator_no_crowbar_rest missed, 8.80
+  against 4 uA), the last stages resting between the rails. Fix: MPH 1/4.8 (the step's ~0.75 mV kept): 2.55 uA, trips
+  at -0.75 / +0.75 mV, mid_us 0.001.
+- **comparator_lag at ss_cold, 0.99 us (extracted; 0.58 on the schematic).** R2M is not the cause: its legs cut to
+  0.5 um in the extracted netlist gave 0.95 us. tt 0.54, ss_hot 0.47 us.
+- **The holding bench with R2M: a release at the on-time's end after the pulse (ff_cold, pd 1; open).** Holding, the
+  sign-off's deck with the bias's schematic from before the bootstrap and the rest extracted (scratch runs), pd 0 / 1:
+  tt 91.6 / 85.0, ss_hot 76.7 / 71.5, ff_cold 97.2 / 203.0 mA. At ff_cold, pd 1 the latch released at 17.41 us, when
+  the on-time ran out: VH drooped ~7 V/us after the pulse while the bias woke, both gates fell ~0.2 V (GA -232, V_REF
+  -184 mV at 15.2 us), GA recovered slower (-137 against -60 mV at 15.3 us, RST high at 15.36 us) and the comparator
+  stayed "below" for 2 us. The same deck with the comparator of R2 102 um and no R2M (GA on SNS, 100 ohm) held and
+  released at 120 mA. Cause, as read: far from balance the two gates no longer load alike (the conducting device's
+  gate couples to T, which follows VH through the body effect; the other's to its well), so the injection is no longer
+  common-mode, and on ~60 kohm MPA's gate (MPA conducting, its channel's capacitance on GA) recovers with a time
+  constant of ~0.4 us. Tried: 2 pF from T to VSS (T slower than VH's droop): no change (203.6 mA, RST up at 15.39 us).
+  Not tried for lack of time: the pair's wells on T, which removes the pair's coupling to VH altogether (scratch
+  schematic, VH 4.6 V: T 1.09 V at tt, 1.21 at ss_cold, 0.99 at ff_hot, with DA only 26 to 72 mV under it, so the
+  2/16 load must give way to one of ~0.25 V less Vgs, e.g. 16/8 for the same input-referred share, at the cost of ~0.5
+  pF on DA: the 32/8 load's ~0.3 us of lag, above).
+- **The bootstrapped bias in the holding bench (merged, tt, extracted; open, in the bias).** Holding tt pd 0 released
+  at 203.4 mA (on-time's end) and pd 1 at 1.9 mA (the fail-safe at V_UV); ss_hot 201.6 / 36.4 mA, ff_cold 205.1 /
+  201.2 mA (pd 0 / 1, scratch runs of the deck at those corners, everything extracted). The same tt pd 0
+  deck with the bias's schematic from before the bootstrap held (91.6 mA). After the pulse the bootstrapped bias's IREF
+  read ~2.5 times its static value for microseconds (V_REF - V_GA + V_SNS ~22 to 27 mV against 8.8, 1 us after the
+  pulse; its schematic the same), so the comparator said "below"; during a slow droop its extraction's IREF sagged
+  (148 to 80 nA at 0.1 V/us, 54 nA at 0.3 V/us, comparator_slope's copies with V_SNS held high, tt), so the 0.3 V/us
+  copy of comparator_slope never trips with both blocks extracted.
+- **comparator_dc at ff_hot with R2M: the return to "hold" oscillates (open).** comparator_no_crowbar_rest missed at
+  ff_hot: ivh_max_ua 9.97 (extracted; tt 2.55): trips at -1.5 and +0.25 mV, 6.5 to 10 uA on the steps +0.25 to
+  +0.75 mV going up. A plain run of the deck with more nodes saved: RST rises six times in 8 us on the +0.5 mV step,
+  V_REF swings -11 to +42 mV and O2B 0 to 5.5 V, the fourth round's oscillation (HS's charge into R2's node at each
+  edge), now that GA too sits on ~60 kohm and takes the decision's kickback. Tried, each in the extracted netlist
+  (plain runs): 2 pF from IREF to KS and from GA to SNS, so that a kick divides by more capacitance: ivh_max_ua 9.41,
+  V_REF 3.3 to 21.4 mV, still oscillating; the same capacitors on the ff_cold, pd 1 holding case above: 202.9 mA, no
+  change. MPH at 1/8 with R2 58.8 um missed at tt instead (8.80 uA, above).
+- **Slope bench figures.** The comparator extracted with the bootstrapped bias's schematic (scratch runs of the
+  sign-off's deck, R2 58.8 um): tt 7.75 / 7.58 / 7.71 mV (flat / 0.1 / 0.3 V/us), 2.2 %; ss_cold 6.74 / 6.51 / 6.60,
+  3.4 %; ss_hot 8.36 / 8.22 / 8.49, 1.7 %; ff_cold 6.82 / 6.65 / 6.67, 2.5 %; ff_hot 8.15 / 8.05 / 8.23, 1.1 %; every
+  sloped trip at 4.58 V. Both extracted (the sign-off's runs): no figure at any corner; ss_hot 8.03 / 4.69 mV (-42 %)
+  and the 0.3 V/us copy at 4.10 V, ff_hot 8.16 / 5.45 mV (-33 %), 3.98 V; at tt, ss_cold and ff_cold the 0.3 V/us copy
+  never trips in the fourth pass.
