@@ -7,17 +7,20 @@ through the whole discharge until its own current, read on a 1:1000 sense finger
 node VH, a 20 pF MIM reservoir charged from the rail through an n+/p-well diode, because the latched clamp pulls a
 current-limited rail to tens of millivolts. Ports: VDD, VSS, PD (high = sleep).
 
-This release: the whole macro in transistors with the review's repairs (a fail-safe release below V_UV, the Schmitt's
-trip on DET, a comparator whose output never rests between the rails, separate matched units), and every block of
-the core drawn with gdstk (layout/core.py) and signed off on its own (signoff/core.toml: DRC clean in the kit's
-KLayout deck and Magic's full rules, LVS matched, one row a block at every corner, extracted). The system benches
-simulate all six drawn blocks (Schmitt, latch, driver, held diode, comparator, bias) extracted (capacitance); the
-detector, reservoir and array are schematic, and the wire loads between the blocks are estimates (signoff/pending,
-core_layout). Open in this release (signoff/pending, each with its figure): the holding current's mismatch rows at
-ss_hot and ff_cold, both since the drawn comparator and bias entered the system benches; the fail-safe release of
-the holding bench's second hold at ss_cold, pd 0 (holding_vh_margin); the oxide rows of the powered pulse, out of
-reach after three recorded attempts each (docs/attempts/).
-The behavioural model, its fault and the datasheet are not built yet (signoff/pending).
+This release: the whole macro in transistors, every block of the core drawn with gdstk (layout/core.py) and signed
+off on its own (signoff/core.toml: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched, one row a
+block at every corner, extracted), and the system benches simulating the six drawn blocks (Schmitt, latch, driver,
+held diode, comparator, bias) extracted (capacitance); the detector, reservoir and array are schematic, and the wire
+loads between the blocks are estimates (signoff/pending, core_layout). New in this release: the latch's fail-safe
+release regenerates on any droop of VH (a V_UV detector with ~0.34 V of hysteresis, a reset request that drives QB
+to VH; latch_droop and slow_droop); the behavioural model (model/reengageclamp.va, OpenVAF) with its parameter fit
+from block runs at every corner (the model bench), its long records (docs/records/) and the datasheet
+(docs/datasheet.md); `make cycle` and `make bench` on a fresh clone. Open in this release (signoff/pending, each with
+its figure): the holding threshold still follows VH's droop (comparator_slope) and the bias neither restarts a
+stopped loop nor drops READY when it is dead (bias_droop): both redesigns were made and measured and broke the
+holding bench in the whole macro (docs/design-notes.md); the holding current's mismatch rows at ss_hot and ff_cold;
+a retrigger after the fail-safe's release at ss_hot, pd 0, on a 200 mA supply (slow_droop); the oxide rows of the
+powered pulse, out of reach after three recorded attempts each (docs/attempts/).
 
 ## Block diagram
 
@@ -140,8 +143,9 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
   off; `SIGNOFF OPEN` or `SIGNOFF FAIL` is not. The macro's sign-off (signoff/reengageclamp.toml) ends `SIGNOFF OPEN` in this release (not
   signed off): everything that fails stands in signoff/pending, and CI prints that list. The drawn core's
   (signoff/core.toml) ends `SIGNOFF PASS`.
-- ngspice 45, the SKY130 kit under $PDK_ROOT (sky130A), Python 3 with numpy, scipy, matplotlib and pytest (installed
-  into build/venv by `make venv`).
+- ngspice 45, OpenVAF (the behavioural model), Magic, netgen and KLayout (through `signoff`), the SKY130 kit under
+  $PDK_ROOT (sky130A), Python 3 with numpy, scipy, matplotlib, gdstk and pytest (installed into build/venv by
+  `make venv`).
 
 ## Commands
 
@@ -151,6 +155,12 @@ each design failure met, with its cause and fix, in docs/design-notes.md.
     make core     # the drawn core's sign-off: DRC, LVS, extraction and each drawn block's row (signoff/core.toml)
     make layout-png  # docs/core_layout.png: every drawn block of the core at one scale (layout/plot.py)
     make results  # the Results tables below, from the last make signoff and make core runs (docs/results.py)
+    make model    # the behavioural model, compiled with OpenVAF into build/model/reengageclamp.osdi
+    make sweep    # records (docs/records/, gating nothing): peak rail against amplitude on the model fitted at tt
+    make train    #   1000 pulses of 1 A on a 29 mA-limited rail, on the model
+    make hbm      #   human-body-model discharges of 2 and 4 kV, on the model
+    make curves   #   the datasheet's waveforms at tt (transistors, the model beside)
+    make datasheet  # docs/datasheet.md's tables and standby plot, from the last make signoff and make core runs
 
 `make bench BENCH=holding CORNER=ss_cold` runs one bench at one corner. `make cycle` and `make bench` build what
 they simulate first (the venv, the drawn blocks' GDS and the held diode's extraction), so both run on a fresh clone
@@ -185,4 +195,10 @@ is off (docs/design-notes.md, "Sign-off time"); it took 41 minutes before and ab
 - tests/: pytest on the project's measurement code (sizing scripts, the oxide-stress reader gate_stress.py, the
   held diode's extraction, the results tables' writer); tests/cases/ (project-written inputs), tests/faults/ (the
   planted faults' patches).
-- docs/: design notes, the review table, results.py (writes the README's Results tables) and core_layout.png.
+- model/: the behavioural model (reengageclamp.va: ports VDD, VSS, PD; an instance is `Nname vdd vss pd rcm` with
+  the .model card that the model bench writes) and its command bench fit.py (block runs at the corner, the fit, the
+  1 A discharge against the transistors, the main function on the model), records.py (make sweep, train, hbm,
+  curves).
+- docs/: design notes, the review table, the datasheet (datasheet.md, with datasheet.py that writes its tables),
+  records/ (the long records, generated by model/records.py), results.py (writes the README's Results tables) and
+  core_layout.png.

@@ -1153,7 +1153,8 @@ third round left them, with the lag fix above (MPCR 1/1.6, INA's NMOS 1/0.5).
 ## A bias that restarts and a trip independent of VH's slope (D2, D3, D4): made, measured, not adopted
 
 Both blocks below were redesigned, drawn (DRC and LVS clean) and measured on their block benches (bias_droop,
-comparator_slope, with their rows), but neither is in this release: in the whole macro each broke the holding bench,
+comparator_slope, with their rows), the comparator in two rounds (R2M; the pair's wells on its tail), but neither is
+in this release: in the whole macro each broke the holding bench,
 a locked row. This release keeps the drawn bias and comparator of the release before (R2 102 um), the two block
 benches and their rows (open, signoff/pending), and these records.
 
@@ -1301,3 +1302,80 @@ bias_droop (PD low, Q high, every corner, extracted unless said). What was tried
   sloped trip at 4.58 V. Both extracted (the sign-off's runs): no figure at any corner; ss_hot 8.03 / 4.69 mV (-42 %)
   and the 0.3 V/us copy at 4.10 V, ff_hot 8.16 / 5.45 mV (-33 %), 3.98 V; at tt, ss_cold and ff_cold the 0.3 V/us copy
   never trips in the fourth pass.
+
+### The holding comparator's pair on its own tail (D3, second round)
+
+The first round's R2M (R2's matched copy in MPA's gate path) made VH's slope common-mode near balance, but broke two
+rows: the release after the pulse at ff_cold, pd 1 (203 mA at the on-time's end: far from balance the two gates load
+unlike and MPA's gate recovers slowly on ~60 kohm), and comparator_dc at ff_hot (the return to "hold" oscillated,
+9.97 uA from VH against 4). This round is on the bias of the main line (cells/bias.spice and layout/core.py's bias()
+from before its bootstrap capacitors).
+
+- **The pair's n-wells on T.** Source and well tied (their own n-well, ring and tap bar on T, apart from VH's): the
+  gates have no capacitance to VH at all, and the wells' capacitance to the substrate loads T, which is common-mode.
+  R2M is gone (MPA's gate back on SNS, R1's ~100 ohm). Without body effect T sits at 0.92 (ff_hot) to 1.23 V (ss_cold)
+  at the trip (comparator_threshold, VH 4.5 V, Q high, extracted), ~0.7 V lower than with the wells on VH.
+- **The load for the lower T.** The 2/16 strong-inversion mirror (Vgs ~1.1 V at 0.5 uA) left DA only 26 to 72 mV
+  under T. Sized from sizing/tables (gm/ID, L 8): at W/L 2 and 0.5 uA a side the NMOS Vgs is ~0.65 (ff_hot) to 0.93 V
+  (ss_cold); at that inversion (gm/ID ~15 to 22, near the pair's) the load's share of the offset is its sigma_Vt
+  times ~0.9, so the area keeps it: 24/12 (288 um2, 0.48 mV a device) against 16/8 (128 um2, ~1.5 x the share).
+  Measured: DA 0.20 (ff_hot) to 0.31 V (ss_cold) under T at the trip (tt 0.27, ss_hot 0.25, ff_cold 0.26; extracted);
+  apportioning (sizing/apportion.py --only, tt, schematic): MN3A / MN3B 5.57 / 5.50 mA a device against 5.18 / 5.40
+  with 2/16, the pair 4.41 / 4.36 mA, rss of the five 11.4 mA at 98.0 mA. The whole table (sizing/tables/
+  apportion_tt.csv, the main line's bias): 97.96 mA, sigma 12.89 mA (13.2 %; 96.66 / 12.55 mA in the first round, R2M
+  and the bootstrapped bias), MN3A / MN3B 5.59 / 5.52, MND 5.49, MPA / MPB 4.43 / 4.34 mA.
+- **R2 re-centred.** The pair without body effect trips ~0.7 to 1.1 mV past V_REF, so the thresholds rose (schematic,
+  58.8 um: 93.6 to 127.9 mA). comparator_threshold (ihold_static_ma, extracted): R2 52.8 um: ss_cold 86.0, ss_hot 95.0,
+  tt 103.6, ff_cold 111.0, ff_hot 120.3 mA; R2 51.2 um (four legs of 12.8 um, adopted): 83.5, 92.4, 100.9, 108.1,
+  117.0 mA.
+- **comparator_lag (extracted): ss_cold 0.93, tt 0.85 us** (0.99 / 0.54 with the wells on VH and 2/16): the 24/12
+  mirror's ~1.5 pF on DA puts its pole at ~0.15 us boosted; the ss_cold figure improved with the pair's lower T
+  (MPA further from triode); ff_hot 0.84, ff_cold 0.73 us, ss_hot 1.03 us (missed; 0.47 with the wells on VH and 2/16:
+  open, the 24/12 mirror's pole is slowest at ss_hot, where its gm/ID is lowest and the tail's current too). comparator_alone_lag (signoff/core.toml, extracted): ss_cold 0.86, ss_hot
+  0.97, tt 0.85, ff_cold 0.78, ff_hot 0.90 us.
+- **comparator_dc at ff_hot, three tries.** (1) R2 51.2 um, INA's pull-up five units: ivh_max_ua 8.34 (tt 2.59), trips
+  -0.25 / +1.25 mV; with R2 52.8 um 3.92 uA. The steps just below the return trip read 3.3 to 4.0 uA: in "below" O2
+  comes down off VH as the input nears the return trip and INA's pull-up conducts through its NMOS, up to its starved
+  units' current (~1 uA at ff_hot) on top of the 2.9 uA at rest; a plain rerun of the deck returned at +1.0 mV after
+  3.6 us on the step with 4.0 uA before it and a kick of V_REF from 2.0 to 17.2 mV at the decision. (2) MPH's switch at
+  its source (VH to HS, MPH from HS into IREF) in place of its drain, so that HS's charge and MPHS's channel charge no
+  longer land on V_REF: worse, 11.19 uA (two steps resting between the rails, return trip +2.25 mV). (3) INA's pull-up
+  four units (one unit's place a dummy beside MPD): 3.72 uA, mid_us 0.0016 (tt 2.46 uA), trips -0.25 / +1.25 mV
+  (tt +0.5 / +2.0).
+- **Holding (the sign-off's deck without its mismatch rows).** Everything extracted, INA four units: ff_cold pd 1
+  62.4 mA (the first round's failing case), tt pd 0 204.1 mA (missed: released at the on-time's end, 18.74 us),
+  tt pd 1 53.9, ss_hot pd 0 46.6, ss_hot pd 1 42.3 mA; ff_cold pd 0 199.9 mA (missed). With five units: ff_cold pd 0
+  205.0 (missed), pd 1 62.3, tt pd 0 56.5 (holding_vh_margin -0.15 V, missed), pd 1 53.5, ss_hot pd 0 46.5, pd 1
+  41.7 mA. The bias's schematic with the comparator extracted (scratch runs): four units ff_cold pd 0 / 1 93.2 / 90.6,
+  tt pd 0 / 1 86.7 / 81.1, ss_hot pd 0 / 1 74.7 / 68.4 mA; five units ff_cold 93.5 / 91.2, tt 86.8 / 81.0, ss_hot 74.6 / 68.6 mA, every VH margin 0.77 V or
+  more.
+- **The releases at the on-time's end with the bias extracted are the bias's.** With the extracted bias, V_REF reads
+  26 to 43 mV (~4 x its static ~7.5 mV) for ~2.5 us after the pulse (tt, pd 0; ff_cold, pd 0 the same), so the
+  comparator says "below" while the clamp carries 200 mA and the latch's reset acts at the on-time's end. The same
+  ff_cold, pd 0 deck with the first round's comparator (wells on VH, R2M) in place of this one released at the
+  on-time's end too, with the same V_REF burst (plain runs of the sign-off's deck). With five units the comparator
+  recovered from that burst at tt, pd 0 (56.5 mA); with four, O2B rose too slowly after it (3.1 V at 18.0 us, 4.0 V at
+  18.5 us), INB, the NAND and the output inverter crowbarred VH down (5.38 to 4.36 V in 0.3 us) and the reset acted at
+  the on-time's end: the first round's failure with fewer units, here only after the bias's burst (the bias's
+  schematic: 86.7 mA). The low holding currents with the bias extracted (42 to 62 mA against static thresholds of 92
+  to 108 mA) are V_REF sagging while VH droops, the bias's too.
+- **comparator_slope.** Both extracted: ff_hot 33.6 % (trips 8.11 / 5.41 / 10.83 mV flat / 0.1 / 0.3 V/us), tt and
+  ss_cold no figure (a sloped copy never trips), as in the first round with both extracted. The comparator extracted
+  with the bias's schematic (scratch runs): tt 9.8 % (7.55 / 7.25 / 6.80 mV), ss_cold 13.8 % (6.34 / 5.98 / 5.46 mV,
+  missed), ff_hot 6.7 % (8.14 / 7.92 / 7.60 mV), every sloped trip at 4.58 V. The first round's 1.1 to 3.4 % were with
+  the bootstrapped bias, which held IREF through the droop; the main line's bias lets IREF fall 148 to 129 nA
+  (-13 %) at 0.3 V/us (first round, schematic, tt), the size of the trip's fall here (-9.8 % at tt): as read, the
+  comparator's own part is gone with its pair's wells on T, and what is left is IREF's (not measured apart in this
+  round).
+- **Open.** (a) Holding tt, pd 0 with the bias extracted: 204.1 mA with INA's four units (56.5 mA with five, which
+  miss comparator_dc at ff_hot, 8.34 uA): the comparator's share is O2B's slow rise after the bias's V_REF burst;
+  with the bias's schematic every holding case holds (68.4 to 93.2 mA). (b) comparator_slope at ss_cold, 13.8 % with
+  the bias's schematic (tt 9.8 %, ff_hot 6.7 %): IREF's own fall while VH droops, as read. (c) comparator_no_crowbar_rest
+  at ff_hot is 3.72 uA against 4: the pre-trip rest in "below" climbs with INA's starved current, the structural
+  margin is small. (d) comparator_lag at ss_hot 1.03 us against 1 (comparator_alone_lag 0.97 there): a smaller load
+  (16/8, ~0.6 pF less on DA) would trade ~1.5 x its offset share for lag; not tried in this round.
+
+- **In this release's macro (not adopted).** With everything extracted the second round's comparator released at
+  204.1 mA at tt, pd 0 and 199.9 mA at ff_cold, pd 0 (the drawn bias's V_REF bursts to ~4x its static value for
+  ~2.5 us after the pulse, and the comparator says "below" when the on-time runs out), and comparator_lag read
+  1.03 us at ss_hot: the release keeps the comparator of the release before.
