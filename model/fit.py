@@ -466,8 +466,8 @@ meas tran qres integ i(vr) from=0 to=150n
 
 LATCH = """* the latch (with the driver on Q): its minimum on-time and re-arm window with the reset requested from the set on;
 * its V_UV with VH ramped down at 100 mV/us and no request; the control's load on VH while latched (latch, driver,
-* bias and comparator at VH = the supply, PD high, the comparator's input at 60 mV, in "hold")
-vh1 h1 0 {vdd}
+* bias and comparator at VH = the supply (each VH ramped up in 0.5 us, so the latch powers up reset), PD high, the comparator's input at 60 mV, in "hold")
+vh1 h1 0 pwl(0 0 0.5u {vdd})
 vt1 t1 0 pwl(0 0 1u 0 1.0003u {vdd} 1.0203u {vdd} 1.0206u 0)
 xl1 t1 h1 q1 qb1 qa1 arm1 h1 0 sr_latch
 xd1 q1 t1 g1 h1 0 driver
@@ -477,7 +477,7 @@ vt2 t2 0 pwl(0 0 2u 0 2.0003u {vdd} 2.0203u {vdd} 2.0206u 0)
 xl2 t2 0 q2 qb2 qa2 arm2 h2 0 sr_latch
 xd2 q2 t2 g2 h2 0 driver
 cg2 g2 0 13p
-vh3 h3 0 {vdd}
+vh3 h3 0 pwl(0 0 0.5u {vdd})
 vt3 t3 0 pwl(0 0 1u 0 1.0003u {vdd} 1.0203u {vdd} 1.0206u 0)
 vpd pd 0 {vdd}
 vsn sn 0 60m
@@ -490,15 +490,15 @@ xc3 sn 0 q3 rst3 h3 0 ibn3 iref3 rdy3 hold_comparator
 set num_threads=1
 tran 10n 20u
 let h12 = v(h1) / 2
-meas tran tset when v(q1)=h12 rise=1
-meas tran toff when v(q1)=h12 fall=1
-meas tran tarm0 when v(arm1)=h12 rise=1
-meas tran tarm1 when v(arm1)=h12 fall=1
+meas tran tset when v(q1)=h12 rise=1 from=0.9u
+meas tran toff when v(q1)=h12 fall=1 from=0.9u
+meas tran tarm0 when v(arm1)=h12 rise=1 from=0.9u
+meas tran tarm1 when v(arm1)=h12 fall=1 from=0.9u
 meas tran iq avg i(vh3) from=12u to=20u
 reset
 tran 20n @TEND@
 let h22 = v(h2) / 2
-meas tran tuv when v(q2)=h22 fall=1 from=10u
+meas tran tuv when v(q2)=h22 fall=1 from=3u
 meas tran vuv find v(h2) at=tuv
 .endc
 """
@@ -593,6 +593,9 @@ nclamp vddpin 0 pdpin rcm
 MODEL_CYCLE = POWERED + """vlim lim 0 29m
 .control
 set num_threads=1
+* a tighter tolerance than the header's: at ff_cold, pd 1 the Schmitt's trip on the pulse's edge stalled the step
+* control at 1e-3 ('timestep too small')
+option reltol=1e-4
 tran 1n 55u 0 2n
 meas tran cycle_peak_v max v(rail) from=14.9u to=15.5u
 meas tran cycle_iclamp_max_a max i(vsense) from=14.9u to=55u
@@ -612,6 +615,9 @@ print cycle_recover_us
 MODEL_HOLDING = POWERED + """vlim lim 0 pwl(0 200m 21u 200m 31u 0)
 .control
 set num_threads=1
+* a tighter tolerance than the header's: at ff_cold, pd 1 the Schmitt's trip on the pulse's edge stalled the step
+* control at 1e-3 ('timestep too small')
+option reltol=1e-4
 tran 1n 35u 0 2n
 meas tran t_rel when i(vsense)=5m fall=1 from=15.2u
 let t_read = t_rel - 50n

@@ -162,6 +162,7 @@ rpdl pdpin 0 1k
 nclamp vddpin 0 pdpin rcm
 .control
 set num_threads=1
+option reltol=1e-4
 tran 2n {tend:.6g} 0 2n
 wrdata train.txt v(rail) i(vsense) v(nclamp#vh) v(set)
 .endc
