@@ -517,16 +517,22 @@ vq qi 0 pwl(0 0 0.5u 0 0.51u 4.5)
 rq qi Q 1k
 i1 0 R1 pwl(0 260m 20u 260m 140u 20m 150u 20m 270u 260m)
 cr1 R1 0 1n
+dcl1 R1 c7 dclamp
 vm1 R1 D1 0
 xa1 D1 GATE S1 K1 0 clamp_array
 xb1 PD Q VH 0 IBN1 IREF1 RDY1 bias
 xc1 S1 K1 Q RST1 VH 0 IBN1 IREF1 RDY1 hold_comparator
 i2 0 R2 pwl(0 260m 20u 260m 32u 20m)
 cr2 R2 0 1n
+dcl2 R2 c7 dclamp
 vm2 R2 D2 0
 xa2 D2 GATE S2 K2 0 clamp_array
 xb2 PD Q VH 0 IBN2 IREF2 RDY2 bias
 xc2 S2 K2 Q RST2 VH 0 IBN2 IREF2 RDY2 hold_comparator
+* the rails clamped at ~7.5 V, off in any working array (the rail sits at ~0.1 V at 260 mA), so that an array too
+* weak to carry the forced current leaves the run readable
+vc7 c7 0 7
+.model dclamp d(is=1e-14 n=1)
 .control
 set num_threads=1
 tran 20n 270u
