@@ -54,8 +54,8 @@ no bench of the project ran. Each finding names the run that shows it repaired.
 
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
-| D1 | The fail-safe release does not regenerate on a slow droop of VH: Q stalls near VH, VH collapses, and the array holds 200 mA in saturation for tens of microseconds, VH fed from the rail through the held diode. | latch_droop (block bench, VH ramped through V_UV at 1, 10 and 100 mV/us); slow_droop (system bench, 200 mA held, 0.1 uA on VH, every corner, pd 0 and 1); holding_vh_margin at ss_cold, pd 0 | holding's second hold at ss_cold, pd 0, not released within 105 us (vh_margin_v -1; clean-clone CI run of 712321d) | open |
-| D2 | The bias can fall into its zero-current state while latched and never restart at pd 0 (its start-up kicks only when EN rises). | bias_droop (block bench: the loop stopped and let go; VH ramped down at 0.1 and 1 V/us) | ff_cold, pd 0: V_REF -0.5 mV at 45 us, the latch never resets (the ff_cold mismatch sample 10 that never resets) | open |
-| D3 | The holding threshold follows VH's slope: MPB's gate-to-well capacitance injects C x dVH/dt into V_REF alone (R2 ~100 kohm), and the bias's PMOS gate lines carry it out of the loop. | comparator_slope (block bench: the trip with VH flat and falling at 0.1 and 0.3 V/us, every corner); holding and its mismatch rows | holding 59.8 to 88.9 mA over corners against static thresholds of 143 to 203 mA; the ss_hot and ff_cold 3-sigma rows missed (clean-clone CI run of 712321d) | open |
-| D4 | READY cannot fall when the bias is dead (Y floats between two copies that both carry nothing). | bias_droop: READY while the loop is stopped | no such bench in this release | open |
-| D5 | The README's main command failed on a fresh clone (no GDS). | `make cycle` on a fresh clone with an empty HOME; .ci/run runs it first | `make cycle` and `make bench` build the GDS and the extraction they simulate | closed when the clean-clone run passes |
+| D1 | The fail-safe release does not regenerate on a slow droop of VH: Q stalls near VH, VH collapses, and the array holds 200 mA in saturation for tens of microseconds, VH fed from the rail through the held diode. | latch_droop (block bench, VH ramped through V_UV at 1, 10 and 100 mV/us, every corner); slow_droop (system bench, 200 mA held, 0.1 uA on VH, every corner, pd 0 and 1); holding_vh_margin at ss_cold, pd 0 | latch_droop: Q between 20 and 80 % of VH for 5 to 23 ns, Q low at the end, every corner and rate (extracted); slow_droop: the release 2.4 to 4.7 ns after Q's first fall at every corner and pd, the rail recovered except at ss_hot, pd 0 (0.058: a retrigger of the 200 mA supply's 200 V/us recovery, pending); holding_vh_margin met at every corner (ss_cold pd 0 1.60 V; the run now goes to 150 us); clean-clone CI run of 5002124 and the latch's block runs. Fix: a V_UV detector with ~0.34 V of hysteresis and a reset request that drives QB to VH | closed, but slow_droop_recovered at ss_hot, pd 0 and holding_vh_margin_mismatch (tt, pd 0, sample 12) open |
+| D2 | The bias can fall into its zero-current state while latched and never restart at pd 0 (its start-up kicks only when EN rises). | bias_droop (block bench: the loop stopped and let go; VH ramped down at 0.1 and 1 V/us, every corner) | this release's bias: restart_us 38.975 (never, tt and ss_cold), iref_share_0p1 0.38 (tt), below zero (ss_cold); a redesign (a kick while READY is low, CS2) restarted in 4.6 to 11 us and held 0.98 but drew milliamperes from VH in the holding bench: not adopted (docs/design-notes.md) | open |
+| D3 | The holding threshold follows VH's slope: MPB's gate-to-well capacitance injects C x dVH/dt into V_REF alone (R2 ~100 kohm), and the bias's PMOS gate lines carry it out of the loop. | comparator_slope (block bench: the trip with VH flat and falling at 0.1 and 0.3 V/us, every corner); holding and its mismatch rows | this release's comparator: the sloped copies never trip (no figure, every corner); three attempts recorded (R2M: 3.4 % with the bias schematic but 203 mA at ff_cold pd 1; the pair's wells on its tail: 6.7 to 13.8 %, 204 mA at tt pd 0 all extracted; R2 re-centred alone: holding 26 to 40 mA): not adopted | open |
+| D4 | READY cannot fall when the bias is dead (Y floats between two copies that both carry nothing). | bias_droop: READY while the loop is stopped | this release's bias: ready_stopped 1 (tt, ss_cold); the redesign's three detectors met it at every corner but ss_cold (0.62), not adopted with the bias | open |
+| D5 | The README's main command failed on a fresh clone (no GDS). | `make cycle` on a fresh clone with an empty HOME; .ci/run runs it first | `make cycle` and `make bench` build the GDS, the extraction and the model they simulate; the clean-clone CI run of 5002124 ran `make cycle` first (exit 0) | closed |
