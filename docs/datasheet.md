@@ -14,10 +14,11 @@ the records by model/records.py (make sweep, make train, make hbm, make curves).
 
 ## Where it goes
 
-One instance per 5 V domain, between the domain's VDD and VSS pads, beside the pads' own diodes. The domain's supply
-must be current-limited below the macro's least holding current (40 mA at every corner, mismatch included): a supply
-that can source more than the holding current keeps the clamp on after a discharge until the supply itself falls
-below it (see "Application limits"). PD is a VDD-level input of the domain's power manager.
+One instance per 5 V domain, between the domain's VDD and VSS pads, beside the pads' own diodes. Each domain needs
+at least 1 nF of decoupling on VDD. The domain's supply must be current-limited below 30 mA. The holding current is
+40 mA or more at every corner; under mismatch this is not met at ss_hot and ff_cold (signoff/pending). A supply that
+can source more than the holding current keeps the clamp on after a discharge until the supply itself falls below it
+(see "Application limits"). PD is a VDD-level input of the domain's power manager.
 
 ## Pins
 
@@ -105,14 +106,14 @@ latched beyond a constant load, and mismatch.
 
 - **Supply above the holding current.** A supply that sources more than the holding current holds the clamp on after
   a discharge: the rail stays near the clamp's on-voltage until the supply's current falls below the holding current
-  or VH droops below V_UV, when the fail-safe releases it. Limit the domain's supply below 40 mA.
+  or VH droops below V_UV, when the fail-safe releases it. Limit the domain's supply below 30 mA.
 - **Endurance.** The array carries the supply's whole current while latched; at a constant 100 mA (inside the
   holding range) the release comes by the comparator, or by the fail-safe once VH has drooped below V_UV.
 <!-- datasheet endurance -->
 <!-- end datasheet endurance -->
-- **Power-up.** A supply ramped through a current limit at up to 30 V/us does not trigger the clamp from rest at
-  DET below V_T+ (hot_plug); a faster rise of an unpowered rail may trigger it, and the clamp then releases by its
-  holding current.
+- **Power-up.** A supply ramped through a current limit at up to 30 V/us does not trigger the clamp from rest
+  (hot_plug). A faster rise can set it before VH is high enough for its control to act, and the clamp then holds the
+  rail low (a 20 mA supply switched onto 100 pF fails so), so each domain needs at least 1 nF of decoupling.
 
 ## Curves
 
