@@ -132,6 +132,30 @@ xrr SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=700
 * READY does not wait for Y's full swing
 xry1_p YB Y VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xry1_n YB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xry2_p READY YB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+* ---- Z: the dead-loop detector, a PB copy (MZP, W/L 1: ~2 Ip) against an NB copy (MZN, W/L 1: ~1 Ip) on a small
+* node. Running, MZP wins and Z sits at VH (MZN's ~Ip is the only static cost). When the PMOS side stops, PB copies
+* cut off at once while NB (~1 pF of gates) decays over ~0.5 us, so MZN pulls Z low; a dead loop leaves it low.
+xmzp Z PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmzn Z NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp_z Z ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ZB: Z's inverter with a high threshold (PMOS 2/0.5 against NMOS 0.42/4): Z need fall only ~1 V below VH
+xzb_p ZB Z VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzb_n ZB Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* READY = NOR(YB, ZB): the replica says the loop is near its operating point and Z says it is alive
+xry2_pa RN YB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xry2_pb READY ZB RN VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xry2_n READY YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xry2_nz READY ZB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- restart: a bounded kick out of PCAS (the reference side's diode stack, as MN2 draws it) while EN is high and
+* READY low. The replica (Y) reads I1, MP1's copy, against what MN2 would carry at NB, so it ends the kick once the
+* loop is above ~61 % of its operating point whatever the kick adds; the loop's own gain then finishes the start.
+* Kicking at PCAS (not NB) keeps the NB copies from winning Z. RDB = !READY.
+xrdb_p RDB READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xrdb_n RDB READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* MKE: EN's switch (no kick asleep); MKL1, MKL2: the limiter, gates on RDB, two W/L 0.42/20 in series (0.42/40,
+* the longest the kit's model bins reach at 20 um a device; square law in VH: about 1 uA at most)
+xmke PCAS EN KE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkl1 KE RDB KM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkl2 KM RDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bias
