@@ -127,11 +127,18 @@ xmphs IREF O2B HS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 * few uA
 xinb_p O3 O2B VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinb_n O3 O2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NAND(O3, READY) -> RSTB, then the output inverter (drives the latch's reset gate, ~5 fF plus wire)
-xnd_pa RSTB O3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NAND(O3, READY) -> RSTB, then the output inverter (drives the latch's reset gate, ~5 fF plus wire). Every device
+* that O3 or RSTB drives is long and narrow, so that no stage after INB draws more than ~10 uA from VH while its input
+* crosses: O2B and O3 cross slowly (O2B at the starved pull-up's current), and with 1/0.5 NAND devices and a 2/0.5
+* and 1/0.5 output inverter the decision to "hold" drew up to ~0.44 mA from VH for ~50 ns (holding_at_pulse,
+* ff_cold, pd 0): VH stepped down ~0.25 V (~14 V/us), which threw V_REF to about -0.1 V and the bias's loop towards
+* its zero-current state (docs/design-notes.md). The NAND's O3 devices are INB's size (0.42/4: ~5 uA at mid-rail),
+* its READY devices stay 1/0.5 (READY switches fast); the output inverter 0.42/2 (~10 uA at mid-rail) still moves
+* RST's ~15 fF in a few ns once RSTB has crossed
+xnd_pa RSTB O3 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnd_pb RSTB READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd_na RSTB O3 NDM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd_na RSTB O3 NDM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnd_nb NDM READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_p RST RSTB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xout_n RST RSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_p RST RSTB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xout_n RST RSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends hold_comparator

@@ -1361,8 +1361,8 @@ def hold_comparator():
     MPTB x 6, MPIS x 5: fifteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier,
     over the resistors and the pair's west half: QN's and READYB's inverters; then the mirror load MN3A / MN3B (ABBA,
     1 x 16 um fingers) over the pair's east half, its risers just west of the pair's; then the devices on T, O1 and
-    O2 beside those risers (MPTS with the output inverter's PMOS, MND, MPF0, MN6, MP8's three units, MNCL, INA with
-    MPCL and MPHS), INB, MPH and the NAND with the output inverter's NMOS; each group of one size in its own ring
+    O2 beside those risers (MPTS, MND, MPF0, MN6, MP8's three units, MNCL, INA with MPCL and MPHS), INB, MPH, the
+    NAND (its O3 devices long, its READY devices short) and the output inverter; each group of one size in its own ring
     (PMOS n-wells on VH). The matched groups' buses stop at each net's westmost column (cut). Every group's metal-3
     risers reach their net's rail (bottom tier up, top tier down, never over each other) by via3; nets of one group
     have no rail. Ports are labelled on their rails."""
@@ -1423,7 +1423,7 @@ def hold_comparator():
         ("pl", "p", 1.0, 0.5, "A|B", {"A": ("QN", "Q", "VH"), "B": ("READYB", "READY", "VH")}, "VH"),
         ("nh", "n", 0.5, 0.5, "A|B", {"A": ("QN", "Q", "VSS"), "B": ("READYB", "READY", "VSS")}, "VSS"),
         ("mirror", "n", 1.0, 16.0, None, {"A": ("DA", "DA", "VSS"), "B": ("O1", "DA", "VSS")}, "VSS"),
-        ("pw", "p", 2.0, 0.5, "A|B", {"A": ("T", "QN", "TB"), "B": ("RST", "RSTB", "VH")}, "VH"),
+        ("pw", "p", 2.0, 0.5, "A", {"A": ("T", "QN", "TB")}, "VH"),
         ("nd", "n", 0.5, 2.0, "A", {"A": ("O1", "O1", "VSS")}, "VSS"),
         ("pq", "p", 1.0, 4.0, "F", {"F": ("O1", "IBN", "VH")}, "VH"),
         ("n6", "n", 4.25, 1.0, "A", {"A": ("O2", "O1", "VSS")}, "VSS"),
@@ -1435,9 +1435,12 @@ def hold_comparator():
         ("pinb", "p", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VH")}, "VH"),
         ("ninb", "n", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VSS")}, "VSS"),
         ("ph", "p", 1.0, 8.0, "H", {"H": ("HS", "IBN", "VH")}, "VH"),
-        ("pnd", "p", 1.0, 0.5, "F|G", {"F": ("RSTB", "O3", "VH"), "G": ("RSTB", "READY", "VH")}, "VH"),
-        ("nl", "n", 1.0, 0.5, "B|C|D",
-         {"B": ("RSTB", "O3", "NDM"), "C": ("NDM", "READY", "VSS"), "D": ("RST", "RSTB", "VSS")}, "VSS"),
+        ("pnd", "p", 0.42, 4.0, "F", {"F": ("RSTB", "O3", "VH")}, "VH"),
+        ("pndr", "p", 1.0, 0.5, "G", {"G": ("RSTB", "READY", "VH")}, "VH"),
+        ("nnd", "n", 0.42, 4.0, "B", {"B": ("RSTB", "O3", "NDM")}, "VSS"),
+        ("nl", "n", 1.0, 0.5, "C", {"C": ("NDM", "READY", "VSS")}, "VSS"),
+        ("pout", "p", 0.42, 2.0, "B", {"B": ("RST", "RSTB", "VH")}, "VH"),
+        ("nout", "n", 0.42, 2.0, "D", {"D": ("RST", "RSTB", "VSS")}, "VSS"),
     ]
     # the mirror's x: its risers end 0.5 um west of the pair's first riser
     pair_r0 = min(r.x0 for gname, _, r, _ in risers if gname == "pair" and r.x0 > dev["pair"]["outer"].x1)
@@ -1522,7 +1525,15 @@ def hold_comparator():
     n_tracks = max(track_of.values()) + 1
     y_top = snap(ch_y0 + n_tracks * TP - (TP - TH) + 2.0 + 1.41)
     for name, *_ in top_groups:
-        place(name, top_group(lay, name, xs[name], y_top), 1)
+        g = top_group(lay, name, xs[name], y_top)
+        place(name, g, 1)
+        if name == "pw":
+            # MPTS alone has no VH column, so its ring (the n-well's tie) comes down to VH's rail from its south side
+            sr = g["ring"]["s"]
+            tie = Box(snap(sr.x0 + 0.9), sr.y0, snap(sr.x0 + 1.5), sr.y1)
+            via1(lay, tie)
+            via2(lay, tie)
+            risers.append(("pw", "VH", tie, 1))
     track_of, spans = pack(risers)
     rails = {}
     for net, k in track_of.items():

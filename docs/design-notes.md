@@ -1379,3 +1379,31 @@ from before its bootstrap capacitors).
   204.1 mA at tt, pd 0 and 199.9 mA at ff_cold, pd 0 (the drawn bias's V_REF bursts to ~4x its static value for
   ~2.5 us after the pulse, and the comparator says "below" when the on-time runs out), and comparator_lag read
   1.03 us at ss_hot: the release keeps the comparator of the release before.
+
+## The holding current when the limit's ramp starts at the pulse (holding_at_pulse)
+
+- **The latch never reset at ff_cold, pd 0.** holding_at_pulse (the limit ramping from 200 mA to zero over 10 us from
+  the pulse's end; the six core blocks extracted) read ihold_ma 0 at ff_cold, pd 0 (the other corners and pds 59.6 to
+  140.9 mA). Traced on a run of that deck with the blocks' VH currents read through 0 V sources: when the comparator
+  decided "hold" (~2 us after the pulse, inside the on-time), O2B crossed slowly (its starved pull-up) and O3 and RSTB
+  with it, and the NAND (1/0.5 devices) and the output inverter (2/0.5, 1/0.5) drew up to ~0.44 mA from VH for
+  ~50 ns. VH stepped down ~0.25 V (~14 V/us); V_REF went to about -0.1 V through MPB's gate-to-well capacitance, and
+  the bias's loop was thrown towards its zero-current state (S2 59 -> 26 mV). With the limit already falling it never
+  recovered, and with PD low and READY high nothing restarted it (D2, D4). The outcome sat on a knife edge: the same
+  deck without the sign-off's compatibility mode (ngbehavior hsa), or with 0 V sources added in the core, released
+  at 87 mA.
+- **Fix: no stage after INB draws more than ~10 uA while its input crosses.** The NAND's O3 devices at INB's size
+  (0.42/4), the output inverter 0.42/2; the NAND's READY devices stay 1/0.5. Scratch runs of the deck with those
+  devices changed in the extracted netlist, the ramp started 0.1 us before the pulse's end, at its end and 0.2, 0.5,
+  1 and 2 us after it, every corner, pd 0 and 1: every case reset, 55.9 to 145.0 mA; ff_cold pd 0 72.5 to 81.8 mA
+  (S2 back to 48 mV within 4 us of the decision). The highest, ss_cold pd 0 with the ramp at the pulse (139 to 145
+  mA), is the release at the on-time's end: the comparator says "below" after the pulse until the on-time runs out,
+  and the limit has come down to ~140 mA by then. Drawn (layout/core.py: the NAND and output inverter in groups of
+  their own sizes; MPTS's ring, left with no VH column, tied to VH's rail from its south side), DRC and LVS clean.
+- **Still open: a bias that restarts and a READY that falls when the loop is dead (D2, D4).** A schematic cut of
+  the bias (a detector Z, a PB copy against a weaker NB copy, ANDed into READY; a kick drawing current from PCAS
+  while READY is low, through two 0.42/20 NMOS in series) met bias_ready_when_stopped, bias_restart and both droop rows
+  on the schematic at every corner (restart 2.9 to 3.7 us), but its kick was not bounded: 1.7 to 16 uA through the
+  limiter from VH = 2.5 to 6.5 V at ff_cold, and up to 0.61 mA from VH just after the release in bias_droop, as the
+  PB copies multiply it (the earlier redesign's failure). The kit's 5 V NMOS has no model past L = 20 um. Not drawn,
+  not adopted: the kick needs a current that does not grow with VH.
