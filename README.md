@@ -177,7 +177,7 @@ is off (docs/design-notes.md, "Sign-off time"); it took 41 minutes before and ab
 - cells/: one hand-written subcircuit a block, the reason for each size beside its device: rc_detector, schmitt,
   sr_latch, driver, hold_comparator, bias, held_diode, reservoir, clamp_array; core.spice (the part to be drawn,
   with its wire loads) and reengageclamp.spice (the top level) above them.
-- benches/: plain ngspice decks (discharge, fast_edge, release, holding, long_hold, hot_plug, false_trigger,
+- benches/: plain ngspice decks (discharge, fast_edge, release, holding, holding_at_pulse, long_hold, hot_plug, false_trigger,
   standby, wake, cycle, startup), their fixtures (the 60 V pulse source and 50 ohm line, the current-limited supply,
   the powered and stiff rails), release's post script gate_stress.py (the oxide's stress of every core device), and
   block benches under benches/blocks/ (comparator_lag and comparator_dc are judged by the sign-off; driver_delay,
