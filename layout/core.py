@@ -1382,6 +1382,13 @@ def hold_comparator():
     def x0_of(x, kind):
         return snap(x + 0.6 + 0.41 + (0.4 if kind == "p" else 0.0))
 
+    def ring_to_vh(name, side, x0, tier):
+        """A group with no VH column: its ring (the n-well's tie) reaches VH's rail by a 0.6 um riser from one side."""
+        tie = Box(x0, side.y0, snap(x0 + 0.6), side.y1)
+        via1(lay, tie)
+        via2(lay, tie)
+        risers.append((name, "VH", tie, tier))
+
     # ---- bottom tier
     x = 0.0
     g = res_group(lay, snap(x + 0.8 + 0.41), 0.0, {"A": 5.73, "B": 0.35}, {"A": 6.0, "B": 25.5}, "dAABBBBAAd",
@@ -1400,11 +1407,7 @@ def hold_comparator():
     tap_bar(lay, Box(rg["w"].x1, snap(yg - 0.205), rg["e"].x0, snap(yg + 0.205)), "n")
     x = place("pair", g, 0)
     # the pair has no VH column, so its ring (the n-well's tie) goes up to VH's rail from its north side
-    n = rg["n"]
-    tie = Box(snap(n.x1 - 1.5), n.y0, snap(n.x1 - 0.9), n.y1)
-    via1(lay, tie)
-    via2(lay, tie)
-    risers.append(("pair", "VH", tie, 0))
+    ring_to_vh("pair", rg["n"], snap(rg["n"].x1 - 1.5), 0)
     units = {"D": ("IBN", "IBN", "VH"), "T": ("T", "IBN", "VH"), "B": ("TB", "IBN", "VH"), "S": ("IS", "IBN", "VH")}
     g = ratio_group(lay, "p", x0_of(x, "p"), 0.0, 1.0, 1.0, units, "VH", order="B|T|S|S|D|S|T|B/B|B|S|T|S|B|B", cut=True)
     x = place("units", g, 0)
@@ -1529,11 +1532,7 @@ def hold_comparator():
         place(name, g, 1)
         if name == "pw":
             # MPTS alone has no VH column, so its ring (the n-well's tie) comes down to VH's rail from its south side
-            sr = g["ring"]["s"]
-            tie = Box(snap(sr.x0 + 0.9), sr.y0, snap(sr.x0 + 1.5), sr.y1)
-            via1(lay, tie)
-            via2(lay, tie)
-            risers.append(("pw", "VH", tie, 1))
+            ring_to_vh("pw", g["ring"]["s"], snap(g["ring"]["s"].x0 + 0.9), 1)
     track_of, spans = pack(risers)
     rails = {}
     for net, k in track_of.items():
