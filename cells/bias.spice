@@ -19,7 +19,10 @@
 * started the start-up draws no current (SU at VSS, MNSD at Vds = 0).
 * READY: a replica of MN2 and Rp (MN2R, RR) against a PMOS copy of ~1.25*Ip (MPR): with K = 8 a copy of r*Ip wins
 * once Ip is above ln(8/r)/(r*ln 8) of its settled value, 71 % at r = 1.25; MPR at L = 8 against MP2's 16 copies
-* r = 1.35 to 1.43 (plain runs, tt, ss_cold, ff_hot): ~61 %. Y is clamped low asleep.
+* r = 1.35 to 1.43 (plain runs, tt, ss_cold, ff_hot): ~61 %. Y is clamped low asleep. READY = NOR(YB, ZB): Z, a PB
+* copy against an NB copy, falls within ~0.2 us when the PMOS side stops and stays low while the loop is dead.
+* Restart: while EN is high and READY low a kick of its own limited current (RK, ~1 uA at most at VH = 6.5 V) pulls
+* PCAS down, and ends ~0.2 us after READY rises; so a loop stopped or dead with EN high restarts by itself.
 *
 * Ports: PD (VDD-level CMOS, high = sleep), Q (the latch's output, VH-level), VH (supply, 2.8..6.5 V), VSS,
 *        IBN (a sink of ~Ip for the comparator's own PMOS diode: the loop's gate lines stay inside), IREF (current out of the block into R2
@@ -112,7 +115,7 @@ xmp6 O6 PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=0.58 pd=8.
 xmpc6 IREF PCAS O6 VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * ---- IBN: ~Ip sunk from the comparator's PMOS diode (a copy of MN1); off when asleep (NB at VSS)
-xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmnbo IBN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * ---- READY: replica of MN2 + Rp against 1.25 x Ip
 * MPR: W/L 5/8 against MP2's 8/16 (1.25 x its W/L: ~1.25 x Ip, the ratio set across two lengths; the 10/16
@@ -136,26 +139,33 @@ xry1_n YB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd
 * node. Running, MZP wins and Z sits at VH (MZN's ~Ip is the only static cost). When the PMOS side stops, PB copies
 * cut off at once while NB (~1 pF of gates) decays over ~0.5 us, so MZN pulls Z low; a dead loop leaves it low.
 xmzp Z PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmzn Z NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslp_z Z ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmzn Z NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xslp_z Z ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
 * ZB: Z's inverter with a high threshold (PMOS 2/0.5 against NMOS 0.42/4): Z need fall only ~1 V below VH
 xzb_p ZB Z VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzb_n ZB Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * READY = NOR(YB, ZB): the replica says the loop is near its operating point and Z says it is alive
-xry2_pa RN YB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xry2_pb READY ZB RN VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
-xry2_n READY YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xry2_nz READY ZB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xry2_pa RN YB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xry2_pb READY ZB RN VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xry2_n READY YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+xry2_nz READY ZB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.0725 as=0.145 pd=0.79 ps=1.58
 
 * ---- restart: a bounded kick out of PCAS (the reference side's diode stack, as MN2 draws it) while EN is high and
-* READY low. The replica (Y) reads I1, MP1's copy, against what MN2 would carry at NB, so it ends the kick once the
-* loop is above ~61 % of its operating point whatever the kick adds; the loop's own gain then finishes the start.
-* Kicking at PCAS (not NB) keeps the NB copies from winning Z. RDB = !READY.
-xrdb_p RDB READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
-xrdb_n RDB READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* MKE: EN's switch (no kick asleep); MKL1, MKL2: the limiter, gates on RDB, two W/L 0.42/20 in series (0.42/40,
-* the longest the kit's model bins reach at 20 um a device; square law in VH: about 1 uA at most)
-xmke PCAS EN KE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkl1 KE RDB KM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkl2 KM RDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* READY low. Kicking at PCAS (not NB) keeps the NB copies from winning Z. RDB = !READY.
+* RDB's pull-down runs through MRDD, an NB copy (W/L 4: ~4 Ip): the kick outlasts READY's rise by ~0.2 us. The kick
+* drives the PB side, so Y and Z (PB copies against NB copies) read "ready" while NB still lags (ff_cold: READY rose
+* with IREF at 37 % of its value, and the loop crawled back from there for ~4 us: restart 5.7 us, schematic); a
+* short tail lets NB catch up (2.9 us). Longer tails (an NB copy of ~Ip, ~1 us) overshot and restarted slower at
+* tt, ss_cold and ff_hot. Static current: none (RDB at VSS, MRDD at Vds = 0).
+xrdb_p RDB READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdb_n RDB READY RDS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdb_d RDS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
+* MKE: EN's switch (no kick asleep); MKS: RDB's switch; RK: the kick's limit, 4050 um of res_high_po (81 legs of 50
+* um, ~3.5 Mohm at tt). The kick is RK's current, V(KR)/RK, not a switch's: PCAS sits two PMOS diodes under VH while
+* the kick flows (one with PB held at VH), so the kick stays under ~1.3 uA at VH = 6.5 V (ff_cold, PB held at VH: the
+* worst case) and is ~0.4 to 0.9 uA at the corners' supplies. Two nfet 0.42/20 in series on RDB in its place passed
+* 1.7 to 16 uA from VH = 2.5 to 6.5 V (square law in VH)
+xmke PCAS EN KE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xmks KE RDB KR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xrk KR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4050
 .ends bias

@@ -1565,7 +1565,11 @@ def bias():
     on VH; the 4/8 PMOS in another: the PC mirror interdigitated (MP5 x 7 about MP6) and the four cascodes; MPR
     (5/8); MPCR (1/1.6); the enable and sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its
     metal-4 top plate, SU on its metal-3 bottom plate) at the east end. Groups with no column on their ring's net take
-    the ring up on a riser of its own (the ring's south-east corner). Ports are labelled on their rails."""
+    the ring up on a riser of its own (the ring's south-east corner). Ports are labelled on their rails.
+    The restart: RK (81 legs, KR..VSS) in the resistors' ring, its net end on the top head; MRDD's four 4/4 units in
+    the NB group's last row beside MNSD and MNBO; MKE and MKS beside MEN; the NOR's, RDB's and Z's small devices in the
+    0.5/0.5 NMOS and 1/0.5 PMOS groups; Z's cluster (MZN with Z's sleep clamp, ZB's NMOS 0.42/4, MZP 2/2, ZB's PMOS
+    2/0.5) in four adjacent groups where the NMOS groups meet the PMOS ones, so that Z's rail stays short."""
     lay = Layout("bias")
     dev = {}
     risers = []          # (group, net, metal-3 riser box)
@@ -1582,7 +1586,7 @@ def bias():
 
     # ---- the resistors: Rc X..VSS (30 legs), RR SR..VSS and Rp S2..VSS (14 legs each), legs 0.35 x 50 um
     yr = 2.0 + RES_HEAD
-    res = [("rc", 30, "X"), ("rr", 14, "SR"), ("rp", 14, "S2")]
+    res = [("rc", 30, "X"), ("rr", 14, "SR"), ("rp", 14, "S2"), ("rk", 81, "KR")]
     xl = 0.0
     rr_ = {}
     for name, n, net in res:
@@ -1594,13 +1598,18 @@ def bias():
     xr = snap(rg["outer"].x1 + 0.8)
     for k, (name, n, net) in enumerate(res):
         e_net, e_vss = rr_[name]["ends"]
+        if n % 2:
+            # an odd count ends at the top: the first (bottom) head is VSS's, the last (top) one the net's, out on a
+            # bar of its own above the others' bottom bars
+            e_vss, e_net = e_net, e_vss
+            h0 = snap(e_net.y1 - 0.45)
+        else:
+            h0 = snap(e_net.y0 + 0.75 * k)
         lay.rect(MET1, Box(e_vss.x0, rg["s"].y0, e_vss.x1, e_vss.y1))      # the VSS end onto the ring
-        h0 = e_net.y0
-        riser_out(e_net, snap(h0 + 0.75 * k), snap(h0 + 0.75 * k + 0.45), snap(xr + k * (RISER_W + RISER_SP)),
-                  net, name)
+        riser_out(e_net, h0, snap(h0 + 0.45), snap(xr + k * (RISER_W + RISER_SP)), net, name)
     e = rg["e"]
-    riser_out(e, snap(e.y0 + 0.3), snap(e.y0 + 0.9), snap(xr + 3 * (RISER_W + RISER_SP)), "VSS", "res")
-    x = snap(xr + 4 * (RISER_W + RISER_SP) + GAP)
+    riser_out(e, snap(e.y0 + 0.3), snap(e.y0 + 0.9), snap(xr + len(res) * (RISER_W + RISER_SP)), "VSS", "res")
+    x = snap(xr + (len(res) + 1) * (RISER_W + RISER_SP) + GAP)
 
     def x0_of(x, kind):
         return snap(x + 0.6 + 0.41 + (0.4 if kind == "p" else 0.0))
@@ -1635,9 +1644,9 @@ def bias():
 
     # ---- the 4/4 NMOS units on NB: the 1:8, MN2R's eight, MNSD and MNBO
     units = {"A": ("NB", "NB", "VSS"), "B": ("PCAS", "NB", "S2"), "C": ("Y", "NB", "SR"),
-             "E": ("SU", "NB", "VSS"), "F": ("IBN", "NB", "VSS")}
+             "E": ("SU", "NB", "VSS"), "F": ("IBN", "NB", "VSS"), "G": ("RDS", "NB", "VSS")}
     g = ratio_group(lay, "n", x0_of(x, "n"), 0.0, 4.0, 4.0, units, "VSS",
-                    order="B|B|B/B|A|B/B|B|B/CCCCCCCC/EF")
+                    order="B|B|B/B|A|B/B|B|B/CCCCCCCC/EFGGGG")
     row_taps(g, "n")
     x = place("n44", g, "VSS")
 
@@ -1649,10 +1658,16 @@ def bias():
         ("nw1", "n", 1.0, 0.5, ["ABCDE"],
          {"A": ("EN", "PD", "ENM"), "B": ("ENM", "QN", "VSS"), "C": ("NB", "ENB", "VSS"), "D": ("NS", "ENB", "VSS"),
           "E": ("Y", "ENB", "VSS")}, "VSS"),
-        ("nh", "n", 0.5, 0.5, ["ABC"],
-         {"A": ("QN", "Q", "VSS"), "B": ("ENB", "EN", "VSS"), "C": ("READY", "YB", "VSS")}, "VSS"),
+        ("nh", "n", 0.5, 0.5, ["ABCDE"],
+         {"A": ("QN", "Q", "VSS"), "B": ("ENB", "EN", "VSS"), "C": ("READY", "YB", "VSS"), "D": ("READY", "ZB", "VSS"),
+          "E": ("RDB", "READY", "RDS")}, "VSS"),
         ("nms", "n", 1.0, 2.0, ["AB"], {"A": ("PB", "SU", "SX"), "B": ("PCAS", "SU", "SX")}, "VSS"),
-        ("nmen", "n", 1.0, 1.0, ["A"], {"A": ("SX", "EN", "NB")}, "VSS"),
+        ("nmen", "n", 1.0, 1.0, ["ABC"],
+         {"A": ("SX", "EN", "NB"), "B": ("PCAS", "EN", "KE"), "C": ("KE", "RDB", "KR")}, "VSS"),
+        ("nz", "n", 1.0, 1.0, ["AB"], {"A": ("Z", "NB", "VSS"), "B": ("Z", "ENB", "VSS")}, "VSS"),
+        ("nzb", "n", 0.42, 4.0, ["A"], {"A": ("ZB", "Z", "VSS")}, "VSS"),
+        ("pz", "p", 2.0, 2.0, ["A"], {"A": ("Z", "PB", "VH")}, "VH"),
+        ("pzb", "p", 2.0, 0.5, ["A"], {"A": ("ZB", "Z", "VH")}, "VH"),
         ("p816", "p", 8.0, 16.0, ["dBADCd"],
          {"A": ("PB", "PB", "VH"), "B": ("A1", "PB", "VH"), "C": ("NS", "PB", "VH"), "D": ("O7", "PB", "VH")}, "VH"),
         ("p48", "p", 4.0, 8.0, ["dEEEFEEEEd", "dGHIJd"],
@@ -1660,9 +1675,10 @@ def bias():
           "H": ("NB", "PCAS", "A1"), "I": ("IREF", "PCAS", "O7"), "J": ("IREF", "PCAS", "O6")}, "VH"),
         ("pr", "p", 5.0, 8.0, ["A"], {"A": ("OR", "PB", "VH")}, "VH"),
         ("prc", "p", 1.0, 1.6, ["A"], {"A": ("Y", "PCAS", "OR")}, "VH"),
-        ("pl", "p", 1.0, 0.5, ["ABCDEFGH"],
+        ("pl", "p", 1.0, 0.5, ["ABCDEFGHIJ"],
          {"A": ("QN", "Q", "VH"), "B": ("EN", "PD", "VH"), "C": ("EN", "QN", "VH"), "D": ("ENB", "EN", "VH"),
-          "E": ("PB", "EN", "VH"), "F": ("PCAS", "EN", "VH"), "G": ("PC", "EN", "VH"), "H": ("READY", "YB", "VH")},
+          "E": ("PB", "EN", "VH"), "F": ("PCAS", "EN", "VH"), "G": ("PC", "EN", "VH"), "H": ("RN", "YB", "VH"),
+          "I": ("READY", "ZB", "RN"), "J": ("RDB", "READY", "VH")},
          "VH"),
         ("ppre", "p", 1.0, 1.0, ["A"], {"A": ("SU", "EN", "VH")}, "VH"),
         ("pry1", "p", 0.42, 4.0, ["A"], {"A": ("YB", "Y", "VH")}, "VH"),
