@@ -1709,7 +1709,17 @@ def bias():
     groups_of = {}
     for gname, net, r in risers:
         groups_of.setdefault(net, set()).add(gname)
-    need = [n for n, gs in groups_of.items() if len(gs) > 1 or n in PORTS]
+    # Z (the dead-loop detector's node, pulled down by ~Ip only) does not go up to the rail band: its risers stop at a
+    # short metal-4 strap just above its groups' pins (its four groups are adjacent), ~4x less capacitance
+    LOW = ("Z",)
+    need = [n for n, gs in groups_of.items() if (len(gs) > 1 or n in PORTS) and n not in LOW]
+    for net in LOW:
+        rs = [r for _, n, r in risers if n == net]
+        y0 = snap(max(r.y1 for r in rs) + 0.5)
+        strap = lay.rect(MET4, Box(min(r.x0 for r in rs), y0, max(r.x1 for r in rs), snap(y0 + 0.8)))
+        for r in rs:
+            lay.rect(MET3, Box(r.x0, r.y0, r.x1, strap.y1))
+            via3(lay, Box(r.x0, strap.y0, r.x1, strap.y1))
     spans = {}
     for _, net, r in risers:
         if net in need:
