@@ -1568,7 +1568,7 @@ def bias():
     the ring up on a riser of its own (the ring's south-east corner). Ports are labelled on their rails.
     The restart: RK (81 legs, KR..VSS) in the resistors' ring, its net end on the top head; MRDD's four 4/4 units in
     the NB group's last row beside MNSD and MNBO; MKE and MKS beside MEN; the NOR's, RDB's and Z's small devices in the
-    0.5/0.5 NMOS and 1/0.5 PMOS groups; Z's cluster (MZN with Z's sleep clamp, ZB's NMOS 0.42/4, MZP 2/2, ZB's PMOS
+    0.5/0.5 NMOS group and in a 1/0.5 PMOS group of their own beside Z's (short RDB, READY and ZB rails); Z's cluster (MZN with Z's sleep clamp, ZB's NMOS 0.42/4, MZP 2/2, ZB's PMOS
     2/0.5) in four adjacent groups where the NMOS groups meet the PMOS ones, so that Z's rail stays short."""
     lay = Layout("bias")
     dev = {}
@@ -1668,6 +1668,8 @@ def bias():
         ("nzb", "n", 0.42, 4.0, ["A"], {"A": ("ZB", "Z", "VSS")}, "VSS"),
         ("pz", "p", 2.0, 2.0, ["A"], {"A": ("Z", "PB", "VH")}, "VH"),
         ("pzb", "p", 2.0, 0.5, ["A"], {"A": ("ZB", "Z", "VH")}, "VH"),
+        ("pnr", "p", 1.0, 0.5, ["ABC"], {"A": ("RN", "YB", "VH"), "B": ("READY", "ZB", "RN"), "C": ("RDB", "READY", "VH")},
+         "VH"),
         ("p816", "p", 8.0, 16.0, ["dBADCd"],
          {"A": ("PB", "PB", "VH"), "B": ("A1", "PB", "VH"), "C": ("NS", "PB", "VH"), "D": ("O7", "PB", "VH")}, "VH"),
         ("p48", "p", 4.0, 8.0, ["dEEEFEEEEd", "dGHIJd"],
@@ -1675,11 +1677,9 @@ def bias():
           "H": ("NB", "PCAS", "A1"), "I": ("IREF", "PCAS", "O7"), "J": ("IREF", "PCAS", "O6")}, "VH"),
         ("pr", "p", 5.0, 8.0, ["A"], {"A": ("OR", "PB", "VH")}, "VH"),
         ("prc", "p", 1.0, 1.6, ["A"], {"A": ("Y", "PCAS", "OR")}, "VH"),
-        ("pl", "p", 1.0, 0.5, ["ABCDEFGHIJ"],
+        ("pl", "p", 1.0, 0.5, ["ABCDEFG"],
          {"A": ("QN", "Q", "VH"), "B": ("EN", "PD", "VH"), "C": ("EN", "QN", "VH"), "D": ("ENB", "EN", "VH"),
-          "E": ("PB", "EN", "VH"), "F": ("PCAS", "EN", "VH"), "G": ("PC", "EN", "VH"), "H": ("RN", "YB", "VH"),
-          "I": ("READY", "ZB", "RN"), "J": ("RDB", "READY", "VH")},
-         "VH"),
+          "E": ("PB", "EN", "VH"), "F": ("PCAS", "EN", "VH"), "G": ("PC", "EN", "VH")}, "VH"),
         ("ppre", "p", 1.0, 1.0, ["A"], {"A": ("SU", "EN", "VH")}, "VH"),
         ("pry1", "p", 0.42, 4.0, ["A"], {"A": ("YB", "Y", "VH")}, "VH"),
     ]
@@ -1727,7 +1727,9 @@ def bias():
             spans[net] = (min(a, r.x0), max(b_, r.x1))
     spans["VH"] = (spans["VH"][0], max(spans["VH"][1], cap.x1))
     spans = {n: (a, max(b_, snap(a + 3.0))) for n, (a, b_) in spans.items()}
-    lo = ["VH", "VSS"]
+    # the loop's VH-referenced lines beside VH and its ground-referenced ones beside VSS, so that neither carries
+    # C x dV/dt from a rail that does not follow it (Y's and PCAS's swings coupled into NB on adjacent tracks)
+    lo = ["VH", "PB", "PCAS", "PC", "VSS", "NB", "NS"]
     ends, track_of = [], {}
     for net in lo:
         ends.append(spans[net][1])
