@@ -1267,6 +1267,11 @@ every corner; "schematic" or "extracted" as said. What was met and tried, cause 
   between its rails at the operating point (a standing kick that mismatch moves), so not adopted. The droop rows missed extracted
   (iref_share_0p1 0.42 to 0.76, iref_share_1 0.002 to 0.025): without CS2 the drawn lines' capacitance to
   ground-referenced nodes takes C x dVH/dt from the loop, as recorded above.
+- **The whole macro with this bias (extracted with the rest of the core, samples left out).** holding at tt: 86.5 /
+  78.0 mA, vh_margin 1.92 / 0.56 V (pd 0 / 1); holding_at_pulse at tt 85.4 / 82.2 mA; holding at ff_cold: 91.8 / 90.7
+  mA, vh_margin 0.96 / 0.33 V, met but 0.33 V against 0.3 (the release's run read 0.53 V or more at every corner):
+  the added current awake (MZN's ~Ip: 0.157 uA at tt, 0.26 uA at ff_cold, schematic) and any kick while READY is
+  low speed VH's droop in the hold. Not run: the other corners, the mismatch rows.
 
 ### The holding comparator's trip and VH's slope (D3, first round: R2M)
 
