@@ -73,10 +73,13 @@ xmr2 r1 EXP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 
 * MPT: holds TM at VH while Q is low; MNT: lets TM run down through RT while Q is high (1 um: ~5 k, << RT)
 xmpt TM Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnt tm1 Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* RT x CT ~1.5 us: CT 2 pF (31 x 31 um of MIM), RT ~0.75 Mohm of res_high_po w = 0.35 um in three 250 um legs
-* (four legs with the weak EXPN pull-up below gave 4.8 us at ss_hot, near the 5 us bound).
+* RT x CT ~1.7 us: CT 2.3 pF (33.25 x 33.25 um of MIM), RT ~0.75 Mohm of res_high_po w = 0.35 um in three 250 um
+* legs (four legs with the weak EXPN pull-up below gave 4.8 us at ss_hot, near the 5 us bound). CT at 31 x 31 um
+* (2.3 to 4.1 us) left the comparator too little time after a pulse at 200 mA: with V_REF thrown up by VH's rise in
+* the pulse, a mismatch sample whose static threshold sits near 190 mA decided "hold" 0.03 us after the on-time ran
+* out (holding, tt, pd 0, sample 5: a release at 203 mA); 15 % more on-time holds it (2.6 to 4.7 us, latch_ontime).
 * On-time ~ RT CT ln(TM0 / Vtn) plus EXPN's rise: TM0 = VH at the set, 2.8..5.5 V; Vtn 0.7..1.0 V
-xct TM VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xct TM VSS sky130_fd_pr__cap_mim_m3_1 w=33.25 l=33.25
 xrt1 TM rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrt3 rt2 tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=250

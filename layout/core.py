@@ -1225,7 +1225,7 @@ def sr_latch():
     wleg, lgap = 0.35, 0.5
     res = {"RT": (16, 46.875, "TM", "tm1"), "RA": (16, 40.625, "AD", "ad1"), "RBA": (32, 50.0, "b", "t"),
            "RBB": (128, 50.0, "t", "VSS")}
-    caps = {"RT": (31.0, "TM"), "RA": (22.0, "AD")}
+    caps = {"RT": (33.25, "TM"), "RA": (22.0, "AD")}
 
     def legs_w(n):
         return snap(n * wleg + (n - 1) * lgap)

@@ -16,7 +16,7 @@ the records by model/records.py (make sweep, make train, make hbm, make curves).
 
 One instance per 5 V domain, between the domain's VDD and VSS pads, beside the pads' own diodes. Each domain needs
 at least 1 nF of decoupling on VDD. The domain's supply must be current-limited below 30 mA. The holding current is
-40 mA or more at every corner; under mismatch this is not met at ss_hot and ff_cold (signoff/pending). A supply that
+40 mA or more at every corner; under mismatch this is met at tt and ss_hot and not met at ff_cold (signoff/pending). A supply that
 can source more than the holding current keeps the clamp on after a discharge until the supply itself falls below it
 (see "Application limits"). PD is a VDD-level input of the domain's power manager.
 

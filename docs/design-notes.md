@@ -1407,3 +1407,24 @@ from before its bootstrap capacitors).
   limiter from VH = 2.5 to 6.5 V at ff_cold, and up to 0.61 mA from VH just after the release in bias_droop, as the
   PB copies multiply it (the earlier redesign's failure). The kit's 5 V NMOS has no model past L = 20 um. Not drawn,
   not adopted: the kick needs a current that does not grow with VH.
+
+## The minimum on-time against the comparator's recovery after a pulse (holding, tt mismatch)
+
+- **A mismatch sample released at the on-time's end.** The fixed-seed mismatch run of holding at tt, pd 0 (the
+  comparator with the long NAND and output inverter, the six core blocks extracted) read 69.5 to 98.8 mA in eleven
+  samples and 203.4 mA in sample 5. Traced on a run of that sample's deck: the pulse's rise of VH throws V_REF to
+  336 mV; it decays under V_SNS (15.8 mV at 200 mA) only 1.2 us after the pulse, with V_REF's static value at
+  14.9 mV (a static threshold near 190 mA) and the overdrive then growing only as VH's droop pulls V_REF down
+  (~3 mV/us). O2B rose at 18.10 us; the on-time (3.1 us at tt) ran out 0.03 us later, before RST had fallen, and the
+  latch reset. With the NAND's fast devices of the release before, RST fell in time: the sample sat on the same race.
+- **Fix: CT 33.25 x 33.25 um in place of 31 x 31 (15 % more on-time).** latch_ontime (extracted) 2.65 to 4.67 us
+  against 2.33 to 4.13 (limits 1.5 and 5). Scratch runs of the sample's deck with CT scaled in the extracted
+  netlist: 68.8 mA at 1.15 x, 68.3 mA at 1.3 x (VH's margin 2.17 V). The ff_cold samples 5 and 12 at pd 0 still
+  release at the on-time's end at 1.15 x (205.6 and 204.9 mA); at 1.3 x sample 12 held (91.8 mA) and sample 5 did
+  not (205.9 mA), and 1.3 x would put ss_hot's on-time at ~5.4 us, over the bound. The race itself is D3's: the
+  static threshold near or above 190 mA in a sample is released by VH's droop alone.
+- **slow_droop at ss_hot, pd 1, with the longer on-time.** The whole run (signoff, CT 33.25 um) met every row it met
+  before but slow_droop_recovered at ss_hot, pd 1: 0.261 after 2 sets (met with CT 31 um). It is the retrigger of pd
+  0's open row (the rail recovering on the bench's 200 mA supply sets the latch again with VH at ~2 V, and each set
+  lasts an on-time before the fail-safe releases it again): the row reads the rail in the last microsecond of a run
+  that ends 10 us after the first release, so where that microsecond falls in the chain moves with the on-time.

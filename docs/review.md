@@ -59,10 +59,10 @@ no bench of the project ran. Each finding names the run that shows it repaired.
 | D3 | The holding threshold follows VH's slope: MPB's gate-to-well capacitance injects C x dVH/dt into V_REF alone (R2 ~100 kohm), and the bias's PMOS gate lines carry it out of the loop. | comparator_slope (block bench: the trip with VH flat and falling at 0.1 and 0.3 V/us, every corner); holding and its mismatch rows | this release's comparator: the sloped copies never trip (no figure, every corner); three attempts recorded (R2M: 3.4 % with the bias schematic but 203 mA at ff_cold pd 1; the pair's wells on its tail: 6.7 to 13.8 %, 204 mA at tt pd 0 all extracted; R2 re-centred alone: holding 26 to 40 mA): not adopted | open |
 | D4 | READY cannot fall when the bias is dead (Y floats between two copies that both carry nothing). | bias_droop: READY while the loop is stopped | this release's bias: ready_stopped 1 (tt, ss_cold); the redesign's three detectors met it at every corner but ss_cold (0.62), not adopted with the bias | open |
 | D5 | The README's main command failed on a fresh clone (no GDS). | `make cycle` on a fresh clone with an empty HOME; .ci/run runs it first | `make cycle` and `make bench` build the GDS, the extraction and the model they simulate; the clean-clone CI run of 5002124 ran `make cycle` first (exit 0) | closed |
-| D6 | Limit ramped from the pulse's end: ff_cold pd 0 never reset (the comparator's decision crowbar stepped VH, killing the bias). | holding_at_pulse, every corner, pd 0 and 1 | 58.7 to 141.0 mA, extracted; bias restart open (D2, D4) | closed |
+| D6 | Limit ramped from the pulse's end: ff_cold pd 0 never reset (the comparator's decision crowbar stepped VH, killing the bias). | holding_at_pulse, every corner, pd 0 and 1; tt mismatch | 56.8 to 89.5 mA, extracted; CT +15 % for the recovery after a pulse; bias restart open (D2, D4) | closed |
 
 ## Review of the datasheet
 
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
-| W1 | The datasheet promised 40 mA under mismatch and a release after a fast power-up. | mismatch rows at ss_hot, ff_cold (pending); 20 mA onto 100 pF | supply below 30 mA; 1 nF decoupling required | closed |
+| W1 | The datasheet promised 40 mA under mismatch and a release after a fast power-up. | mismatch rows at ss_hot (met), ff_cold (pending); 20 mA onto 100 pF | supply below 30 mA; 1 nF decoupling required | closed |
