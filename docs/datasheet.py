@@ -16,7 +16,8 @@ Reads the runs' spec/values.csv (every value of every row, where it was read and
     python3 docs/datasheet.py build/signoff/reengageclamp build/signoff/core docs/datasheet.md
 
 A run without its values, a values file with another header, an unreadable line, a row of a configuration that no
-value stands for or a target without its markers is an error (exit 1): nothing is written then.
+value stands for (unless signoff/pending lists it: then it is written as having no figure) or a target without its
+markers is an error (exit 1): nothing is written then.
 """
 
 import argparse
@@ -82,7 +83,18 @@ def fmt(x):
     return "-" if x is None else f"{x:.4g}"
 
 
-def electrical(rows_by_config, values_by_config):
+def pending_keys(path):
+    """The keys of signoff/pending (each line's first word; '#' lines are comments)."""
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def electrical(rows_by_config, values_by_config, pending=frozenset()):
+    """The table's lines. A row with no value in the run is written as 'no figure' when signoff/pending lists it
+    (CONFIG:spec:NAME), and is an error otherwise."""
     lines = ["| row | limit | least (where) | typical (tt) | greatest (where) | mismatch samples | unit | bench | "
              "view |", "|---|---|---|---|---|---|---|---|---|"]
     for cfg, rows in rows_by_config.items():
@@ -90,7 +102,13 @@ def electrical(rows_by_config, values_by_config):
         for row in rows:
             name = row["name"]
             if name not in values:
-                raise ValueError(f"row {name} of {cfg}: no value in the run")
+                if f"{cfg}:spec:{name}" not in pending:
+                    raise ValueError(f"row {name} of {cfg}: no value in the run")
+                words = row.get("about", "").replace("|", "/")
+                bench = row["figure"].split(".")[0]
+                lines.append(f"| {name}: {words} | {results.limit_text(row)} | no figure in the run: missed "
+                             f"(signoff/pending) | - | - | - | {row.get('unit', '')} | {bench} | - |")
+                continue
             (lo, wlo), typ, (hi, whi), spread, unit, kinds = summary(values[name])
             bench = row["figure"].split(".")[0]
             view = "model" if bench == "model" else results.view_text(kinds)
@@ -200,7 +218,7 @@ def main(argv=None):
     try:
         rows = {cfg: results.load_rows(path) for cfg, path in CONFIGS.items()}
         values = {"reengageclamp": load_values(args.macro_run), "core": load_values(args.core_run)}
-        elec = electrical(rows, values)
+        elec = electrical(rows, values, pending_keys(ROOT / "signoff" / "pending"))
         model = model_table(model_log(args.macro_run), values["reengageclamp"])
         text = put_between(Path(args.target).read_text(), "electrical", elec)
         text = put_between(text, "model", model)

@@ -89,3 +89,21 @@ def test_bench_figures_and_endurance(tmp_path):
     assert "2.4 us (ff_hot_pd_0) to 30.9 us (ss_cold_pd_1)" in line
     with pytest.raises(ValueError):
         datasheet.bench_figures(tmp_path, "long_hold", "missing_figure")
+
+
+def test_row_without_value_needs_a_pending_row(tmp_path):
+    rows = {"core": [{"name": "a", "figure": "b.x", "min": 1.0, "unit": "V", "about": "A"},
+                     {"name": "c", "figure": "b.y", "max": 2.0, "unit": "us", "about": "C"}]}
+    vals = {"core": {"c": [("tt", 1.5, "us", "layout"), ("ss_cold", 0.5, "us", "layout")]}}
+    with pytest.raises(ValueError):
+        datasheet.electrical(rows, vals)
+    with pytest.raises(ValueError):
+        datasheet.electrical(rows, vals, {"core:spec:c"})
+    lines = datasheet.electrical(rows, vals, {"core:spec:a"})
+    assert any(ln.startswith("| a: A |") and "no figure in the run" in ln for ln in lines)
+    assert any(ln.startswith("| c: C |") and "0.5 (ss_cold)" in ln and "1.5 (tt)" in ln for ln in lines)
+    p = tmp_path / "pending"
+    p.write_text("# comment\ncore:spec:a   open: why\n\nx:faults:y  open\n")
+    assert datasheet.pending_keys(p) == {"core:spec:a", "x:faults:y"}
+    with pytest.raises(OSError):
+        datasheet.pending_keys(tmp_path / "none")
