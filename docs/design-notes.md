@@ -1428,3 +1428,57 @@ from before its bootstrap capacitors).
   0's open row (the rail recovering on the bench's 200 mA supply sets the latch again with VH at ~2 V, and each set
   lasts an on-time before the fail-safe releases it again): the row reads the rail in the last microsecond of a run
   that ends 10 us after the first release, so where that microsecond falls in the chain moves with the on-time.
+
+## The bias's bounded restart (D2, D4): made, measured, not adopted (branch wip-bias2)
+
+READY = NOR(YB, ZB) with Z (MZP, a PB copy 2/2, against MZN, an NB copy 1/1), and a kick out of PCAS through MKE
+(EN) and MKS (RDB = !READY) into RK; no CS2 and no bootstrap capacitors. Block benches bias_droop and bias_ready,
+every corner; "schematic" or "extracted" as said. What was met and tried, cause and fix:
+
+- **The kick grew with VH.** Two nfet 0.42/20 in series on RDB (square law in VH) passed 1.7 to 16 uA from VH = 2.5
+  to 6.5 V (ff_cold), and 0.61 mA from VH after the release in bias_droop. The kit's 5 V native NMOS
+  (nfet_05v0_nvt) is no depletion device: gate on source, W/L 1/25, it passes 0.16 nA at tt and 2.5 pA at ss_cold
+  (Vth ~0.25 V at tt; its bins are W = 0.42 to 10 um, L = 0.9 to 25 um). Fix: the kick is a resistor's current, RK
+  4050 um of res_high_po (81 legs of 50 um) from KR to VSS: with PB held at VH (PCAS one diode under VH, the worst
+  case) 0.26 to 1.04 uA at ss_cold, 0.30 to 1.13 at tt and 0.35 to 1.32 uA at ff_cold for VH = 2.5 to 6.5 V (a DC
+  sweep of the block, loop held); it ends when READY rises. 5000 um kept it under 1.07 uA but restarted in 5.07 us at
+  ss_cold (schematic).
+- **The kick ended with NB still low (ff_cold).** The kick drives the PB side, so Z (a PB copy against an NB copy) reads
+  "alive" once PB has slewed, while NB, ~1 pF of gates charged only through MP1, still lags: at ff_cold READY rose
+  0.85 us after the release with IREF at 37 % of its value and the loop crawled back for ~4 us (restart_us 5.72,
+  schematic). Fix: RDB's pull-down runs through MRDD, an NB copy (16/4, four 4/4 units in the NB group): the kick
+  outlasts READY by ~0.2 us while NB is low and ends at once when NB runs. An NB copy of ~Ip (4/4, ~1 us) overshot and
+  restarted slower at tt, ss_cold, ff_hot (4.25, 4.75, 3.5 us against 2.35, 4.25, 1.35); 16/4 gave 2.0 to 3.8 us at
+  every corner (schematic). MRDD carries no static current (RDB at VSS).
+- **Z's rail held READY up in the stop (extracted).** Z drawn on the rail band (four metal-3 risers ~70 um tall and a
+  metal-4 rail) was 51 fF; MZN (~Ip) pulled it down too slowly: ready_stopped 0.82 at tt and 1.0 at ss_cold and
+  ss_hot (READY at 4.1 V 0.3 us into the stop at tt). Fix: Z's four groups side by side and their risers joined by a
+  short metal-4 strap just above their pins: ready_stopped met at every corner (extracted).
+- **The loop's lines took charge from rails that swing (extracted).** NB lay beside Y (37 fF) and PCAS (28 fF), PB
+  beside PC and NS: restart_us 7.7 to 9.4 us (tt, ss_cold, ss_hot) and iref_share_0p1 -0.01 to 0.48. Fix: fixed
+  tracks VH, PB, PCAS, PC (the VH-referenced lines) then VSS, NB, NS; the NOR's and RDB's PMOS in a group beside
+  Z's (RDB 97 -> 62 fF, READY 114 -> 63 fF): restart_us 6.0 to 8.5 us and iref_share_0p1 0.42 to 0.76 (every corner).
+- **Open: the restart extracted.** restart_us 6.0 (ss_hot) to 8.5 us (ss_cold) against 5: when the kick ends, the
+  loop is off its operating point (below it without MRDD, above it with: IREF 2.2x at tt) and the drawn PB and NB lines
+  (~1.2 pF each) settle over ~1 us time constants. MRDD's width changes the figure erratically (4 x 8/4: 3.65 us at tt
+  but 10.2 at ss_hot; 4 x 10/4: 4.1 at ff_cold, 6.5 at ff_hot), so the end of a fixed-current kick is not the knob;
+  a kick that shrinks as the loop nears its operating point is the next step. Tried on the extracted netlist: a
+  second kick path in parallel with MKS, gated by KG, a PB copy against an NB copy (proportional to NB's lag): with
+  the PB copy at half the NB copy's strength (1/4 against 1/1) the loop and KG oscillated at tt (IREF 0.45 to 1.06 of
+  its value, period ~4 us); at equal strengths (1/2 against 1/1) 2.85 to 5.15 us at every corner, but KG then rests
+  between its rails at the operating point (a standing kick that mismatch moves), so not adopted. The droop rows missed extracted
+  (iref_share_0p1 0.42 to 0.76, iref_share_1 0.002 to 0.025): without CS2 the drawn lines' capacitance to
+  ground-referenced nodes takes C x dVH/dt from the loop, as recorded above.
+- **The whole macro with this bias (extracted with the rest of the core, samples left out).** holding at tt: 86.5 /
+  78.0 mA, vh_margin 1.92 / 0.56 V (pd 0 / 1); holding_at_pulse at tt 85.4 / 82.2 mA; holding at ff_cold: 91.8 / 90.7
+  mA, vh_margin 0.96 / 0.33 V, met but 0.33 V against 0.3 (the release's run read 0.53 V or more at every corner):
+  the added current awake (MZN's ~Ip: 0.157 uA at tt, 0.26 uA at ff_cold, schematic) and any kick while READY is
+  low speed VH's droop in the hold. Not run: the other corners, the mismatch rows.
+- **The whole run with this bias (signoff, everything of the core extracted; not adopted).** Every row that this
+  release meets held but holding_current_mismatch_ss_hot: mean - 3 sigma 30.4 mA at pd 1 (samples 43.1 to 74.1 mA;
+  this release 40.9 mA). The ff_cold samples no longer release at the on-time's end (pd 0 54.2 to 114.7, pd 1 54.0 to
+  114.0 mA), but their spread widened and the 3 sigma bound fell to 30.7 mA (still missed). holding at every corner
+  63.6 to 91.6 mA with vh_margin 0.35 (ff_cold, pd 1) to 2.22 V; the tt mismatch run 51.3 to 101.7 mA. slow_droop at
+  ss_hot 0.244 (pd 0). Core: bias_ready_when_stopped met at every corner; bias_restart 6.0 to 8.5 us and both droop
+  rows missed. The cause of the wider spread was not traced (no apportioning run with this bias). This release
+  keeps the bias before it.
