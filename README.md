@@ -45,22 +45,21 @@ of reach after three recorded attempts each (docs/attempts/).
 
 ## Results
 
-Figures of the macro from the clean-clone CI run of commit 5002124 (`.ci/run`, `make test`: `signoff run
-signoff/reengageclamp.toml`; it ended SIGNOFF FAIL on two items since mended in the configuration and the model bench,
-holding_vh_margin_mismatch now pending and the model's fault's run; the final commit's CI run was started and is not
-recorded here); the drawn core's from `signoff run signoff/core.toml` on the final tree. The two tables are written by `make results` (docs/results.py) from those
-runs' report.json and spec/values.csv, one line a row with the sign-off's own reading: the worst value and where it
-was read, and the range over corners, pd and samples. View: every system bench simulates the six drawn blocks of the
-core (Schmitt, latch, driver, held diode, comparator, bias) from their extracted netlists with capacitance; the RC
-detector, the reservoir and the clamp array are schematic, and the wire loads between the blocks are estimates in
-core.spice until the core is assembled as one drawn cell (signoff/pending, core_layout). The view column gives the
-sign-off's own word for the netlists of each row's runs: "extracted" where every block of the run is drawn (the
-core's block rows), "schematic" where any block is simulated from its schematic (in the macro's system benches
-that is the detector, the reservoir and the array; the six core blocks are extracted there), and "configured",
-its word for the benches that include their blocks themselves (comparator_lag, comparator_dc, startup), where
-this release did not check which view each block had. Corners: tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5
-V, 125 C), ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the kit's resistors and capacitors high at ss and low at
-ff; pd 0 and 1 where a row has both. A row "missed, pending" stands in signoff/pending with its reason.
+Figures of the macro from `make signoff` (`signoff run signoff/reengageclamp.toml`) on commit 8545175, which ended
+SIGNOFF OPEN (every failing item on signoff/pending); the drawn core's from `make core` on the same tree. The two
+tables are written by `make results` (docs/results.py) from those runs' report.json and spec/values.csv, one line a
+row with the sign-off's own reading: the worst value and where it was read, and the range over corners, pd and
+samples. View: every system bench simulates the six drawn blocks of the core (Schmitt, latch, driver, held diode,
+comparator, bias) from their extracted netlists with capacitance; the RC detector, the reservoir and the clamp array
+are schematic, and the wire loads between the blocks are estimates in core.spice until the core is assembled as one
+drawn cell (signoff/pending, core_layout). The view column gives the sign-off's own word for the netlists of each
+row's runs: "extracted" where every block of the run is drawn (the core's block rows), "schematic" where any block is
+simulated from its schematic (in the macro's system benches that is the detector, the reservoir and the array; the
+six core blocks are extracted there), and "configured", its word for the benches that include their blocks themselves
+(comparator_lag, comparator_dc, startup), where this release did not check which view each block had. Corners: tt
+(5.0 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C), ff_cold (5.5 V, -40 C), ff_hot (5.5 V, 125 C), the
+kit's resistors and capacitors high at ss and low at ff; pd 0 and 1 where a row has both. A row "missed, pending"
+stands in signoff/pending with its reason.
 
 ### The macro (signoff/reengageclamp.toml)
 
@@ -109,8 +108,8 @@ ff; pd 0 and 1 where a row has both. A row "missed, pending" stands in signoff/p
 
 Printed beside the rows (the same run): path_ns, DET at V_T+ to 1.05 A in the array (budget 2.5 ns), 2.40 to 4.37 ns
 on discharge, missed and printed; the lowest VH from the trip to the discharge's end 2.02 to 2.48 V; long_hold's
-endurance at a constant 100 mA 2.44 to 30.0 us (the longest where the fail-safe releases); slow_droop's release
-2.4 to 4.7 ns after Q's first fall at every corner and pd; the model's peak error 0.005 to 1.38 %; wake-up 4.38 to
+endurance at a constant 100 mA 2.75 to 44.7 us (the longest where the fail-safe releases); slow_droop's release
+2.3 to 4.7 ns after Q's first fall at every corner and pd; the model's peak error 0.005 to 1.38 %; wake-up 4.38 to
 11.2 us. The planted fault array_digit_dropped fails discharge_peak, as it must (the run's faults check).
 
 ### The drawn core (signoff/core.toml)
