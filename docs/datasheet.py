@@ -101,18 +101,16 @@ def electrical(rows_by_config, values_by_config, pending=frozenset()):
         values = values_by_config[cfg]
         for row in rows:
             name = row["name"]
+            bench = row["figure"].split(".")[0]
+            words = row.get("about", "").replace("|", "/")
             if name not in values:
                 if f"{cfg}:spec:{name}" not in pending:
                     raise ValueError(f"row {name} of {cfg}: no value in the run")
-                words = row.get("about", "").replace("|", "/")
-                bench = row["figure"].split(".")[0]
                 lines.append(f"| {name}: {words} | {results.limit_text(row)} | no figure in the run: missed "
                              f"(signoff/pending) | - | - | - | {row.get('unit', '')} | {bench} | - |")
                 continue
             (lo, wlo), typ, (hi, whi), spread, unit, kinds = summary(values[name])
-            bench = row["figure"].split(".")[0]
             view = "model" if bench == "model" else results.view_text(kinds)
-            words = row.get("about", "").replace("|", "/")
             sp = f"{spread[0]:.4g} to {spread[1]:.4g}" if spread else "-"
             lines.append(f"| {name}: {words} | {results.limit_text(row)} | {lo:.4g} ({wlo}) | {fmt(typ)} | "
                          f"{hi:.4g} ({whi}) | {sp} | {unit} | {bench} | {view} |")
