@@ -22,8 +22,7 @@
 * r = 1.35 to 1.43 (plain runs, tt, ss_cold, ff_hot): ~61 %. Y is clamped low asleep. READY = NOR(YB, ZB): Z, a PB
 * copy against an NB copy, falls within ~0.2 us when the PMOS side stops and stays low while the loop is dead.
 * Restart: while EN is high and READY low a kick of its own limited current (RK, ~1 uA at most at VH = 6.5 V) pulls
-* PCAS down, less the loop's own current as it comes up (MPK, MPKC), and ends as RDB ramps down after READY rises;
-* so a loop stopped or dead with EN high restarts by itself.
+* PCAS down, and ends ~0.2 us after READY rises; so a loop stopped or dead with EN high restarts by itself.
 *
 * Ports: PD (VDD-level CMOS, high = sleep), Q (the latch's output, VH-level), VH (supply, 2.8..6.5 V), VSS,
 *        IBN (a sink of ~Ip for the comparator's own PMOS diode: the loop's gate lines stay inside), IREF (current out of the block into R2
@@ -153,15 +152,14 @@ xry2_nz READY ZB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.0725
 
 * ---- restart: a bounded kick out of PCAS (the reference side's diode stack, as MN2 draws it) while EN is high and
 * READY low. Kicking at PCAS (not NB) keeps the NB copies from winning Z. RDB = !READY.
-* RDB's pull-down runs through MRDD, an NB copy (W/L 2: ~2 Ip): the kick outlasts READY's rise while RDB ramps down
-* (~2 us), and the kick's share that the loop has not yet taken over (MPK, MPKC below) flows on till then. The kick
+* RDB's pull-down runs through MRDD, an NB copy (W/L 4: ~4 Ip): the kick outlasts READY's rise by ~0.2 us. The kick
 * drives the PB side, so Y and Z (PB copies against NB copies) read "ready" while NB still lags (ff_cold: READY rose
-* with IREF at 37 % of its value, and the loop crawled back from there for ~4 us: restart 5.7 us, schematic); the
-* tail lets NB catch up. MRDD 16/4 with no MPK/MPKC: 6.0 to 8.5 us extracted (IREF 2.2x at tt at the kick's end).
-* Static current: none (RDB at VSS, MRDD at Vds = 0).
+* with IREF at 37 % of its value, and the loop crawled back from there for ~4 us: restart 5.7 us, schematic); a
+* short tail lets NB catch up (2.9 us). Longer tails (an NB copy of ~Ip, ~1 us) overshot and restarted slower at
+* tt, ss_cold and ff_hot. Static current: none (RDB at VSS, MRDD at Vds = 0).
 xrdb_p RDB READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdb_n RDB READY RDS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrdb_d RDS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
+xrdb_d RDS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
 * MKE: EN's switch (no kick asleep); MKS: RDB's switch; RK: the kick's limit, 4050 um of res_high_po (81 legs of 50
 * um, ~3.5 Mohm at tt). The kick is RK's current, V(KR)/RK, not a switch's: PCAS sits two PMOS diodes under VH while
 * the kick flows (one with PB held at VH), so the kick stays under ~1.3 uA at VH = 6.5 V (ff_cold, PB held at VH: the
@@ -170,18 +168,4 @@ xrdb_d RDS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.16 as=1.74 
 xmke PCAS EN KE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xmks KE RDB KR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xrk KR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4050
-* The kick shrinks as the loop takes over: MPK (a PB copy, W/L 0.5: ~Ip) and MPKC (a PC copy, W/L 2.5: ~0.7 Ic) feed
-* KR through MKP while RDB is high, so RK's current is shared and the kick out of PCAS is RK's current less ~IREF's
-* worth of the loop's own current (~1 Ip + 0.7 Ic). While PB is far above its operating point (the loop stopped or
-* dead) both are off and the kick is RK's whole current (the bound above is unchanged: at most ~1.3 uA, and less when
-* the loop runs); as the PB and PC lines come up the kick fades instead of pushing the PB copies on to 2.2x. The
-* PC share (Ic falls ~-0.6 %/K) lowers the point where the kick vanishes at cold, where IREF overshot most; MPKC at
-* 16/8 or 24/8 put ss_cold at 7.2 or 6.8 us against 4.6 (the release's drawn netlist with these devices added, MRDD
-* 8/4; drawn: 5.85 us). MKP (4/0.5) is wide, so that it
-* stays on through RDB's ramp and the subtraction ends with the kick (a 1/1 dropped out first and the unsubtracted
-* tail overshot). Static current: none (RDB low: MKP off, KP at VH, MPK and MPKC at Vds = 0); asleep PB and PC sit
-* at VH.
-xmpk KP PB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpkc KP PC VH VH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmkp KP RDB KR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bias

@@ -1566,9 +1566,8 @@ def bias():
     (5/8); MPCR (1/1.6); the enable and sleep PMOS (1/0.5); MPPRE; RY1's PMOS; and Csu (16 x 16 um MIM, VH on its
     metal-4 top plate, SU on its metal-3 bottom plate) at the east end. Groups with no column on their ring's net take
     the ring up on a riser of its own (the ring's south-east corner). Ports are labelled on their rails.
-    The restart: RK (81 legs, KR..VSS) in the resistors' ring, its net end on the top head; MRDD's two 4/4 units in
-    the NB group's last row beside MNSD and MNBO; MKE and MKS beside MEN; MPKC (five 4/8 fingers in one diffusion) and MPK (2/4) in adjacent groups of their own after
-    RY1's PMOS, before Csu, KP on the top track; MKP (4/0.5) in a group of its own after MEN's; the NOR's, RDB's and Z's small devices in the
+    The restart: RK (81 legs, KR..VSS) in the resistors' ring, its net end on the top head; MRDD's four 4/4 units in
+    the NB group's last row beside MNSD and MNBO; MKE and MKS beside MEN; the NOR's, RDB's and Z's small devices in the
     0.5/0.5 NMOS group and in a 1/0.5 PMOS group of their own beside Z's (short RDB, READY and ZB rails); Z's cluster (MZN with Z's sleep clamp, ZB's NMOS 0.42/4, MZP 2/2, ZB's PMOS
     2/0.5) in four adjacent groups where the NMOS groups meet the PMOS ones, so that Z's rail stays short."""
     lay = Layout("bias")
@@ -1647,7 +1646,7 @@ def bias():
     units = {"A": ("NB", "NB", "VSS"), "B": ("PCAS", "NB", "S2"), "C": ("Y", "NB", "SR"),
              "E": ("SU", "NB", "VSS"), "F": ("IBN", "NB", "VSS"), "G": ("RDS", "NB", "VSS")}
     g = ratio_group(lay, "n", x0_of(x, "n"), 0.0, 4.0, 4.0, units, "VSS",
-                    order="B|B|B/B|A|B/B|B|B/CCCCCCCC/EFGG")
+                    order="B|B|B/B|A|B/B|B|B/CCCCCCCC/EFGGGG")
     row_taps(g, "n")
     x = place("n44", g, "VSS")
 
@@ -1665,7 +1664,6 @@ def bias():
         ("nms", "n", 1.0, 2.0, ["AB"], {"A": ("PB", "SU", "SX"), "B": ("PCAS", "SU", "SX")}, "VSS"),
         ("nmen", "n", 1.0, 1.0, ["ABC"],
          {"A": ("SX", "EN", "NB"), "B": ("PCAS", "EN", "KE"), "C": ("KE", "RDB", "KR")}, "VSS"),
-        ("nkp", "n", 4.0, 0.5, ["A"], {"A": ("KP", "RDB", "KR")}, "VSS"),
         ("nz", "n", 1.0, 1.0, ["AB"], {"A": ("Z", "NB", "VSS"), "B": ("Z", "ENB", "VSS")}, "VSS"),
         ("nzb", "n", 0.42, 4.0, ["A"], {"A": ("ZB", "Z", "VSS")}, "VSS"),
         ("pz", "p", 2.0, 2.0, ["A"], {"A": ("Z", "PB", "VH")}, "VH"),
@@ -1684,8 +1682,6 @@ def bias():
           "E": ("PB", "EN", "VH"), "F": ("PCAS", "EN", "VH"), "G": ("PC", "EN", "VH")}, "VH"),
         ("ppre", "p", 1.0, 1.0, ["A"], {"A": ("SU", "EN", "VH")}, "VH"),
         ("pry1", "p", 0.42, 4.0, ["A"], {"A": ("YB", "Y", "VH")}, "VH"),
-        ("pkc", "p", 4.0, 8.0, ["AAAAA"], {"A": ("KP", "PC", "VH")}, "VH"),
-        ("pk", "p", 2.0, 4.0, ["A"], {"A": ("KP", "PB", "VH")}, "VH"),
     ]
     prev = "n"
     for name, kind, wf, l, rows, devs, rnet in groups:
@@ -1738,10 +1734,7 @@ def bias():
     for net in lo:
         ends.append(spans[net][1])
         track_of[net] = len(ends) - 1
-    # KP (the restart's subtraction, at VH when idle) on a track of its own above the others: packed among them it took
-    # the track beside MP7's cascode source O7, whose coupling moved, and the droop rows with it
-    top_only = ("KP",)
-    for net in sorted((n for n in spans if n not in lo and n not in top_only), key=lambda n: spans[n]):
+    for net in sorted((n for n in spans if n not in lo), key=lambda n: spans[n]):
         a, b_ = spans[net]
         for k, e_ in enumerate(ends):
             if k >= len(lo) and e_ + 1.0 < a:
@@ -1751,9 +1744,6 @@ def bias():
         else:
             ends.append(b_)
             track_of[net] = len(ends) - 1
-    for net in top_only:
-        ends.append(spans[net][1])
-        track_of[net] = len(ends) - 1
     TH, TP = 0.8, 1.3
     top = max([g["outer"].y1 for g in dev.values() if "outer" in g] + [c["bot"].y1] + [r.y1 for _, _, r in risers])
     ch_y0 = snap(top + 2.0)
