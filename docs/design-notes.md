@@ -1498,14 +1498,14 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
 - **The kick less the loop's own current (commit 3c3bf88, reverted in 17e9592).** MPK (a PB copy, 2/4: ~Ip) and
   MPKC (a PC copy, 20/8 in five fingers: ~0.7 Ic) feed KR through MKP (4/0.5, gate RDB), so the kick out of PCAS is
   RK's current less the loop's, and vanishes near the operating point; no standing current (KP at VH once RDB is
-  low), the bound unchanged (both off while PB is at VH). Overshoot fell from 2.2x to 1.1 to 1.5x. Drawn, with MRDD
+  low), the bound unchanged (both off while PB is at VH). Overshoot fell from 2.2x to 1.0 to 1.8x. Drawn, with MRDD
   at 8/4: restart 7.43, 5.85, 5.27, 6.93 and 5.98 us, bias_ready 0.10 to 0.21 us, ready_stopped met, but
   iref_share_0p1 0.641, 0.364, 0.671, 0.630 and 0.755 against 0.656, 0.421, 0.683, 0.647 and 0.763 (MPK and MPKC
   add 5.9 and 8.1 fF from PB and PC to VSS). Not adopted. Cause: where the kick vanishes is RK's current over the
   copies' gain, and RK's current goes as (VH - 2 Vsg)/RK: ~+-25 % over the corners, so the ss corners (4.5 V) land
   below the operating point and crawl on the slow mode while the ff ones (5.5 V) overshoot 1.5 to 1.8x; and the
   kick's end (RDB's ramp through MRDD) sits on a knife edge: one 4/4 unit more or less in MRDD, or one MPKC finger,
-  moved ss_cold between 4.6 and 10 us (patched). A PB copy alone (no MPKC) left ss_hot at 7 to 9 us (patched).
+  moved ss_cold between 4.6 and 10.2 us (patched). A PB copy alone (no MPKC) left ss_hot at 7 to 10 us (patched).
 - **MKP dropped out before MKS.** At 1/1, MKP (source at KR, ~2.5 V, so its threshold is raised by the body effect)
   turned off early in RDB's ramp while MKS still carried the kick: an unsubtracted tail, IREF 1.3 to 1.5x. Fix: MKP
   4/0.5, which stays on until the kick ends.
@@ -1518,14 +1518,15 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
   10 mV is ~30 % of the current), coupled down from PCAS's 1.4 V fall at the release (~33 fF from MN2's drain and
   the rail against NB's ~1 pF), since the switch opens only when Z falls 0.1 to 0.3 us into the stop, after MN1 has
   shed PCAS's upward push. Gated by Z alone, the wake locked at ss_cold: the start-up pumped the floating NB, MZN
-  beat MZP and Z stayed low. With the subtraction above: 3.8, 5.3, 8.4, 4.9 and 2.7 us (ss_hot crawls).
+  beat MZP and Z stayed low (ss_cold's models at 5 V). With a PB-copy subtraction (MPK 6/4, MKP 2/1): 3.8, 5.3,
+  8.4, 4.9 and 2.7 us (ss_hot crawls).
 - **A latch ending the tail when NB has caught up (patched, not drawn).** KG, a PB copy against an NB copy armed by
   RDB, pulling RDB down through a strong switch: at equal strengths KG rested between its rails with the kick on
   (RDB at 4 V, IREF settled at 1.12x: a standing kick); with the PB copy at 0.6 to 0.8x it ended the tail at once,
-  since after a stop NB leads PB (NB decays slowly and PB starts from VH): 10 to 12 us.
+  since after a stop NB leads PB (NB decays slowly and PB starts from VH): 9 to 13 us (every corner's models at 5 V).
 - **The fast bench read the wrong supply.** Copy A cut out of the run's deck ran every corner at 5 V: the sign-off
   tool sets the corner's supply with a `.param vdd` at the deck's end. With it kept, the cut copy gives the whole
-  bench's figure to within 0.05 us.
+  bench's figure to within 0.15 us.
 - **Open.** A kick set by a resistor cannot know the operating point within ~20 % over the corners and VH; the next
   step is a target from the loop's own replica (MN2R and RR against an NB copy, in current mode, armed by RDB so that
   it draws nothing at rest), or a faster slow mode (less gate area on PB and NB, which moves the mismatch rows).
