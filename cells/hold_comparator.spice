@@ -1,11 +1,11 @@
 * hold_comparator: the holding-current comparator, on the held node VH.
 *
-* R1 (~100 ohm, SNS to KS) carries the sense finger's current: V_SNS = I_sense*R1. R2 (IREF to KS) turns the
-* bias's reference current into V_REF = IREF*R2 (~10 mV). Both are returned to the array's Kelvin source KS.
+* R1 (~206 ohm, SNS to KS) carries the sense finger's current: V_SNS = I_sense*R1. R2 (IREF to KS) turns the
+* bias's reference current into V_REF = IREF*R2 (~24 mV). Both are returned to the array's Kelvin source KS.
 * Stage 1: a PMOS pair (MPA on SNS, MPB on V_REF; inputs at 0..12 mV above VSS), n-wells on VH so that body effect
 * lifts the tail node T to ~1.8 V and leaves room for an NMOS mirror load in strong inversion (its offset then
 * counts ~1/3 of the pair's). Stage 2: NMOS common source MN6 against a PMOS current source, O1 held near its
-* balance by the diode MND. Decision: the inverter INA, its pull-up starved to five units, then INB, the NAND with
+* balance by the diode MND. Decision: the inverter INA, its pull-up starved to four units, then INB, the NAND with
 * READY and the output inverter. Hysteresis acts on V_REF and on the return to "hold" only: while the output says
 * "below", MPH adds an eighth of a unit into R2 (~+1 mV); in "hold" it is off, so the release trip is V_REF itself
 * (V4). The step is larger than the input span over which O2 moves between the rails, so a decision regenerates
@@ -18,22 +18,26 @@
 * Ports: SNS (sense finger's source), KS (Kelvin source), Q (latch output, VH level), RST (to sr_latch, VH level,
 *        high = reset request), VH, VSS, IBN (bias's sink of ~Ip, feeds the PMOS diode MPD), IREF (bias current in),
 *        READY (from bias).
-* Sized to: V_REF ~14 mV at tt; static threshold sigma 14.6 mA of 169.5 mA at tt (8.6 %: pair 96/12 um, every
-*        ratio unit its own instance; apportioned in docs/design-notes.md); tail ~0.35 uA idle, ~1 uA with Q high;
+* Sized to: V_REF ~24 mV at tt; static threshold sigma 14.6 mA of 169.5 mA at tt with R1 at 103 ohm (8.6 %: pair
+*        96/12 um, every ratio unit its own instance; apportioned in docs/design-notes.md; R1 at 206 ohm reads every
+*        offset against 1.66 times the mV per mA, not apportioned again); tail ~0.35 uA idle, ~1 uA with Q high;
 *        lag on a 1.6 mV/us ramp 1 us or less; return trip ~1 mV above the release trip (comparator_dc).
 .subckt hold_comparator SNS KS Q RST VH VSS IBN IREF READY
 
 * ---- R1, R2
-* R1: four 5.73 x 6 um res_high_po in parallel, ~103 ohm (head-dominated: 2 x 59 ohm a piece); ~0.1 mA at 1 A peak;
-* four instances, each leg its own draw as drawn (layout/core.py res_group)
+* R1: two 5.73 x 6 um res_high_po in parallel, ~206 ohm (head-dominated: 2 x 59 ohm a piece); ~0.1 mA at 1 A peak;
+* two instances, each leg its own draw as drawn (layout/core.py res_group). The finger (Ron_s ~400 ohm at tt, in
+* its linear region with the array) and R1 divide the array's drain-source voltage: V_SNS = I*R1/1000/(1 + R1/Ron_s),
+* 0.136 mV/mA at 206 ohm against 0.082 at 103. Every offset of the comparator is read in mV against that slope, so
+* the holding current's sigma in mA falls by the same 1.66 (holding, ss_hot, pd 1, 12 fixed seeds: 10.2 -> 6.4 mA),
+* while R2 scaled with it keeps the threshold in mA (docs/design-notes.md)
 xr1a SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
 xr1b SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
-xr1c SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
-xr1d SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
-* R2: 102 um of res_high_po w = 0.35 um, ~103 kohm: V_REF = IREF*R2 ~14 mV at tt, with the bias's CTAT share at
-* Ic/7 (IREF ~0.145 uA). It centres the corners' holding current between the lowest (ss_hot, pd 1) and the highest
-* (ff_cold, pd 0): docs/design-notes.md. 53 um (~8 mV, Ic/5) put ss_hot at 44 / 35 mA (pd 0 / 1), under 40 mA
-xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=102
+* R2: 170 um of res_high_po w = 0.35 um (four legs of 42.5 um in series), ~171 kohm: V_REF = IREF*R2 ~24 mV at tt,
+* with the bias's CTAT share at Ic/7 (IREF ~0.145 uA). 102 um with R1 at 103 ohm, scaled by R1's 1.66 in V_SNS
+* per mA: the corners' holding current stays between the lowest (ss_hot, pd 1) and the highest (ff_cold, pd 0)
+* (docs/design-notes.md). 53 um at 103 ohm (~8 mV, Ic/5) put ss_hot at 44 / 35 mA (pd 0 / 1), under 40 mA
+xr2 IREF KS VSS sky130_fd_pr__res_high_po w=0.35 l=170
 * ---- local inverters: QN = !Q (boost switches), READYB = !READY (hold clamp)
 xqn_p QN Q VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqn_n QN Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -60,9 +64,9 @@ xmptbd TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 p
 xmptbe TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmptbf TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpts T QN TB VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MPA, MPB: the input pair, W = 96 um, L = 12 um (1152 um2 each: sigma 0.35 mV a device, 0.5 mV for the pair, ~6 mA
-* of holding current); weak inversion at 0.2..0.5 uA a side. The inputs sit on 100 ohm (SNS) and R2 (V_REF): the
-* gate's ~3 pF on R2 settles in ~0.2 us. Junctions: drawn as layout/core.py's diff_pair ABBA/BAAB (two rows, two
+* MPA, MPB: the input pair, W = 96 um, L = 12 um (1152 um2 each: sigma 0.35 mV a device, 0.5 mV for the pair, ~3.7
+* mA of holding current); weak inversion at 0.2..0.5 uA a side. The inputs sit on R1 (SNS) and R2 (V_REF): the
+* gate's ~3 pF on R2 settles in ~0.5 us. Junctions: drawn as layout/core.py's diff_pair ABBA/BAAB (two rows, two
 * 12 um fingers a place, the source T shared between neighbours): 4 drain and 4 source columns a side.
 xmpa DA SNS T VH sky130_fd_pr__pfet_g5v0d10v5 w=96 l=12 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32
 xmpb O1 IREF T VH sky130_fd_pr__pfet_g5v0d10v5 w=96 l=12 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32
@@ -84,23 +88,27 @@ xmpf0 O1 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=
 xmnd O1 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- stage 2
-* MN6: common source, W/L 4.25/1 = 17 x MND: at O1's balance it would carry ~17 x MPF0's current against MP8's 3
+* MN6: common source, W/L 4.25/1 = 17 x MND: at O1's balance it would carry ~17 x MPF0's current against MP8's 4
 * units; the stage-1 current left in O1 at zero input (the pair's drains at unequal Vsd) sets the balance near zero
 * input. L = 1 um, not 2: its gate (O1's largest load) and its gate-drain overlap (Miller on O1 through stage 2's gain)
 * are a quarter and a half of 8.5/2's; comparator_alone_lag 0.96 against 1.16 us at tt, extracted, and the threshold
 * within 0.1 mV (tt) and +0.7 mV (ss_cold). Its sigma share of the holding current, ~1.3 mA at 8.5/2, about doubles.
 xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.25 l=1 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
-* MP8: stage-2 current source, 3 units (~0.33 uA), not boosted (the balance of MN6 against MND holds either way)
+* MP8: stage-2 current source, 4 units (~0.44 uA), not boosted (the balance of MN6 against MND holds either way). Four
+* units, not three: with R2 at 171 kohm the tail's motion on the ramp reaches V_REF through MPB's gate for longer,
+* and O2 rising a third faster took comparator_lag at ss_hot from 1.005 to 0.913 us (extracted); INA's pull-up went
+* from five units to four so that the comparator's settled VH current stays under its 4 uA row (comparator_dc)
 xmp8a O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8b O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8c O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8d O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNCL: holds O2 low ("hold") while not READY
 xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- decision: INA with a current-starved pull-up, and hysteresis on V_REF on the return to "hold" only
-* INA: O2 -> O2B. Its pull-up is five units (MPIS), so whatever level O2 rests at, INA draws ~0.6 uA at most (at
+* INA: O2 -> O2B. Its pull-up is four units (MPIS), so whatever level O2 rests at, INA draws ~0.5 uA at most (at
 * ff_hot O2 rests between the rails over ~2 mV of "below", and six units read 4.08 uA in comparator_dc against its
-* 4 uA row); its NMOS (W/L 2, 1/0.5) sinks them at ~0.7 V of O2 (~0.9 V at ss_cold): O2 need rise only a little
+* 4 uA row with MP8 at three units; four with MP8 at four read 3.88 uA); its NMOS (W/L 2, 1/0.5) sinks them at ~0.7 V of O2 (~0.9 V at ss_cold): O2 need rise only a little
 * before the decision. The NMOS was 2/1: its gate was ~4 fF of O2's ~30 fF, which MP8's few tens of nA over MN6's
 * lift, and 1/0.5 took 0.03 us off comparator_lag at ss_cold (extracted, docs/design-notes.md). Fewer units
 * lifted O2B (~60 fF drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while VH
@@ -110,17 +118,16 @@ xmpisa IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd
 xmpisb IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpisc IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpisd IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpise IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xina_p O2B O2 IS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xina_n O2B O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPCL: holds O2B high ("hold") while not READY (its starved pull-up is off while the bias sleeps)
 xmpcl O2B READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPH + MPHS: while the output says "below" (O2B low), an eighth of a unit (W/L 1/8, ~14 nA) more into R2 lifts
-* V_REF by ~9 % (~0.8 to 1.3 mV): the return to "hold" needs that much more input, and the step it gives at the
+* V_REF by ~9 % (~1.3 to 2.2 mV): the return to "hold" needs that much more input, and the step it gives at the
 * decision is larger than the input span over which O2 moves between the rails, so the decision regenerates and O2
 * settles at a rail (comparator_dc). In "hold" MPHS is off: the release trip is V_REF itself. A quarter unit (1/4,
-* ~1.5 mV) left the drawn comparator too little overdrive to return to "hold" within the latch's on-time after a set
-* at 200 mA (holding, tt, pd 0: the set leaves V_SNS ~2 mV above V_REF with the step added).
+* ~1.5 mV with R2 at 103 kohm) left the drawn comparator too little overdrive to return to "hold" within the latch's on-time after a set
+* at 200 mA (holding, tt, pd 0: the set left V_SNS ~2 mV above V_REF with the step added).
 xmph HS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmphs IREF O2B HS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * INB: O2B -> O3, L = 4 um: O2B rises at the starved unit's current, and INB's crowbar while it crosses stays at a

@@ -1354,14 +1354,14 @@ def sr_latch():
 
 def hold_comparator():
     """hold_comparator: two tiers of guarded groups about a channel of metal-4 rails, a net a rail. Bottom tier, left
-    to right: R1 (four 5.73 x 6 um legs in parallel) and R2 (four 0.35 x 25.5 um legs in series) side by side in one
-    p+ ring, R2's legs between R1's pairs, R1's own size of dummy at both ends ("dAABBBBAAd"); the input pair MPA /
+    to right: R1 (two 5.73 x 6 um legs in parallel) and R2 (four 0.35 x 42.5 um legs in series) side by side in one
+    p+ ring, R2's legs between R1's two, R1's own size of dummy at both ends ("dABBBBAd"); the input pair MPA /
     MPB common-centroid in two rows (ABBA over BAAB, two 12 x 12 um fingers a place, a dummy at each row's ends) in
     its n-well on VH, an n+ tap bar between the rows; the tail's and INA's current-source units on IBN (MPD, MPT x 3,
-    MPTB x 6, MPIS x 5: fifteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier,
+    MPTB x 6, MPIS x 4: fourteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier,
     over the resistors and the pair's west half: QN's and READYB's inverters; then the mirror load MN3A / MN3B (ABBA,
     1 x 16 um fingers) over the pair's east half, its risers just west of the pair's; then the devices on T, O1 and
-    O2 beside those risers (MPTS, MND, MPF0, MN6, MP8's three units, MNCL, INA with MPCL and MPHS), INB, MPH, the
+    O2 beside those risers (MPTS, MND, MPF0, MN6, MP8's four units, MNCL, INA with MPCL and MPHS), INB, MPH, the
     NAND (its O3 devices long, its READY devices short) and the output inverter; each group of one size in its own ring
     (PMOS n-wells on VH). The matched groups' buses stop at each net's westmost column (cut). Every group's metal-3
     risers reach their net's rail (bottom tier up, top tier down, never over each other) by via3; nets of one group
@@ -1391,7 +1391,7 @@ def hold_comparator():
 
     # ---- bottom tier
     x = 0.0
-    g = res_group(lay, snap(x + 0.8 + 0.41), 0.0, {"A": 5.73, "B": 0.35}, {"A": 6.0, "B": 25.5}, "dAABBBBAAd",
+    g = res_group(lay, snap(x + 0.8 + 0.41), 0.0, {"A": 5.73, "B": 0.35}, {"A": 6.0, "B": 42.5}, "dABBBBAd",
                   {"A": ("KS", "SNS"), "B": ("KS", "IREF")}, "VSS", parallel=("A",))
     x = place("r12", g, 0)
     g = diff_pair(lay, "p", x0_of(x, "p"), 0.0, 12.0, 12.0, 8, {"A": ("DA", "SNS", "T"), "B": ("O1", "IREF", "T")},
@@ -1409,7 +1409,7 @@ def hold_comparator():
     # the pair has no VH column, so its ring (the n-well's tie) goes up to VH's rail from its north side
     ring_to_vh("pair", rg["n"], snap(rg["n"].x1 - 1.5), 0)
     units = {"D": ("IBN", "IBN", "VH"), "T": ("T", "IBN", "VH"), "B": ("TB", "IBN", "VH"), "S": ("IS", "IBN", "VH")}
-    g = ratio_group(lay, "p", x0_of(x, "p"), 0.0, 1.0, 1.0, units, "VH", order="B|T|S|S|D|S|T|B/B|B|S|T|S|B|B", cut=True)
+    g = ratio_group(lay, "p", x0_of(x, "p"), 0.0, 1.0, 1.0, units, "VH", order="B|T|S|S|D|S|T|B/B|B|T|S|B|B", cut=True)
     x = place("units", g, 0)
     bottom_top = max(g_["outer"].y1 for g_ in dev.values())
     bottom_x1 = x
@@ -1419,7 +1419,7 @@ def hold_comparator():
     # Left to right: QN's and READYB's inverters over the resistors and the pair's west half; the mirror over the
     # pair's east half, its risers landing just west of the pair's, so that
     # DA's and O1's rails are a few um long; then every device on T, O1 and O2 close beside those risers (MPTS, MND,
-    # MPF0, MN6, MP8's three units: O2 has no riser from the bottom tier, MNCL, INA), INB (O2B short: its starved
+    # MPF0, MN6, MP8's four units: O2 has no riser from the bottom tier, MNCL, INA), INB (O2B short: its starved
     # pull-up lifts it on the return to "hold"), MPH, and the NAND and output inverter (O3 short). The wiring of O2, O1,
     # DA and O2B sets the lag (comparator_alone_lag, extracted).
     top_groups = [
@@ -1430,7 +1430,7 @@ def hold_comparator():
         ("nd", "n", 0.5, 2.0, "A", {"A": ("O1", "O1", "VSS")}, "VSS"),
         ("pq", "p", 1.0, 4.0, "F", {"F": ("O1", "IBN", "VH")}, "VH"),
         ("n6", "n", 4.25, 1.0, "A", {"A": ("O2", "O1", "VSS")}, "VSS"),
-        ("p8", "p", 1.0, 1.0, "E|E|E", {"E": ("O2", "IBN", "VH")}, "VH"),
+        ("p8", "p", 1.0, 1.0, "E|E|E|E", {"E": ("O2", "IBN", "VH")}, "VH"),
         ("ncl", "n", 1.0, 0.5, "A", {"A": ("O2", "READYB", "VSS")}, "VSS"),
         ("nina", "n", 1.0, 0.5, "A", {"A": ("O2B", "O2", "VSS")}, "VSS"),
         ("po2b", "p", 1.0, 0.5, "D|C|E",

@@ -310,11 +310,11 @@ def fit_driver(tab, vdd, p):
 # ---------------------------------------------------------------------------------------------------------------
 # the block decks: each includes the sign-off's header and netlist and prints or writes what its fit reads
 
-ARRAY_IV = """* the clamp array's I-V: Vg 0 to 6.5 V, Vd 0 to 10 V, the sense finger into R1's 100 ohm
+ARRAY_IV = """* the clamp array's I-V: Vg 0 to 6.5 V, Vd 0 to 10 V, the sense finger into R1's 206 ohm
 vd d 0 0
 vg g 0 0
 xa d g sns ks 0 clamp_array
-rsk sns ks 100
+rsk sns ks 206
 .control
 set num_threads=1
 dc vg 0 6.5 0.25 vd 0 10 0.5
@@ -327,7 +327,7 @@ ARRAY_CAP = """* the array's gate charge: gate ramped 0 to 5 V with the drain at
 vd1 d1 0 0
 vg1 g1 0 pwl(0 0 2n 0 12n 5)
 xa1 d1 g1 s1 k1 0 clamp_array
-rk1 s1 k1 100
+rk1 s1 k1 206
 vd2 d2 0 pwl(0 0 2n 0 12n 5)
 vg2 g2 0 0
 xa2 d2 g2 s2 k2 0 clamp_array
@@ -423,7 +423,7 @@ vh1 h1 0 {vdd}
 vq1 q1 0 pwl(0 0 5n 0 5.1n {vdd} 60n {vdd} 60.1n 0)
 xdr1 q1 0 g1 h1 0 driver
 xa1 0 g1 s1 k1 0 clamp_array
-rk1 s1 k1 100
+rk1 s1 k1 206
 vh2 h2 0 pwl(0 0 5n 0 {5n + vdd * 1n} {vdd})
 xdr2 0 0 g2 h2 0 driver
 xa2 h2 g2 s2 k2 0 clamp_array

@@ -8,14 +8,15 @@
 * temperature between those points (behavioural sources: the bench's fixture, standing for the bias). READY (the bias's flag)
 * rises at 1 us through 1 kohm, Q (the latch's output) at 0.5 us through 1 kohm. VH: {vdd} through 100 ohm with
 * the 20 pF reservoir. RST carries its real load, the latch's reset device MR1 (nfet 6/0.5) and 10 fF of wire.
-* Two copies on one VH, each from V_SNS ~24 mV (above V_REF at every corner, so each starts in "hold"). Copy 1 sees
-* V_SNS fall at 0.05 mV/us: the level at which its RST rises is the static threshold vth_mv. V_SNS is read 0.2 us before
-* that edge (0.01 mV earlier on the ramp): at the edge itself the decision kicks SNS by up to ~0.4 mV either way
-* (RST's edge, the hysteresis switch's charge into IREF), which moved the reading, and lag_us with it, by up to
-* 0.2 us between drawings (vth_edge_mv is the reading at the edge). Copy 2 sees V_SNS fall
-* at 1.6 mV/us, the holding bench's rate (a 200 mA limit ramping to zero in 10 us, read on the 1:1000 finger and
-* ~100 ohm): lag_us is from V_SNS crossing vth_mv to RST crossing VH/2. V_SNS is made by a PWL source behind
-* 400 ohm (the sense finger's Ron) into R1; KS returns to ground through the array's 0.15 ohm source bus.
+* Two copies on one VH, each from V_SNS ~40 mV (above V_REF at every corner, ~32 mV at most, so each starts in
+* "hold"). Copy 1 sees V_SNS fall at 0.05 mV/us: the level at which its RST rises is the static threshold vth_mv.
+* V_SNS is read 0.2 us before that edge (0.01 mV earlier on the ramp): at the edge itself the decision kicks SNS by up
+* to ~0.4 mV either way (RST's edge, the hysteresis switch's charge into IREF), which moved the reading, and lag_us
+* with it, by up to 0.2 us between drawings (vth_edge_mv is the reading at the edge). Copy 2 sees V_SNS fall at 1.6
+* mV/us, the budget's rate (the holding bench's 200 mA limit ramping to zero in 10 us reads 2.7 mV/us on the 1:1000
+* finger and R1's ~206 ohm: 1.6 mV/us lags longer): lag_us is from V_SNS crossing vth_mv to RST crossing VH/2. V_SNS
+* is made by a PWL source behind 400 ohm (the sense finger's Ron) into R1; KS returns to ground through the array's
+* 0.15 ohm source bus.
 * The architecture's budget: a lag of 1 us or less on this ramp at every corner (20 mA of holding current).
 .param vdd=5
 .include ../../cells/hold_comparator.spice
@@ -28,8 +29,8 @@ rq qi Q 1k
 vrdy ri 0 pwl(0 0 1u 0 1.01u {vdd})
 rrdy ri READY 1k
 
-* copy 1: slow ramp, from ~24 mV (t = 10 us) down by 0.05 mV/us to ~2 mV at 450 us
-vs1 s1 0 pwl(0 117m 10u 117m 450u 9.75m)
+* copy 1: slow ramp, from ~40 mV (t = 10 us) down by 0.05 mV/us to ~7 mV at 670 us
+vs1 s1 0 pwl(0 117m 10u 117m 670u 20m)
 rs1 s1 SNS1 400
 rk1 KS1 0 0.15
 bibn1 ib1 0 i = (temper < 27 ? 0.10u + (temper + 40)*0.02u/67 : 0.12u + (temper - 27)*0.03u/98)
@@ -41,8 +42,8 @@ ciref1 IREF1 0 50f
 xc1 SNS1 KS1 Q RST1 VH 0 IBN1 IREF1 READY hold_comparator
 xmr1 0 RST1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 crst1 RST1 0 10f
-* copy 2: 1.6 mV/us from ~24 mV at t = 10 us to ~-4 mV at t = 27.5 us
-vs2 s2 0 pwl(0 117m 10u 117m 27.5u -19.5m)
+* copy 2: 1.6 mV/us from ~40 mV at t = 10 us to ~-5 mV at t = 38 us
+vs2 s2 0 pwl(0 117m 10u 117m 38u -14.6m)
 rs2 s2 SNS2 400
 rk2 KS2 0 0.15
 bibn2 ib2 0 i = (temper < 27 ? 0.10u + (temper + 40)*0.02u/67 : 0.12u + (temper - 27)*0.03u/98)
@@ -58,7 +59,7 @@ crst2 RST2 0 10f
 .control
 set num_threads=1
 save v(VH) v(SNS1) v(KS1) v(RST1) v(IREF1) v(SNS2) v(KS2) v(RST2) v(IBN1) v(ib1)
-tran 10n 450u
+tran 10n 670u
 let vin1 = v(SNS1) - v(KS1)
 let vin2 = v(SNS2) - v(KS2)
 let vh2 = v(VH)/2

@@ -3,16 +3,16 @@
 * VH from {vdd} through 100 ohm with the 20 pF reservoir; Q high from 0.5 us; PD high, so only Q keeps the bias awake.
 * RST carries its real load: the gate of the latch's reset device (nfet 6/0.5, sr_latch MR1) and the core's 10 fF
 * of wire. KS returns to ground through the array's 0.15 ohm source bus. V_SNS is a bench source on SNS (R1 is
-* its load): V_SNS - V_KS = vref0 + od, where vref0 is V_REF - V_KS read in "hold" (first run: vref0 = 20 mV and
-* od = +8 mV for 30 us, V_SNS above V_REF at every corner, whose ~19 mV at ff_hot with the return step added put a
-* first run from 16 mV in "below") and od is a staircase: +3 mV down to -3 mV, then back up to +5 mV, in 0.25 mV steps, each held 10 us
+* its load): V_SNS - V_KS = vref0 + od, where vref0 is V_REF - V_KS read in "hold" (first run: vref0 = 35 mV and
+* od = +8 mV for 30 us, V_SNS above V_REF at every corner, ~32 mV at most with R1 ~206 ohm and R2 ~171 kohm; a
+* first run from 16 mV, under ff_hot's V_REF with the return step added, started in "below") and od is a staircase: +3 mV down to -3 mV, then back up to +5 mV, in 0.25 mV steps, each held 10 us
 * (the comparator settles within ~3 us at a quarter mV of overdrive; the DC steps hold its state far longer).
 * Printed: mid_us, the longest time RST spends between 20 and 80 % of VH (an edge lasts nanoseconds; a rest
 * between the rails lasts a whole step, 10 us); ivh_max_ua, the comparator's largest VH current settled on a step
 * (mean over the last half of each step); trip_below_mv, the overdrive of the step on which RST rises ("below")
 * going down; trip_hold_mv, the one on which it falls ("hold") going up; vref_mv, V_REF - V_KS in "hold".
 .param vdd=5
-.param vref0=20m
+.param vref0=35m
 .param tstep=10u
 .include ../../cells/bias.spice
 .include ../../cells/hold_comparator.spice

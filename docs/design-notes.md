@@ -1429,7 +1429,7 @@ from before its bootstrap capacitors).
   lasts an on-time before the fail-safe releases it again): the row reads the rail in the last microsecond of a run
   that ends 10 us after the first release, so where that microsecond falls in the chain moves with the on-time.
 
-## The bias's bounded restart (D2, D4): made, measured, not adopted (branch wip-bias2)
+## The bias's bounded restart (D2, D4): adopted
 
 READY = NOR(YB, ZB) with Z (MZP, a PB copy 2/2, against MZN, an NB copy 1/1), and a kick out of PCAS through MKE
 (EN) and MKS (RDB = !READY) into RK; no CS2 and no bootstrap capacitors. Block benches bias_droop and bias_ready,
@@ -1480,8 +1480,23 @@ every corner; "schematic" or "extracted" as said. What was met and tried, cause 
   114.0 mA), but their spread widened and the 3 sigma bound fell to 30.7 mA (still missed). holding at every corner
   63.6 to 91.6 mA with vh_margin 0.35 (ff_cold, pd 1) to 2.22 V; the tt mismatch run 51.3 to 101.7 mA. slow_droop at
   ss_hot 0.244 (pd 0). Core: bias_ready_when_stopped met at every corner; bias_restart 6.0 to 8.5 us and both droop
-  rows missed. The cause of the wider spread was not traced (no apportioning run with this bias). This release
-  keeps the bias before it.
+  rows missed.
+- **The ss_hot row's pass was the seeds'.** The holding decks of the two whole runs (the bias before, 8545175, and
+  this bias, 5a731cd) run again at ss_hot, phase 1, with the kit's seeds 13 to 36 in place of 1 to 12 (the decks as
+  the sign-off wrote them, `.option seed` changed):
+
+  | bias | pd | seeds 1-12: mean, sigma, mean - 3 sigma (mA) | seeds 13-36 | seeds 1-36 |
+  |---|---|---|---|---|
+  | before | 1 | 58.9, 6.0, 40.9 | 56.5, 8.8, 30.0 | 57.3, 8.0, 33.3 |
+  | this | 1 | 60.9, 10.2, 30.4 | 64.4, 10.3, 33.6 | 63.2, 10.2, 32.6 |
+  | before | 0 | 67.3, 6.6, 47.5 | 65.1, 10.2, 34.6 | 65.8, 9.1, 38.6 |
+  | this | 0 | 70.3, 10.8, 37.9 | 74.0, 11.1, 40.7 | 72.7, 11.0, 39.8 |
+
+  Over 36 seeds the two biases give the same spread and this one a higher mean; the bias before read 39.8 mA in one
+  of them (seed 26, pd 1). At ff_cold, pd 0, seeds 13 to 36 (holding decks of the same runs): the bias before 51.5 to
+  113.5 mA, this one 63.2 to 141.8 mA; neither released at the on-time's end in those 24 seeds. A device added or
+  removed anywhere in the netlist changes every later device's draw for a given seed, so one seed's figure does not
+  compare across the two. Adopted, with the spread itself taken up next (R1 doubled, below).
 
 ### The restart extracted: the kick less the loop's own current (made, measured, not adopted)
 
@@ -1530,3 +1545,38 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
 - **Open.** A kick set by a resistor cannot know the operating point within ~20 % over the corners and VH; the next
   step is a target from the loop's own replica (MN2R and RR against an NB copy, in current mode, armed by RDB so that
   it draws nothing at rest), or a faster slow mode (less gate area on PB and NB, which moves the mismatch rows).
+
+## The holding current's spread: R1 doubled and R2 with it, MP8 at four units (ss_hot and ff_cold mismatch rows)
+
+- **Where the spread comes from.** holding at ss_hot, pd 1, phase 1, seeds 1 to 12, on the decks of the whole run of
+  5a731cd (the bias above, the core extracted), with the kit's mismatch kept in one group of devices at a time (the
+  others' instances pointed at copies of the kit's 5 V MOS models with the mismatch factor at 0): every MOS of the
+  comparator without mismatch read 57.4 to 64.9 mA (sigma 2.3 mA), all of them 43.1 to 74.1 (10.2). Sigma with one
+  group alone: the pair 5.46 mA, MND 2.96, MP8 2.82, MPD 2.73, the tail's units 1.86, MN6 1.72, MPF0 1.41, MPIS
+  0.43, the load 0.36 (the logic and MPH 1 to 3). Cause: every offset of the comparator, ~0.8 mV in all, is read
+  against V_SNS's slope: the finger (Ron_s ~400 ohm at tt, in its linear region with the array) and R1 divide the
+  array's drain-source voltage, V_SNS = I*R1/1000/(1 + R1/Ron_s), 0.082 mV/mA at R1 = 103 ohm, so the pair's 0.5 mV
+  alone is ~5.5 mA.
+- **Fix: R1 206 ohm (two legs in place of four), R2 170 um in place of 102 (x 1.66).** V_SNS's slope becomes 0.136
+  mV/mA, so every offset counts 1/1.66 as many mA, while R2 scaled by the same factor keeps V_REF's static value and
+  its droop-driven sag (both IREF x R2) at the same current. Screened first on the netlists of that run with the two
+  resistors edited (no redraw): ss_hot, pd 1, seeds 1 to 12: sigma 10.2 -> 6.4 mA, mean 60.9 -> 62.8; ff_cold, pd 0:
+  74.3 to 112.1 mA (sigma 11.8 against 18.5); the corners' nominal holding within +10 % of before (tt 87.8 / 78.4,
+  ss_cold 85.6 / 77.7, ss_hot 75.8 / 63.5, ff_cold 95.4 / 89.9, ff_hot 84.5 / 68.3 mA, pd 0 / 1). The heads of R1's
+  legs stay a ratio with R2's, and R1's own size of dummy closes the row ("dABBBBAd").
+- **The lag grew with R2.** comparator_lag (its bench's source retuned so that V_SNS still falls at 1.6 mV/us through
+  R1's 206 ohm, the budget's rate; the holding bench's ramp reads 2.7 mV/us now) read 0.800 to 1.005 us, over the
+  row at ss_hot (0.898 before); comparator_alone_lag 0.845 to 0.960 us. Cause, shown on the ss_hot deck: the same
+  deck with R2's legs back at 25.5 um read 0.913 us, so it is the reference node's impedance (171 kohm against the
+  pair gate's ~3 pF), across which the tail's motion on the ramp reaches MPB's gate for longer. Tried on that deck:
+  the pair at the same area as 64/18 (1.045 us), 144/8 (1.015), 192/6 (1.052): the 96/12 pair is the fastest; MPF0
+  at 1/8 (1.003); two more tail boost units (0.987, but ~0.3 uA more on comparator_dc's current row, which reads 3.83
+  of its 4 uA at ff_hot); MP8 at four units (0.913: O2 rises a third faster) read 4.04 uA on comparator_dc at ff_hot.
+  Fix: MP8 four units and INA's starved pull-up (MPIS) four units in place of five: comparator_dc at ff_hot 3.88 uA,
+  ss_hot 2.74 uA, the lag at ss_hot 0.917 us (deck edits). The static trip rises ~1.1 mV (MN6 must sink a fourth
+  unit more), ~4 % of the holding current. Drawn (the units group B|T|S|S|D|S|T|B / B|B|T|S|B|B, MP8's group of
+  four), DRC and LVS clean, every unit's junctions Magic's.
+- **Mismatch rows, the drawing extracted (signoff sim holding, seeds 1 to 12, phase 1).** ss_hot pd 1: 49.2 to 77.1
+  mA, mean 64.6, sigma 7.8, bounds 41.2 and 87.9; ff_cold pd 1: 75.1 to 119.5, bounds 54.0 and 143.3; ff_cold pd 0:
+  69.7 to 127.3, bounds 50.8 and 144.3. Met, with 1.2 mA (ss_hot, low) and 5.7 mA (ff_cold, high) to spare: the
+  corners' centring (ss_hot lowest, ff_cold highest) now sets the margin, not the offset alone.
