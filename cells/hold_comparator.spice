@@ -20,7 +20,7 @@
 *        READY (from bias).
 * Sized to: V_REF ~24 mV at tt; static threshold sigma 14.6 mA of 169.5 mA at tt with R1 at 103 ohm (8.6 %: pair
 *        96/12 um, every ratio unit its own instance; apportioned in docs/design-notes.md; R1 at 206 ohm reads every
-*        offset against 1.66 times the mV per mA, not apportioned again); tail ~0.35 uA idle, ~1 uA with Q high;
+*        offset against 1.66 times the mV per mA, not apportioned again); tail ~0.35 uA idle, ~0.9 uA with Q high;
 *        lag on a 1.6 mV/us ramp 1 us or less; return trip ~1 mV above the release trip (comparator_dc).
 .subckt hold_comparator SNS KS Q RST VH VSS IBN IREF READY
 
@@ -56,13 +56,14 @@ xmpd IBN IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xmpta T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmptb T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmptc T IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MPTB + MPTS: tail boost, 6 more units while Q is high (QN low): ~1 uA in all
+* MPTB + MPTS: tail boost, 5 more units while Q is high (QN low): ~0.9 uA in all. Five, not six: the unit that MP8
+* gained (below) is taken from here, so that the comparator draws from VH in a hold what it drew before (with six and
+* MP8 at four, VH at the release stood 0.26 V over V_UV at ff_cold, pd 1, against the holding row's 0.3 V)
 xmptba TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xmptbb TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xmptbc TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xmptbd TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xmptbe TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmptbf TB IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpts T QN TB VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MPA, MPB: the input pair, W = 96 um, L = 12 um (1152 um2 each: sigma 0.35 mV a device, 0.5 mV for the pair, ~3.7
 * mA of holding current); weak inversion at 0.2..0.5 uA a side. The inputs sit on R1 (SNS) and R2 (V_REF): the
@@ -96,8 +97,9 @@ xmnd O1 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145
 xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.25 l=1 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 * MP8: stage-2 current source, 4 units (~0.44 uA), not boosted (the balance of MN6 against MND holds either way). Four
 * units, not three: with R2 at 171 kohm the tail's motion on the ramp reaches V_REF through MPB's gate for longer,
-* and O2 rising a third faster took comparator_lag at ss_hot from 1.005 to 0.913 us (extracted); INA's pull-up went
-* from five units to four so that the comparator's settled VH current stays under its 4 uA row (comparator_dc)
+* and O2 rising a third faster took comparator_lag at ss_hot from 1.005 to 0.928 us (extracted, with the tail's boost
+* at five units); INA's pull-up went from five units to four so that the comparator's settled VH current stays under
+* its 4 uA row (comparator_dc)
 xmp8a O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8b O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8c O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,7 +110,7 @@ xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * ---- decision: INA with a current-starved pull-up, and hysteresis on V_REF on the return to "hold" only
 * INA: O2 -> O2B. Its pull-up is four units (MPIS), so whatever level O2 rests at, INA draws ~0.5 uA at most (at
 * ff_hot O2 rests between the rails over ~2 mV of "below", and six units read 4.08 uA in comparator_dc against its
-* 4 uA row with MP8 at three units; four with MP8 at four read 3.88 uA); its NMOS (W/L 2, 1/0.5) sinks them at ~0.7 V of O2 (~0.9 V at ss_cold): O2 need rise only a little
+* 4 uA row with MP8 at three units; four with MP8 at four and the boost at five read 3.65 uA); its NMOS (W/L 2, 1/0.5) sinks them at ~0.7 V of O2 (~0.9 V at ss_cold): O2 need rise only a little
 * before the decision. The NMOS was 2/1: its gate was ~4 fF of O2's ~30 fF, which MP8's few tens of nA over MN6's
 * lift, and 1/0.5 took 0.03 us off comparator_lag at ss_cold (extracted, docs/design-notes.md). Fewer units
 * lifted O2B (~60 fF drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while VH

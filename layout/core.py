@@ -1358,7 +1358,7 @@ def hold_comparator():
     p+ ring, R2's legs between R1's two, R1's own size of dummy at both ends ("dABBBBAd"); the input pair MPA /
     MPB common-centroid in two rows (ABBA over BAAB, two 12 x 12 um fingers a place, a dummy at each row's ends) in
     its n-well on VH, an n+ tap bar between the rows; the tail's and INA's current-source units on IBN (MPD, MPT x 3,
-    MPTB x 6, MPIS x 4: fourteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier,
+    MPTB x 5, MPIS x 4: thirteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier,
     over the resistors and the pair's west half: QN's and READYB's inverters; then the mirror load MN3A / MN3B (ABBA,
     1 x 16 um fingers) over the pair's east half, its risers just west of the pair's; then the devices on T, O1 and
     O2 beside those risers (MPTS, MND, MPF0, MN6, MP8's four units, MNCL, INA with MPCL and MPHS), INB, MPH, the
@@ -1409,7 +1409,7 @@ def hold_comparator():
     # the pair has no VH column, so its ring (the n-well's tie) goes up to VH's rail from its north side
     ring_to_vh("pair", rg["n"], snap(rg["n"].x1 - 1.5), 0)
     units = {"D": ("IBN", "IBN", "VH"), "T": ("T", "IBN", "VH"), "B": ("TB", "IBN", "VH"), "S": ("IS", "IBN", "VH")}
-    g = ratio_group(lay, "p", x0_of(x, "p"), 0.0, 1.0, 1.0, units, "VH", order="B|T|S|S|D|S|T|B/B|B|T|S|B|B", cut=True)
+    g = ratio_group(lay, "p", x0_of(x, "p"), 0.0, 1.0, 1.0, units, "VH", order="B|T|S|S|D|S|T|B/B|T|S|B|B", cut=True)
     x = place("units", g, 0)
     bottom_top = max(g_["outer"].y1 for g_ in dev.values())
     bottom_x1 = x
