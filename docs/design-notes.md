@@ -1574,8 +1574,13 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
   of its 4 uA at ff_hot); MP8 at four units (0.913: O2 rises a third faster) read 4.04 uA on comparator_dc at ff_hot.
   Fix: MP8 four units and INA's starved pull-up (MPIS) four units in place of five: comparator_dc at ff_hot 3.88 uA,
   ss_hot 2.74 uA, the lag at ss_hot 0.917 us (deck edits). The static trip rises ~1.1 mV (MN6 must sink a fourth
-  unit more), ~4 % of the holding current. Drawn (the units group B|T|S|S|D|S|T|B / B|B|T|S|B|B, MP8's group of
-  four), DRC and LVS clean, every unit's junctions Magic's.
+  unit more), ~4 % of the holding current.
+- **MP8's unit drained VH in the hold.** Drawn so, holding at ff_cold, pd 1 read vh_margin 0.257 V against 0.3 (VH
+  at the release 3.08 V against 3.17 with three units, V_UV 2.83 V): the fourth unit's ~0.15 uA, on top of the
+  bias's dead-loop detector (MZN, ~Ip), sped VH's droop; ss_cold pd 1 read 0.331 V. Fix: the tail's boost at five
+  units in place of six, so that the comparator draws what it drew before: 0.347 V (ff_cold) and 0.394 V (ss_cold),
+  comparator_lag at ss_hot 0.928 us, comparator_dc at ff_hot 3.65 uA (deck edits). Drawn (the units group
+  B|T|S|S|D|S|T|B / B|T|S|B|B, MP8's group of four), DRC and LVS clean, every unit's junctions Magic's.
 - **Mismatch rows, the drawing extracted (signoff sim holding, seeds 1 to 12, phase 1).** ss_hot pd 1: 49.2 to 77.1
   mA, mean 64.6, sigma 7.8, bounds 41.2 and 87.9; ff_cold pd 1: 75.1 to 119.5, bounds 54.0 and 143.3; ff_cold pd 0:
   69.7 to 127.3, bounds 50.8 and 144.3. Met, with 1.2 mA (ss_hot, low) and 5.7 mA (ff_cold, high) to spare: the
