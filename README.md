@@ -16,12 +16,15 @@ release regenerates on any droop of VH (a V_UV detector with ~0.34 V of hysteres
 VH; latch_droop and slow_droop); the behavioural model (model/reengageclamp.va, OpenVAF) with its parameter fit from
 block runs at every corner (the model bench), its long records (docs/records/) and the datasheet (docs/datasheet.md);
 the holding current with the limit ramped from the pulse's end (holding_at_pulse); `make cycle` and `make bench` on a
-fresh clone. Open in this release (signoff/pending, each with its figure): the holding threshold still follows VH's
-droop (comparator_slope) and the bias neither restarts a stopped loop nor drops READY when it is dead (bias_droop):
-both redesigns were made and measured and broke the holding bench in the whole macro (docs/design-notes.md); the
-holding current's mismatch row at ff_cold (two samples release at the on-time's end); a retrigger after the
-fail-safe's release at ss_hot, pd 0 and 1, on a 200 mA supply (slow_droop); the oxide rows of the powered pulse, out
-of reach after three recorded attempts each (docs/attempts/).
+fresh clone; the bias's READY falls when its loop is dead, and a stopped loop restarts by itself (a kick out of
+the reference line, limited by a 3.5 Mohm resistor, while READY is low); the comparator reads the sense finger on R1
+of ~206 ohm with R2 scaled with it, so that its offset counts 1/1.66 as many mA (the 3-sigma mismatch row at ss_hot
+met). Open in this release (signoff/pending, each with its figure): the holding threshold still follows VH's droop
+(comparator_slope), so one ff_cold mismatch sample (pd 1) still releases at 202 mA when the on-time runs out; the
+bias's current sags while VH droops and its restart takes 6.0 to 8.5 us against 5 (bias_droop), each after three
+recorded attempts (docs/design-notes.md); a retrigger after the fail-safe's release at ss_hot, pd 0 and 1, on a 200
+mA supply (slow_droop); the oxide rows of the powered pulse, out of reach after three recorded attempts each
+(docs/attempts/).
 
 ## Block diagram
 

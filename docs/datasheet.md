@@ -16,7 +16,8 @@ the records by model/records.py (make sweep, make train, make hbm, make curves).
 
 One instance per 5 V domain, between the domain's VDD and VSS pads, beside the pads' own diodes. Each domain needs
 at least 1 nF of decoupling on VDD. The domain's supply must be current-limited below 30 mA. The holding current is
-40 mA or more at every corner; under mismatch this is met at tt and ss_hot and not met at ff_cold (signoff/pending). A supply that
+40 mA or more at every corner, and under mismatch at tt and ss_hot (12 fixed seeds); at ff_cold one sample of 12 (pd 1)
+releases at 202 mA when the minimum on-time runs out (signoff/pending). A supply that
 can source more than the holding current keeps the clamp on after a discharge until the supply itself falls below it
 (see "Application limits"). PD is a VDD-level input of the domain's power manager.
 
@@ -62,7 +63,8 @@ can source more than the holding current keeps the clamp on after a discharge un
   the latch is released whatever the comparator says, once the on-time has run out and never while TRIG is high.
 - **PD and wake.** PD high: bias and comparator draw nothing; the clamp still triggers and, once latched, wakes its
   own bias (EN = !PD or Q) before the on-time runs out. PD low: the bias runs, and READY tells the comparator that
-  its reference is valid (wake_up).
+  its reference is valid (wake_up). READY falls when the bias's loop stops, which holds the comparator's output at
+  "hold", and the loop then restarts by itself (6.0 to 8.5 us on the block bench, against a 5 us row: open).
 
 ## Absolute limits
 

@@ -1581,7 +1581,26 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
   units in place of six, so that the comparator draws what it drew before: 0.347 V (ff_cold) and 0.394 V (ss_cold),
   comparator_lag at ss_hot 0.928 us, comparator_dc at ff_hot 3.65 uA (deck edits). Drawn (the units group
   B|T|S|S|D|S|T|B / B|T|S|B|B, MP8's group of four), DRC and LVS clean, every unit's junctions Magic's.
+- **Mismatch rows, the drawing extracted (signoff sim holding, seeds 1 to 12, phase 1), MP8 at four units and the
+  tail's boost at six.** ss_hot pd 1: 49.2 to 77.1 mA, mean 64.6, sigma 7.8, bounds 41.2 and 87.9; ss_hot pd 0 bounds
+  52.0 and 104.2; ff_cold pd 1: 75.1 to 119.5, bounds 54.0 and 143.3; ff_cold pd 0: 69.7 to 127.3, bounds 50.8 and
+  144.3. Met, with 1.2 mA (ss_hot, low) and 5.7 mA (ff_cold, high) to spare: the corners' centring (ss_hot lowest,
+  ff_cold highest) now sets the margin, not the offset alone.
+- **MP8's unit drained VH in the hold.** Drawn so, holding at ff_cold, pd 1 read vh_margin 0.257 V against 0.3 (VH
+  at the release 3.08 V against 3.17 with three units, V_UV 2.83 V): the fourth unit's ~0.15 uA, on top of the
+  bias's dead-loop detector (MZN, ~Ip), sped VH's droop; ss_cold pd 1 read 0.331 V. Fix: the tail's boost at five
+  units in place of six, so that the comparator draws what it drew before: 0.347 V (ff_cold) and 0.394 V (ss_cold),
+  comparator_lag at ss_hot 0.928 us, comparator_dc at ff_hot 3.65 uA (deck edits). Drawn (the units group
+  B|T|S|S|D|S|T|B / B|T|S|B|B, MP8's group of four), DRC and LVS clean, every unit's junctions Magic's.
 - **Mismatch rows, the drawing extracted (signoff sim holding, seeds 1 to 12, phase 1).** ss_hot pd 1: 49.2 to 77.1
   mA, mean 64.6, sigma 7.8, bounds 41.2 and 87.9; ff_cold pd 1: 75.1 to 119.5, bounds 54.0 and 143.3; ff_cold pd 0:
   69.7 to 127.3, bounds 50.8 and 144.3. Met, with 1.2 mA (ss_hot, low) and 5.7 mA (ff_cold, high) to spare: the
   corners' centring (ss_hot lowest, ff_cold highest) now sets the margin, not the offset alone.
+- **The on-time race at ff_cold came back with the boost at five.** The drawing with the tail's boost at five (this
+  release): ff_cold pd 0 79.5 to 128.0 mA (bounds 64.7 and 137.8), ss_hot pd 0 68.6 to 97.9 mA (bounds 59.0 and 106.0), but ff_cold pd 1
+  sample 6 released at 202.1 mA, 2.9 us after the pulse, when the minimum on-time ran out (the other eleven 72.8 to
+  103.4 mA). The nominal holding current rose ~10 % at every corner with the boost at five (tt 98.9 / 88.7 mA, ss_hot
+  85.7 / 71.8, ff_cold 106.6 / 101.6, pd 0 / 1) and MP8's fourth unit raised the static trip by ~1.1 mV: a sample
+  whose static threshold lies above 200 mA at ff_cold is released by VH's droop alone, the race of the release before
+  (D3). ff_cold's row stays in signoff/pending with these figures; the repair is D3's (a trip that VH's slope cannot
+  move, then the static threshold re-centred under 150 mA).
