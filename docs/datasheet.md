@@ -85,42 +85,42 @@ tt, and the spread over the fixed-seed mismatch samples where the row has them.
 | row | limit | least (where) | typical (tt) | greatest (where) | mismatch samples | unit | bench | view |
 |---|---|---|---|---|---|---|---|---|
 | discharge_peak: Discharge: peak rail, 1 A pulse with 10 ns rise and 100 ns width, unpowered rail with 1 nF | at most 7.5 V | 3.298 (ff_cold pd=0) | 3.52 | 3.859 (ss_hot pd=1) | - | V | discharge | schematic |
-| fast_edge_peak: Fast edge: peak rail, the same pulse with 1 ns rise | at most 9.0 V | 3.321 (ff_cold pd=0) | 3.522 | 3.86 (ss_hot pd=1) | - | V | fast_edge | schematic |
-| release_current: Release: largest clamp current from 10 us after the pulse, rail at 5.5 V through a 20 mA limit | at most 1.0 mA | 3.004e-05 (ff_cold pd=1) | 0.0007608 | 0.006788 (ff_hot pd=0) | - | mA | release | schematic |
+| fast_edge_peak: Fast edge: peak rail, the same pulse with 1 ns rise | at most 9.0 V | 3.321 (ff_cold pd=0) | 3.523 | 3.86 (ss_hot pd=1) | - | V | fast_edge | schematic |
+| release_current: Release: largest clamp current from 10 us after the pulse, rail at 5.5 V through a 20 mA limit | at most 1.0 mA | 2.886e-05 (ff_cold pd=1) | 0.0008385 | 0.007087 (ff_hot pd=0) | - | mA | release | schematic |
 | release_rail: Release: lowest rail from 10 us after the pulse | at least 4.5 V | 5.5 (ff_hot pd=0) | 5.5 | 5.5 (tt pd=1) | - | V | release | schematic |
-| holding_current: Holding current: clamp current when the latch resets, supply limit ramping 200 mA to 0 in 10 us, untrimmed | 40 to 150 mA | 58.19 (ss_hot pd=1) | 78.19 | 87.46 (ff_cold pd=1) | - | mA | holding | schematic |
-| holding_current_at_pulse: Holding current with the limit's ramp, 200 mA to 0 in 10 us, starting as the 1 A, 1 ns-rise pulse on the powered rail ends | 40 to 150 mA | 56.8 (ss_hot pd=1) | 73.62 | 89.49 (ff_cold pd=1) | - | mA | holding_at_pulse | schematic |
-| holding_current_mismatch: Holding current over a fixed-seed mismatch run at the typical corner | 40 to 150 mA, 12 samples, every sample | 66.52 (tt pd=1 sample 10) | - | 98.91 (tt pd=0 sample 12) | - | mA | holding | schematic |
-| no_false_trigger: No false trigger: largest clamp current, stiff supply 0 to 5.5 V in 20 us, then 0.5 V steps with 100 ns edges | at most 1.0 mA | 0.1509 (ff_hot pd=1) | 0.2428 | 0.4323 (ss_cold pd=1) | - | mA | false_trigger | schematic |
-| standby_pd_low: Standby: quiescent current at 5 V with PD low, clamp leakage included | at most 3.0 uA | 1.376 (tt) | 1.376 | 1.376 (tt) | - | uA | standby | schematic |
+| holding_current: Holding current: clamp current when the latch resets, supply limit ramping 200 mA to 0 in 10 us, untrimmed | 40 to 150 mA | 71.84 (ss_hot pd=1) | 93.77 | 106.6 (ff_cold pd=0) | - | mA | holding | schematic |
+| holding_current_at_pulse: Holding current with the limit's ramp, 200 mA to 0 in 10 us, starting as the 1 A, 1 ns-rise pulse on the powered rail ends | 40 to 150 mA | 67.85 (ss_hot pd=1) | 111.2 | 134.4 (tt pd=0) | - | mA | holding_at_pulse | schematic |
+| holding_current_mismatch: Holding current over a fixed-seed mismatch run at the typical corner | 40 to 150 mA, 12 samples, every sample | 66.29 (tt pd=1 sample 9) | - | 116.4 (tt pd=0 sample 6) | - | mA | holding | schematic |
+| no_false_trigger: No false trigger: largest clamp current, stiff supply 0 to 5.5 V in 20 us, then 0.5 V steps with 100 ns edges | at most 1.0 mA | 0.1517 (ff_hot pd=1) | 0.247 | 0.4171 (ss_cold pd=1) | - | mA | false_trigger | schematic |
+| standby_pd_low: Standby: quiescent current at 5 V with PD low, clamp leakage included | at most 3.0 uA | 1.525 (tt) | 1.525 | 1.525 (tt) | - | uA | standby | schematic |
 | standby_pd_high: Standby: quiescent current at 5 V with PD high, clamp leakage included | at most 0.3 uA | 0.02272 (tt) | 0.02272 | 0.02272 (tt) | - | uA | standby | schematic |
-| wake_up: Wake-up: PD falling to a valid holding comparator | at most 20 us | 4.379 (ff_hot) | 5.705 | 11.18 (ss_cold) | - | us | wake | schematic |
-| function_typical: Main function at typical: a 1 A pulse on the powered rail is clamped, held and released, and the rail recovers | at most 10 us | 4.617 (tt pd=1) | 4.627 | 4.636 (tt pd=0) | - | us | cycle | schematic |
-| function_corners: Main function at every corner | at most 10 us | 3.518 (ff_cold pd=1) | 4.627 | 4.989 (ss_hot pd=1) | - | us | cycle | schematic |
+| wake_up: Wake-up: PD falling to a valid holding comparator | at most 20 us | 4.521 (ff_hot) | 5.797 | 6.287 (ss_cold) | - | us | wake | schematic |
+| function_typical: Main function at typical: a 1 A pulse on the powered rail is clamped, held and released, and the rail recovers | at most 10 us | 4.626 (tt pd=1) | 4.628 | 4.63 (tt pd=0) | - | us | cycle | schematic |
+| function_corners: Main function at every corner | at most 10 us | 3.517 (ff_cold pd=1) | 4.628 | 5.145 (ss_hot pd=1) | - | us | cycle | schematic |
 | bias_startup: Bias start-up: least settled current over the natural starts, as a share of a start forced from the high-current state | at least 0.9 | 1 (tt) | 1 | 1 (tt) | - |  | startup | configured |
-| model_agreement: Behavioural model: error of its peak rail at 1 A against the transistors at the same corner | at most 5 % | 0.005023 (ff_hot pd=0) | 0.163 | 1.379 (ss_cold pd=0) | - | % | model | model |
+| model_agreement: Behavioural model: error of its peak rail at 1 A against the transistors at the same corner | at most 5 % | 0.01058 (ff_hot pd=0) | 0.172 | 1.366 (ss_cold pd=0) | - | % | model | model |
 | discharge_peak_stretch: Stretch: peak rail at 1 A of at most 6.5 V | at most 6.5 V | 3.298 (ff_cold pd=0) | 3.52 | 3.859 (ss_hot pd=1) | - | V | discharge | schematic |
 | standby_pd_high_hot_stretch: Stretch: PD-high current at 125 C of at most 1 uA | at most 1.0 uA | 1.719 (tt temp=125) | 1.719 | 1.719 (tt temp=125) | - | uA | standby | schematic |
 | model_array_strength: Behavioural model: the fitted array's current at a 5 V gate and a 3.5 V drain | at least 1.5 A | 2.596 (tt pd=0) | 2.596 | 2.596 (tt pd=0) | - | A | model | model |
-| holding_latched_past_on_time: Holding: Q still high 6 us after the set, with the limit still at 200 mA (past the minimum on-time) | at least 0.9 | 1 (ff_hot pd=0) | 1 | 1 (tt pd=1) | - |  | holding | schematic |
+| holding_latched_past_on_time: Holding: Q still high 6 us after the set, with the limit still at 200 mA (past the minimum on-time) | at least 0.9 | 1 (ff_hot pd=0) | 1 | 1 (ss_hot pd=1) | - |  | holding | schematic |
 | holding_no_retrigger: Holding: no set after the first release (the re-arm window) | at most 0 | 0 (tt pd=0) | 0 | 0 (tt pd=0) | - |  | holding | schematic |
-| comparator_lag: Holding comparator: lag on a 1.6 mV/us ramp through its threshold | at most 1.0 us | 0.7282 (ff_cold) | 0.8176 | 0.9059 (ss_hot) | - | us | comparator_lag | configured |
+| comparator_lag: Holding comparator: lag on a 1.6 mV/us ramp through its threshold | at most 1.0 us | 0.742 (ff_cold) | 0.8369 | 0.9349 (ss_hot) | - | us | comparator_lag | configured |
 | comparator_slope_error: Bias and comparator, VH 4.6 V at the trip: the larger /trip with VH falling at 0.1 or 0.3 V/us - trip with VH flat/ / trip with VH flat | at most 10 % | no figure in the run: missed (signoff/pending) | - | - | - | % | comparator_slope | - |
-| powered_vh_max: Largest held-node (gate supply) voltage, 1 ns pulse on a 5.5 V rail | at most 6.5 V | 8.434 (ff_cold pd=0) | 8.599 | 8.881 (ss_hot pd=0) | - | V | release | schematic |
-| powered_gate_max: Largest gate-to-source, -drain or -body voltage of any core device (VH and rail domains), 1 ns pulse on a 5.5 V rail: the 5 V oxide at 6.5 V or less | at most 6.5 V | 9.429 (ff_cold pd=0) | 9.558 | 9.742 (ss_hot pd=1) | - | V | release | schematic |
-| discharge_latched_to_end: Discharge: the latch still set (Q / VH) at the pulse's end, so the clamp conducts through the whole discharge | at least 0.9 | 1.003 (ss_cold pd=1) | 1.004 | 1.005 (tt pd=0) | - |  | discharge | schematic |
+| powered_vh_max: Largest held-node (gate supply) voltage, 1 ns pulse on a 5.5 V rail | at most 6.5 V | 8.431 (ff_cold pd=1) | 8.6 | 8.885 (ss_hot pd=1) | - | V | release | schematic |
+| powered_gate_max: Largest gate-to-source, -drain or -body voltage of any core device (VH and rail domains), 1 ns pulse on a 5.5 V rail: the 5 V oxide at 6.5 V or less | at most 6.5 V | 9.424 (ff_cold pd=1) | 9.556 | 9.745 (ss_hot pd=1) | - | V | release | schematic |
+| discharge_latched_to_end: Discharge: the latch still set (Q / VH) at the pulse's end, so the clamp conducts through the whole discharge | at least 0.9 | 1.002 (ss_cold pd=1) | 1.004 | 1.005 (ff_hot pd=0) | - |  | discharge | schematic |
 | fast_edge_latched_to_end: Fast edge: the latch still set (Q / VH) at the pulse's end | at least 0.9 | 0.9999 (ss_hot pd=1) | 1 | 1 (ff_cold pd=0) | - |  | fast_edge | schematic |
-| powered_peak: Powered peak: highest rail, 1 ns pulse on a 5.5 V rail (the drain rating) | at most 10.5 V | 9.429 (ff_cold pd=0) | 9.558 | 9.742 (ss_hot pd=1) | - | V | release | schematic |
-| comparator_no_mid_rest: Holding comparator, DC overdrive staircase (0.25 mV steps of 10 us, both directions): longest time RST spends between 20 and 80 % of VH | at most 1.0 us | 0.002387 (ff_cold) | 0.007988 | 0.007988 (tt) | - | us | comparator_dc | configured |
-| comparator_no_crowbar_rest: Holding comparator, DC overdrive staircase: largest VH current settled on a step, Q high (boosted) | at most 4.0 uA | 1.728 (ss_cold) | 2.549 | 3.864 (ff_hot) | - | uA | comparator_dc | configured |
-| holding_current_mismatch_ss_hot: Holding current over a fixed-seed mismatch run at ss_hot, mean +/- 3 sigma | 40 to 150 mA, 12 samples (3sigma) | 40.94 (ss_hot pd=1 vuv_phase=0, 3sigma of 12 samples) | - | 87.09 (ss_hot pd=0 vuv_phase=0, 3sigma of 12 samples) | - | mA | holding | schematic |
-| holding_current_mismatch_ff_cold: Holding current over a fixed-seed mismatch run at ff_cold, mean +/- 3 sigma | 40 to 150 mA, 12 samples (3sigma) | -41.35 (ff_cold pd=0 vuv_phase=0, 3sigma of 12 samples) | - | 247.7 (ff_cold pd=0 vuv_phase=0, 3sigma of 12 samples) | - | mA | holding | schematic |
+| powered_peak: Powered peak: highest rail, 1 ns pulse on a 5.5 V rail (the drain rating) | at most 10.5 V | 9.424 (ff_cold pd=1) | 9.556 | 9.745 (ss_hot pd=1) | - | V | release | schematic |
+| comparator_no_mid_rest: Holding comparator, DC overdrive staircase (0.25 mV steps of 10 us, both directions): longest time RST spends between 20 and 80 % of VH | at most 1.0 us | 0.003355 (ff_cold) | 0.003959 | 0.008277 (ss_hot) | - | us | comparator_dc | configured |
+| comparator_no_crowbar_rest: Holding comparator, DC overdrive staircase: largest VH current settled on a step, Q high (boosted) | at most 4.0 uA | 1.681 (ss_cold) | 2.407 | 3.65 (ff_hot) | - | uA | comparator_dc | configured |
+| holding_current_mismatch_ss_hot: Holding current over a fixed-seed mismatch run at ss_hot, mean +/- 3 sigma | 40 to 150 mA, 12 samples (3sigma) | 48.68 (ss_hot pd=1 vuv_phase=0, 3sigma of 12 samples) | - | 106 (ss_hot pd=0 vuv_phase=0, 3sigma of 12 samples) | - | mA | holding | schematic |
+| holding_current_mismatch_ff_cold: Holding current over a fixed-seed mismatch run at ff_cold, mean +/- 3 sigma | 40 to 150 mA, 12 samples (3sigma) | 5.512 (ff_cold pd=1 vuv_phase=0, 3sigma of 12 samples) | - | 200.6 (ff_cold pd=1 vuv_phase=0, 3sigma of 12 samples) | - | mA | holding | schematic |
 | long_hold_recovery: Long hold: 100 us latched at a 100 mA limit, then a 20 mA limit: clamp below 1 mA and rail above 0.9 vdd within | at most 10 us | 0 (tt pd=0) | 0 | 0 (tt pd=0) | - | us | long_hold | schematic |
-| slow_droop_release: Slow droop: from Q's first fall to the clamp under 1 mA, a hold at a 200 mA limit ended by the fail-safe as VH droops (0.1 uA of bench load on VH) | at most 1 us | 0.002329 (ss_cold pd=0) | 0.003008 | 0.004742 (ff_hot pd=0) | - | us | slow_droop | schematic |
-| slow_droop_recovered: Slow droop: lowest rail over vdd in the last microsecond, 10 us after the fail-safe's release, as in slow_droop_release | at least 0.9 | 0.05704 (ss_hot pd=0) | 1 | 1 (ff_cold pd=1) | - |  | slow_droop | schematic |
-| hot_plug_recovery: Hot plug: a 29 mA-limited supply stepping 0 to vdd: rail at 0.9 vdd and clamp at 1 mA or less, for good, within | at most 20 us | 0.1599 (ss_cold pd=1) | 0.1716 | 0.1943 (ff_hot pd=0) | - | us | hot_plug | schematic |
-| holding_vh_margin: Holding: VH at the comparator's release above V_UV (VH at the fail-safe release of a second hold, same run) | at least 0.3 V | 0.5514 (ff_hot pd=0) | 1.068 | 2.308 (ss_hot pd=0) | - | V | holding | schematic |
-| holding_vh_margin_mismatch: Holding: VH's margin over V_UV at the release, over the fixed-seed mismatch run | at least 0.3 V, 12 samples, every sample | 0.9794 (tt pd=1 sample 1) | - | 2.236 (tt pd=0 sample 5) | - | V | holding | schematic |
+| slow_droop_release: Slow droop: from Q's first fall to the clamp under 1 mA, a hold at a 200 mA limit ended by the fail-safe as VH droops (0.1 uA of bench load on VH) | at most 1 us | 0.002434 (ss_cold pd=0) | 0.003027 | 0.004984 (ss_hot pd=0) | - | us | slow_droop | schematic |
+| slow_droop_recovered: Slow droop: lowest rail over vdd in the last microsecond, 10 us after the fail-safe's release, as in slow_droop_release | at least 0.9 | 0.2436 (ss_hot pd=0) | 1 | 1 (ff_cold pd=1) | - |  | slow_droop | schematic |
+| hot_plug_recovery: Hot plug: a 29 mA-limited supply stepping 0 to vdd: rail at 0.9 vdd and clamp at 1 mA or less, for good, within | at most 20 us | 0.1598 (ss_cold pd=1) | 0.1708 | 0.1952 (ff_hot pd=0) | - | us | hot_plug | schematic |
+| holding_vh_margin: Holding: VH at the comparator's release above V_UV (VH at the fail-safe release of a second hold, same run) | at least 0.3 V | 0.34 (ff_cold pd=1) | 1.264 | 2.298 (ff_hot pd=0) | - | V | holding | schematic |
+| holding_vh_margin_mismatch: Holding: VH's margin over V_UV at the release, over the fixed-seed mismatch run | at least 0.3 V, 12 samples, every sample | 0.3475 (tt pd=1 sample 2) | - | 2.021 (tt pd=0 sample 10) | - | V | holding | schematic |
 | driver_delay: Driver: Q at VH/2 to the clamp array's gate at 3.2 V, VH at the corner's supply | at most 1.6 ns | 0.3914 (ff_cold) | 0.4917 | 0.6742 (ss_hot) | - | ns | driver_delay | extracted |
 | held_diode_drop: Held diode: rail above VH at 50 mA into VH, bypass off, VH at the corner's supply | at most 1.0 V | 0.8187 (ff_hot) | 0.9191 | 0.9621 (ss_cold) | - | V | held_diode_drop | extracted |
 | schmitt_vtp: Schmitt: DET at TRIG = VDD/2 rising, VDD at the corner's supply, into the latch and the driver | 2.5 to 3.2 V | 2.657 (ff_hot) | 2.883 | 3.038 (ss_cold) | - | V | schmitt_thresholds | extracted |
@@ -130,12 +130,12 @@ tt, and the spread over the fixed-seed mismatch samples where the row has them.
 | latch_droop_no_stall: Latch: longest stretch of Q / VH between 0.2 and 0.8, VH ramped down through V_UV (behind 100 kohm, 20 pF) with Q set and the on-time run out | at most 1.0 us | 0.004616 (ss_hot rate=100) | 0.01152 | 0.02178 (ff_hot rate=1) | - | us | latch_droop | extracted |
 | latch_droop_released: Latch: Q / VH at the end of the droop (VH at 1.8 V, under V_UV), as in latch_droop_no_stall | at most 0.1 | -4.646e-07 (ss_cold rate=100) | -1.509e-07 | 4.649e-07 (ff_hot rate=100) | - |  | latch_droop | extracted |
 | latch_powerup_state: Latch: highest Q / VH from VH = 2.5 V on a 20 us and a 100 ns ramp of VH, TRIG and RST low, fixed-seed mismatch | at most 0.2, 12 samples, every sample | 0.000443 (ss_cold sample 10) | - | 0.001337 (ss_hot sample 7) | - |  | latch_powerup | extracted |
-| comparator_alone_lag: Holding comparator: lag from V_SNS through its static threshold (1.6 mV/us) to RST at VH/2, Q high, VH at the corner's supply | at most 1.0 us | 0.7702 (ff_cold) | 0.8184 | 0.8583 (ss_hot) | - | us | comparator_alone_lag | extracted |
-| bias_ready: Bias: PD at VDD/2 falling to READY at VH/2, Q low, VH at the corner's supply, into the comparator's loads | at most 10.0 us | 0.08437 (ff_cold) | 0.1256 | 0.195 (ss_cold) | - | us | bias_ready | extracted |
-| bias_ready_when_stopped: Bias: READY / VH at its largest from 0.3 us after the loop is stopped to its release, PD low, VH at the corner's supply | at most 0.2 | no figure in the run: missed (signoff/pending) | - | - | - |  | bias_droop | - |
-| bias_restart: Bias: from the release of a 1 us stop of the loop to IREF within 5 % of its value before the stop, PD low | at most 5.0 us | no figure in the run: missed (signoff/pending) | - | - | - | us | bias_droop | - |
-| bias_droop_0p1: Bias: IREF's lowest share of its static value at the same VH, VH falling 0.1 V/us from 6.5 to 3 V, PD low | at least 0.9 | no figure in the run: missed (signoff/pending) | - | - | - |  | bias_droop | - |
-| bias_droop_1v: Bias: IREF's lowest share of its static value at the same VH, VH falling 1 V/us from 6.5 to 3 V, PD low | at least 0.5 | no figure in the run: missed (signoff/pending) | - | - | - |  | bias_droop | - |
+| comparator_alone_lag: Holding comparator: lag from V_SNS through its static threshold (1.6 mV/us) to RST at VH/2, Q high, VH at the corner's supply | at most 1.0 us | 0.7875 (ff_cold) | 0.8417 | 0.8951 (ss_hot) | - | us | comparator_alone_lag | extracted |
+| bias_ready: Bias: PD at VDD/2 falling to READY at VH/2, Q low, VH at the corner's supply, into the comparator's loads | at most 10.0 us | 0.09641 (ff_cold) | 0.1347 | 0.1947 (ss_hot) | - | us | bias_ready | extracted |
+| bias_ready_when_stopped: Bias: READY / VH at its largest from 0.3 us after the loop is stopped to its release, PD low, VH at the corner's supply | at most 0.2 | -1.089e-07 (tt) | -1.089e-07 | 1.07e-05 (ss_hot) | - |  | bias_droop | extracted |
+| bias_restart: Bias: from the release of a 1 us stop of the loop to IREF within 5 % of its value before the stop, PD low | at most 5.0 us | 5.975 (ss_hot) | 7.124 | 8.545 (ss_cold) | - | us | bias_droop | extracted |
+| bias_droop_0p1: Bias: IREF's lowest share of its static value at the same VH, VH falling 0.1 V/us from 6.5 to 3 V, PD low | at least 0.9 | 0.4206 (ss_cold) | 0.6558 | 0.7632 (ff_hot) | - |  | bias_droop | extracted |
+| bias_droop_1v: Bias: IREF's lowest share of its static value at the same VH, VH falling 1 V/us from 6.5 to 3 V, PD low | at least 0.5 | 0.002221 (ff_cold) | 0.00488 | 0.02453 (ff_hot) | - |  | bias_droop | extracted |
 <!-- end datasheet electrical -->
 
 ## The model
@@ -150,9 +150,9 @@ at tt, on the model and on the transistors:
 | figure at tt | model | transistors | transistors' run |
 |---|---|---|---|
 | peak rail, 1 A discharge (V) | 3.526 | 3.52 | model bench (the discharge bench's pulse), extracted |
-| cycle: recovery after the 1 A pulse on a 29 mA supply (us) | 3.466 | 4.627 | cycle, extracted |
-| holding: clamp current at the release on a falling 200 mA limit (mA) | 161.8 | 78.19 | holding, extracted |
-| the model's fitted static holding threshold (mA) | 171.7 | - | model bench |
+| cycle: recovery after the 1 A pulse on a 29 mA supply (us) | 3.466 | 4.628 | cycle, extracted |
+| holding: clamp current at the release on a falling 200 mA limit (mA) | 175.3 | 93.77 | holding, extracted |
+| the model's fitted static holding threshold (mA) | 183.1 | - | model bench |
 <!-- end datasheet model -->
 
 What the model does not carry: the Schmitt's early trip on unpowered rises of 30 to 100 V/us from rest (a race in
@@ -175,7 +175,7 @@ latched beyond a constant load, and mismatch.
   holding range) the release comes by the comparator, or by the fail-safe once VH has drooped below V_UV.
 <!-- datasheet endurance -->
 <!-- the lines up to the end marker are generated by docs/datasheet.py -->
-Endurance at a constant 100 mA (long_hold: from the set to the release), over its 10 runs: 2.75 us (ff_cold_pd_0) to 44.7 us (ff_hot_pd_0).
+Endurance at a constant 100 mA (long_hold: from the set to the release), over its 10 runs: 2.75 us (ff_cold_pd_0) to 5.06 us (ss_hot_pd_1).
 <!-- end datasheet endurance -->
 - **Power-up.** A supply ramped through a current limit at up to 30 V/us does not trigger the clamp from rest
   (hot_plug). A faster rise can set it before VH is high enough for its control to act, and the clamp then holds the

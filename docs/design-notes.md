@@ -1597,7 +1597,7 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
   69.7 to 127.3, bounds 50.8 and 144.3. Met, with 1.2 mA (ss_hot, low) and 5.7 mA (ff_cold, high) to spare: the
   corners' centring (ss_hot lowest, ff_cold highest) now sets the margin, not the offset alone.
 - **The on-time race at ff_cold came back with the boost at five.** The drawing with the tail's boost at five (this
-  release): ff_cold pd 0 79.5 to 128.0 mA (bounds 64.7 and 137.8), ss_hot pd 0 68.6 to 97.9 mA (bounds 59.0 and 106.0), but ff_cold pd 1
+  release): ff_cold pd 0 79.5 to 128.0 mA (bounds 64.7 and 137.8), ss_hot pd 0 68.6 to 97.9 mA (bounds 59.0 and 106.0), ss_hot pd 1 56.3 to 82.7 mA (bounds 48.7 and 89.2), but ff_cold pd 1
   sample 6 released at 202.1 mA, 2.9 us after the pulse, when the minimum on-time ran out (the other eleven 72.8 to
   103.4 mA). The nominal holding current rose ~10 % at every corner with the boost at five (tt 98.9 / 88.7 mA, ss_hot
   85.7 / 71.8, ff_cold 106.6 / 101.6, pd 0 / 1) and MP8's fourth unit raised the static trip by ~1.1 mV: a sample
