@@ -29,7 +29,8 @@
 * two instances, each leg its own draw as drawn (layout/core.py res_group). The finger (Ron_s ~400 ohm at tt, in
 * its linear region with the array) and R1 divide the array's drain-source voltage: V_SNS = I*R1/1000/(1 + R1/Ron_s),
 * 0.136 mV/mA at 206 ohm against 0.082 at 103. Every offset of the comparator is read in mV against that slope, so
-* the holding current's sigma in mA falls by the same 1.66 (holding, ss_hot, pd 1, 12 fixed seeds: 10.2 -> 6.4 mA),
+* the holding current's sigma in mA falls by about that 1.66 (holding, ss_hot, pd 1, 12 fixed seeds, extracted:
+* 10.2 -> 6.8 mA),
 * while R2 scaled with it keeps the threshold in mA (docs/design-notes.md)
 xr1a SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
 xr1b SNS KS VSS sky130_fd_pr__res_high_po w=5.73 l=6
@@ -110,7 +111,8 @@ xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * ---- decision: INA with a current-starved pull-up, and hysteresis on V_REF on the return to "hold" only
 * INA: O2 -> O2B. Its pull-up is four units (MPIS), so whatever level O2 rests at, INA draws ~0.5 uA at most (at
 * ff_hot O2 rests between the rails over ~2 mV of "below", and six units read 4.08 uA in comparator_dc against its
-* 4 uA row with MP8 at three units; four with MP8 at four and the boost at five read 3.65 uA); its NMOS (W/L 2, 1/0.5) sinks them at ~0.7 V of O2 (~0.9 V at ss_cold): O2 need rise only a little
+* 4 uA row with MP8 at three units; four with MP8 at four and the boost at five read 3.65 uA); its NMOS (W/L 2,
+* 1/0.5) sinks them at ~0.7 V of O2 (~0.9 V at ss_cold): O2 need rise only a little
 * before the decision. The NMOS was 2/1: its gate was ~4 fF of O2's ~30 fF, which MP8's few tens of nA over MN6's
 * lift, and 1/0.5 took 0.03 us off comparator_lag at ss_cold (extracted, docs/design-notes.md). Fewer units
 * lifted O2B (~60 fF drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while VH
@@ -128,8 +130,8 @@ xmpcl O2B READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.2
 * V_REF by ~9 % (~1.3 to 2.2 mV): the return to "hold" needs that much more input, and the step it gives at the
 * decision is larger than the input span over which O2 moves between the rails, so the decision regenerates and O2
 * settles at a rail (comparator_dc). In "hold" MPHS is off: the release trip is V_REF itself. A quarter unit (1/4,
-* ~1.5 mV with R2 at 103 kohm) left the drawn comparator too little overdrive to return to "hold" within the latch's on-time after a set
-* at 200 mA (holding, tt, pd 0: the set left V_SNS ~2 mV above V_REF with the step added).
+* ~1.5 mV with R2 at 103 kohm) left the drawn comparator too little overdrive to return to "hold" within the
+* latch's on-time after a set at 200 mA (holding, tt, pd 0: the set left V_SNS ~2 mV above V_REF with the step added).
 xmph HS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmphs IREF O2B HS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * INB: O2B -> O3, L = 4 um: O2B rises at the starved unit's current, and INB's crowbar while it crosses stays at a
