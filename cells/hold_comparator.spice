@@ -13,6 +13,10 @@
 * rested with O2 at 2 to 3 V and ~14 to 45 uA of crowbar current at 1 to 2 mV of overdrive).
 * V_SNS < V_REF ("below") -> O1 low -> O2 high -> O2B low -> RST high (if READY). Not READY (asleep or waking): O2
 * is clamped low, O2B high and RST is forced low ("hold").
+* Recovery from "below": a catch (MCA) holds O1 within ~0.2 V under its balance and a follower (MNF) stops O2 at ~2.4
+* V, so a return to "hold" after a discharge (V_REF thrown far above V_SNS while VH steps, then the bias's current
+* decaying for microseconds) starts near the balance: both stages travel a fraction of their swing and the decision
+* comes ~1 to 1.7 us sooner, inside the latch's minimum on-time.
 * While Q is high the tail is boosted (MPTB through a switch on QN).
 *
 * Ports: SNS (sense finger's source), KS (Kelvin source), Q (latch output, VH level), RST (to sr_latch, VH level,
@@ -21,7 +25,9 @@
 * Sized to: V_REF ~24 mV at tt; static threshold sigma 14.6 mA of 169.5 mA at tt with R1 at 103 ohm (8.6 %: pair
 *        96/12 um, every ratio unit its own instance; apportioned in docs/design-notes.md; R1 at 206 ohm reads every
 *        offset against 1.66 times the mV per mA, not apportioned again); tail ~0.35 uA idle, ~0.9 uA with Q high;
-*        lag on a 1.6 mV/us ramp 1 us or less; return trip ~1 mV above the release trip (comparator_dc).
+*        lag on a 1.6 mV/us ramp 1 us or less; return trip ~1 mV above the release trip (comparator_dc); after a
+*        discharge, back in "hold" before the minimum on-time runs out wherever V_SNS stands above the trip by then
+*        (holding_at_pulse with the limit's ramp 1 to 1.5 us after the pulse).
 .subckt hold_comparator SNS KS Q RST VH VSS IBN IREF READY
 
 * ---- R1, R2
@@ -88,6 +94,21 @@ xmn3b O1 DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 nf=2 ad=0.29 as=0.29 p
 * crawled out of MN6's triode at ~80 nA: 1.5 to 2.3 us of lag (see docs/design-notes.md).
 xmpf0 O1 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnd O1 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- O1's catch: in "below" stage 1 pulls O1 down with up to the whole tail (~0.9 uA boosted), MND turns off and O1
+* fell to ~0.05 V; after a discharge it then climbed back to the balance at the few tens of nA that a few mV of
+* overdrive give (~0.27 V/us into O1's ~150 fF with Miller), and the return to "hold" came after the on-time ran out
+* (holding_at_pulse, tt, mismatch, ramp 1 us after the pulse: 154 mA). MCA, an NMOS follower from VH with its source
+* on O1, sources current into O1 once O1 falls under CG - Vgs. CG = Vgs(MCB) + Vgs(MCC), the lower end of an eighth
+* unit's chain (MPVC, ~14 nA, below): MCC at 32x MND's W/L sits ~0.14 V under MND's Vgs at MPF0's ~20 nA (weak
+* inversion, n*Ut ~36 mV a factor e), and MCA at 2x MCB's W/L holds O1 ~36 mV lower still for every e-fold of
+* current over 2 x 14 nA: at rest in "below" O1 sits at ~0.47 V, ~0.3 V under its balance (tt). At the balance MCA
+* carries ~1 nA, which MND takes with MPF0's. The same type and length as MND (L = 2 um), so CG (~1.4 V at rest,
+* tt) tracks MND's Vgs over corners. Wider, MCA added O1's capacitance to the release:
+* comparator_lag at ss_cold 0.998 us with MCA at 4/2, 0.986 at 2/2 (extracted); with the 2/2 catch every tt sample
+* of holding_at_pulse (PD 0 and 1, the ramp 1 and 1.5 us after the pulse) was still released by the comparator.
+xmcb CG CG CM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcc CM CM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmca VH CG O1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- stage 2
 * MN6: common source, W/L 4.25/1 = 17 x MND: at O1's balance it would carry ~17 x MPF0's current against MP8's 4
@@ -101,20 +122,37 @@ xmn6 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.25 l=1 nf=1 ad=1.2325 as=1.2
 * and O2 rising a third faster took comparator_lag at ss_hot from 1.005 to 0.928 us (extracted, with the tail's boost
 * at five units); INA's pull-up went from five units to four so that the comparator's settled VH current stays under
 * its 4 uA row (comparator_dc)
-xmp8a O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp8b O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp8c O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp8d O2 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8a P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8b P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8c P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8d P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MNF: O2's follower stop. MP8 reaches O2 through MNF, whose gate VC is the top of a chain on an eighth unit (MPVC,
+* W/L 1/8, ~14 nA): MC1 (1/4) over CG, so VC = CG + Vgs(MC1), 2.6 V at rest and up to 3.0 V after a pulse (tt). In
+* "below" O2 stops 0.8 to 0.9 V under VC (1.7 to 2.1 V) and MP8's current falls to nothing there, in place of O2
+* riding up to VH: on the return to "hold" MN6 pulls O2 down ~1 to 1.4 V to INA's threshold, not ~5 V (with O2 at VH
+* the fall alone took ~1 us at a few mV of overdrive). INA conducts its starved current while O2 rests at the stop,
+* as it did on the steps next to the trip before (comparator_dc). Two diodes from VSS (O2 at ~1.1 V) were tried: no
+* faster, as the stage-1 recovery then set the decision. One chain on an eighth unit for the catch and the stop, not
+* two quarter units: every nA of it is drawn from VH through the hold (holding_vh_margin at ff_cold, pd 1: 0.304 V
+* with two quarter units, 0.324 V with one, limit 0.3). O2's fall at the decision pulls VC and CG down by ~0.6 V
+* through MNF's gate, and the chain's current brings them back over microseconds: the catch is weaker then, but it
+* serves only a return from "below". On the release O2 rises from VSS to INA's threshold with MNF fully on (Vgs ~2
+* V), so MP8's current reaches O2 as before, but P8's ~10 fF of drawn wire is charged with O2. 1/0.5: a few fF on O2
+xmnf P8 VC O2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpvc VC IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1 VC VC CG VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNCL: holds O2 low ("hold") while not READY
 xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- decision: INA with a current-starved pull-up, and hysteresis on V_REF on the return to "hold" only
 * INA: O2 -> O2B. Its pull-up is four units (MPIS), so whatever level O2 rests at, INA draws ~0.5 uA at most (at
 * ff_hot O2 rests between the rails over ~2 mV of "below", and six units read 4.08 uA in comparator_dc against its
-* 4 uA row with MP8 at three units; four with MP8 at four and the boost at five read 3.65 uA); its NMOS (W/L 2,
-* 1/0.5) sinks them at ~0.7 V of O2 (~0.9 V at ss_cold): O2 need rise only a little
-* before the decision. The NMOS was 2/1: its gate was ~4 fF of O2's ~30 fF, which MP8's few tens of nA over MN6's
-* lift, and 1/0.5 took 0.03 us off comparator_lag at ss_cold (extracted, docs/design-notes.md). Fewer units
+* 4 uA row with MP8 at three units; four with MP8 at four and the boost at five read 3.65 uA); its NMOS (W/L 4,
+* 2/0.5) sinks them with O2 a little under 0.7 V (~0.9 V at ss_cold): O2 need rise only a little before it. The
+* NMOS was 2/1: its gate was ~4 fF of O2's ~30 fF, which MP8's few tens of nA over MN6's lift, and 1/0.5 took 0.03
+* us off comparator_lag at ss_cold (extracted, docs/design-notes.md). With O2's follower stop and P8's wire on the
+* release's load, 2/0.5 (a lower threshold for a little more gate) read 0.988 / 0.989 us at ss_hot / ss_cold
+* against 1/0.5's 0.999 / 0.992 (extracted). Fewer units
 * lifted O2B (~60 fF drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while VH
 * collapsed, INB, the NAND and the output inverter crowbarred VH down, and the reset acted at 200 mA (holding, pd 0:
 * one unit at tt, three at ff_cold).
@@ -123,7 +161,7 @@ xmpisb IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd
 xmpisc IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpisd IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xina_p O2B O2 IS VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xina_n O2B O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xina_n O2B O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MPCL: holds O2B high ("hold") while not READY (its starved pull-up is off while the bias sleeps)
 xmpcl O2B READY VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPH + MPHS: while the output says "below" (O2B low), an eighth of a unit (W/L 1/8, ~14 nA) more into R2 lifts

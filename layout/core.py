@@ -1361,11 +1361,13 @@ def hold_comparator():
     MPTB x 5, MPIS x 4: thirteen 1/1 units, each its own device) interdigitated in one group of two rows. Top tier,
     over the resistors and the pair's west half: QN's and READYB's inverters; then the mirror load MN3A / MN3B (ABBA,
     1 x 16 um fingers) over the pair's east half, its risers just west of the pair's; then the devices on T, O1 and
-    O2 beside those risers (MPTS, MND, MPF0, MN6, MP8's four units, MNCL, INA with MPCL and MPHS), INB, MPH, the
-    NAND (its O3 devices long, its READY devices short) and the output inverter; each group of one size in its own ring
-    (PMOS n-wells on VH). The matched groups' buses stop at each net's westmost column (cut). Every group's metal-3
-    risers reach their net's rail (bottom tier up, top tier down, never over each other) by via3; nets of one group
-    have no rail. Ports are labelled on their rails."""
+    O2 beside those risers (MPTS, MND, O1's catch MCA, MPF0, MN6, MP8's four units, MNCL with O2's follower stop MNF,
+    INA with MPCL and MPHS), INB, MPH, the NAND (its O3 devices long, its READY devices short), the output inverter,
+    and at the east end the quiet chain of the catch and the stop (MPVC, MC1, MCB, MCC, each in its own ring);
+    each group of one size in its own ring (PMOS n-wells on VH). P8 (MP8 to MNF) has the channel's top track, next
+    to the top tier, so that its risers are short. The matched groups' buses stop at each net's westmost column
+    (cut). Every group's metal-3 risers reach their net's rail (bottom tier up, top tier down, never over each other)
+    by via3; nets of one group have no rail. Ports are labelled on their rails."""
     lay = Layout("hold_comparator")
     dev = {}
     GAP = 2.0
@@ -1419,20 +1421,22 @@ def hold_comparator():
     # Left to right: QN's and READYB's inverters over the resistors and the pair's west half; the mirror over the
     # pair's east half, its risers landing just west of the pair's, so that
     # DA's and O1's rails are a few um long; then every device on T, O1 and O2 close beside those risers (MPTS, MND,
-    # MPF0, MN6, MP8's four units: O2 has no riser from the bottom tier, MNCL, INA), INB (O2B short: its starved
-    # pull-up lifts it on the return to "hold"), MPH, and the NAND and output inverter (O3 short). The wiring of O2, O1,
-    # DA and O2B sets the lag (comparator_alone_lag, extracted).
+    # MCA, MPF0, MN6, MP8's four units: O2 has no riser from the bottom tier, MNCL and MNF, INA), INB (O2B short: its
+    # starved pull-up lifts it on the return to "hold"), MPH, the NAND and output inverter (O3 short), then the quiet
+    # stacks on CG, CM and VC (their rails long, their nets DC). The wiring of O2, P8, O1, DA and O2B sets the lag
+    # (comparator_alone_lag, extracted).
     top_groups = [
         ("pl", "p", 1.0, 0.5, "A|B", {"A": ("QN", "Q", "VH"), "B": ("READYB", "READY", "VH")}, "VH"),
         ("nh", "n", 0.5, 0.5, "A|B", {"A": ("QN", "Q", "VSS"), "B": ("READYB", "READY", "VSS")}, "VSS"),
         ("mirror", "n", 1.0, 16.0, None, {"A": ("DA", "DA", "VSS"), "B": ("O1", "DA", "VSS")}, "VSS"),
         ("pw", "p", 2.0, 0.5, "A", {"A": ("T", "QN", "TB")}, "VH"),
         ("nd", "n", 0.5, 2.0, "A", {"A": ("O1", "O1", "VSS")}, "VSS"),
+        ("ncat", "n", 2.0, 2.0, "A", {"A": ("VH", "CG", "O1")}, "VSS"),
         ("pq", "p", 1.0, 4.0, "F", {"F": ("O1", "IBN", "VH")}, "VH"),
         ("n6", "n", 4.25, 1.0, "A", {"A": ("O2", "O1", "VSS")}, "VSS"),
-        ("p8", "p", 1.0, 1.0, "E|E|E|E", {"E": ("O2", "IBN", "VH")}, "VH"),
-        ("ncl", "n", 1.0, 0.5, "A", {"A": ("O2", "READYB", "VSS")}, "VSS"),
-        ("nina", "n", 1.0, 0.5, "A", {"A": ("O2B", "O2", "VSS")}, "VSS"),
+        ("p8", "p", 1.0, 1.0, "E|E|E|E", {"E": ("P8", "IBN", "VH")}, "VH"),
+        ("ncl", "n", 1.0, 0.5, "F|A", {"A": ("O2", "READYB", "VSS"), "F": ("P8", "VC", "O2")}, "VSS"),
+        ("nina", "n", 2.0, 0.5, "A", {"A": ("O2B", "O2", "VSS")}, "VSS"),
         ("po2b", "p", 1.0, 0.5, "D|C|E",
          {"D": ("O2B", "O2", "IS"), "C": ("O2B", "READY", "VH"), "E": ("IREF", "O2B", "HS")}, "VH"),
         ("pinb", "p", 0.42, 4.0, "A", {"A": ("O3", "O2B", "VH")}, "VH"),
@@ -1444,6 +1448,10 @@ def hold_comparator():
         ("nl", "n", 1.0, 0.5, "C", {"C": ("NDM", "READY", "VSS")}, "VSS"),
         ("pout", "p", 0.42, 2.0, "B", {"B": ("RST", "RSTB", "VH")}, "VH"),
         ("nout", "n", 0.42, 2.0, "D", {"D": ("RST", "RSTB", "VSS")}, "VSS"),
+        ("pcv", "p", 1.0, 8.0, "V", {"V": ("VC", "IBN", "VH")}, "VH"),
+        ("nvc", "n", 1.0, 4.0, "A", {"A": ("VC", "VC", "CG")}, "VSS"),
+        ("ncb", "n", 1.0, 2.0, "B", {"B": ("CG", "CG", "CM")}, "VSS"),
+        ("ncc", "n", 4.0, 2.0, "CCCC", {"C": ("CM", "CM", "VSS")}, "VSS"),
     ]
     # the mirror's x: its risers end 0.5 um west of the pair's first riser
     pair_r0 = min(r.x0 for gname, _, r, _ in risers if gname == "pair" and r.x0 > dev["pair"]["outer"].x1)
@@ -1508,7 +1516,7 @@ def hold_comparator():
         # and O2 on the highest tracks (their risers short, most from the top tier), an empty track under O1 and one
         # between O2B and O2 (INA's input and output, never neighbours).
         lo = ["VSS", "KS", "SNS", "IREF", "T", "TB", "IBN", "VH"]
-        hi = [None, "O1", "O2B", None, "O2"]
+        hi = [None, "O1", "O2B", None, "O2", "P8"]
         order = sorted((n for n in spans if n not in lo + hi), key=lambda n: (spans[n][0], spans[n][1]))
         ends, track_of = [], {}
         for net in lo:
