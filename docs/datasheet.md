@@ -16,8 +16,8 @@ the records by model/records.py (make sweep, make train, make hbm, make curves).
 
 One instance per 5 V domain, between the domain's VDD and VSS pads, beside the pads' own diodes. Each domain needs
 at least 1 nF of decoupling on VDD. The domain's supply must be current-limited below 30 mA. The holding current is
-40 mA or more at every corner, and under mismatch at tt and ss_hot (12 fixed seeds); at ff_cold one sample of 12 (pd 1)
-releases at 202 mA when the minimum on-time runs out (signoff/pending). A supply that
+40 to 150 mA at every corner and under mismatch at tt, ss_hot and ff_cold (12 fixed seeds), also when the supply's
+limit starts to fall 1 to 1.5 us after a discharge (68.9 to 148.3 mA at tt). A supply that
 can source more than the holding current keeps the clamp on after a discharge until the supply itself falls below it
 (see "Application limits"). PD is a VDD-level input of the domain's power manager.
 
@@ -57,8 +57,11 @@ can source more than the holding current keeps the clamp on after a discharge un
 - **Holding and release.** Latched, the clamp pulls a current-limited supply to tens of millivolts. VH is cut off from
   the collapsed rail and droops by the control's load. The comparator reads the array's current on the sense finger
   against V_REF; below the holding current it resets the latch, once the minimum on-time (1.5 to 5 us) has run out.
-  The gate falls and the rail recovers at the supply's limit into its capacitance; a re-arm window shunts the
-  detector so that the recovery does not retrigger.
+  A discharge throws V_REF far above V_SNS for a microsecond or two, and the comparator returns to "hold" 1 to 1.5
+  us after V_REF is back under V_SNS (tt); at PD high the bias's overshoot as it wakes can delay that past the
+  on-time, and the highest holding figure under mismatch (148.3 mA, tt) is such a reset. The gate falls and the rail
+  recovers at the supply's limit into its capacitance; a re-arm window shunts the detector so that the recovery does
+  not retrigger.
 - **Fail-safe release.** If VH droops below V_UV (the least VH at which bias and comparator are valid) while latched,
   the latch is released whatever the comparator says, once the on-time has run out and never while TRIG is high.
 - **PD and wake.** PD high: bias and comparator draw nothing; the clamp still triggers and, once latched, wakes its
@@ -86,41 +89,42 @@ tt, and the spread over the fixed-seed mismatch samples where the row has them.
 |---|---|---|---|---|---|---|---|---|
 | discharge_peak: Discharge: peak rail, 1 A pulse with 10 ns rise and 100 ns width, unpowered rail with 1 nF | at most 7.5 V | 3.298 (ff_cold pd=0) | 3.52 | 3.859 (ss_hot pd=1) | - | V | discharge | schematic |
 | fast_edge_peak: Fast edge: peak rail, the same pulse with 1 ns rise | at most 9.0 V | 3.321 (ff_cold pd=0) | 3.523 | 3.86 (ss_hot pd=1) | - | V | fast_edge | schematic |
-| release_current: Release: largest clamp current from 10 us after the pulse, rail at 5.5 V through a 20 mA limit | at most 1.0 mA | 2.886e-05 (ff_cold pd=1) | 0.0008385 | 0.007087 (ff_hot pd=0) | - | mA | release | schematic |
+| release_current: Release: largest clamp current from 10 us after the pulse, rail at 5.5 V through a 20 mA limit | at most 1.0 mA | 3.355e-05 (ff_cold pd=1) | 0.001172 | 0.007989 (ff_hot pd=0) | - | mA | release | schematic |
 | release_rail: Release: lowest rail from 10 us after the pulse | at least 4.5 V | 5.5 (ff_hot pd=0) | 5.5 | 5.5 (tt pd=1) | - | V | release | schematic |
-| holding_current: Holding current: clamp current when the latch resets, supply limit ramping 200 mA to 0 in 10 us, untrimmed | 40 to 150 mA | 71.84 (ss_hot pd=1) | 93.77 | 106.6 (ff_cold pd=0) | - | mA | holding | schematic |
-| holding_current_at_pulse: Holding current with the limit's ramp, 200 mA to 0 in 10 us, starting as the 1 A, 1 ns-rise pulse on the powered rail ends | 40 to 150 mA | 67.85 (ss_hot pd=1) | 111.2 | 134.4 (tt pd=0) | - | mA | holding_at_pulse | schematic |
-| holding_current_mismatch: Holding current over a fixed-seed mismatch run at the typical corner | 40 to 150 mA, 12 samples, every sample | 66.29 (tt pd=1 sample 9) | - | 116.4 (tt pd=0 sample 6) | - | mA | holding | schematic |
-| no_false_trigger: No false trigger: largest clamp current, stiff supply 0 to 5.5 V in 20 us, then 0.5 V steps with 100 ns edges | at most 1.0 mA | 0.1517 (ff_hot pd=1) | 0.247 | 0.4171 (ss_cold pd=1) | - | mA | false_trigger | schematic |
-| standby_pd_low: Standby: quiescent current at 5 V with PD low, clamp leakage included | at most 3.0 uA | 1.525 (tt) | 1.525 | 1.525 (tt) | - | uA | standby | schematic |
-| standby_pd_high: Standby: quiescent current at 5 V with PD high, clamp leakage included | at most 0.3 uA | 0.02272 (tt) | 0.02272 | 0.02272 (tt) | - | uA | standby | schematic |
-| wake_up: Wake-up: PD falling to a valid holding comparator | at most 20 us | 4.521 (ff_hot) | 5.797 | 6.287 (ss_cold) | - | us | wake | schematic |
-| function_typical: Main function at typical: a 1 A pulse on the powered rail is clamped, held and released, and the rail recovers | at most 10 us | 4.626 (tt pd=1) | 4.628 | 4.63 (tt pd=0) | - | us | cycle | schematic |
-| function_corners: Main function at every corner | at most 10 us | 3.517 (ff_cold pd=1) | 4.628 | 5.145 (ss_hot pd=1) | - | us | cycle | schematic |
+| holding_current: Holding current: clamp current when the latch resets, supply limit ramping 200 mA to 0 in 10 us, untrimmed | 40 to 150 mA | 70.84 (ss_hot pd=1) | 92.46 | 105.3 (ff_cold pd=0) | - | mA | holding | schematic |
+| holding_current_at_pulse: Holding current with the limit's ramp, 200 mA to 0 in 10 us, starting as the 1 A, 1 ns-rise pulse on the powered rail ends | 40 to 150 mA | 66.98 (ss_hot pd=1) | 89.42 | 107.1 (ff_cold pd=1) | - | mA | holding_at_pulse | schematic |
+| holding_current_mismatch: Holding current over a fixed-seed mismatch run at the typical corner | 40 to 150 mA, 12 samples, every sample | 65.94 (tt pd=1 sample 4) | - | 112.6 (tt pd=0 sample 5) | - | mA | holding | schematic |
+| holding_current_ramp_start_mismatch: Holding current over the fixed-seed mismatch run at the typical corner, the limit's ramp (200 mA to 0 in 10 us) starting tdelay after the 1 A, 1 ns-rise pulse on the powered rail ends | 40 to 150 mA, 12 samples, every sample | 68.89 (tt pd=1 tdelay=1.5u sample 4) | - | 148.3 (tt pd=1 tdelay=1u sample 5) | - | mA | holding_at_pulse | schematic |
+| no_false_trigger: No false trigger: largest clamp current, stiff supply 0 to 5.5 V in 20 us, then 0.5 V steps with 100 ns edges | at most 1.0 mA | 0.1519 (ff_hot pd=1) | 0.2491 | 0.4152 (ss_cold pd=1) | - | mA | false_trigger | schematic |
+| standby_pd_low: Standby: quiescent current at 5 V with PD low, clamp leakage included | at most 3.0 uA | 2.142 (tt) | 2.142 | 2.142 (tt) | - | uA | standby | schematic |
+| standby_pd_high: Standby: quiescent current at 5 V with PD high, clamp leakage included | at most 0.3 uA | 0.02321 (tt) | 0.02321 | 0.02321 (tt) | - | uA | standby | schematic |
+| wake_up: Wake-up: PD falling to a valid holding comparator | at most 20 us | 4.489 (ff_hot) | 5.745 | 6.253 (ss_cold) | - | us | wake | schematic |
+| function_typical: Main function at typical: a 1 A pulse on the powered rail is clamped, held and released, and the rail recovers | at most 10 us | 4.626 (tt pd=0) | 4.627 | 4.627 (tt pd=1) | - | us | cycle | schematic |
+| function_corners: Main function at every corner | at most 10 us | 3.517 (ff_cold pd=1) | 4.627 | 5.158 (ss_hot pd=1) | - | us | cycle | schematic |
 | bias_startup: Bias start-up: least settled current over the natural starts, as a share of a start forced from the high-current state | at least 0.9 | 1 (tt) | 1 | 1 (tt) | - |  | startup | configured |
-| model_agreement: Behavioural model: error of its peak rail at 1 A against the transistors at the same corner | at most 5 % | 0.01058 (ff_hot pd=0) | 0.172 | 1.366 (ss_cold pd=0) | - | % | model | model |
+| model_agreement: Behavioural model: error of its peak rail at 1 A against the transistors at the same corner | at most 5 % | 0.008679 (ff_hot pd=0) | 0.17 | 1.364 (ss_cold pd=0) | - | % | model | model |
 | discharge_peak_stretch: Stretch: peak rail at 1 A of at most 6.5 V | at most 6.5 V | 3.298 (ff_cold pd=0) | 3.52 | 3.859 (ss_hot pd=1) | - | V | discharge | schematic |
-| standby_pd_high_hot_stretch: Stretch: PD-high current at 125 C of at most 1 uA | at most 1.0 uA | 1.719 (tt temp=125) | 1.719 | 1.719 (tt temp=125) | - | uA | standby | schematic |
+| standby_pd_high_hot_stretch: Stretch: PD-high current at 125 C of at most 1 uA | at most 1.0 uA | 1.72 (tt temp=125) | 1.72 | 1.72 (tt temp=125) | - | uA | standby | schematic |
 | model_array_strength: Behavioural model: the fitted array's current at a 5 V gate and a 3.5 V drain | at least 1.5 A | 2.596 (tt pd=0) | 2.596 | 2.596 (tt pd=0) | - | A | model | model |
 | holding_latched_past_on_time: Holding: Q still high 6 us after the set, with the limit still at 200 mA (past the minimum on-time) | at least 0.9 | 1 (ff_hot pd=0) | 1 | 1 (ss_hot pd=1) | - |  | holding | schematic |
 | holding_no_retrigger: Holding: no set after the first release (the re-arm window) | at most 0 | 0 (tt pd=0) | 0 | 0 (tt pd=0) | - |  | holding | schematic |
-| comparator_lag: Holding comparator: lag on a 1.6 mV/us ramp through its threshold | at most 1.0 us | 0.742 (ff_cold) | 0.8369 | 0.9349 (ss_hot) | - | us | comparator_lag | configured |
+| comparator_lag: Holding comparator: lag on a 1.6 mV/us ramp through its threshold | at most 1.0 us | 0.7952 (ff_cold) | 0.8903 | 0.986 (ss_cold) | - | us | comparator_lag | configured |
 | comparator_slope_error: Bias and comparator, VH 4.6 V at the trip: the larger /trip with VH falling at 0.1 or 0.3 V/us - trip with VH flat/ / trip with VH flat | at most 10 % | no figure in the run: missed (signoff/pending) | - | - | - | % | comparator_slope | - |
-| powered_vh_max: Largest held-node (gate supply) voltage, 1 ns pulse on a 5.5 V rail | at most 6.5 V | 8.431 (ff_cold pd=1) | 8.6 | 8.885 (ss_hot pd=1) | - | V | release | schematic |
-| powered_gate_max: Largest gate-to-source, -drain or -body voltage of any core device (VH and rail domains), 1 ns pulse on a 5.5 V rail: the 5 V oxide at 6.5 V or less | at most 6.5 V | 9.424 (ff_cold pd=1) | 9.556 | 9.745 (ss_hot pd=1) | - | V | release | schematic |
+| powered_vh_max: Largest held-node (gate supply) voltage, 1 ns pulse on a 5.5 V rail | at most 6.5 V | 8.429 (ff_cold pd=1) | 8.602 | 8.885 (ss_hot pd=1) | - | V | release | schematic |
+| powered_gate_max: Largest gate-to-source, -drain or -body voltage of any core device (VH and rail domains), 1 ns pulse on a 5.5 V rail: the 5 V oxide at 6.5 V or less | at most 6.5 V | 9.422 (ff_cold pd=1) | 9.56 | 9.744 (ss_hot pd=1) | - | V | release | schematic |
 | discharge_latched_to_end: Discharge: the latch still set (Q / VH) at the pulse's end, so the clamp conducts through the whole discharge | at least 0.9 | 1.002 (ss_cold pd=1) | 1.004 | 1.005 (ff_hot pd=0) | - |  | discharge | schematic |
 | fast_edge_latched_to_end: Fast edge: the latch still set (Q / VH) at the pulse's end | at least 0.9 | 0.9999 (ss_hot pd=1) | 1 | 1 (ff_cold pd=0) | - |  | fast_edge | schematic |
-| powered_peak: Powered peak: highest rail, 1 ns pulse on a 5.5 V rail (the drain rating) | at most 10.5 V | 9.424 (ff_cold pd=1) | 9.556 | 9.745 (ss_hot pd=1) | - | V | release | schematic |
-| comparator_no_mid_rest: Holding comparator, DC overdrive staircase (0.25 mV steps of 10 us, both directions): longest time RST spends between 20 and 80 % of VH | at most 1.0 us | 0.003355 (ff_cold) | 0.003959 | 0.008277 (ss_hot) | - | us | comparator_dc | configured |
-| comparator_no_crowbar_rest: Holding comparator, DC overdrive staircase: largest VH current settled on a step, Q high (boosted) | at most 4.0 uA | 1.681 (ss_cold) | 2.407 | 3.65 (ff_hot) | - | uA | comparator_dc | configured |
-| holding_current_mismatch_ss_hot: Holding current over a fixed-seed mismatch run at ss_hot, mean +/- 3 sigma | 40 to 150 mA, 12 samples (3sigma) | 48.68 (ss_hot pd=1 vuv_phase=0, 3sigma of 12 samples) | - | 106 (ss_hot pd=0 vuv_phase=0, 3sigma of 12 samples) | - | mA | holding | schematic |
-| holding_current_mismatch_ff_cold: Holding current over a fixed-seed mismatch run at ff_cold, mean +/- 3 sigma | 40 to 150 mA, 12 samples (3sigma) | 5.512 (ff_cold pd=1 vuv_phase=0, 3sigma of 12 samples) | - | 200.6 (ff_cold pd=1 vuv_phase=0, 3sigma of 12 samples) | - | mA | holding | schematic |
+| powered_peak: Powered peak: highest rail, 1 ns pulse on a 5.5 V rail (the drain rating) | at most 10.5 V | 9.422 (ff_cold pd=1) | 9.56 | 9.744 (ss_hot pd=1) | - | V | release | schematic |
+| comparator_no_mid_rest: Holding comparator, DC overdrive staircase (0.25 mV steps of 10 us, both directions): longest time RST spends between 20 and 80 % of VH | at most 1.0 us | 0.002658 (ff_cold) | 0.00634 | 0.00634 (tt) | - | us | comparator_dc | configured |
+| comparator_no_crowbar_rest: Holding comparator, DC overdrive staircase: largest VH current settled on a step, Q high (boosted) | at most 4.0 uA | 1.691 (ss_cold) | 2.417 | 3.658 (ff_hot) | - | uA | comparator_dc | configured |
+| holding_current_mismatch_ss_hot: Holding current over a fixed-seed mismatch run at ss_hot, mean +/- 3 sigma | 40 to 150 mA, 12 samples (3sigma) | 48.42 (ss_hot pd=1 vuv_phase=0, 3sigma of 12 samples) | - | 109.8 (ss_hot pd=0 vuv_phase=0, 3sigma of 12 samples) | - | mA | holding | schematic |
+| holding_current_mismatch_ff_cold: Holding current over a fixed-seed mismatch run at ff_cold, mean +/- 3 sigma | 40 to 150 mA, 12 samples (3sigma) | 60.53 (ff_cold pd=1 vuv_phase=0, 3sigma of 12 samples) | - | 143.4 (ff_cold pd=0 vuv_phase=0, 3sigma of 12 samples) | - | mA | holding | schematic |
 | long_hold_recovery: Long hold: 100 us latched at a 100 mA limit, then a 20 mA limit: clamp below 1 mA and rail above 0.9 vdd within | at most 10 us | 0 (tt pd=0) | 0 | 0 (tt pd=0) | - | us | long_hold | schematic |
-| slow_droop_release: Slow droop: from Q's first fall to the clamp under 1 mA, a hold at a 200 mA limit ended by the fail-safe as VH droops (0.1 uA of bench load on VH) | at most 1 us | 0.002434 (ss_cold pd=0) | 0.003027 | 0.004984 (ss_hot pd=0) | - | us | slow_droop | schematic |
-| slow_droop_recovered: Slow droop: lowest rail over vdd in the last microsecond, 10 us after the fail-safe's release, as in slow_droop_release | at least 0.9 | 0.2436 (ss_hot pd=0) | 1 | 1 (ff_cold pd=1) | - |  | slow_droop | schematic |
-| hot_plug_recovery: Hot plug: a 29 mA-limited supply stepping 0 to vdd: rail at 0.9 vdd and clamp at 1 mA or less, for good, within | at most 20 us | 0.1598 (ss_cold pd=1) | 0.1708 | 0.1952 (ff_hot pd=0) | - | us | hot_plug | schematic |
-| holding_vh_margin: Holding: VH at the comparator's release above V_UV (VH at the fail-safe release of a second hold, same run) | at least 0.3 V | 0.34 (ff_cold pd=1) | 1.264 | 2.298 (ff_hot pd=0) | - | V | holding | schematic |
-| holding_vh_margin_mismatch: Holding: VH's margin over V_UV at the release, over the fixed-seed mismatch run | at least 0.3 V, 12 samples, every sample | 0.3475 (tt pd=1 sample 2) | - | 2.021 (tt pd=0 sample 10) | - | V | holding | schematic |
+| slow_droop_release: Slow droop: from Q's first fall to the clamp under 1 mA, a hold at a 200 mA limit ended by the fail-safe as VH droops (0.1 uA of bench load on VH) | at most 1 us | 0.002446 (ff_cold pd=0) | 0.003355 | 0.004802 (ss_hot pd=1) | - | us | slow_droop | schematic |
+| slow_droop_recovered: Slow droop: lowest rail over vdd in the last microsecond, 10 us after the fail-safe's release, as in slow_droop_release | at least 0.9 | 0.2471 (ss_hot pd=0) | 1 | 1 (ff_cold pd=1) | - |  | slow_droop | schematic |
+| hot_plug_recovery: Hot plug: a 29 mA-limited supply stepping 0 to vdd: rail at 0.9 vdd and clamp at 1 mA or less, for good, within | at most 20 us | 0.1601 (ss_cold pd=1) | 0.1713 | 0.1952 (ff_hot pd=0) | - | us | hot_plug | schematic |
+| holding_vh_margin: Holding: VH at the comparator's release above V_UV (VH at the fail-safe release of a second hold, same run) | at least 0.3 V | 0.3516 (ff_cold pd=1) | 1.237 | 2.244 (ff_hot pd=0) | - | V | holding | schematic |
+| holding_vh_margin_mismatch: Holding: VH's margin over V_UV at the release, over the fixed-seed mismatch run | at least 0.3 V, 12 samples, every sample | 0.4176 (tt pd=1 sample 7) | - | 1.969 (tt pd=0 sample 10) | - | V | holding | schematic |
 | driver_delay: Driver: Q at VH/2 to the clamp array's gate at 3.2 V, VH at the corner's supply | at most 1.6 ns | 0.3914 (ff_cold) | 0.4917 | 0.6742 (ss_hot) | - | ns | driver_delay | extracted |
 | held_diode_drop: Held diode: rail above VH at 50 mA into VH, bypass off, VH at the corner's supply | at most 1.0 V | 0.8187 (ff_hot) | 0.9191 | 0.9621 (ss_cold) | - | V | held_diode_drop | extracted |
 | schmitt_vtp: Schmitt: DET at TRIG = VDD/2 rising, VDD at the corner's supply, into the latch and the driver | 2.5 to 3.2 V | 2.657 (ff_hot) | 2.883 | 3.038 (ss_cold) | - | V | schmitt_thresholds | extracted |
@@ -130,7 +134,7 @@ tt, and the spread over the fixed-seed mismatch samples where the row has them.
 | latch_droop_no_stall: Latch: longest stretch of Q / VH between 0.2 and 0.8, VH ramped down through V_UV (behind 100 kohm, 20 pF) with Q set and the on-time run out | at most 1.0 us | 0.004616 (ss_hot rate=100) | 0.01152 | 0.02178 (ff_hot rate=1) | - | us | latch_droop | extracted |
 | latch_droop_released: Latch: Q / VH at the end of the droop (VH at 1.8 V, under V_UV), as in latch_droop_no_stall | at most 0.1 | -4.646e-07 (ss_cold rate=100) | -1.509e-07 | 4.649e-07 (ff_hot rate=100) | - |  | latch_droop | extracted |
 | latch_powerup_state: Latch: highest Q / VH from VH = 2.5 V on a 20 us and a 100 ns ramp of VH, TRIG and RST low, fixed-seed mismatch | at most 0.2, 12 samples, every sample | 0.000443 (ss_cold sample 10) | - | 0.001337 (ss_hot sample 7) | - |  | latch_powerup | extracted |
-| comparator_alone_lag: Holding comparator: lag from V_SNS through its static threshold (1.6 mV/us) to RST at VH/2, Q high, VH at the corner's supply | at most 1.0 us | 0.7875 (ff_cold) | 0.8417 | 0.8951 (ss_hot) | - | us | comparator_alone_lag | extracted |
+| comparator_alone_lag: Holding comparator: lag from V_SNS through its static threshold (1.6 mV/us) to RST at VH/2, Q high, VH at the corner's supply | at most 1.0 us | 0.8423 (ff_cold) | 0.8924 | 0.9379 (ss_hot) | - | us | comparator_alone_lag | extracted |
 | bias_ready: Bias: PD at VDD/2 falling to READY at VH/2, Q low, VH at the corner's supply, into the comparator's loads | at most 10.0 us | 0.09641 (ff_cold) | 0.1347 | 0.1947 (ss_hot) | - | us | bias_ready | extracted |
 | bias_ready_when_stopped: Bias: READY / VH at its largest from 0.3 us after the loop is stopped to its release, PD low, VH at the corner's supply | at most 0.2 | -1.089e-07 (tt) | -1.089e-07 | 1.07e-05 (ss_hot) | - |  | bias_droop | extracted |
 | bias_restart: Bias: from the release of a 1 us stop of the loop to IREF within 5 % of its value before the stop, PD low | at most 5.0 us | 5.975 (ss_hot) | 7.124 | 8.545 (ss_cold) | - | us | bias_droop | extracted |
@@ -150,8 +154,8 @@ at tt, on the model and on the transistors:
 | figure at tt | model | transistors | transistors' run |
 |---|---|---|---|
 | peak rail, 1 A discharge (V) | 3.526 | 3.52 | model bench (the discharge bench's pulse), extracted |
-| cycle: recovery after the 1 A pulse on a 29 mA supply (us) | 3.466 | 4.628 | cycle, extracted |
-| holding: clamp current at the release on a falling 200 mA limit (mA) | 175.3 | 93.77 | holding, extracted |
+| cycle: recovery after the 1 A pulse on a 29 mA supply (us) | 3.466 | 4.627 | cycle, extracted |
+| holding: clamp current at the release on a falling 200 mA limit (mA) | 174.8 | 92.46 | holding, extracted |
 | the model's fitted static holding threshold (mA) | 183.1 | - | model bench |
 <!-- end datasheet model -->
 
@@ -175,7 +179,7 @@ latched beyond a constant load, and mismatch.
   holding range) the release comes by the comparator, or by the fail-safe once VH has drooped below V_UV.
 <!-- datasheet endurance -->
 <!-- the lines up to the end marker are generated by docs/datasheet.py -->
-Endurance at a constant 100 mA (long_hold: from the set to the release), over its 10 runs: 2.75 us (ff_cold_pd_0) to 5.06 us (ss_hot_pd_1).
+Endurance at a constant 100 mA (long_hold: from the set to the release), over its 10 runs: 2.76 us (ff_cold_pd_0) to 5.07 us (ss_hot_pd_1).
 <!-- end datasheet endurance -->
 - **Power-up.** A supply ramped through a current limit at up to 30 V/us does not trigger the clamp from rest
   (hot_plug). A faster rise can set it before VH is high enough for its control to act, and the clamp then holds the

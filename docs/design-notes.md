@@ -1604,3 +1604,65 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
   whose static threshold lies above 200 mA at ff_cold is released by VH's droop alone, the race of the release before
   (D3). ff_cold's row stays in signoff/pending with these figures; the repair is D3's (a trip that VH's slope cannot
   move, then the static threshold re-centred under 150 mA).
+
+## The return to "hold" after a discharge (holding_current_ramp_start_mismatch)
+
+- **A limit that starts to fall 1 to 1.5 us after the pulse reset the clamp at up to 164 mA.** holding_at_pulse with
+  the parameter tdelay (the time from the pulse's end to the start of the limit's ramp), tt, 12 fixed seeds, the six
+  core blocks extracted, the comparator of the release before: PD low, tdelay 1 us 76.9 to 156.2 mA (two samples
+  over 150), 1.5 us 76.9 to 164.2 mA (one over); PD high met (70.1 to 108.3 mA). Each miss was a reset when the
+  minimum on-time ran out with RST still high, so the figure was the limit at that moment (falling 20 mA a
+  microsecond).
+- **Cause, traced on sample 6 (tdelay 1 us, PD low).** The pulse's step of VH throws V_REF to ~0.45 V (MPB's
+  gate-to-well capacitance), and the bias's loop is kicked up with it (S2 from 82 to 213 mV; IREF 1.75 times its
+  static value 1 us after the pulse, back to it only ~3 us after), so the comparator sits deep in "below": O1 at
+  ~0.05 V, O2 at VH. V_REF fell under V_SNS ~1.8 us after the pulse (VH's droop, D3). From there O1 climbed back to
+  its balance at the few tens of nA that a few mV of overdrive give (~0.27 V/us), and O2 then fell ~5 V on MN6's
+  small excess over MP8: RST was still high when the on-time ran out, 3.5 us after the set, with V_SNS 4.7 mV above
+  V_REF. The trip at that moment was ~115 to 140 mA: the decision was late, not wrong.
+- **Screened (the sign-off's decks with the extracted netlist edited; these screening runs lacked the sign-off's
+  .spiceinit, ngbehavior=hsa, so they ranked the candidates and the drawn design was then judged by signoff sim).**
+  On sample 6: 1 or 3 pF from PB to VH, or PB, PCAS and PC bootstrapped to VH (3, 3 and 1 pF): 150 to 155 mA, and the
+  bootstrapped lines stalled the bias's start; 2 or 5 pF on V_REF: no change; 2 pF from NB or 1 pF from S2 to VSS (a
+  smaller burst): held, with 0.5 us to spare; an ideal source into O1 under 0.6 V: held with 0.02 us to spare; an
+  ideal stop on O2 at 1.5 V: held with 1.1 us. On the 26 decks at PD low (tdelay 1 and 1.5 us): a follower stop on
+  O2 (three diode drops, O2 at ~2.2 V) alone held 25 (sample 3 at 1 us: 154 mA); a catch on O1 alone held sample 3
+  but not sample 6; both held all 26 (77.5 to 113.7 mA), the decision 1.2 to 1.75 us before the on-time's end. A stop
+  at two diode drops (O2 at ~1.1 V) did not help sample 6.
+- **Fix: O1's catch and O2's follower stop (cells/hold_comparator.spice).** MCA (2/2), an NMOS from VH with its
+  source on O1 and its gate on CG = Vgs(MCB 1/2) + Vgs(MCC 16/2), holds O1 ~0.3 V under its balance in "below" and
+  carries ~1 nA at the balance. MNF (1/0.5) puts MP8 behind a follower whose gate VC = CG + Vgs(MC1 1/4), one chain
+  on an eighth unit (MPVC 1/8, ~14 nA): O2 stops at 1.7 to 2.1 V in "below" (tt) and MP8's current stops with it, so
+  INA's starved current is all that flows there, as on comparator_dc's steps next to the trip before. Drawn in
+  layout/core.py (MCA beside MND, MNF in MNCL's group, the chain at the top tier's east end, P8 on the channel's top
+  track), DRC and LVS clean, junctions Magic's.
+- **What the drawing cost, and how it was bought back.** comparator_lag (extracted), the release's lag on 1.6 mV/us:
+  0.93 us at ss_hot before; with MCA at 8/2, the stop's three diodes from VSS and a second quarter unit for CG beside
+  them, and P8 on a low track, 1.04 us at ss_hot and ss_cold (P8's ~10 fF of drawn wire is charged with O2: removing
+  it from the netlist read 0.98 us, removing the catch 1.04); P8 on the top track and the stacks at the east end,
+  1.007; MCA 4/2, 0.999; INA's NMOS at 2/0.5 in place of 1/0.5 (a lower threshold for a little more gate), 0.988 /
+  0.989 (ss_hot / ss_cold). VH's budget: that drawing (two quarter units) in the whole sign-off read holding_vh_margin
+  0.304 V at ff_cold, pd 1 and holding_vh_margin_mismatch 0.298 V at tt, pd 1, sample 7 (missed; 0.340 and 0.347 V
+  before), each quarter unit ~20 nA drawn from VH through the hold. One chain (MC1 1/4 over CG) on a quarter unit:
+  0.324 V at ff_cold, comparator_lag 0.987 / 0.998; the chain beside MNF (a shorter VC wire) read 1.013 us at
+  ss_cold (300 fF on VC took it only to 1.006); MCA at 2/2 with the chain at the east end, 0.983 / 0.986 us; MPVC
+  at 1/8 (this release).
+- **This release, the whole sign-off (make signoff, the six core blocks extracted).**
+  holding_current_ramp_start_mismatch 68.9 to 148.3 mA. The highest is tt, PD high, the ramp 1 us after the pulse,
+  sample 5: the bias wakes with Q, V_REF's overshoot puts the comparator in "below" ~1.2 us after the pulse, and it
+  has not returned to "hold" when the on-time runs out, so the latch resets there at the limit of that moment: met,
+  with 1.7 mA to spare, on the race this row is about (open: D3, a trip that VH's droop and the bias's wake cannot
+  move). PD low 73.9 to 108.3 mA; PD high with the ramp 1.5 us after the
+  pulse 68.9 to 103.8 mA. holding_current_at_pulse 67.0 to 107.1 mA, every corner released by the comparator (134.4
+  mA at the on-time's end before). holding_current_mismatch_ff_cold met: 3-sigma 60.5 / 143.4 mA (it missed with a
+  sample at 202.1 mA before); ss_hot 48.4 mA; tt 65.9 to 112.6 mA. holding_vh_margin 0.352 V, its mismatch row
+  0.418 V. comparator_lag 0.795 to 0.986 us, comparator_alone_lag 0.842 to 0.938 us, comparator_dc 3.66 uA at
+  ff_hot, standby with PD low 2.14 uA (1.53 before: INA's starved current now flows at rest in "below"), wake 4.49
+  to 6.25 us.
+- **A sample is not the same sample after a change of netlist.** The kit's mismatch draws follow the order of the
+  instances, and Magic orders a redrawn cell's devices afresh, so every drawing deals the fixed seeds out anew. The
+  two-quarter-unit drawing read the ss_hot, pd 1 mismatch row's lower bound at 39.7 mA on seeds 1 to 12 (mean 70.1,
+  sigma 10.1 mA); its decks on seeds 13 to 24 read 48.7 mA (sigma 7.6), and the comparator of the release before on
+  seeds 1 to 24, 46.5 mA (sigma 7.5; 48.7 on seeds 1 to 12, 43.7 on 13 to 24): over 24 seeds 44.4 and 46.5 mA, no
+  change in the comparator's spread shown. These seed runs were the sign-off's holding decks with `.option seed`
+  edited, not committed.

@@ -11,7 +11,7 @@ has both.
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
 | R1 | The held diode must not be a p+/n-well diode (a vertical PNP that gives VH only base current). | standby at tt (both PD); discharge at ss_cold; the netlist cells/held_diode.spice | The held diode is diode_pw2nd_05v5 (n+ in an isolated p-well). The one p+/n-well junction between VDD and VH, the bypass PMOS's drain, is in the schematic as pnp_05v5 (m = 12). Standby 1.40 uA (PD low) and 0.021 uA (PD high) at tt; discharge at ss_cold: peak 3.49 V, VH 2.66 V. | closed on the schematic; LVS of the drawn diode pending with the core's layout |
-| R2 | The comparator must be judged on the real 1.6 mV/us ramp, not a 10 mV step. | comparator_lag (block bench: bias and comparator, Q high, 1.6 mV/us through the threshold), every corner; holding at ss_cold and ff_cold | lag 0.742 (ff_cold) to 0.935 us (ss_hot) on 1.6 mV/us with R1 at 206 ohm (the holding ramp now reads 2.7 mV/us), row comparator_lag at most 1 us: met (clean-clone CI run of 4d055ef, the comparator and bias extracted; MP8 at four units took ss_hot from 1.005 us, docs/design-notes.md) | closed |
+| R2 | The comparator must be judged on the real 1.6 mV/us ramp, not a 10 mV step. | comparator_lag (block bench: bias and comparator, Q high, 1.6 mV/us through the threshold), every corner; holding at ss_cold and ff_cold | lag 0.795 (ff_cold) to 0.986 us (ss_cold) on 1.6 mV/us with R1 at 206 ohm (the holding ramp now reads 2.7 mV/us), row comparator_lag at most 1 us: met (clean-clone CI run of 08c649d, the comparator and bias extracted; O2's follower stop and O1's catch cost ~0.05 us, bought back in the drawing, docs/design-notes.md) | closed |
 | R3 | The holding threshold has an absolute R1 and a PTAT reference: it must stay 75 to 125 mA static over corners. | holding, every corner, pd 0 and 1; the 12-sample mismatch run at tt | 51.8 (ss_hot pd 1) to 96.6 mA (ff_cold pd 0) over corners; mismatch 44.1 to 108.0 mA (pd 1: mean 66.9, sigma 18.6 mA; pd 0: mean 74.7, sigma 19.2 mA). All inside 40 to 150 mA. The spread in mismatch is wider than the plan's (+/-15 % at 3 sigma); a 4x larger input pair narrowed it only to 17 mA, so its source is elsewhere (design notes). | closed for the rows; offset budget open (design note) |
 | R4 | With PD high the latch must not obey a comparator that is still waking. | holding at pd 1, every corner; wake, every corner | Q still high 6 us after the set at every corner (q_held_6us = 1); READY 0.03 us after PD falls; wake-up (V_REF within 5 % and the output settled) 3.01 to 3.31 us. | closed |
 | R5 | A pulse on a powered rail has no bound on the rail, VH or the gates. | release, every corner (peak_v, vh_max_v, gate_max_v); cycle | Powered peak 8.11 to 8.53 V (row powered_peak at most 10.5 V: met). VH 7.10 to 7.64 V and the largest gate 7.64 V against 6.5 V: rows powered_vh_max and powered_gate_max missed. | open, listed in signoff/pending |
@@ -36,7 +36,7 @@ bias) are simulated extracted (capacitance) in every system bench; the detector,
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
 | C1 | The latch could hold the array on when its control cannot act (a long hold; a hot plug at ss_hot and ff_hot): a latch-up. | long_hold and hot_plug, every corner, pd 0 and 1 (rows long_hold_recovery, hot_plug_recovery); long_hold prints the endurance | long_hold: recovery 0 us at every corner and pd (released before the step: at a constant 100 mA the comparator released after 2.4 to 4.3 us at every corner at pd 0 and all but ss_cold at pd 1, and the fail-safe after 29.4 us at ss_cold, pd 1); hot_plug met at every corner and pd; holding's second phase: vh_margin_v 0.54 to 2.31 V and 0.89 V least in the tt mismatch run, but at ss_cold, pd 0, the second hold is not released within the run's 105 us (vh_margin_v -1): VH droops to V_UV only at ~120 us, where Q stalls between the rails and VH collapses to 1.4 V before the release at 164 us (a plain run to 220 us, not traced); and the second phase's 12 uA bench sink can collapse the drawn bias's loop, so a pd 0 vuv_v above the detector's V_UV may be a comparator misfire at 200 mA, not the fail-safe. A plain run with a 12 uA load on VH carried VH past V_UV to 1.33 V with the clamp on at 200 mA (docs/design-notes.md: no such load exists in the macro, but the fail-safe then does not act). Clean-clone CI run of 712321d, the six core blocks extracted. First cut (schematic): long_hold failed at every corner at pd 0 and at ss_cold and ss_hot at pd 1 (the clamp still carried 20 mA, rail 14 to 36 mV); hot_plug failed at ss_hot and ff_hot (rail at 0.54 and 0.91 V with 29 mA in the clamp). Fix: the fail-safe release below V_UV in the latch (a bias-free detector run from Q, through the reset stack after the on-time) and the Schmitt's Y1 pull-down a resistor (V2). | open: holding_vh_margin at ss_cold, pd 0 (signoff/pending); the fail-safe at a slow droop and under a load on VH |
-| C2 | The holding current's mismatch sigma (19 mA) is not the input pair's. | the apportioning bench (sizing/apportion.py on comparator_threshold.sp, tt; table in docs/design-notes.md); holding_current_mismatch (tt), holding_current_mismatch_ss_hot and _ff_cold (3 sigma) | every offset of the comparator read against V_SNS's mV per mA: R1 206 ohm and R2 170 um (x 1.66) cut the holding current's sigma at ss_hot from 10.2 to 6.8 mA (group-by-group runs in docs/design-notes.md). Clean-clone CI run of 4d055ef, the core extracted, 12 fixed seeds: tt 66.3 to 116.4 mA, met; ss_hot bounds 59.0 / 106.0 (pd 0) and 48.7 / 89.2 mA (pd 1), met; ff_cold pd 0 64.7 / 137.8 mA, pd 1 sample 6 released at 202.1 mA when the on-time ran out (D3), missed | open: ff_cold mismatch row (signoff/pending) |
+| C2 | The holding current's mismatch sigma (19 mA) is not the input pair's. | the apportioning bench (sizing/apportion.py on comparator_threshold.sp, tt; table in docs/design-notes.md); holding_current_mismatch (tt), holding_current_mismatch_ss_hot and _ff_cold (3 sigma) | every offset of the comparator read against V_SNS's mV per mA: R1 206 ohm and R2 170 um (x 1.66) cut the holding current's sigma at ss_hot from 10.2 to 6.8 mA (group-by-group runs in docs/design-notes.md). Clean-clone CI run of 08c649d, the core extracted, 12 fixed seeds: tt 65.9 to 112.6 mA, met; ss_hot lower bound 48.4 mA, met; ff_cold bounds 60.5 / 143.4 mA, met (the comparator back in "hold" within the on-time, D7) | closed |
 | C3 | The comparator's last stage could rest between the rails. | comparator_dc (block bench, DC staircase, every corner; rows comparator_no_mid_rest, comparator_no_crowbar_rest); holding, release and cycle at tt with a 10 ns largest step | comparator_dc (CI run, drawn comparator): mid_us 0.0024 us at most, VH current 1.73 to 3.87 uA (14.2 uA in the first cut at tt); comparator_lag 0.70 to 0.92 us, but 1.40 us at ss_cold (missed, pending). 10 ns against 1 ns largest step (tt, local copies of the decks): release and cycle the same to the digits printed; holding 76.07 / 70.80 mA against 76.25 / 73.66 mA (pd 0 / 1), no sample flipped. | closed |
 | C4 | The oxide figure read VH and TRIG only. | release, every corner: gate_max_vh_v and gate_max_rail_v (benches/gate_stress.py, every core device) | release (CI run): VH 8.41 to 8.85 V; gate_max VH domain 8.54 to 9.69 V, rail domain 9.40 to 9.71 V (the Schmitt's pull-up and the bypass carry the rail's peak; at pd 1 PD's input gates sit on the rail) | out of reach: three attempts recorded for each row (docs/attempts/, docs/design-notes.md), none adopted; both rows pending |
 | C5 | path_ns over its 2.5 ns budget. | discharge, fast_edge (printed) | path_ns 2.33 to 4.35 ns, discharge; peaks 3.29 to 3.86 V (CI run) | budget kept as written, missed; peaks far inside the rows |
@@ -47,7 +47,7 @@ bias) are simulated extracted (capacitance) in every system bench; the detector,
 | V4 | A symmetric hysteresis would move the release trip down. | comparator_dc: both trip points | the hysteresis source acts only while the output says "below" (on the return to "hold"); comparator_dc: -1.75 to -0.25 mV to "below", +0.75 to +2.5 mV back to "hold" | closed |
 | V5 | The model's parameter list could not reach 5 %. | model_agreement | the model is not built yet | open (signoff/pending) |
 
-## Review of the drawn core (D1 to D5)
+## Review of the drawn core (D1 to D7)
 
 The drawn core (every locked row met at every corner with the six core blocks extracted) read again with cases that
 no bench of the project ran. Each finding names the run that shows it repaired.
@@ -59,10 +59,11 @@ no bench of the project ran. Each finding names the run that shows it repaired.
 | D3 | The holding threshold follows VH's slope: MPB's gate-to-well capacitance injects C x dVH/dt into V_REF alone (R2 ~100 kohm then, ~171 kohm now with R1 at 206 ohm), and the bias's PMOS gate lines carry it out of the loop. | comparator_slope (block bench: the trip with VH flat and falling at 0.1 and 0.3 V/us, every corner); holding and its mismatch rows | this release's comparator: the sloped copies never trip (no figure, every corner); three attempts recorded (R2M: 3.4 % with the bias schematic but 203 mA at ff_cold pd 1; the pair's wells on its tail: 6.7 to 13.8 %, 204 mA at tt pd 0 all extracted; R2 re-centred alone: holding 26 to 40 mA): not adopted | open |
 | D4 | READY cannot fall when the bias is dead (Y floats between two copies that both carry nothing). | bias_droop: READY while the loop is stopped | READY = NOR(YB, ZB), Z a PB copy against an NB copy on a small node: ready_stopped met at every corner (extracted, bias_droop); READY low holds the comparator at "hold" and starts the kick (D2) | closed |
 | D5 | The README's main command failed on a fresh clone (no GDS). | `make cycle` on a fresh clone with an empty HOME; .ci/run runs it first | `make cycle` and `make bench` build the GDS, the extraction and the model they simulate; the clean-clone CI run of 5002124 ran `make cycle` first (exit 0) | closed |
-| D6 | Limit ramped from the pulse's end: ff_cold pd 0 never reset (the comparator's decision crowbar stepped VH, killing the bias). | holding_at_pulse, every corner, pd 0 and 1; tt mismatch | 67.8 to 134.4 mA, extracted (clean-clone CI run of 4d055ef); CT +15 % for the recovery after a pulse; the bias restarts by itself (D2) and READY falls on a dead loop (D4) | closed |
+| D6 | Limit ramped from the pulse's end: ff_cold pd 0 never reset (the comparator's decision crowbar stepped VH, killing the bias). | holding_at_pulse, every corner, pd 0 and 1; tt mismatch | 67.0 to 107.1 mA, extracted (clean-clone CI run of 08c649d), every corner released by the comparator; CT +15 % for the recovery after a pulse; the bias restarts by itself (D2) and READY falls on a dead loop (D4) | closed |
+| D7 | After a pulse the comparator returned to "hold" too slowly: a limit falling 1 to 1.5 us later reset at 164 mA. | holding_at_pulse, tdelay 1, 1.5 us, tt mismatch | 68.9 to 148.3 mA: O1 catch, O2 stop | closed |
 
 ## Review of the datasheet
 
 | id | finding | run that shows it | figure now | state |
 |---|---|---|---|---|
-| W1 | The datasheet promised 40 mA under mismatch and a release after a fast power-up. | mismatch rows at ss_hot (met), ff_cold (pending); 20 mA onto 100 pF | supply below 30 mA; 1 nF decoupling required | closed |
+| W1 | The datasheet promised 40 mA under mismatch and a release after a fast power-up. | mismatch rows at ss_hot and ff_cold (met); 20 mA onto 100 pF | supply below 30 mA; 1 nF decoupling required | closed |
