@@ -2,8 +2,8 @@
 * (set point ramped in 5 us); the 1 A pulse with a 1 ns rise (at 15 us, 100 ns wide) sets the latch, and the limit
 * ramps from 200 mA to zero over 10 us starting tdelay after the pulse ends (15.1 + tdelay to 25.1 us + tdelay). At
 * tdelay = 0 the release must come while the minimum on-time runs out and VH steps down with the comparator's and the
-* latch's own switching; at tdelay = 1 to 1.5 us the limit at the on-time's end lies between 150 mA and the trip
-* that VH's droop after the set has not yet pulled down (the mismatch row at the typical corner). ihold_ma is
+* latch's own switching; at tdelay = 1 to 1.5 us the limit is still above 150 mA when the on-time runs out, so the
+* comparator must be back in "hold" by then (the mismatch row at the typical corner). ihold_ma is
 * read as holding.sp reads it: the clamp current at the last time point before the array's gate first falls below
 * 0.8 VH (from 16 us) where the gate is still at 0.99 VH or more; 0 where the latch never resets (the clamp carried
 * the supply down to zero by the run's end, 2.9 us after the ramp's). retriggers counts the sets after that reset
