@@ -13,10 +13,8 @@
 * rested with O2 at 2 to 3 V and ~14 to 45 uA of crowbar current at 1 to 2 mV of overdrive).
 * V_SNS < V_REF ("below") -> O1 low -> O2 high -> O2B low -> RST high (if READY). Not READY (asleep or waking): O2
 * is clamped low, O2B high and RST is forced low ("hold").
-* Recovery from "below": a catch (MCA) holds O1 within ~0.2 V under its balance and a follower (MNF) stops O2 at ~2.4
-* V, so a return to "hold" after a discharge (V_REF thrown far above V_SNS while VH steps, then the bias's current
-* decaying for microseconds) starts near the balance: both stages travel a fraction of their swing and the decision
-* comes ~1 to 1.7 us sooner, inside the latch's minimum on-time.
+* Recovery from "below": O1's catch (MCA) and O2's follower stop (MNF) keep both stages near their balance in "below",
+* so that after a discharge the return to "hold" comes inside the latch's minimum on-time (see the devices).
 * While Q is high the tail is boosted (MPTB through a switch on QN).
 *
 * Ports: SNS (sense finger's source), KS (Kelvin source), Q (latch output, VH level), RST (to sr_latch, VH level,
@@ -126,18 +124,19 @@ xmp8a P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xmp8b P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8c P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp8d P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNF: O2's follower stop. MP8 reaches O2 through MNF, whose gate VC is the top of a chain on an eighth unit (MPVC,
-* W/L 1/8, ~14 nA): MC1 (1/4) over CG, so VC = CG + Vgs(MC1), 2.6 V at rest and up to 3.0 V after a pulse (tt). In
-* "below" O2 stops 0.8 to 0.9 V under VC (1.7 to 2.1 V) and MP8's current falls to nothing there, in place of O2
-* riding up to VH: on the return to "hold" MN6 pulls O2 down ~1 to 1.4 V to INA's threshold, not ~5 V (with O2 at VH
-* the fall alone took ~1 us at a few mV of overdrive). INA conducts its starved current while O2 rests at the stop,
-* as it did on the steps next to the trip before (comparator_dc). Two diodes from VSS (O2 at ~1.1 V) were tried: no
-* faster, as the stage-1 recovery then set the decision. One chain on an eighth unit for the catch and the stop, not
-* two quarter units: every nA of it is drawn from VH through the hold (holding_vh_margin at ff_cold, pd 1: 0.304 V
-* with two quarter units, 0.324 V with one, limit 0.3). O2's fall at the decision pulls VC and CG down by ~0.6 V
-* through MNF's gate, and the chain's current brings them back over microseconds: the catch is weaker then, but it
-* serves only a return from "below". On the release O2 rises from VSS to INA's threshold with MNF fully on (Vgs ~2
-* V), so MP8's current reaches O2 as before, but P8's ~10 fF of drawn wire is charged with O2. 1/0.5: a few fF on O2
+* MNF: O2's follower stop. MP8 reaches O2 through MNF, whose gate VC is the top of a chain on an eighth unit (MPVC, W/L
+* 1/8, ~14 nA): MC1 (1/4) over CG, so VC = CG + Vgs(MC1), 2.6 V at rest and up to 3.0 V after a pulse (tt). In "below"
+* O2 stops 0.8 to 0.9 V under VC (1.7 to 2.1 V) and MP8's current falls to nothing there, in place of O2 riding up to
+* VH: on the return to "hold" MN6 pulls O2 down ~1 to 1.4 V to INA's threshold, not ~5 V (with O2 at VH the fall alone
+* took ~1 us at a few mV of overdrive). INA conducts its starved current while O2 rests at the stop, as it did on the
+* steps next to the trip before (comparator_dc). Two diodes from VSS (O2 at ~1.1 V) were tried: no faster, as the
+* stage-1 recovery then set the decision. One chain on an eighth unit for the catch and the stop, not two quarter units:
+* every nA of it is drawn from VH through the hold (holding_vh_margin at ff_cold, pd 1: 0.304 V with two quarter units,
+* 0.329 V with one and its mismatch row 0.298 V, missed; 0.352 V and 0.418 V with this eighth unit; limit 0.3). O2's
+* fall at the decision pulls VC and CG down by ~0.6 V through MNF's gate, and the chain's current brings them back over
+* microseconds: the catch is weaker then, but it serves only a return from "below". On the release O2 rises from VSS to
+* INA's threshold with MNF fully on (Vgs ~2 V), so MP8's current reaches O2 as before, but P8's ~10 fF of drawn wire is
+* charged with O2. 1/0.5: a few fF on O2
 xmnf P8 VC O2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpvc VC IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc1 VC VC CG VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

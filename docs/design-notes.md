@@ -1642,23 +1642,23 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
   it from the netlist read 0.98 us, removing the catch 1.04); P8 on the top track and the stacks at the east end,
   1.007; MCA 4/2, 0.999; INA's NMOS at 2/0.5 in place of 1/0.5 (a lower threshold for a little more gate), 0.988 /
   0.989 (ss_hot / ss_cold). VH's budget: that drawing (two quarter units) in the whole sign-off read holding_vh_margin
-  0.304 V at ff_cold, pd 1 and holding_vh_margin_mismatch 0.298 V at tt, pd 1, sample 7 (missed; 0.340 and 0.347 V
-  before), each quarter unit ~20 nA drawn from VH through the hold. One chain (MC1 1/4 over CG) on a quarter unit:
-  0.324 V at ff_cold, comparator_lag 0.987 / 0.998; the chain beside MNF (a shorter VC wire) read 1.013 us at
-  ss_cold (300 fF on VC took it only to 1.006); MCA at 2/2 with the chain at the east end, 0.983 / 0.986 us; MPVC
-  at 1/8 (this release).
+  0.304 V at ff_cold, pd 1 (0.340 V before), each quarter unit ~20 nA drawn from VH through the hold. One chain (MC1
+  1/4 over CG) on a quarter unit: 0.324 V at ff_cold (signoff sim), comparator_lag 0.987 / 0.998; the chain beside
+  MNF (a shorter VC wire) read 1.013 us at ss_cold (300 fF on VC took it only to 1.006); MCA at 2/2 with the chain
+  at the east end, 0.983 / 0.986 us. That drawing in the whole sign-off read holding_vh_margin 0.329 V and
+  holding_vh_margin_mismatch 0.298 V at tt, pd 1, sample 7 (missed; 0.347 V before). MPVC at 1/8 (this release):
+  0.352 and 0.418 V.
 - **This release, the whole sign-off (make signoff, the six core blocks extracted).**
   holding_current_ramp_start_mismatch 68.9 to 148.3 mA. The highest is tt, PD high, the ramp 1 us after the pulse,
-  sample 5: the bias wakes with Q, V_REF's overshoot puts the comparator in "below" ~1.2 us after the pulse, and it
-  has not returned to "hold" when the on-time runs out, so the latch resets there at the limit of that moment: met,
-  with 1.7 mA to spare, on the race this row is about (open: D3, a trip that VH's droop and the bias's wake cannot
-  move). PD low 73.9 to 108.3 mA; PD high with the ramp 1.5 us after the
-  pulse 68.9 to 103.8 mA. holding_current_at_pulse 67.0 to 107.1 mA, every corner released by the comparator (134.4
-  mA at the on-time's end before). holding_current_mismatch_ff_cold met: 3-sigma 60.5 / 143.4 mA (it missed with a
-  sample at 202.1 mA before); ss_hot 48.4 mA; tt 65.9 to 112.6 mA. holding_vh_margin 0.352 V, its mismatch row
-  0.418 V. comparator_lag 0.795 to 0.986 us, comparator_alone_lag 0.842 to 0.938 us, comparator_dc 3.66 uA at
-  ff_hot, standby with PD low 2.14 uA (1.53 before: INA's starved current now flows at rest in "below"), wake 4.49
-  to 6.25 us.
+  sample 5: the bias wakes with Q, V_REF's overshoot puts the comparator in "below" ~1.2 us after the pulse, and it has
+  not returned to "hold" when the on-time runs out, so the latch resets there at the limit of that moment: met, with 1.7
+  mA to spare, on the race this row is about (open: D3, a trip that VH's droop and the bias's wake cannot move). PD low
+  73.9 to 108.3 mA; PD high with the ramp 1.5 us after the pulse 68.9 to 103.8 mA. holding_current_at_pulse 67.0 to
+  107.1 mA, every corner released by the comparator (134.4 mA at the on-time's end before).
+  holding_current_mismatch_ff_cold met: 3-sigma 60.5 / 143.4 mA (it missed with a sample at 202.1 mA before); ss_hot
+  48.4 mA; tt 65.9 to 112.6 mA. holding_vh_margin 0.352 V, its mismatch row 0.418 V. comparator_lag 0.795 to 0.986 us,
+  comparator_alone_lag 0.842 to 0.938 us, comparator_dc 3.66 uA at ff_hot, standby with PD low 2.14 uA (1.53 before:
+  INA's starved current now flows at rest in "below"), wake 4.49 to 6.25 us.
 - **A sample is not the same sample after a change of netlist.** The kit's mismatch draws follow the order of the
   instances, and Magic orders a redrawn cell's devices afresh, so every drawing deals the fixed seeds out anew. The
   two-quarter-unit drawing read the ss_hot, pd 1 mismatch row's lower bound at 39.7 mA on seeds 1 to 12 (mean 70.1,
