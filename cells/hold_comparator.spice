@@ -139,6 +139,8 @@ xmp8d P8 IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 * charged with O2. 1/0.5: a few fF on O2
 xmnf P8 VC O2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpvc VC IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MC1: 1/4, its body on VSS with its source on CG, so ~1.2 V of Vgs at the chain's ~14 nA (tt): it sets O2's stop
+* (VC less MNF's Vgs) 1 to 1.4 V over INA's threshold, and ~3 V under VH
 xmc1 VC VC CG VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNCL: holds O2 low ("hold") while not READY
 xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -151,10 +153,9 @@ xmncl O2 READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0
 * NMOS was 2/1: its gate was ~4 fF of O2's ~30 fF, which MP8's few tens of nA over MN6's lift, and 1/0.5 took 0.03
 * us off comparator_lag at ss_cold (extracted, docs/design-notes.md). With O2's follower stop and P8's wire on the
 * release's load, 2/0.5 (a lower threshold for a little more gate) read 0.988 / 0.989 us at ss_hot / ss_cold
-* against 1/0.5's 0.999 / 0.992 (extracted). Fewer units
-* lifted O2B (~60 fF drawn) too slowly on the return to "hold" after a set: O2B sat between the rails while VH
-* collapsed, INB, the NAND and the output inverter crowbarred VH down, and the reset acted at 200 mA (holding, pd 0:
-* one unit at tt, three at ff_cold).
+* against 1/0.5's 0.999 / 0.992 (extracted). Fewer pull-up units lifted O2B (~60 fF drawn) too slowly on the return
+* to "hold" after a set: O2B sat between the rails while VH collapsed, INB, the NAND and the output inverter
+* crowbarred VH down, and the reset acted at 200 mA (holding, pd 0: one unit at tt, three at ff_cold).
 xmpisa IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpisb IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpisc IS IBN VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

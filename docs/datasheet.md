@@ -17,7 +17,7 @@ the records by model/records.py (make sweep, make train, make hbm, make curves).
 One instance per 5 V domain, between the domain's VDD and VSS pads, beside the pads' own diodes. Each domain needs
 at least 1 nF of decoupling on VDD. The domain's supply must be current-limited below 30 mA. The holding current is
 40 to 150 mA at every corner and under mismatch at tt, ss_hot and ff_cold (12 fixed seeds), also when the supply's
-limit starts to fall 1 to 1.5 us after a discharge (68.9 to 148.3 mA at tt). A supply that
+limit starts to fall 1 to 1.5 us after a discharge (68.9 to 148.3 mA: holding_at_pulse, tt, schematic). A supply that
 can source more than the holding current keeps the clamp on after a discharge until the supply itself falls below it
 (see "Application limits"). PD is a VDD-level input of the domain's power manager.
 
@@ -57,9 +57,11 @@ can source more than the holding current keeps the clamp on after a discharge un
 - **Holding and release.** Latched, the clamp pulls a current-limited supply to tens of millivolts. VH is cut off from
   the collapsed rail and droops by the control's load. The comparator reads the array's current on the sense finger
   against V_REF; below the holding current it resets the latch, once the minimum on-time (1.5 to 5 us) has run out.
-  A discharge throws V_REF far above V_SNS for a microsecond or two, and the comparator returns to "hold" 1 to 1.5
-  us after V_REF is back under V_SNS (tt); at PD high the bias's overshoot as it wakes can delay that past the
-  on-time, and the highest holding figure under mismatch (148.3 mA, tt) is such a reset. The gate falls and the rail
+  A discharge throws V_REF far above V_SNS for a microsecond or two; while the comparator says "below" its two
+  stages are held near their balance, so it returns to "hold" within the on-time once V_REF is back under V_SNS
+  (every sample at PD low in holding_current_ramp_start_mismatch: holding_at_pulse, tt, schematic). At PD high the
+  bias's overshoot as it wakes can delay that past the on-time: the highest figure of that row, 148.3 mA, is such a
+  reset. The gate falls and the rail
   recovers at the supply's limit into its capacitance; a re-arm window shunts the detector so that the recovery does
   not retrigger.
 - **Fail-safe release.** If VH droops below V_UV (the least VH at which bias and comparator are valid) while latched,

@@ -60,7 +60,7 @@ no bench of the project ran. Each finding names the run that shows it repaired.
 | D4 | READY cannot fall when the bias is dead (Y floats between two copies that both carry nothing). | bias_droop: READY while the loop is stopped | READY = NOR(YB, ZB), Z a PB copy against an NB copy on a small node: ready_stopped met at every corner (extracted, bias_droop); READY low holds the comparator at "hold" and starts the kick (D2) | closed |
 | D5 | The README's main command failed on a fresh clone (no GDS). | `make cycle` on a fresh clone with an empty HOME; .ci/run runs it first | `make cycle` and `make bench` build the GDS, the extraction and the model they simulate; the clean-clone CI run of 5002124 ran `make cycle` first (exit 0) | closed |
 | D6 | Limit ramped from the pulse's end: ff_cold pd 0 never reset (the comparator's decision crowbar stepped VH, killing the bias). | holding_at_pulse, every corner, pd 0 and 1; tt mismatch | 67.0 to 107.1 mA, extracted (clean-clone CI run of 08c649d), every corner released by the comparator; CT +15 % for the recovery after a pulse; the bias restarts by itself (D2) and READY falls on a dead loop (D4) | closed |
-| D7 | After a pulse the comparator returned to "hold" too slowly: a limit falling 1 to 1.5 us later reset at 164 mA. | holding_at_pulse, tdelay 1, 1.5 us, tt mismatch | 68.9 to 148.3 mA: O1 catch, O2 stop | closed |
+| D7 | After a pulse the comparator returned to "hold" too late: a ramp 1 to 1.5 us later reset at 164 mA. | holding_at_pulse, tdelay 1, 1.5 us, tt mismatch | 68.9 to 148.3 mA (CI 08c649d): O1 catch, O2 stop | closed |
 
 ## Review of the datasheet
 
