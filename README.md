@@ -20,15 +20,17 @@ fresh clone; the bias's READY falls when its loop is dead, and a stopped loop re
 the reference line, limited by a 3.5 Mohm resistor, while READY is low); the comparator reads the sense finger on R1
 of ~206 ohm with R2 scaled with it, so that its offset counts 1/1.66 as many mA; after a discharge the comparator is
 back in "hold" within the minimum on-time (a catch on its first stage's output and a follower stop on its second's), so
-a limit that starts to fall 1 to 1.5 us after the pulse releases the clamp at 68.9 to 148.3 mA under mismatch
+a limit that starts to fall 1 or 1.5 us after the pulse releases the clamp at 68.9 to 148.3 mA under mismatch
 (holding_at_pulse with tdelay, tt, 12 fixed seeds, the core extracted: the CI run below), and the 3-sigma mismatch rows
 at ss_hot and ff_cold are met; the highest of those figures is a sample at PD high whose bias overshoots as it wakes and
-which still resets as the on-time runs out.
+which still resets as the on-time runs out, and with the limit starting to fall 1.2 us after the pulse that sample
+resets at 152.3 mA (open, below).
 Open in this release (signoff/pending, each with its figure): the holding threshold still follows VH's droop
 (comparator_slope); the bias's current sags while VH droops and its restart takes 6.0 to 8.5 us against 5
 (bias_droop), each after three recorded attempts (docs/design-notes.md); a retrigger after the fail-safe's release
-at ss_hot, pd 0 and 1, on a 200 mA supply (slow_droop); the oxide rows of the powered pulse, out of reach after
-three recorded attempts each (docs/attempts/).
+at ss_hot, pd 0 and 1, on a 200 mA supply (slow_droop); one sample at tt, PD high, that resets at 152.3 mA when the
+limit starts to fall 1.2 us after the pulse (holding_current_ramp_start_mismatch, two attempts recorded); the oxide
+rows of the powered pulse, out of reach after three recorded attempts each (docs/attempts/).
 
 ## Block diagram
 

@@ -17,7 +17,9 @@ the records by model/records.py (make sweep, make train, make hbm, make curves).
 One instance per 5 V domain, between the domain's VDD and VSS pads, beside the pads' own diodes. Each domain needs
 at least 1 nF of decoupling on VDD. The domain's supply must be current-limited below 30 mA. The holding current is
 40 to 150 mA at every corner and under mismatch at tt, ss_hot and ff_cold (12 fixed seeds), also when the supply's
-limit starts to fall 1 to 1.5 us after a discharge (68.9 to 148.3 mA: holding_at_pulse, tt, schematic). A supply that
+limit starts to fall 1, 1.2 or 1.5 us after a discharge at PD low (73.9 to 108.3 mA: holding_at_pulse, tt,
+schematic); at PD high one sample of 12 resets at up to 152.3 mA when the limit starts to fall 1.2 us after a
+discharge (signoff/pending). A supply that
 can source more than the holding current keeps the clamp on after a discharge until the supply itself falls below it
 (see "Application limits"). PD is a VDD-level input of the domain's power manager.
 
@@ -60,8 +62,8 @@ can source more than the holding current keeps the clamp on after a discharge un
   A discharge throws V_REF far above V_SNS for a microsecond or two; while the comparator says "below" its two
   stages are held near their balance, so it returns to "hold" within the on-time once V_REF is back under V_SNS
   (every sample at PD low in holding_current_ramp_start_mismatch: holding_at_pulse, tt, schematic). At PD high the
-  bias's overshoot as it wakes can delay that past the on-time: the highest figure of that row, 148.3 mA, is such a
-  reset. The gate falls and the rail
+  bias's overshoot as it wakes can delay that past the on-time: the highest figure of that row, 152.3 mA (the limit
+  starting to fall 1.2 us after the discharge; signoff/pending), is such a reset. The gate falls and the rail
   recovers at the supply's limit into its capacitance; a re-arm window shunts the detector so that the recovery does
   not retrigger.
 - **Fail-safe release.** If VH droops below V_UV (the least VH at which bias and comparator are valid) while latched,

@@ -1666,3 +1666,57 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
   seeds 1 to 24, 46.5 mA (sigma 7.5; 48.7 on seeds 1 to 12, 43.7 on 13 to 24): over 24 seeds 44.4 and 46.5 mA, no
   change in the comparator's spread shown. These seed runs were the sign-off's holding decks with `.option seed`
   edited, not committed.
+
+## The hysteresis's switch kicks V_REF (the ramp 1.2 us after the pulse): made, measured, not adopted
+
+- **A limit that starts to fall 1.1 to 1.25 us after the pulse resets the clamp at up to 152.3 mA.** The row also runs
+  tdelay 1.2 us now. holding_at_pulse, tt, 12 fixed seeds, the six core blocks extracted, this release's comparator: PD
+  high, sample 5, 148.3 mA at tdelay 1 us, 150.7 at 1.1, 152.3 at 1.2 and 103.4 at 1.3 us; every other sample at PD high
+  and every sample at PD low 69 to 108 mA at 1 to 1.5 us. Each miss was a reset as the minimum on-time ran out with RST
+  still high, at the limit of that moment.
+- **Cause, traced on sample 5 (tdelay 1.2 us, PD high).** The bias wakes with Q, and its overshoot brought V_REF to
+  within 0.3 mV of V_SNS (26.4 against 26.7 mV) 1.2 us after the set, with the limit still at 200 mA: the comparator
+  decided "below". As O2B fell, MPHS switched MPH's eighth unit into R2, but MPH had charged HS to VH (4.3 V) while MPHS
+  was off, and HS fell to ~1.3 V into V_REF's node: V_REF went from 26.4 to 67.6 mV within 50 ns, ~15 times the intended
+  step (~2.4 mV), and came back under V_SNS only ~0.75 us later, after the ramp had started. With the overdrive that the
+  falling limit then gives, the comparator was still in "below" when the on-time ran out, 3.7 us after the set. At PD
+  low the comparator rests in "below" before the pulse (no current in the array), MPHS on and HS low, and stays there
+  until its return to "hold": no decision to "below" comes after the pulse. At PD high it sleeps at "hold" (READY low),
+  MPHS off, so HS stood at VH when the bias woke.
+- **Screened (the sign-off's decks, .spiceinit included, the extracted netlist edited).** A PMOS from HS to VSS that
+  takes MPH's current while the output says "hold", so HS rests at a PMOS Vgs (~1.3 V) in both states. With its gate on
+  O2: sample 5 at tdelay 1.2 us released by the comparator at 102.7 mA, "hold" 0.36 us before the on-time's end; the 120
+  decks at tt (PD low and high, tdelay 1, 1.1, 1.2, 1.3 and 1.5 us) 69.3 to 107.6 mA. With its gate on O3 (INB's output,
+  no load on O2, the release's slow node), sample 5 at tdelay 0.8 to 1.3 us: 0.9 us and later released by the comparator
+  (99 to 103 mA), "hold" 0.10 to 0.51 us before the on-time's end, the later the ramp the sooner; at 0.8 us the reset
+  came as the on-time ran out, at 144.7 mA (the limit had fallen that far by then).
+- **Attempt 2, first part: MPHT, gate on O3.** Drawn in INA's PMOS group beside MPHS, the two sharing HS
+  (layout/core.py), DRC and LVS clean, junctions Magic's. It draws ~14 nA from VH in "hold".
+- **What the kick had hidden: VC and CG beside O3's rail.** The whole sign-off of that drawing read
+  holding_current_at_pulse 36.1 mA at ff_hot, pd 0 (the ramp from the pulse's end; 67.0 to 107.1 mA at every corner
+  before). Traced on that deck: the comparator returned to "hold" ~1.2 us after the pulse, and O3's fall (5 V) pulled VC
+  from 1.73 to 0.75 V and CG from 0.88 to 0.15 V: the channel's first-fit packing had put O3's rail between CG's and
+  VC's (~8 fF to each), and the chain's ~14 nA restores them only over several microseconds. O2's stop (VC less MNF's
+  Vgs) then sat at INA's threshold (~0.45 V), so when the limit fell through the trip O2 crept up to it and O2B fell
+  from VH over ~2 us; the step now comes only as O2B passes INB's threshold, and the release came at 36 mA. The drawing
+  before had O3's rail between them too (~6 fF to each; MPHT's riser lengthened it), but there the step, and HS's kick,
+  came as soon as O2B fell ~1 V under VH. The same deck with those two capacitances moved to VSS: 86.8 mA; with MPHT's
+  gate on O2 in place of O3: 37.8 mA.
+- **Attempt 2, second part: VC and CG on their own tracks beside VSS** (layout/core.py: the channel's quiet nets VSS,
+  VC, CG, KS, SNS, IREF, T, TB, IBN, VH). Extracted: no capacitance from O3 to either, ~1.7 fF from READYB to VC and
+  ~1.3 fF from O1 to CG the largest to a moving net; a return to "hold" at ff_hot, pd 0 moves VC from 1.75 to 1.67 V.
+  DRC, LVS and pex clean. holding_at_pulse (signoff sim, every corner, pd 0 and 1, and its tt mismatch rows): 66.9 to
+  107.8 mA (ff_hot, pd 0: 86.8), holding_current_ramp_start_mismatch 69.0 to 111.9 mA; comparator_lag 0.962 us at
+  ss_cold, 0.923 at ss_hot (0.986 and 0.928 before).
+- **A wider run of ramp starts (not a row: the sign-off's decks with tdelay 0.8, 1, 1.1, 1.2, 1.3 and 1.5 us, PD low and
+  high, 12 fixed seeds, MPHT drawn with VC and CG still beside O3):** 144 values, 68.9 to 111.9 mA, each a release by
+  the comparator.
+- **Not adopted: the same drawing released holding_current_mismatch_ff_cold at 204.8 mA.** Its clean-clone CI run (the
+  whole sign-off): pd 0, sample 4, 204.8 mA (3-sigma 8.1 / 208.5 mA; 89.6 mA for that sample with VC and CG still beside
+  O3, the same draws). Traced on that deck: the comparator returned to "hold" 0.08 us before the on-time ran out; O2B
+  then rose on INA's starved pull-up only to ~2.3 V while VH drooped at up to 0.7 V/us (INB and the NAND conducting with
+  O2B between the rails), the bias's lines lost ~90 mV of Vgs with it (D3), and O2, no longer held down by a depressed
+  stop, crept up to INA's threshold 2 us later with V_SNS still ~20 mV above V_REF: a reset at 200 mA. The same deck
+  with MPHT's drain on HS (the comparator of this release in that drawing) reset there too (204.2 mA): the stall comes
+  with the drawing's tracks for VC and CG, not with the steering. Both parts stay on the branch wip-steer; the row stays
+  pending. Open: a return to "hold" that lifts O2B to VH while VH droops (D3).

@@ -47,7 +47,7 @@ bias) are simulated extracted (capacitance) in every system bench; the detector,
 | V4 | A symmetric hysteresis would move the release trip down. | comparator_dc: both trip points | the hysteresis source acts only while the output says "below" (on the return to "hold"); comparator_dc: -1.75 to -0.25 mV to "below", +0.75 to +2.5 mV back to "hold" | closed |
 | V5 | The model's parameter list could not reach 5 %. | model_agreement | the model is not built yet | open (signoff/pending) |
 
-## Review of the drawn core (D1 to D7)
+## Review of the drawn core (D1 to D8)
 
 The drawn core (every locked row met at every corner with the six core blocks extracted) read again with cases that
 no bench of the project ran. Each finding names the run that shows it repaired.
@@ -61,6 +61,7 @@ no bench of the project ran. Each finding names the run that shows it repaired.
 | D5 | The README's main command failed on a fresh clone (no GDS). | `make cycle` on a fresh clone with an empty HOME; .ci/run runs it first | `make cycle` and `make bench` build the GDS, the extraction and the model they simulate; the clean-clone CI run of 5002124 ran `make cycle` first (exit 0) | closed |
 | D6 | Limit ramped from the pulse's end: ff_cold pd 0 never reset (the comparator's decision crowbar stepped VH, killing the bias). | holding_at_pulse, every corner, pd 0 and 1; tt mismatch | 67.0 to 107.1 mA, extracted (clean-clone CI run of 08c649d), every corner released by the comparator; CT +15 % for the recovery after a pulse; the bias restarts by itself (D2) and READY falls on a dead loop (D4) | closed |
 | D7 | After a pulse the comparator returned to "hold" too late: a ramp 1 to 1.5 us later reset at 164 mA. | holding_at_pulse, tdelay 1, 1.5 us, tt mismatch | 68.9 to 148.3 mA (CI 08c649d): O1 catch, O2 stop | closed |
+| D8 | At PD high a decision to "below" dumps HS's charge into V_REF: a ramp 1.2 us after the pulse resets at 152.3 mA. | holding_at_pulse, tdelay 1.2 us, tt mismatch | 152.3 mA; steering MPH's current broke the ff_cold mismatch row | open |
 
 ## Review of the datasheet
 
