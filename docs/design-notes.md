@@ -1710,7 +1710,7 @@ the drawn netlist of this branch with the new devices added in SPICE (copy A of 
   ss_cold, 0.923 at ss_hot (0.986 and 0.928 before).
 - **A wider run of ramp starts (not a row: the sign-off's decks with tdelay 0.8, 1, 1.1, 1.2, 1.3 and 1.5 us, PD low and
   high, 12 fixed seeds, MPHT drawn with VC and CG still beside O3):** 144 values, 68.9 to 111.9 mA, each a release by
-  the comparator.
+  the comparator (a reset as the on-time ran out would read the limit of that moment, 140 mA or more).
 - **Not adopted: the same drawing released holding_current_mismatch_ff_cold at 204.8 mA.** Its clean-clone CI run (the
   whole sign-off): pd 0, sample 4, 204.8 mA (3-sigma 8.1 / 208.5 mA; 89.6 mA for that sample with VC and CG still beside
   O3, the same draws). Traced on that deck: the comparator returned to "hold" 0.08 us before the on-time ran out; O2B
